@@ -1,0 +1,33 @@
+# ----------------------------------------------------------------------------
+# Makefile    OLATS build, simulation and tests
+# ----------------------------------------------------------------------------
+
+CONFIG  := signoff/olats.toml
+CORNER  ?= tt
+BENCHES := top int1_ac int2_ac wake startup pd fe_tran cmp ctrl
+
+.PHONY: sim test signoff bench corners clean
+
+# whole circuit at one corner
+sim:
+	signoff sim $(CONFIG) top --corner $(CORNER)
+
+# measurement code
+test:
+	python3 -m pytest -q tests
+
+# every row at every corner
+signoff:
+	signoff run $(CONFIG)
+
+# one bench: make bench BENCH=int1_ac CORNER=ss_cold
+bench:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# every bench at the three corners, one after another
+corners:
+	for bench in $(BENCHES); do for corner in tt ss_cold ff_hot; do \
+	  signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; done; done
+
+clean:
+	rm -rf build

@@ -1,0 +1,59 @@
+# ----------------------------------------------------------------------------
+# netlist.py    Capacitor values read from the simulated netlist
+# ----------------------------------------------------------------------------
+
+import re
+
+from .measure import MeasureError, cmim_farads
+
+SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def number(word):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([munpf]?)[a-z]*", word.strip("'\"{}").lower())
+    if not match:
+        raise MeasureError(f"{word!r} is not a plain number")
+    return float(match[1]) * SCALE[match[2]]
+
+
+def subcircuit(text, name):
+    """Instance lines of one .subckt, continuation lines joined, as (instance, nodes, model, parameters)."""
+    text = re.sub(r"\n\+", " ", text)
+    match = re.search(rf"(?ims)^\.subckt\s+{re.escape(name)}\s[^\n]*\n(.*?)^\.ends", text)
+    if not match:
+        raise MeasureError(f"the netlist has no .subckt {name}")
+    found = []
+    for line in match[1].split("\n"):
+        line = re.sub(r"\s\$.*|;.*", "", line).strip()
+        if not line or line[0] in "*.":
+            continue
+        words = line.split()
+        plain = [word for word in words[1:] if "=" not in word]
+        values = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+        found.append((words[0], [node.lower() for node in plain[:-1]], plain[-1].lower(), values))
+    return found
+
+
+def sampling_capacitors(text, cell="olats_int1"):
+    """Total C_V and C_DELTA on each emitter node, classed by the select of the switch on their bottom plates."""
+    parts = subcircuit(text, cell)
+    gates = {}
+    for _, nodes, model, _ in parts:
+        if model.startswith("sg13_lv_nmos") and len(nodes) == 4:
+            for terminal in (nodes[0], nodes[2]):
+                gates.setdefault(terminal, set()).add(nodes[1])
+    totals = {}
+    for instance, nodes, model, values in parts:
+        if model != "cap_cmim" or nodes[0] not in ("a", "b"):
+            continue
+        selects = gates.get(nodes[1], set()) & {"s1d", "s1v"}
+        if len(selects) != 1:
+            raise MeasureError(f"{instance} in {cell} has no single s1d or s1v switch on its bottom plate")
+        kind = "c_delta" if selects == {"s1d"} else "c_v"
+        value = cmim_farads(number(values.get("w", "0")) * 1e6, number(values.get("l", "0")) * 1e6)
+        totals[(kind, nodes[0])] = totals.get((kind, nodes[0]), 0.0) + value
+    for kind in ("c_v", "c_delta"):
+        for node in ("a", "b"):
+            if (kind, node) not in totals:
+                raise MeasureError(f"{cell} has no {kind} on node {node}")
+    return totals

@@ -1,0 +1,104 @@
+# ----------------------------------------------------------------------------
+# top_post.py    Figures of the whole-circuit transient
+# ----------------------------------------------------------------------------
+
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .measure import MeasureError, bits, charge_balance, column, density, edges, mean_power, read_wrdata, sample, worst_low
+from .netlist import sampling_capacitors
+
+# Must agree with benches/top.sp
+COUNT_FROM = 8e-6
+CYCLES = 128
+GUARD = 1e-9
+
+
+def figures(columns, capacitors):
+    time = column(columns, "time")
+    vdd = column(columns, "v(vdd)")
+    vddd = column(columns, "v(vddd)")
+    clock = column(columns, "v(clk)")
+    swing = float(np.median(vddd))
+    level = 0.5 * swing
+
+    # Counted cycles
+    rises = edges(time, clock, level, rising=True)
+    rises = rises[rises >= COUNT_FROM]
+    if rises.size < CYCLES + 1:
+        raise MeasureError(f"only {rises.size} rising clock edges after {COUNT_FROM * 1e6:g} us; {CYCLES + 1} are needed")
+    rises = rises[:CYCLES + 1]
+    falls = edges(time, clock, level, rising=False)
+    falls = np.array([falls[(falls > start) & (falls < stop)][0] for start, stop in zip(rises[:-1], rises[1:])])
+
+    # Decisions, taken mid-cycle
+    decisions = bits(time, column(columns, "v(bs)"), falls, 0.3 * swing, 0.7 * swing)
+
+    # Emitter nodes at the end of each phase
+    node_a, node_b = column(columns, "v(xmod.a)"), column(columns, "v(xmod.b)")
+    end_one, end_two = falls - GUARD, rises[1:] - GUARD
+    zero = decisions == 0
+    if not zero.any():
+        raise MeasureError("no cycle with decision 0, so dVBE is not seen")
+    vbe_a, vbe_b = sample(time, node_a, end_two).mean(), sample(time, node_b, end_one).mean()
+    dvbe_a = vbe_a - sample(time, node_a, end_one[zero]).mean()
+    dvbe_b = vbe_b - sample(time, node_b, end_two[zero]).mean()
+    mu_ref = reference(capacitors, vbe_a, vbe_b, dvbe_a, dvbe_b)
+    measured = density(decisions)
+
+    # Power over the counted cycles
+    power = -mean_power(time, [(vdd, column(columns, "i(vdd)")), (vddd, column(columns, "i(vddd)"))], rises[0], rises[-1])
+
+    # Summing nodes
+    lows = {}
+    window = (time >= rises[0]) & (time <= rises[-1])
+    for stage in ("int1", "int2"):
+        lows[stage] = worst_low(np.concatenate([column(columns, f"v(xmod.x{stage}.{node})")[window] for node in ("sump", "sumn")]))
+
+    return {
+        "density": measured,
+        "mu_ref": mu_ref,
+        "density_error": abs(measured - mu_ref),
+        "vbe_v": 0.5 * (vbe_a + vbe_b),
+        "dvbe_mv": 500 * (dvbe_a + dvbe_b),
+        "power_uw": power * 1e6,
+        "sum_min_int1_mv": lows["int1"] * 1e3,
+        "sum_min_int2_mv": lows["int2"] * 1e3,
+    }
+
+
+def reference(capacitors, vbe_a, vbe_b, dvbe_a, dvbe_b):
+    """Charge balance of the two transistors: C_V*(VBE_A + VBE_B) against C_DELTA*(dVBE_A + dVBE_B)."""
+    c_v = 0.5 * (capacitors[("c_v", "a")] + capacitors[("c_v", "b")])
+    c_delta = 0.5 * (capacitors[("c_delta", "a")] + capacitors[("c_delta", "b")])
+    return charge_balance(c_v, c_delta, vbe_a + vbe_b, dvbe_a + dvbe_b)
+
+
+def cpu_seconds(log):
+    match = re.findall(r"(?m)^\s*Total analysis time \(seconds\)\s*=\s*(\S+)", log)
+    return float(match[-1]) if match else None
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        columns = read_wrdata(folder / "top.dat")
+        capacitors = sampling_capacitors((folder / "cells.spice").read_text())
+        values = figures(columns, capacitors)
+    except (MeasureError, OSError) as error:
+        print(f"Error: top_post: {error}")
+        return 1
+    log = folder / "run.log"
+    if log.exists() and (seconds := cpu_seconds(log.read_text(errors="replace"))) is not None:
+        values["cpu_s"] = seconds
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

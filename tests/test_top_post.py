@@ -1,0 +1,83 @@
+# ----------------------------------------------------------------------------
+# test_top_post.py    Whole-circuit figures from a made-up waveform
+# ----------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from olats import measure, top_post
+from olats.measure import MeasureError
+
+PERIOD = 1 / 1.024e6
+VBE8 = {"a": 0.700, "b": 0.690}
+VBE1 = {"a": 0.646, "b": 0.637}
+CAPACITORS = {("c_v", "a"): 60e-15, ("c_v", "b"): 60e-15, ("c_delta", "a"): 570e-15, ("c_delta", "b"): 570e-15}
+
+
+def waveform(pattern, cycles=140, points=200):
+    """Clock, bitstream and emitter nodes as the circuit would show them; decision k holds from just after rise k."""
+    time = np.linspace(0, cycles * PERIOD, cycles * points + 1)
+    cycle = np.floor(time / PERIOD).astype(int)
+    phase = time / PERIOD - cycle
+    clock = np.where(phase < 0.5, 1.2, 0.0)
+    # The register and the front end move about 10 ns after each clock edge
+    shifted = np.where(phase > 0.01, cycle, cycle - 1)
+    decision = np.array([pattern[k % len(pattern)] for k in shifted])
+    first_half = (phase > 0.01) & (phase < 0.51)
+    node_a = np.where(first_half, np.where(decision == 1, 0.0, VBE1["a"]), VBE8["a"])
+    node_b = np.where(first_half, VBE8["b"], np.where(decision == 1, 0.0, VBE1["b"]))
+    bitstream = decision * 1.2
+    sump1 = np.zeros_like(time)
+    sump1[np.argmin(np.abs(time - 60e-6))] = -0.020
+    sump2 = np.zeros_like(time)
+    sump2[np.argmin(np.abs(time - 3e-6))] = -0.060     # before the counted cycles
+    sump2[np.argmin(np.abs(time - 90e-6))] = -0.010
+    return {
+        "time": time, "v(clk)": clock, "v(bs)": bitstream, "v(xmod.a)": node_a, "v(xmod.b)": node_b,
+        "v(vdd)": np.full_like(time, 1.2), "v(vddd)": np.full_like(time, 1.2),
+        "i(vdd)": np.full_like(time, -100e-6), "i(vddd)": np.full_like(time, -10e-6),
+        "v(xmod.xint1.sump)": sump1, "v(xmod.xint1.sumn)": np.full_like(time, -0.005),
+        "v(xmod.xint2.sump)": sump2, "v(xmod.xint2.sumn)": np.zeros_like(time),
+    }
+
+
+def test_known_answers():
+    values = top_post.figures(waveform([1, 0, 0]), CAPACITORS)
+    ones = sum([1, 0, 0][k % 3] for k in range(9, 9 + 128))       # counting starts at the first rise after 8 us
+    assert values["density"] == pytest.approx(ones / 128)
+    expected = measure.charge_balance(60e-15, 570e-15, VBE8["a"] + VBE8["b"], VBE8["a"] - VBE1["a"] + VBE8["b"] - VBE1["b"])
+    assert values["mu_ref"] == pytest.approx(expected, rel=1e-6)
+    assert values["density_error"] == pytest.approx(abs(ones / 128 - expected), rel=1e-6)
+    assert values["dvbe_mv"] == pytest.approx(53.5, rel=1e-6)
+    assert values["power_uw"] == pytest.approx(132.0, rel=1e-6)
+    assert values["sum_min_int1_mv"] == pytest.approx(-20.0)
+    assert values["sum_min_int2_mv"] == pytest.approx(-10.0)
+
+
+def test_density_follows_the_pattern():
+    few = top_post.figures(waveform([1, 0, 0, 0]), CAPACITORS)["density"]
+    many = top_post.figures(waveform([1, 1, 1, 0]), CAPACITORS)["density"]
+    assert few == pytest.approx(0.25) and many == pytest.approx(0.75)
+
+
+def test_short_run_fails():
+    with pytest.raises(MeasureError):
+        top_post.figures(waveform([1, 0], cycles=100), CAPACITORS)
+
+
+def test_missing_column_fails():
+    columns = waveform([1, 0])
+    del columns["v(xmod.xint2.sumn)"]
+    with pytest.raises(MeasureError):
+        top_post.figures(columns, CAPACITORS)
+
+
+def test_all_ones_has_no_dvbe():
+    with pytest.raises(MeasureError):
+        top_post.figures(waveform([1]), CAPACITORS)
+
+
+def test_main_fails_without_files(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert top_post.main() == 1
+    assert "Error" in capsys.readouterr().out
