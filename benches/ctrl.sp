@@ -1,0 +1,218 @@
+OLATS control, phases, register and front-end decode
+* ----------------------------------------------------------------------------
+* ctrl.sp    olats_ctrl timing, decode table and supply current
+* ----------------------------------------------------------------------------
+
+.include ../cells/olats_ctrl.spice
+
+* With reltol=1e-4 alone the operating point of the standard cells fails at
+* ss_cold and ff_hot, so the voltage tolerance is relaxed to 10 uV.
+.options vntol=1e-5
+
+.param period=976.5625n thigh=488.28125n tdelay=100n
+.param trelease=600n tstop=10.9u
+
+* ----------------------------------------------------------------------------
+* Supplies and inputs
+* ----------------------------------------------------------------------------
+* The decision follows the comparator. It is valid from 1 ns after the
+* rising clk edge until the falling edge and low otherwise. The pattern has
+* every pair of successive bits in it.
+
+VDDD  vddd   0 {vddd}
+VCLK  clk_s  0 pulse(0 {vddd} {tdelay} 0.2n 0.2n {thigh-0.2n} {period})
+RCLK  clk_s  clk 500
+
+VPD   pd_s   0 pwl(0 0 {trelease} 0 {trelease+0.2n} {vddd})
+RPD   pd_s   pd_n 500
+
+VD    d_s    0 pwl(0 0
++ {tdelay+1*period+1n} 0 {tdelay+1*period+1.2n} {vddd} {tdelay+1*period+thigh} {vddd} {tdelay+1*period+thigh+0.2n} 0
++ {tdelay+3*period+1n} 0 {tdelay+3*period+1.2n} {vddd} {tdelay+3*period+thigh} {vddd} {tdelay+3*period+thigh+0.2n} 0
++ {tdelay+4*period+1n} 0 {tdelay+4*period+1.2n} {vddd} {tdelay+4*period+thigh} {vddd} {tdelay+4*period+thigh+0.2n} 0
++ {tdelay+7*period+1n} 0 {tdelay+7*period+1.2n} {vddd} {tdelay+7*period+thigh} {vddd} {tdelay+7*period+thigh+0.2n} 0
++ {tdelay+9*period+1n} 0 {tdelay+9*period+1.2n} {vddd} {tdelay+9*period+thigh} {vddd} {tdelay+9*period+thigh+0.2n} 0
++ {tdelay+10*period+1n} 0 {tdelay+10*period+1.2n} {vddd} {tdelay+10*period+thigh} {vddd} {tdelay+10*period+thigh+0.2n} 0)
+RD    d_s    d 500
+
+* ----------------------------------------------------------------------------
+* Control block and loads
+* ----------------------------------------------------------------------------
+* The loads stand for the switch gates and wiring of the whole macro.
+
+XCTRL vddd 0 clk pd_n d p1 p1_n p2 p2_n r1_n r2_n s1d s1v g1d g1v dq dq_n strobe
++     ua1_n ua7_n ga ub1_n ub7_n gb bs olats_ctrl
+
+CP1   p1     0 100f
+CP2   p2     0 100f
+CP1N  p1_n   0 50f
+CP2N  p2_n   0 50f
+CR1N  r1_n   0 30f
+CR2N  r2_n   0 30f
+CS1D  s1d    0 20f
+CS1V  s1v    0 20f
+CG1D  g1d    0 20f
+CG1V  g1v    0 20f
+CDQ   dq     0 10f
+CDQN  dq_n   0 10f
+CSTB  strobe 0 10f
+CUA1  ua1_n  0 10f
+CUA7  ua7_n  0 30f
+CGA   ga     0 10f
+CUB1  ub1_n  0 10f
+CUB7  ub7_n  0 30f
+CGB   gb     0 10f
+CBS   bs     0 10f
+
+BOVL  overlap 0 v=min(v(p1), v(p2))
+
+* ----------------------------------------------------------------------------
+* Measurements
+* ----------------------------------------------------------------------------
+* Cycle k starts at clk rise k. The register is released before cycle 1,
+* which takes bit 1 at its p1 edge, so cycles 1 to 10 are checked.
+
+.control
+save vddd clk strobe d pd_n p1 p1_n p2 p2_n r1_n r2_n s1d s1v g1d g1v dq dq_n
++ ua1_n ua7_n ga ub1_n ub7_n gb bs overlap i(VDDD)
+tran 0.5n 10.9u
+
+let supply = vddd[length(vddd) - 1]
+let vh = supply / 2
+let period = 976.5625n
+let thigh = 488.28125n
+let tdelay = 100n
+compose bits values 0 1 0 1 1 0 0 1 0 1 1
+
+* hold time and non-overlap gap
+* Cycle k starts at clk rise k. The operating point may leave a phase
+* half-way, so every edge is counted from shortly before its cycle.
+let hold_min = 1
+let hold_max = 0
+let gap_min = 1
+let gap_max = 0
+let k = 2
+while k le 11
+  let tk = tdelay + (k - 1) * period - 10n
+  meas tran hr trig v(clk) val=$&vh rise=1 td=$&tk targ v(p2) val=$&vh fall=1 td=$&tk
+  meas tran hf trig v(clk) val=$&vh fall=1 td=$&tk targ v(p1) val=$&vh fall=1 td=$&tk
+  meas tran gr trig v(p2) val=$&vh fall=1 td=$&tk targ v(p1) val=$&vh rise=1 td=$&tk
+  meas tran gf trig v(p1) val=$&vh fall=1 td=$&tk targ v(p2) val=$&vh rise=1 td=$&tk
+  foreach x hr hf
+    if $x lt hold_min
+      let hold_min = $x
+    end
+    if $x gt hold_max
+      let hold_max = $x
+    end
+  end
+  foreach x gr gf
+    if $x lt gap_min
+      let gap_min = $x
+    end
+    if $x gt gap_max
+      let gap_max = $x
+    end
+  end
+  let k = k + 1
+end
+meas tran overlap_max max v(overlap)
+
+* decode delay, from p1 rise to the last front-end edge
+* Edges are found on the sample grid, which is finer than 50 ps near an edge,
+* so that no measurement can fail on a net that does not move.
+let n = length(time)
+let tnext = time[1,n-1]
+let moved = tnext * 0
+foreach sig ua1_n ua7_n ga ub1_n ub7_n gb dq
+  let high = v($sig) gt vh
+  let moved = moved | (high[1,n-1] ne high[0,n-2])
+end
+let gbhigh = v(gb) gt vh
+let gbrise = gbhigh[1,n-1] gt gbhigh[0,n-2]
+let gbfall = gbhigh[1,n-1] lt gbhigh[0,n-2]
+let decode_max = 0
+let glitch_max = 0
+let k = 2
+while k le 11
+  let tk = tdelay + (k - 1) * period - 10n
+  meas tran tp when v(p1)=$&vh rise=1 td=$&tk
+  let window = (tnext gt tp) & (tnext lt tp + 20n)
+  let tlast = vecmax(moved * window * tnext)
+  if tlast - tp gt decode_max
+    let decode_max = tlast - tp
+  end
+  let trise = vecmin(tnext + (1 - gbrise * window))
+  let tfall = vecmax(gbfall * window * tnext)
+  if (trise lt tp + 20n) & (tfall gt trise) & (tfall - trise gt glitch_max)
+    let glitch_max = tfall - trise
+  end
+  let k = k + 1
+end
+
+* decode table, mid phase 1 and mid phase 2 of every cycle
+* Each net reads a + b * bit in each phase.
+*                  p1 p2 p1_n p2_n r1_n r2_n s1d s1v g1d g1v dq dq_n ua1_n ua7_n ga ub1_n ub7_n gb bs strobe
+* b is stored plus one, because compose reads '1 -1' as a subtraction.
+compose a1 values  1  0  0    1    0    1    0   0   1   1   0  1    0     1     0  0     0     0  0  1
+compose b1 values  1  1  1    1    1    1    1   1   1   1   2  0    2     1     2  1     1     1  2  1
+compose a2 values  0  1  1    0    1    0    1   0   0   1   0  1    0     0     0  0     1     0  0  0
+compose b2 values  1  1  1    1    1    1    0   2   2   0   2  0    1     1     1  2     1     2  2  1
+let errors = 0
+let k = 1
+while k le 10
+  let bit = bits[k]
+  let t1 = tdelay + k * period + thigh / 2
+  let t2 = t1 + thigh
+  let j = 0
+  foreach sig p1 p2 p1_n p2_n r1_n r2_n s1d s1v g1d g1v dq dq_n ua1_n ua7_n ga ub1_n ub7_n gb bs strobe
+    let v1 = -1
+    let v2 = -1
+    meas tran v1 find v($sig) at=$&t1
+    meas tran v2 find v($sig) at=$&t2
+    let e1 = a1[j] + (b1[j] - 1) * bit
+    let e2 = a2[j] + (b2[j] - 1) * bit
+    let miss1 = abs(v1 - supply * e1) gt 0.1 * supply
+    let miss2 = abs(v2 - supply * e2) gt 0.1 * supply
+    if miss1 | miss2
+      let errors = errors + 1
+      echo "decode error: cycle $&k net $sig reads $&v1 and $&v2 V"
+    end
+    let j = j + 1
+  end
+  let k = k + 1
+end
+
+* register held in reset before the release
+meas tran dq_pd find v(dq) at=500n
+if dq_pd gt vh
+  let errors = errors + 1
+  echo "decode error: dq not reset while pd_n is low"
+end
+
+* supply current over eight whole cycles
+let tstart = tdelay + 2 * period
+let tstop = tstart + 8 * period
+meas tran ivddd avg i(VDDD) from=$&tstart to=$&tstop
+
+let t_hold_ns = hold_min * 1e9
+let t_hold_max_ns = hold_max * 1e9
+let gap_ns = gap_min * 1e9
+let gap_max_ns = gap_max * 1e9
+let overlap_v = overlap_max
+let decode_ns = decode_max * 1e9
+let gb_glitch_ns = glitch_max * 1e9
+let decode_errors = errors
+let idd_uA = -ivddd * 1e6
+echo "t_hold_ns = $&t_hold_ns"
+echo "t_hold_max_ns = $&t_hold_max_ns"
+echo "gap_ns = $&gap_ns"
+echo "gap_max_ns = $&gap_max_ns"
+echo "overlap_v = $&overlap_v"
+echo "decode_ns = $&decode_ns"
+echo "gb_glitch_ns = $&gb_glitch_ns"
+echo "decode_errors = $&decode_errors"
+echo "idd_uA = $&idd_uA"
+.endc
+
+.end

@@ -1,0 +1,72 @@
+* ----------------------------------------------------------------------------
+* olats_int1.spice    First unity-gain-reset integrator
+* ----------------------------------------------------------------------------
+* Wire loads are estimated as 1 fF plus 0.5 fF per device terminal on the net.
+
+.include olats_ota.spice
+.include olats_lsh.spice
+
+.subckt olats_int1 vdd vss a b y1p y1n o1p o1n ibp vbp p1 p1_n p2 p2_n r1_n
++ s1d s1v g1d g1v
+
+* ----------------------------------------------------------------------------
+* Opamp halves and level shifter
+* ----------------------------------------------------------------------------
+* The opamp outputs o1p and o1n are ports of their own, joined to y1p and y1n
+* one level up, so that a bench can open the loop there.
+
+XOP    vdd vss sump hold o1p ibp vbp olats_ota
+XON    vdd vss sumn hold o1n ibp vbp olats_ota
+XLS    vdd vss sump sumn y1p y1n p1 p1_n p2 p2_n r1_n hold olats_lsh
++      lsw=32.6u bgw=32.6u rsw=4u cmw=8.1u rfw=6.25u
+
+* ----------------------------------------------------------------------------
+* Sampling capacitors
+* ----------------------------------------------------------------------------
+* C_V 60 fF and C_DELTA 570 fF (alpha 9.4), top plates on the emitters
+
+XCVA   a    bva  cap_cmim w=6.3u   l=6.3u
+XCDA   a    bda  cap_cmim w=19.45u l=19.45u
+XCVB   b    bvb  cap_cmim w=6.3u   l=6.3u
+XCDB   b    bdb  cap_cmim w=19.45u l=19.45u
+
+* bottom plates to ground
+XGVA   bva  g1v  vss  vss sg13_lv_nmos w=0.5u  l=0.13u
+XGDA   bda  g1d  vss  vss sg13_lv_nmos w=0.5u  l=0.13u
+XGVB   bvb  g1v  vss  vss sg13_lv_nmos w=0.5u  l=0.13u
+XGDB   bdb  g1d  vss  vss sg13_lv_nmos w=0.5u  l=0.13u
+
+* bottom plates to the summing nodes
+XSVA   bva  s1v  sump vss sg13_lv_nmos w=0.15u l=0.13u
+XSDA   bda  s1d  sumn vss sg13_lv_nmos w=0.15u l=0.13u
+XSVB   bvb  s1v  sumn vss sg13_lv_nmos w=0.15u l=0.13u
+XSDB   bdb  s1d  sump vss sg13_lv_nmos w=0.15u l=0.13u
+
+* ----------------------------------------------------------------------------
+* Integrating capacitors
+* ----------------------------------------------------------------------------
+* The summing-node plate floats and holds the state from the end of phase 2
+* until the next phase 2.
+
+XCIP   y1p  cip  cap_cmim w=20u l=20u
+XCIN   y1n  cin  cap_cmim w=20u l=20u
+XSIP   cip  p2   sump vss sg13_lv_nmos w=0.15u l=0.13u
+XSIN   cin  p2   sumn vss sg13_lv_nmos w=0.15u l=0.13u
+
+* ----------------------------------------------------------------------------
+* Wire loads
+* ----------------------------------------------------------------------------
+
+XW1    sump vss cparasitic c=6f
+XW2    sumn vss cparasitic c=6f
+XW3    y1p  vss cparasitic c=8f
+XW4    y1n  vss cparasitic c=8f
+XW5    bva  vss cparasitic c=2.5f
+XW6    bda  vss cparasitic c=2.5f
+XW7    bvb  vss cparasitic c=2.5f
+XW8    bdb  vss cparasitic c=2.5f
+XW9    cip  vss cparasitic c=2f
+XW10   cin  vss cparasitic c=2f
+XW11   hold vss cparasitic c=3f
+
+.ends olats_int1

@@ -1,0 +1,140 @@
+===================
+OLATS design notes
+===================
+
+Each note records a failure met during the design, its cause and its fix.
+Figures come from schematic simulations with the bench and corner named.
+
+1. Bias generator
+=================
+
+1.1 Start-up kick released too early
+------------------------------------
+
+The first start-up circuit injected its kick into ibp, so the detector turned
+off at about 0.3 uA and the core crept up on its own, in 2.26 us at tt (bench
+startup). The kick now pulls vbp down into the resistor node, with a stronger
+detector pull-up and a weaker pull-down. Start-up from pd_n release takes
+1.03 us at tt.
+
+1.2 Slow settling of vbp
+------------------------
+
+About 40 unit gates load vbp, and the long (4 um) mirror devices have little
+gm for their current. The diode saw 88 kohm, which made a 290 ns pole. Four
+units in the diode branch against two in the other branch halve that time
+constant within the current budget.
+
+1.3 Power-down leakage
+----------------------
+
+The first cut drew 0.15 uA in power-down at ff_hot (bench pd). Long NMOS
+devices leak about 5 nA/um there, and the 16 um wide beta-multiplier device
+was the only off device under the clamped vbp. A footer NMOS now sits under
+the resistor, and the pull-downs use minimum length. The bias and front end
+draw 0.020 uA at ff_hot.
+
+2. Front end
+============
+
+2.1 Decision-dependent load on vbp
+----------------------------------
+
+With dq = 1 one unit fewer is on, so every change of dq moved one unit's
+gate charge into vbp, which did not recover within the 488 ns half period.
+The node error reached 46 uV at tt (bench fe_tran). A dummy unit now runs
+while each 1-unit source is off, so the number of conducting units, and the
+current drawn from vbp, stays constant. The error fell to 13.8 uV.
+
+2.2 Coupling from a grounded node
+---------------------------------
+
+A node that is grounded falls by one VBE, and the drain overlap of its eight
+units couples that step into vbp. A 4 fF cap_cmim from each ground-switch
+control to vbp cancels the step. It is sized at tt and leaves 2.1 uV at tt and
+6.1 uV at ss_cold (bench fe_tran). Without the source pull-downs the same
+bench shows 75 uV, as the design review predicted for R5.
+
+2.3 Unit current low in the front end
+-------------------------------------
+
+The supply switch of each unit dropped about 10 mV, which comes straight off
+the unit's source-gate voltage, and the unit current was 8 % low. The switch
+is now 2 um wide, which recovers about 5 %.
+
+3. Integrators and level shifter
+================================
+
+3.1 Opamp fights the lift
+-------------------------
+
+In the window before reset the loop is open, and the lift of the output
+kicked the first-stage node x through the Miller capacitor. The output
+device, in weak inversion, drained the lift within 4 ns, V_R ended near the
+held value, and the summing node fell to -0.26 V. A hold signal, the NOR of
+win_n and rst made inside olats_lsh, now grounds x during the window.
+
+3.2 Current limit on the output device
+--------------------------------------
+
+A 24 uA limit on the output device did not stop the kick. x was still
+moved, and its recovery at the start of reset pulled the summing node to
+-0.3 V. The limit was removed in favour of the hold.
+
+3.3 Hold through the non-inverting input
+----------------------------------------
+
+Driving the hold through the gate of the pair's second device dumped tail
+charge into x when it was released. x overshot and pulled the summing node
+to -0.16 V. That gate is now tied to vss, and the hold pin drives only the
+clamps.
+
+3.4 Charge left on the Miller capacitor
+---------------------------------------
+
+The inner plate of the Miller capacitor kept the charge of the lift and
+drained it through the zero resistor in about 12 ns, longer than the gap.
+It kicked x when the hold ended, and the summing node reached -0.13 V. A
+second clamp grounds that plate during the hold. The Miller capacitor then
+loads the lift, so C_LS was raised to 1.6 pF.
+
+3.5 Floating CMFB node
+----------------------
+
+The far node of the CMFB capacitors floated in the window, rose with the
+outputs and was slammed to ground when reset began. It is now grounded
+whenever the integrator is not integrating.
+
+3.6 Next stage pulls the reset level
+------------------------------------
+
+At the start of the first integrator's reset, the lifted bottom plate of
+C_S2 returns to the second integrator's virtual ground and pulls the output
+down. In reset that dip passes through C_LS to the summing node (-40 mV).
+A 1.6 pF load on the bottom plate of C_LS halves it, to -12 mV at tt in the
+integrator transient check.
+
+3.7 DAC integrated a difference
+-------------------------------
+
+dq settles only after p1 rises, so a far plate driven by dq alone made the
+DAC integrate dq[n] - dq[n-1]. The far plate is now driven by the NOR of
+dq_n and p2 on vdd, which integrates dq[n].
+
+3.8 Loop-gain bench lost its operating point
+--------------------------------------------
+
+A 10 Tohm DC servo lost to switch leakage and set a wrong operating point.
+The servo is now 1 Gohm, far above the capacitor impedances near the
+unity-gain frequency.
+
+3.9 Loop-gain rows not measured
+-------------------------------
+
+No port of olats_int1 or olats_int2 reached an opamp output, so the loop
+could be opened only on a copy of the integrator rebuilt in the bench, and
+the stability rows, which must be measured on those cells, stayed
+unmeasured. A redefinition of olats_ota in the bench is ignored, because the
+cells are read first. Each integrator now brings its opamp outputs out on
+ports of their own (o1p, o1n and o2p, o2n), joined to the outputs in
+olats_mod, and the benches open the loop between the two.
