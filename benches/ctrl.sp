@@ -128,11 +128,7 @@ foreach sig ua1_n ua7_n ga ub1_n ub7_n gb dq
   let high = v($sig) gt vh
   let moved = moved | (high[1,n-1] ne high[0,n-2])
 end
-let gbhigh = v(gb) gt vh
-let gbrise = gbhigh[1,n-1] gt gbhigh[0,n-2]
-let gbfall = gbhigh[1,n-1] lt gbhigh[0,n-2]
 let decode_max = 0
-let glitch_max = 0
 let k = 2
 while k le 11
   let tk = tdelay + (k - 1) * period - 10n
@@ -142,12 +138,34 @@ while k le 11
   if tlast - tp gt decode_max
     let decode_max = tlast - tp
   end
-  let trise = vecmin(tnext + (1 - gbrise * window))
-  let tfall = vecmax(gbfall * window * tnext)
-  if (trise lt tp + 20n) & (tfall gt trise) & (tfall - trise gt glitch_max)
-    let glitch_max = tfall - trise
-  end
   let k = k + 1
+end
+
+* front-end glitch: a pulse on a unit or ground control in the 20 ns after
+* the rising p1 edge, either way up. Such a pulse would apply the old
+* decision to the new phase, or the new one to the old phase.
+let glitch_max = 0
+foreach sig ua1_n ga ub1_n gb ua7_n ub7_n
+  let high = v($sig) gt vh
+  let up = high[1,n-1] gt high[0,n-2]
+  let dn = high[1,n-1] lt high[0,n-2]
+  let k = 2
+  while k le 11
+    let tk = tdelay + (k - 1) * period - 10n
+    meas tran tp when v(p1)=$&vh rise=1 td=$&tk
+    let window = (tnext gt tp) & (tnext lt tp + 20n)
+    let tup = vecmin(tnext + (1 - up * window))
+    let tdn = vecmin(tnext + (1 - dn * window))
+    let lup = vecmax(up * window * tnext)
+    let ldn = vecmax(dn * window * tnext)
+    if (tup lt tp + 20n) & (ldn gt tup) & (ldn - tup gt glitch_max)
+      let glitch_max = ldn - tup
+    end
+    if (tdn lt tp + 20n) & (lup gt tdn) & (lup - tdn gt glitch_max)
+      let glitch_max = lup - tdn
+    end
+    let k = k + 1
+  end
 end
 
 * decode table, mid phase 1 and mid phase 2 of every cycle
@@ -201,7 +219,7 @@ let gap_ns = gap_min * 1e9
 let gap_max_ns = gap_max * 1e9
 let overlap_v = overlap_max
 let decode_ns = decode_max * 1e9
-let gb_glitch_ns = glitch_max * 1e9
+let fe_glitch_ns = glitch_max * 1e9
 let decode_errors = errors
 let idd_uA = -ivddd * 1e6
 echo "t_hold_ns = $&t_hold_ns"
@@ -210,7 +228,7 @@ echo "gap_ns = $&gap_ns"
 echo "gap_max_ns = $&gap_max_ns"
 echo "overlap_v = $&overlap_v"
 echo "decode_ns = $&decode_ns"
-echo "gb_glitch_ns = $&gb_glitch_ns"
+echo "fe_glitch_ns = $&fe_glitch_ns"
 echo "decode_errors = $&decode_errors"
 echo "idd_uA = $&idd_uA"
 .endc

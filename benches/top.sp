@@ -23,7 +23,13 @@ xmod vdd vddd 0 clk pd_n bs olats_mod
 * bitstream load, one standard-cell input
 cbs bs 0 5f
 
-.tran 0.5n {tstop}
+* The print step caps the time step between clock edges. With reltol alone
+* the operating point fails at ss_cold, so the voltage tolerance is relaxed to
+* 10 uV, as in bench ctrl. A grounded diode sits at zero bias, where the
+* transient stopped with 'timestep too small' at ff_hot and tt. 1 Tohm from
+* every node to ground avoids it and draws 0.7 pA from a 2 uA unit.
+.options vntol=1e-5 rshunt=1e12
+.tran 10n {tstop}
 .control
 save v(clk) v(bs) v(vdd) v(vddd) i(vdd) i(vddd) v(xmod.a) v(xmod.b)
 + v(xmod.xint1.sump) v(xmod.xint1.sumn) v(xmod.xint2.sump) v(xmod.xint2.sumn)
@@ -33,6 +39,7 @@ set wr_singlescale
 set wr_vecnames
 wrdata top.dat v(clk) v(bs) v(vdd) v(vddd) i(vdd) i(vddd) v(xmod.a) v(xmod.b)
 + v(xmod.xint1.sump) v(xmod.xint1.sumn) v(xmod.xint2.sump) v(xmod.xint2.sumn)
-rusage totiter traniter
++ v(xmod.y1p) v(xmod.y1n) v(xmod.y2p) v(xmod.y2n)
+rusage totiter traniter time
 .endc
 .end

@@ -1,8 +1,9 @@
 * ----------------------------------------------------------------------------
 * olats_ctrl.spice    clock phases, decision register and decode
 * ----------------------------------------------------------------------------
-* Standard cells only, on vddd. Wire loads are estimated as 1 fF plus 0.5 fF
-* per cell pin on the net.
+* Standard cells on vddd, and an rppd resistor and a cap_cmim in each delay
+* element. Wire loads are estimated as 1 fF plus 0.5 fF per cell pin on the
+* net.
 *
 * In power-down the register is held at dq = 0 and the phases keep following
 * clk, so the front end and the integrators sit in the dq = 0 states.
@@ -13,58 +14,57 @@
 * ----------------------------------------------------------------------------
 * Strobe and hold delay
 * ----------------------------------------------------------------------------
-* A sg13g2_dlygate4sd3_1 takes 0.30 ns at ff_hot and 0.45 ns at ss_cold, so
-* eleven of them hold t_hold above 3 ns at the fast corner. Every cell costs
-* CPU time in the whole-circuit transient, so no chain is longer than that.
+* Each delay is one RC element: a cell inverter drives an rppd resistor into a
+* cap_cmim, and a cell inverter squares the ramp up again. Its delay is about
+* 0.69 RC and hardly moves with the supply, so it spreads less over the
+* corners than a gate delay, and only three nets move in it. A chain of
+* sg13g2_dlygate4sd3_1 cells for the same 5 ns takes eleven cells, whose 44
+* moving nets made the whole-circuit transient take hours a corner.
 
-XSTB   strobe clk vddd vss sg13g2_buf_2
+XSTB   strobe clk vddd vss sg13g2_buf_2        $ raw clk edge for the latch
 
-XH1    h1     clk    vddd vss sg13g2_dlygate4sd3_1
-XH2    h2     h1     vddd vss sg13g2_dlygate4sd3_1
-XH3    h3     h2     vddd vss sg13g2_dlygate4sd3_1
-XH4    h4     h3     vddd vss sg13g2_dlygate4sd3_1
-XH5    h5     h4     vddd vss sg13g2_dlygate4sd3_1
-XH6    h6     h5     vddd vss sg13g2_dlygate4sd3_1
-XH7    h7     h6     vddd vss sg13g2_dlygate4sd3_1
-XH8    h8     h7     vddd vss sg13g2_dlygate4sd3_1
-XH9    h9     h8     vddd vss sg13g2_dlygate4sd3_1
-XH10   h10    h9     vddd vss sg13g2_dlygate4sd3_1
-XH11   a      h10    vddd vss sg13g2_dlygate4sd3_1
+XH1    h0     clk    vddd vss sg13g2_inv_1     $ driver, its on-resistance is small beside the resistor
+XHR    h0     h1     vss rppd w=0.5u l=33u     $ about 17 kohm (66 squares), sets t_hold with the capacitor
+XHC    h1     vss    cap_cmim w=14u l=14u      $ 0.3 pF: t_hold about 5 ns at tt, 3 to 8 ns at every corner
+XH2    a      h1     vddd vss sg13g2_inv_2     $ squares the ramp up; drives five gate inputs
 XAN    a_n    a      vddd vss sg13g2_inv_1
 
 * ----------------------------------------------------------------------------
 * Non-overlap generator
 * ----------------------------------------------------------------------------
-* Each phase is fed back through its own gap chain. Only the falling edge of
-* p1d and p2d matters. The front-end phase af (ua7_n) is a tap of the p1
-* chain, so it needs no chain of its own.
+* ad is a delayed by one gap. Phase 1 is a and ad, phase 2 is neither, so
+* each phase begins one gap after the other one ends, at both clk edges.
 
-XP2    p2     a      p1d    vddd vss sg13g2_nor2_2
-XP1    p1     a_n    p2d    vddd vss sg13g2_nor2_2
+XG1    g0     a      vddd vss sg13g2_inv_1     $ same element as the hold delay
+XGR    g0     g1     vss rppd w=0.5u l=33u
+XGC    g1     vss    cap_cmim w=14u l=14u
+XG2    ad     g1     vddd vss sg13g2_inv_1
+
+XP1    p1     a      ad     vddd vss sg13g2_and2_2
+XP2    p2     a      ad     vddd vss sg13g2_nor2_2
+XP1N   p1_n   p1     vddd vss sg13g2_inv_4     $ drives the PMOS switch gates of the macro
 XP2N   p2_n   p2     vddd vss sg13g2_inv_4
-XP1N   p1_n   p1     vddd vss sg13g2_inv_4
 
-XU1    u1     p1     vddd vss sg13g2_dlygate4sd3_1
-XU2    u2     u1     vddd vss sg13g2_dlygate4sd3_1
-XU3    u3     u2     vddd vss sg13g2_dlygate4sd3_1
-XU4    u4     u3     vddd vss sg13g2_dlygate4sd3_1
-XU5    ua7_n  u4     vddd vss sg13g2_dlygate4sd3_1
-XU6    u6     ua7_n  vddd vss sg13g2_dlygate4sd3_1
-XU7    u7     u6     vddd vss sg13g2_dlygate4sd3_1
-XU8    u8     u7     vddd vss sg13g2_dlygate4sd3_1
-XU9    u9     u8     vddd vss sg13g2_dlygate4sd3_1
-XU10   p1d    u9     vddd vss sg13g2_dlygate4sd3_1
+* ----------------------------------------------------------------------------
+* Front-end phase
+* ----------------------------------------------------------------------------
+* The emitter nodes may move only while the bottom plates are grounded (phase
+* 1) or on the summing nodes (phase 2). A node that moves in the gap drags a
+* floating bottom plate below ground, where its switches conduct. ua7_n is ad
+* one short RC element later, so it rises just after p1 and falls just after
+* p2 rises. A follows ua7_n. The register takes the new d at the rising p1
+* edge, so the new d is decoded before A leaves its phase-2 state.
+*
+* B's phase-1 state (8 units) does not depend on d, and B's phase-2 state
+* uses the d held through phase 2. B is in its phase-1 state while ad or
+* ua7_n is high, so it leaves phase 2 before dq changes and enters it only
+* after p2 rises.
 
-XV1    v1     p2     vddd vss sg13g2_dlygate4sd3_1
-XV2    v2     v1     vddd vss sg13g2_dlygate4sd3_1
-XV3    v3     v2     vddd vss sg13g2_dlygate4sd3_1
-XV4    v4     v3     vddd vss sg13g2_dlygate4sd3_1
-XV5    v5     v4     vddd vss sg13g2_dlygate4sd3_1
-XV6    v6     v5     vddd vss sg13g2_dlygate4sd3_1
-XV7    v7     v6     vddd vss sg13g2_dlygate4sd3_1
-XV8    v8     v7     vddd vss sg13g2_dlygate4sd3_1
-XV9    v9     v8     vddd vss sg13g2_dlygate4sd3_1
-XV10   p2d    v9     vddd vss sg13g2_dlygate4sd3_1
+XF1    f0     ad     vddd vss sg13g2_inv_1
+XFR    f0     f1     vss rppd w=0.5u l=7u      $ about 1.5 ns: twice the register and decode delay at ss_cold
+XFC    f1     vss    cap_cmim w=14u l=14u
+XF2    ua7_n  f1     vddd vss sg13g2_inv_2     $ seven unit-switch gates and the decode
+XB1    bph    ad     ua7_n  vddd vss sg13g2_or2_1
 
 * integrator reset windows
 XR1N   r1_n   a      p2_n   vddd vss sg13g2_nand2_2
@@ -90,12 +90,15 @@ XG1V   g1v    p1     s1d    vddd vss sg13g2_or2_2
 * Front-end decode
 * ----------------------------------------------------------------------------
 
-XUB7   ub7_n  ua7_n  vddd vss sg13g2_inv_1
+* node A: 8 units in phase 2; 1 unit (d = 0) or grounded (d = 1) in phase 1
 XUAX   uax    ua7_n  dq     vddd vss sg13g2_nand2_1
 XUA1   ua1_n  uax    vddd vss sg13g2_inv_1
 XGA    ga     uax    vddd vss sg13g2_inv_1
-XUB1   ub1_n  ua7_n  dq_n   vddd vss sg13g2_nor2_1
-XGB    gb     ua7_n  dq_n   vddd vss sg13g2_nor2_1
+
+* node B: 8 units in phase 1; 1 unit (d = 0) or grounded (d = 1) in phase 2
+XUB7   ub7_n  bph    vddd vss sg13g2_inv_1
+XUB1   ub1_n  bph    dq_n   vddd vss sg13g2_nor2_1
+XGB    gb     bph    dq_n   vddd vss sg13g2_nor2_1
 
 * ----------------------------------------------------------------------------
 * Wire load
@@ -109,8 +112,6 @@ XW5    p1     vss cparasitic c=4f
 XW6    p2     vss cparasitic c=3f
 XW7    p1_n   vss cparasitic c=2f
 XW8    p2_n   vss cparasitic c=2f
-XW9    p1d    vss cparasitic c=2f
-XW10   p2d    vss cparasitic c=2f
 XW11   r1_n   vss cparasitic c=1.5f
 XW12   r2_n   vss cparasitic c=1.5f
 XW13   d      vss cparasitic c=1.5f
@@ -129,32 +130,13 @@ XW25   ua1_n  vss cparasitic c=1.5f
 XW26   ga     vss cparasitic c=1.5f
 XW27   ub1_n  vss cparasitic c=1.5f
 XW28   gb     vss cparasitic c=1.5f
-XW29   h1     vss cparasitic c=2f
-XW30   h2     vss cparasitic c=2f
-XW31   h3     vss cparasitic c=2f
-XW32   h4     vss cparasitic c=2f
-XW33   h5     vss cparasitic c=2f
-XW34   h6     vss cparasitic c=2f
-XW35   h7     vss cparasitic c=2f
-XW36   h8     vss cparasitic c=2f
-XW37   h9     vss cparasitic c=2f
-XW38   h10    vss cparasitic c=2f
-XW39   u1     vss cparasitic c=2f
-XW40   u2     vss cparasitic c=2f
-XW41   u3     vss cparasitic c=2f
-XW42   u4     vss cparasitic c=2f
-XW43   u6     vss cparasitic c=2f
-XW44   u7     vss cparasitic c=2f
-XW45   u8     vss cparasitic c=2f
-XW46   u9     vss cparasitic c=2f
-XW47   v1     vss cparasitic c=2f
-XW48   v2     vss cparasitic c=2f
-XW49   v3     vss cparasitic c=2f
-XW50   v4     vss cparasitic c=2f
-XW51   v5     vss cparasitic c=2f
-XW52   v6     vss cparasitic c=2f
-XW53   v7     vss cparasitic c=2f
-XW54   v8     vss cparasitic c=2f
-XW55   v9     vss cparasitic c=2f
+XW29   ad     vss cparasitic c=2.5f
+XW30   h0     vss cparasitic c=1.5f
+XW31   h1     vss cparasitic c=1.5f
+XW32   g0     vss cparasitic c=1.5f
+XW33   g1     vss cparasitic c=1.5f
+XW34   f0     vss cparasitic c=1.5f
+XW35   f1     vss cparasitic c=1.5f
+XW36   bph    vss cparasitic c=2.5f
 
 .ends olats_ctrl

@@ -138,3 +138,83 @@ unmeasured. A redefinition of olats_ota in the bench is ignored, because the
 cells are read first. Each integrator now brings its opamp outputs out on
 ports of their own (o1p, o1n and o2p, o2n), joined to the outputs in
 olats_mod, and the benches open the loop between the two.
+
+4. Control
+==========
+
+4.1 Delay chains made the whole circuit too slow to simulate
+------------------------------------------------------------
+
+t_hold and both non-overlap gaps first came from chains of
+sg13g2_dlygate4sd3_1 cells, 31 in all (248 transistors). Each cell has four
+stages, so 124 nets moved one after another in the 13 ns after every clk
+edge, at about 20 ps a time step. A 4 us run of the top bench took 6.4 min
+of CPU at tt, about 3.6 hours for the 135 us bench. Each delay is now one RC
+element: a cell inverter drives an rppd resistor into a cap_cmim, and a cell
+inverter squares the ramp up. Its delay is 0.69 RC with a supply-independent
+threshold ratio, so it spreads over the corners about as a dlygate chain
+does, from 3.4 ns (gap, ff_hot) to 7.2 ns (t_hold, ss_cold) in bench ctrl.
+The same 4 us run now takes 72 s with the bench's 0.5 ns print step.
+
+4.2 B's phase-2 state changed with the new decision
+---------------------------------------------------
+
+The front end followed one phase signal, ua7_n, a tap of the p1 delay chain,
+for both nodes. B's phase-2 state depends on d, and the register takes the
+new d at the rising p1 edge, before ua7_n rises. For 1.7 ns at tt (3.4 ns at
+ss_cold) B took the phase-2 state of the new decision: grounded, or one unit,
+before its eight units came on (bench ctrl, figure then named
+gb_glitch_ns). Only A's phase-1 state and B's phase-2 state depend on d, so
+B now follows p1 itself, whose phase-1 state does not depend on d, and A
+follows ua7_n, one short RC element after p1. Bench ctrl measures the
+longest pulse on any front-end control after the rising p1 edge, either way
+up (row frontend_phase_glitch); it reads 0 at all three corners.
+
+4.3 Emitter nodes moved in the non-overlap gap
+----------------------------------------------
+
+In the first whole-circuit run (bench top, tt) the first integrator's
+summing node fell to -421 mV once a cycle, and the density missed the charge
+balance by 0.14. The front end left its phase-1 state in the gap after p1,
+when every bottom plate of C_V and C_DELTA floats. With d = 1, node B fell
+from VBE to ground and dragged the bottom plate of its C_V 0.7 V below
+ground, where both of its NMOS switches conduct. The plate then dumped that
+charge onto the summing node when phase 2 began. The front end now enters
+its phase-2 state after p2 rises and its phase-1 state after p1 rises (see
+4.2 for the signals). The lowest summing-node voltage is now -13 mV for the
+first integrator and -14 mV for the second (bench top, tt), and the density
+is within 0.004 of the charge balance.
+
+5. Whole circuit
+================
+
+5.1 Operating point failed at ss_cold
+-------------------------------------
+
+With reltol alone the operating point of the whole macro failed at ss_cold
+('timestep too small' at the initial point), as bench ctrl had found for the
+standard cells. The top bench relaxes vntol to 10 uV, as bench ctrl does.
+
+5.2 Grounded diode stopped the transient
+----------------------------------------
+
+The top bench stopped with 'timestep too small' at npn13G2 of node A, at
+times from 8 us to 73 us depending on the corner, with self-heating on and
+off, and more often with reltol above 1e-4. In each case A had been grounded
+for a whole phase and sat within microvolts of zero bias. 1 Tohm from every
+node to ground (rshunt) avoids it and draws 0.7 pA from a 2 uA unit, which
+moves VBE by less than 10 nV. Self-heating stays on in every bench.
+
+5.3 CPU time of the top bench
+-----------------------------
+
+Each corner of the top bench simulates 135 us of the whole macro (pd_n
+release at 1 us, 8 us of wake and settling, 128 counted cycles). With the
+dlygate chains it took about 3.6 hours; with the RC delay elements (4.1) and
+a 10 ns print step, which caps the time step between the edges, it takes
+about 20 minutes at tt on a loaded machine (bench top, figure cpu_s). The
+time goes to about 200 time points at each clk edge, spent on the edges of
+the control cells and the switching of the integrators. A charge tolerance
+of 0.1 fC cut the time by 30% but moved the integrator outputs by up to
+0.9 mV within ten cycles, and reltol of 3e-4 or above stopped the run at the
+grounded diode, so neither is used. The 15 minute target a corner is not met.

@@ -92,3 +92,54 @@ covers it.
        time and the reading time apart.
      - Not yet built. The datasheet figure comes with the decimator and the
        datasheet.
+
+2. Second review of the plan
+============================
+
+A second reading of the plan and the specification, without simulation,
+gave three more cases. Each was checked against the circuit as built, and
+the table below gives the result.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 37 8 28 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Result and fix
+     - Covered by
+   * - S1
+     - The register takes d only after phase 1 has begun. If the front end
+       followed the phase directly, node A would be grounded by the old
+       decision for a few nanoseconds at ss_cold and then released into a
+       1-unit phase, the slow transition that the plan rules out.
+     - minor
+     - Held in the circuit. A follows ua7_n, which rises one short RC
+       element (1.4 to 3.2 ns) after p1, so A goes from its phase-2 state
+       straight to the new phase-1 state. B showed the same fault the other
+       way round (its phase-2 state took the new d for up to 3.4 ns at
+       ss_cold) and now leaves phase 2 on ad, before dq changes.
+     - Row frontend_phase_glitch (bench ctrl, longest pulse on a front-end
+       control after the rising p1 edge) at every corner.
+   * - S2
+     - A reset-shift capacitor on the output, or one whose far plate falls
+       while it is on the summing node, moves the reset level up, because
+       the stage inverts. The output then runs into the supply.
+     - major
+     - Held in the circuit. In olats_lsh the reset-shift capacitor hangs on
+       the bottom plate of C_LS, which joins the summing node in reset, and
+       its far plate rises from ground to vdd through a PMOS when reset
+       begins. It returns to ground in the integrate phase, while that
+       plate is grounded.
+     - Rows reset_shift_int1 and reset_shift_int2 (top bench, distance of
+       each reset level below vdd) at every corner.
+   * - S3
+     - The decimator has only rst_n. If it is reset once, a second reading
+       after pd_n falls and rises again gets no new holdoff, and its window
+       can hold bits from power-down.
+     - major
+     - Not yet built. The rule is in the decimator's description: its reset
+       follows pd_n, its release is synchronised to clk, the holdoff counts
+       from that release, and the smallest setting is 14 cycles.
+     - Pending (olats_decim_wake_reset), with the decimator's bench.

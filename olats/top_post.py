@@ -59,6 +59,16 @@ def figures(columns, capacitors):
     for stage in ("int1", "int2"):
         lows[stage] = worst_low(np.concatenate([column(columns, f"v(xmod.x{stage}.{node})")[window] for node in ("sump", "sumn")]))
 
+    # Reset levels: the first integrator resets in phase 1, the second in
+    # phase 2. The headroom is the distance below vdd, over vdd, at the end of
+    # each reset, the lowest of both sides and all counted cycles.
+    headroom = {}
+    for stage, ends in (("int1", end_one), ("int2", end_two)):
+        digit = stage[-1]
+        levels = np.maximum(*(sample(time, column(columns, f"v(xmod.y{digit}{side})"), ends) for side in "pn"))
+        supply = sample(time, vdd, ends)
+        headroom[stage] = float(np.min((supply - levels) / supply))
+
     return {
         "density": measured,
         "mu_ref": mu_ref,
@@ -68,6 +78,8 @@ def figures(columns, capacitors):
         "power_uw": power * 1e6,
         "sum_min_int1_mv": lows["int1"] * 1e3,
         "sum_min_int2_mv": lows["int2"] * 1e3,
+        "reset_headroom_int1": headroom["int1"],
+        "reset_headroom_int2": headroom["int2"],
     }
 
 

@@ -32,7 +32,19 @@ def waveform(pattern, cycles=140, points=200):
     sump2 = np.zeros_like(time)
     sump2[np.argmin(np.abs(time - 3e-6))] = -0.060     # before the counted cycles
     sump2[np.argmin(np.abs(time - 90e-6))] = -0.010
+    # Reset levels: int1 resets in the first half of a cycle, int2 in the
+    # second. The higher side differs between the stages, and one cycle in
+    # the count has the highest level of each.
+    # Each reset lasts a little past the clock edge that ends it.
+    first = (phase > 0.02) & (phase < 0.51)
+    second = (phase > 0.52) | (phase < 0.01)
+    owner = np.where(phase < 0.01, cycle - 1, cycle)
+    y1p = np.where(first, np.where(cycle == 70, 1.08, 1.05), 0.6)
+    y1n = np.where(first, 1.02, 0.6)
+    y2p = np.where(second, 1.00, 0.6)
+    y2n = np.where(second, np.where(owner == 70, 1.11, 1.08), 0.6)
     return {
+        "v(xmod.y1p)": y1p, "v(xmod.y1n)": y1n, "v(xmod.y2p)": y2p, "v(xmod.y2n)": y2n,
         "time": time, "v(clk)": clock, "v(bs)": bitstream, "v(xmod.a)": node_a, "v(xmod.b)": node_b,
         "v(vdd)": np.full_like(time, 1.2), "v(vddd)": np.full_like(time, 1.2),
         "i(vdd)": np.full_like(time, -100e-6), "i(vddd)": np.full_like(time, -10e-6),
@@ -52,6 +64,24 @@ def test_known_answers():
     assert values["power_uw"] == pytest.approx(132.0, rel=1e-6)
     assert values["sum_min_int1_mv"] == pytest.approx(-20.0)
     assert values["sum_min_int2_mv"] == pytest.approx(-10.0)
+    assert values["reset_headroom_int1"] == pytest.approx((1.2 - 1.08) / 1.2)
+    assert values["reset_headroom_int2"] == pytest.approx((1.2 - 1.11) / 1.2)
+
+
+def test_reset_headroom_takes_the_higher_side():
+    columns = waveform([1, 0])
+    columns["v(xmod.y1p)"], columns["v(xmod.y1n)"] = columns["v(xmod.y1n)"], columns["v(xmod.y1p)"]
+    columns["v(xmod.y2p)"], columns["v(xmod.y2n)"] = columns["v(xmod.y2n)"], columns["v(xmod.y2p)"]
+    values = top_post.figures(columns, CAPACITORS)
+    assert values["reset_headroom_int1"] == pytest.approx((1.2 - 1.08) / 1.2)
+    assert values["reset_headroom_int2"] == pytest.approx((1.2 - 1.11) / 1.2)
+
+
+def test_missing_reset_level_fails():
+    columns = waveform([1, 0])
+    del columns["v(xmod.y2n)"]
+    with pytest.raises(MeasureError):
+        top_post.figures(columns, CAPACITORS)
 
 
 def test_density_follows_the_pattern():
