@@ -6,22 +6,26 @@ CONFIG  := signoff/olats.toml
 CORNER  ?= tt
 BENCHES := top int1_ac int2_ac wake startup pd fe_tran cmp ctrl
 
-.PHONY: sim test signoff bench corners clean
+.PHONY: deps sim test signoff bench corners clean
+
+# Python packages of the measurement code
+deps:
+	python3 -m pip install -q --disable-pip-version-check -r requirements.txt
 
 # whole circuit at one corner
-sim:
+sim: deps
 	signoff sim $(CONFIG) top --corner $(CORNER)
 
 # measurement code
-test:
+test: deps
 	python3 -m pytest -q tests
 
 # every row at every corner
-signoff:
+signoff: deps
 	signoff run $(CONFIG)
 
 # one bench: make bench BENCH=int1_ac CORNER=ss_cold
-bench:
+bench: deps
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # every bench at the three corners, one after another

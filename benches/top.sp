@@ -12,8 +12,8 @@
 vdd  vdd  0 {vdd}
 vddd vddd 0 {vddd}
 
-* bench clock and power-down, 0.5 ns edges through 200 ohm
-vclk  clk_src 0 pulse(0 {vddd} 0 0.5n 0.5n {tclk/2-0.5n} {tclk})
+* bench clock, 0.3 ns edges through 200 ohm, and power-down
+vclk  clk_src 0 pulse(0 {vddd} 0 0.3n 0.3n {tclk/2-0.3n} {tclk})
 rclk  clk_src clk 200
 vpd   pd_src 0 pwl(0 0 {trelease} 0 {trelease+0.5n} {vddd})
 rpd   pd_src pd_n 200
@@ -25,9 +25,11 @@ cbs bs 0 5f
 
 * The print step caps the time step between clock edges. With reltol alone
 * the operating point fails at ss_cold, so the voltage tolerance is relaxed to
-* 10 uV, as in bench ctrl. A grounded diode sits at zero bias, where the
-* transient stopped with 'timestep too small' at ff_hot and tt. 1 Tohm from
-* every node to ground avoids it and draws 0.7 pA from a 2 uA unit.
+* 10 uV, as in bench ctrl. 1 Tohm from every node to ground (rshunt) draws
+* under 1 pA from a diode. The transient can stop with 'timestep too small' at
+* a grounded npn13G2, and where it stops moves with any change of the deck.
+* This combination of settings and clock edges completes at all three corners
+* (design notes, section 5.2).
 .options vntol=1e-5 rshunt=1e12
 .tran 10n {tstop}
 .control

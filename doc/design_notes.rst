@@ -153,7 +153,8 @@ of CPU at tt, about 3.6 hours for the 135 us bench. Each delay is now one RC
 element: a cell inverter drives an rppd resistor into a cap_cmim, and a cell
 inverter squares the ramp up. Its delay is 0.69 RC with a supply-independent
 threshold ratio, so it spreads over the corners about as a dlygate chain
-does, from 3.4 ns (gap, ff_hot) to 7.2 ns (t_hold, ss_cold) in bench ctrl.
+does, from 3.5 ns (gap, ff_hot) to 7.3 ns (gap, ss_cold) in bench ctrl
+(schematic).
 The same 4 us run now takes 72 s with the bench's 0.5 ns print step.
 
 4.2 B's phase-2 state changed with the new decision
@@ -164,9 +165,11 @@ for both nodes. B's phase-2 state depends on d, and the register takes the
 new d at the rising p1 edge, before ua7_n rises. For 1.7 ns at tt (3.4 ns at
 ss_cold) B took the phase-2 state of the new decision: grounded, or one unit,
 before its eight units came on (bench ctrl, figure then named
-gb_glitch_ns). Only A's phase-1 state and B's phase-2 state depend on d, so
-B now follows p1 itself, whose phase-1 state does not depend on d, and A
-follows ua7_n, one short RC element after p1. Bench ctrl measures the
+gb_glitch_ns). Only A's phase-1 state and B's phase-2 state depend on d.
+A now follows ua7_n, one short RC element after ad, so the new d is decoded
+before A leaves its phase-2 state. B follows bph, the OR of ad and ua7_n: it
+leaves its phase-2 state on ad, before the register takes the new d, and
+enters it only after ua7_n has fallen, after p2 rises. Bench ctrl measures the
 longest pulse on any front-end control after the rising p1 edge, either way
 up (row frontend_phase_glitch); it reads 0 at all three corners.
 
@@ -198,23 +201,66 @@ standard cells. The top bench relaxes vntol to 10 uV, as bench ctrl does.
 5.2 Grounded diode stopped the transient
 ----------------------------------------
 
-The top bench stopped with 'timestep too small' at npn13G2 of node A, at
-times from 8 us to 73 us depending on the corner, with self-heating on and
-off, and more often with reltol above 1e-4. In each case A had been grounded
-for a whole phase and sat within microvolts of zero bias. 1 Tohm from every
-node to ground (rshunt) avoids it and draws 0.7 pA from a 2 uA unit, which
-moves VBE by less than 10 nV. Self-heating stays on in every bench.
+The top bench stopped with 'timestep too small' at one of the two npn13G2
+diodes, each time at a clk edge or a phase edge while one emitter node was
+grounded and within a microvolt of zero bias. The time step before the stop
+was 0.1 to 0.8 ns, and ngspice then cut it to 1e-20 s without a converged
+point, so a smaller step does not help. With the first deck (reltol 1e-4,
+vntol 10 uV) it stopped between 8 us and 73 us, depending on the corner.
+Where it stops moves with any change of the deck, in a way that could not be
+predicted. The table below lists the runs of bench top at ff_hot
+(schematic, 135 us). From the third row on, each run changes one setting of
+the second row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Deck
+     - Result at ff_hot
+   * - 1 Tohm from every node to ground (rshunt), 0.5 ns clk edges
+     - stopped at 16.1 us; tt and ss_cold complete
+   * - and 100 pS across every junction (gmin 1e-10)
+     - stopped at 47.9 us
+   * - gmin 1e-9 in place of 1e-10
+     - stopped at 23.4 us
+   * - abstol 0.1 nA
+     - stopped at 8.3 us
+   * - reltol 5e-5
+     - stopped at 47.9 us
+   * - self-heating off in both diodes
+     - stopped at 76.2 us
+   * - the KLU solver, or pivrel 1e-2
+     - stopped at 47.9 us
+   * - the time step capped at 5 ns, or at 2 ns
+     - stopped at 23.4 us, or at 50.8 us
+   * - vntol 1 uV
+     - stopped at 25.9 us; ss_cold stopped at 4.4 us
+   * - backward Euler (maxord 1)
+     - not finished after 39 min of CPU
+   * - clk edges of 1 ns, or 2 ns
+     - stopped at 11.7 us, or 32.2 us; with 1 ns tt and ss_cold stopped too
+   * - rshunt alone (first row), clk edges of 0.3 ns
+     - complete at tt, ss_cold and ff_hot
+
+The bench uses the last row. rshunt draws under 1 pA from a diode, which
+moves VBE by about 10 nV at one unit. Self-heating stays on in every bench. The
+fault is not understood, and a change to the macro or the deck can bring it
+back. A planted fault or a corner added to this bench must be run at every
+corner before it is relied on.
 
 5.3 CPU time of the top bench
 -----------------------------
 
 Each corner of the top bench simulates 135 us of the whole macro (pd_n
 release at 1 us, 8 us of wake and settling, 128 counted cycles). With the
-dlygate chains it took about 3.6 hours; with the RC delay elements (4.1) and
-a 10 ns print step, which caps the time step between the edges, it takes
-about 20 minutes at tt on a loaded machine (bench top, figure cpu_s). The
+dlygate chains it took about 3.6 hours. With the RC delay elements (4.1) and
+a 10 ns print step, which caps the time step between the edges, it took
+about 16 minutes a corner in the first whole run of `signoff run`, and
+717 s (ff_hot), 738 s (tt) and 752 s (ss_cold) with the deck of 5.2 (bench
+top, figure cpu_s, `signoff sim`, four runs on the machine at once). The
 time goes to about 200 time points at each clk edge, spent on the edges of
 the control cells and the switching of the integrators. A charge tolerance
 of 0.1 fC cut the time by 30% but moved the integrator outputs by up to
 0.9 mV within ten cycles, and reltol of 3e-4 or above stopped the run at the
-grounded diode, so neither is used. The 15 minute target a corner is not met.
+grounded diode, so neither is used.

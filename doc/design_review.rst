@@ -62,9 +62,13 @@ covers it.
        about 2 hours of CPU a top-bench corner.
      - major
      - The d = 0 row of the front-end table is mirrored, so no node is
-       released from ground into a 1-unit phase. The boost is gone and t_hold
-       and the gap come from short cell chains.
-     - CPU time of each top-bench corner run, in the README.
+       released from ground into a 1-unit phase. The boost is gone. t_hold
+       and the gap first came from short dlygate chains, which still cost
+       hours a corner. Each is now one RC element between two cell
+       inverters (design notes, section 4.1).
+     - CPU time of each top-bench corner run, in the README: 717 s to
+       752 s (bench top, figure cpu_s, schematic), under the 15 minute
+       target.
    * - R5
      - A unit source switched off at its supply side keeps feeding its node
        from its floating source node, and holds the 1-unit VBE 33 to 130 uV
@@ -116,8 +120,11 @@ the table below gives the result.
        1-unit phase, the slow transition that the plan rules out.
      - minor
      - Held in the circuit. A follows ua7_n, which rises one short RC
-       element (1.4 to 3.2 ns) after p1, so A goes from its phase-2 state
-       straight to the new phase-1 state. B showed the same fault the other
+       element after p1, once the register has taken the new d, so A goes
+       from its phase-2 state straight to the new phase-1 state. The last
+       front-end control edge comes 1.2 ns (ff_hot), 1.7 ns (tt) and 2.7 ns
+       (ss_cold) after the rising p1 edge (bench ctrl, decode_ns,
+       schematic). B showed the same fault the other
        way round (its phase-2 state took the new d for up to 3.4 ns at
        ss_cold) and now leaves phase 2 on ad, before dq changes.
      - Row frontend_phase_glitch (bench ctrl, longest pulse on a front-end
