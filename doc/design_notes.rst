@@ -204,7 +204,7 @@ standard cells. The top bench relaxes vntol to 10 uV, as bench ctrl does.
 The top bench stopped with 'timestep too small' at one of the two npn13G2
 diodes, each time at a clk edge or a phase edge while one emitter node was
 grounded and within a microvolt of zero bias. The time step before the stop
-was 0.1 to 0.8 ns, and ngspice then cut it to 1e-20 s without a converged
+was 0.05 to 0.8 ns, and ngspice then cut it to 1e-20 s without a converged
 point, so a smaller step does not help. With the first deck (reltol 1e-4,
 vntol 10 uV) it stopped between 8 us and 73 us, depending on the corner.
 Where it stops moves with any change of the deck, in a way that could not be
@@ -258,7 +258,9 @@ dlygate chains it took about 3.6 hours. With the RC delay elements (4.1) and
 a 10 ns print step, which caps the time step between the edges, it took
 about 16 minutes a corner in the first whole run of `signoff run`, and
 717 s (ff_hot), 738 s (tt) and 752 s (ss_cold) with the deck of 5.2 (bench
-top, figure cpu_s, `signoff sim`, four runs on the machine at once). The
+top, figure cpu_s, `signoff sim`, with three to six other simulations on the
+machine at the same time). The whole `signoff run` of .ci/run gave 632 s,
+658 s and 666 s. The
 time goes to about 200 time points at each clk edge, spent on the edges of
 the control cells and the switching of the integrators. A charge tolerance
 of 0.1 fC cut the time by 30% but moved the integrator outputs by up to

@@ -66,9 +66,9 @@ covers it.
        and the gap first came from short dlygate chains, which still cost
        hours a corner. Each is now one RC element between two cell
        inverters (design notes, section 4.1).
-     - CPU time of each top-bench corner run, in the README: 717 s to
-       752 s (bench top, figure cpu_s, schematic), under the 15 minute
-       target.
+     - CPU time of each top-bench corner run, in the README: 632 s to
+       666 s in the whole `signoff run` of CI (bench top, figure cpu_s,
+       schematic), under the 15 minute target.
    * - R5
      - A unit source switched off at its supply side keeps feeding its node
        from its floating source node, and holds the 1-unit VBE 33 to 130 uV

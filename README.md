@@ -68,12 +68,14 @@ run. Bench top gives these figures at each corner:
 
 | Corner | Density | μ_ref | Density error | VBE | ΔVBE | Power | CPU time |
 |---|---|---|---|---|---|---|---|
-| tt, 1.2 V, 27 C | 0.4219 | 0.4256 | 0.0037 | 0.701 V | 55.1 mV | 105.3 uW | 738 s |
-| ss_cold, 1.08 V, -40 C | 0.3359 | 0.3376 | 0.0016 | 0.782 V | 42.3 mV | 65.3 uW | 752 s |
-| ff_hot, 1.32 V, 85 C | 0.5000 | 0.4987 | 0.0013 | 0.629 V | 66.4 mV | 165.1 uW | 717 s |
+| tt, 1.2 V, 27 C | 0.4219 | 0.4256 | 0.0037 | 0.701 V | 55.1 mV | 105.3 uW | 658 s |
+| ss_cold, 1.08 V, -40 C | 0.3359 | 0.3376 | 0.0016 | 0.782 V | 42.3 mV | 65.3 uW | 666 s |
+| ff_hot, 1.32 V, 85 C | 0.5000 | 0.4987 | 0.0013 | 0.629 V | 66.4 mV | 165.1 uW | 632 s |
 
-The CPU time is ngspice's analysis time for the 135 us run, with four runs
-on the machine at once. The transient of bench top has stopped at a grounded
+The CPU time is ngspice's analysis time for the 135 us run (figure cpu_s),
+taken from the whole `signoff run` of .ci/run on a clean clone, which ran
+the three corners side by side with the other benches. That run gave the
+same figures as the table above for every row. The transient of bench top has stopped at a grounded
 diode with other simulator settings (OLATS design notes, section 5.2).
 
 The project's own rows guard the fixes of the design review (OLATS design
