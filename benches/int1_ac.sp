@@ -49,7 +49,7 @@ VB    b    0 0.7
 VS1D  s1d  0 0
 VG1D  g1d  0 {vdd}
 
-XINT1 vdd  0 a b y1p y1n amp y1n ibp vbp p1 p1_n p2 p2_n r1_n s1d s1v g1d g1v
+XINT1 vdd  0 a b y1p y1n amp y1n vbp p1 p1_n p2 p2_n r1_n s1d s1v g1d g1v
 +     olats_int1
 VX    amp  y1p dc 0 ac {acv}
 IX    0    y1p dc 0 ac {aci}
@@ -63,7 +63,7 @@ IX    0    y1p dc 0 ac {aci}
 VR2N  r2_n 0 {(1-cfg)*vdd}
 VDQ   dq   0 {vdd}
 VDQN  dq_n 0 0
-XINT2 vdd  0 y1p y1n y2p y2n y2p y2n ibp vbp p1 p1_n p2 p2_n r2_n dq dq_n
+XINT2 vdd  0 y1p y1n y2p y2n y2p y2n vbp p1 p1_n p2 p2_n r2_n dq dq_n
 +     olats_int2
 
 * ----------------------------------------------------------------------------

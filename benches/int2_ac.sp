@@ -45,7 +45,7 @@ VY1N  y1n  0 {0.8*vdd}
 * Second integrator
 * ----------------------------------------------------------------------------
 
-XINT2 vdd  0 y1p y1n y2p y2n amp y2n ibp vbp p1 p1_n p2 p2_n r2_n dq dq_n
+XINT2 vdd  0 y1p y1n y2p y2n amp y2n vbp p1 p1_n p2 p2_n r2_n dq dq_n
 +     olats_int2
 VX    amp  y2p dc 0 ac {acv}
 IX    0    y2p dc 0 ac {aci}

@@ -6,7 +6,7 @@
 .include olats_ota.spice
 .include olats_lsh.spice
 
-.subckt olats_int1 vdd vss a b y1p y1n o1p o1n ibp vbp p1 p1_n p2 p2_n r1_n
+.subckt olats_int1 vdd vss a b y1p y1n o1p o1n vbp p1 p1_n p2 p2_n r1_n
 + s1d s1v g1d g1v
 
 * ----------------------------------------------------------------------------
@@ -15,20 +15,34 @@
 * The opamp outputs o1p and o1n are ports of their own, joined to y1p and y1n
 * one level up, so that a bench can open the loop there.
 
-XOP    vdd vss sump hold o1p ibp vbp olats_ota
-XON    vdd vss sumn hold o1n ibp vbp olats_ota
+XOP    vdd vss sump hold o1p vbp olats_ota
+XON    vdd vss sumn hold o1n vbp olats_ota
 XLS    vdd vss sump sumn y1p y1n p1 p1_n p2 p2_n r1_n hold olats_lsh
 +      lsw=32.6u bgw=32.6u rsw=4u cmw=8.1u rfw=6.25u
 
 * ----------------------------------------------------------------------------
 * Sampling capacitors
 * ----------------------------------------------------------------------------
-* C_V 60 fF and C_DELTA 570 fF (alpha 9.4), top plates on the emitters
+* One unit is 6.3 um square, about 60 fF. C_V is one unit and C_DELTA seven,
+* so alpha is exactly 7, the value with the smallest two-point trim residual
+* of the front-end temperature sweep. Top plates on the emitters.
 
-XCVA   a    bva  cap_cmim w=6.3u   l=6.3u
-XCDA   a    bda  cap_cmim w=19.45u l=19.45u
-XCVB   b    bvb  cap_cmim w=6.3u   l=6.3u
-XCDB   b    bdb  cap_cmim w=19.45u l=19.45u
+XCVA   a    bva  cap_cmim w=6.3u l=6.3u
+XCDA1  a    bda  cap_cmim w=6.3u l=6.3u
+XCDA2  a    bda  cap_cmim w=6.3u l=6.3u
+XCDA3  a    bda  cap_cmim w=6.3u l=6.3u
+XCDA4  a    bda  cap_cmim w=6.3u l=6.3u
+XCDA5  a    bda  cap_cmim w=6.3u l=6.3u
+XCDA6  a    bda  cap_cmim w=6.3u l=6.3u
+XCDA7  a    bda  cap_cmim w=6.3u l=6.3u
+XCVB   b    bvb  cap_cmim w=6.3u l=6.3u
+XCDB1  b    bdb  cap_cmim w=6.3u l=6.3u
+XCDB2  b    bdb  cap_cmim w=6.3u l=6.3u
+XCDB3  b    bdb  cap_cmim w=6.3u l=6.3u
+XCDB4  b    bdb  cap_cmim w=6.3u l=6.3u
+XCDB5  b    bdb  cap_cmim w=6.3u l=6.3u
+XCDB6  b    bdb  cap_cmim w=6.3u l=6.3u
+XCDB7  b    bdb  cap_cmim w=6.3u l=6.3u
 
 * bottom plates to ground
 XGVA   bva  g1v  vss  vss sg13_lv_nmos w=0.5u  l=0.13u

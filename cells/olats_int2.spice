@@ -6,7 +6,7 @@
 .include olats_ota.spice
 .include olats_lsh.spice
 
-.subckt olats_int2 vdd vss y1p y1n y2p y2n o2p o2n ibp vbp p1 p1_n p2 p2_n r2_n
+.subckt olats_int2 vdd vss y1p y1n y2p y2n o2p o2n vbp p1 p1_n p2 p2_n r2_n
 + dq dq_n
 
 * ----------------------------------------------------------------------------
@@ -17,8 +17,8 @@
 * The opamp outputs o2p and o2n are ports of their own, joined to y2p and y2n
 * one level up, so that a bench can open the loop there.
 
-XOP    vdd vss sump hold o2p ibp vbp olats_ota
-XON    vdd vss sumn hold o2n ibp vbp olats_ota
+XOP    vdd vss sump hold o2p vbp olats_ota
+XON    vdd vss sumn hold o2n vbp olats_ota
 XLS    vdd vss sump sumn y2p y2n p2 p2_n p1 p1_n r2_n hold olats_lsh
 +      lsw=32.6u bgw=32.6u rsw=4u cmw=10.3u rfw=3.4u
 

@@ -88,7 +88,7 @@ XMEGN  en   rst   vss  vss sg13_lv_nmos w=0.15u l=1u
 * Opamp hold
 * ----------------------------------------------------------------------------
 * NOR of win_n and rst on vdd, high only in the window before reset. It goes
-* to the inp pins of both opamp halves and is held at ground otherwise.
+* to the hold pins of both opamp halves and is held at ground otherwise.
 
 XMHV1  hm   win_n vdd  vdd sg13_lv_pmos w=2u    l=0.13u
 XMHV2  hold rst   hm   vdd sg13_lv_pmos w=2u    l=0.13u

@@ -16,8 +16,8 @@ xbias vdd vss pd_n ibp vbp olats_bias
 xfe   vdd vss pd_n vbp a b ua1_n ua7_n ga ub1_n ub7_n gb olats_fe
 
 * integrators
-xint1 vdd vss a b y1p y1n y1p y1n ibp vbp p1 p1_n p2 p2_n r1_n s1d s1v g1d g1v olats_int1
-xint2 vdd vss y1p y1n y2p y2n y2p y2n ibp vbp p1 p1_n p2 p2_n r2_n dq dq_n olats_int2
+xint1 vdd vss a b y1p y1n y1p y1n vbp p1 p1_n p2 p2_n r1_n s1d s1v g1d g1v olats_int1
+xint2 vdd vss y1p y1n y2p y2n y2p y2n vbp p1 p1_n p2 p2_n r2_n dq dq_n olats_int2
 
 * comparator and control
 xcmp  vdd vss y2p y2n strobe p1 p1_n p2 p2_n d d_n olats_cmp

@@ -2,9 +2,8 @@
 * olats_ota.spice    Two-stage opamp half for the pseudo-differential integrators
 * ----------------------------------------------------------------------------
 * Wire loads are estimated as 1 fF plus 0.5 fF per device terminal on the net.
-* Bias comes from vbp alone (unit PMOS w=2u l=4u), so ibp is not used here.
 
-.subckt olats_ota vdd vss inm inp out ibp vbp
+.subckt olats_ota vdd vss sum hold out vbp
 
 * ----------------------------------------------------------------------------
 * Input stage
@@ -16,8 +15,8 @@ XMT   tail vbp  vdd  vdd sg13_lv_pmos w=5u    l=4u
 * Pair in moderate inversion with its n-well on vdd, which raises |Vth| and
 * keeps it saturated into the NMOS loads while its gates sit at ground. The
 * non-inverting gate is tied to vss because every user references its
-* summing node to ground, which frees inp for the hold below.
-XM1   d1   inm  tail vdd sg13_lv_pmos w=8u    l=1u
+* summing node to ground.
+XM1   d1   sum  tail vdd sg13_lv_pmos w=8u    l=1u
 XM2   x    vss  tail vdd sg13_lv_pmos w=8u    l=1u
 
 * loads, long for the lower threshold
@@ -43,14 +42,14 @@ XCC   zc   out       cap_cmim w=16.3u l=16.3u
 * ----------------------------------------------------------------------------
 * Hold
 * ----------------------------------------------------------------------------
-* inp is the hold pin and must be at ground whenever the opamp amplifies.
+* hold must be at ground whenever the opamp amplifies.
 * The level shifter raises it only in the window before reset, where charge
 * sharing lifts the output with the loop open. Grounding x and the inner plate
 * of the Miller capacitor stops the output stage from draining the lift, and
 * leaves no charge on that plate to kick x when the hold ends. x then restarts
 * below its bias, which moves the summing node up, never down.
-XMHX  x    inp  vss  vss sg13_lv_nmos w=1u    l=0.13u
-XMHZ  zc   inp  vss  vss sg13_lv_nmos w=1u    l=0.13u
+XMHX  x    hold vss  vss sg13_lv_nmos w=1u    l=0.13u
+XMHZ  zc   hold vss  vss sg13_lv_nmos w=1u    l=0.13u
 
 * ----------------------------------------------------------------------------
 * Wire loads
