@@ -6,14 +6,20 @@ CONFIG  := signoff/olats.toml
 CORNER  ?= tt
 BENCHES := top int1_ac int2_ac wake startup pd fe_tran cmp ctrl
 
-.PHONY: deps sim test signoff bench corners clean
+.PHONY: deps layout sim test signoff bench corners clean
 
 # Python packages of the measurement code
 deps:
 	python3 -m pip install -q --disable-pip-version-check -r requirements.txt
 
+# drawn first integrator, remade every time
+layout:
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
+	  klayout -zz -r layout/olats_int1.py -rd out=build/gds/olats_int1.gds
+
 # whole circuit at one corner
-sim: deps
+sim: deps layout
 	signoff sim $(CONFIG) top --corner $(CORNER)
 
 # measurement code
@@ -21,15 +27,15 @@ test: deps
 	python3 -m pytest -q tests
 
 # every row at every corner
-signoff: deps
+signoff: deps layout
 	signoff run $(CONFIG)
 
 # one bench: make bench BENCH=int1_ac CORNER=ss_cold
-bench: deps
+bench: deps layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # every bench at the three corners, one after another
-corners:
+corners: layout
 	for bench in $(BENCHES); do for corner in tt ss_cold ff_hot; do \
 	  signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; done; done
 

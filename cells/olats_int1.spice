@@ -1,7 +1,8 @@
 * ----------------------------------------------------------------------------
 * olats_int1.spice    First unity-gain-reset integrator
 * ----------------------------------------------------------------------------
-* Wire loads are estimated as 1 fF plus 0.5 fF per device terminal on the net.
+* Drawn in layout/olats_int1.py. The extraction brings the wire loads, so the
+* opamp halves and the level shifter are used bare.
 
 .include olats_ota.spice
 .include olats_lsh.spice
@@ -15,9 +16,10 @@
 * The opamp outputs o1p and o1n are ports of their own, joined to y1p and y1n
 * one level up, so that a bench can open the loop there.
 
-XOP    vdd vss sump hold o1p vbp olats_ota
-XON    vdd vss sumn hold o1n vbp olats_ota
-XLS    vdd vss sump sumn y1p y1n p1 p1_n p2 p2_n r1_n hold olats_lsh
+XOP    vdd vss sump hold o1p vbp tailp d1p xop zcp olats_ota_core
+XON    vdd vss sumn hold o1n vbp tailn d1n xon zcn olats_ota_core
+XLS    vdd vss sump sumn y1p y1n p1 p1_n p2 p2_n r1_n hold
++      tp bp dp fp ep tn bn dn fn en hm olats_lsh_core
 +      lsw=32.6u bgw=32.6u rsw=4u cmw=8.1u rfw=6.25u
 
 * ----------------------------------------------------------------------------
@@ -66,21 +68,5 @@ XCIP   y1p  cip  cap_cmim w=20u l=20u
 XCIN   y1n  cin  cap_cmim w=20u l=20u
 XSIP   cip  p2   sump vss sg13_lv_nmos w=0.15u l=0.13u
 XSIN   cin  p2   sumn vss sg13_lv_nmos w=0.15u l=0.13u
-
-* ----------------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------------
-
-XW1    sump vss cparasitic c=6f
-XW2    sumn vss cparasitic c=6f
-XW3    y1p  vss cparasitic c=8f
-XW4    y1n  vss cparasitic c=8f
-XW5    bva  vss cparasitic c=2.5f
-XW6    bda  vss cparasitic c=2.5f
-XW7    bvb  vss cparasitic c=2.5f
-XW8    bdb  vss cparasitic c=2.5f
-XW9    cip  vss cparasitic c=2f
-XW10   cin  vss cparasitic c=2f
-XW11   hold vss cparasitic c=3f
 
 .ends olats_int1

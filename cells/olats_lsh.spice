@@ -1,14 +1,16 @@
 * ----------------------------------------------------------------------------
 * olats_lsh.spice    Reset level shifter and SC common-mode feedback
 * ----------------------------------------------------------------------------
-* Wire loads are estimated as 1 fF plus 0.5 fF per device terminal on the net.
-* Capacitor sides are parameters, since the two integrators use different
+* olats_lsh_core holds the devices, with its inner nets as ports, so that the
+* drawn first integrator can use it bare. olats_lsh adds the estimated wire
+* loads, 1 fF plus 0.5 fF per device terminal on the net. Capacitor sides are parameters, since the two integrators use different
 * values (defaults are the first integrator's):
 *   lsw  C_LS                 bgw  C_LS bottom-plate load
 *   rsw  reset shift          cmw  CMFB, each of two per side
 *   rfw  CMFB reference
 
-.subckt olats_lsh vdd vss xp xn yp yn rst rst_n itg itg_n win_n hold
+.subckt olats_lsh_core vdd vss xp xn yp yn rst rst_n itg itg_n win_n hold
++ tp bp dp fp ep tn bn dn fn en hm
 + lsw=32.6u bgw=32.6u rsw=4u cmw=8.1u rfw=6.25u
 
 * ----------------------------------------------------------------------------
@@ -95,9 +97,18 @@ XMHV2  hold rst   hm   vdd sg13_lv_pmos w=2u    l=0.13u
 XMHG1  hold win_n vss  vss sg13_lv_nmos w=2u    l=0.13u
 XMHG2  hold rst   vss  vss sg13_lv_nmos w=2u    l=0.13u
 
+.ends olats_lsh_core
+
 * ----------------------------------------------------------------------------
-* Wire loads
+* Level shifter with wire loads
 * ----------------------------------------------------------------------------
+
+.subckt olats_lsh vdd vss xp xn yp yn rst rst_n itg itg_n win_n hold
++ lsw=32.6u bgw=32.6u rsw=4u cmw=8.1u rfw=6.25u
+
+XCORE  vdd  vss xp xn yp yn rst rst_n itg itg_n win_n hold
++      tp bp dp fp ep tn bn dn fn en hm olats_lsh_core
++      lsw={lsw} bgw={bgw} rsw={rsw} cmw={cmw} rfw={rfw}
 
 XW1    tp   vss cparasitic c=3f
 XW2    bp   vss cparasitic c=4f

@@ -1,9 +1,11 @@
 * ----------------------------------------------------------------------------
 * olats_ota.spice    Two-stage opamp half for the pseudo-differential integrators
 * ----------------------------------------------------------------------------
-* Wire loads are estimated as 1 fF plus 0.5 fF per device terminal on the net.
+* olats_ota_core holds the devices, with its inner nets as ports, so that the
+* drawn first integrator can use it bare. olats_ota adds the estimated wire
+* loads, 1 fF plus 0.5 fF per device terminal on the net.
 
-.subckt olats_ota vdd vss sum hold out vbp
+.subckt olats_ota_core vdd vss sum hold out vbp tail d1 x zc
 
 * ----------------------------------------------------------------------------
 * Input stage
@@ -51,9 +53,15 @@ XCC   zc   out       cap_cmim w=16.3u l=16.3u
 XMHX  x    hold vss  vss sg13_lv_nmos w=1u    l=0.13u
 XMHZ  zc   hold vss  vss sg13_lv_nmos w=1u    l=0.13u
 
+.ends olats_ota_core
+
 * ----------------------------------------------------------------------------
-* Wire loads
+* Opamp half with wire loads
 * ----------------------------------------------------------------------------
+
+.subckt olats_ota vdd vss sum hold out vbp
+
+XCORE vdd  vss sum  hold out vbp tail d1 x zc olats_ota_core
 
 XW1   tail vss cparasitic c=2.5f
 XW2   d1   vss cparasitic c=3f

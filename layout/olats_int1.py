@@ -108,9 +108,13 @@ def mos(kind, x, y, w, l, drain, gate, source, row):
 
 
 def tap(kind, x, y, net, row):
+    # an n-tap sits 1 um up, so that its buried layer lies inside the one
+    # that the rule deck derives from the row's n-well
+    if kind == "ntap1":
+        y += 1.0
     place(kind, x, y, w="1u", l="1u")
     via1(x + 0.5, y + 0.5)
-    box("Metal2", x + 0.35, y + 0.5, x + 0.65, y + 1.4)
+    box("Metal2", x + 0.4, y + 0.5, x + 0.6, y + 1.4)
     pin(net, x + 0.5, y + 1.4, "m2", (row, "up"))
     return x + 1.0
 
@@ -128,7 +132,7 @@ def cap(x, y, side, top_net, bottom_net, row, top_channel="up", bottom_channel="
 def stack_m5(x, y):
     square("Metal5", x, y, PAD)
     square("Via4", x, y, 0.19)
-    square("Metal4", x, y, PAD)
+    square("Metal4", x, y, 0.4)
     square("Via3", x, y, 0.19)
     square("Metal3", x, y, PAD)
 
@@ -154,7 +158,7 @@ def branch(x, y, kind, track):
         stack_m5(x, track)
     else:
         # from the middle of the plate, which the PCell draws inside the MIM
-        box("TopMetal1", x - 0.82, sum(y) / 2, x + 0.82, track)
+        box("TopMetal1", x - 1.05, sum(y) / 2, x + 1.05, track)
         stack_tm1(x, track)
 
 
@@ -169,9 +173,16 @@ def open_channel(channel, base, step):
 def mos_row(row, y, kind, devices, x=2.0):
     """devices: (w, l, drain, gate, source); a tap comes first."""
     open_channel((row, "down"), y - 1.2, -PITCH)
-    x = tap("ntap1" if kind == "pmos" else "ptap1", x, y, "vdd" if kind == "pmos" else "vss", row) + 1.5
-    left = x - 3.0
+    well, tie = ("ntap1", "vdd") if kind == "pmos" else ("ptap1", "vss")
+    left = x
+    x += 1.5
+    last_tap = x
+    x = tap(well, x, y, tie, row) + 1.5
     for w, l, drain, gate, source in devices:
+        # ties well within the latch-up distance
+        if x - last_tap > 12.0:
+            last_tap = x
+            x = tap(well, x, y, tie, row) + 1.5
         x = mos(kind, x, y, w, l, drain, gate, source, row) + DEVICE_GAP
     height = max(device[0] for device in devices)
     if kind == "pmos":
