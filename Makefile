@@ -6,7 +6,7 @@ CONFIG  := signoff/olats.toml
 CORNER  ?= tt
 BENCHES := top int1_ac int2_ac wake startup pd fe_tran cmp ctrl
 
-.PHONY: deps layout sim test signoff bench corners clean
+.PHONY: deps layout plot sim test signoff bench corners clean
 
 # Python packages of the measurement code
 deps:
@@ -41,3 +41,8 @@ corners: layout
 
 clean:
 	rm -rf build
+
+# picture of the layout for the documentation
+plot: layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
+	  klayout -zz -r layout/plot.py -rd gds=build/gds/olats_int1.gds -rd png=doc/olats_int1_layout.png
