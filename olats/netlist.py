@@ -35,25 +35,47 @@ def subcircuit(text, name):
 
 
 def sampling_capacitors(text, cell="olats_int1"):
-    """Total C_V and C_DELTA on each emitter node, classed by the select of the switch on their bottom plates."""
+    """Total C_V and C_DELTA on each emitter node, classed by the select of the switch on their bottom plates.
+
+    An extracted coupling capacitor between an emitter node and a switched
+    bottom plate counts too. It adds where its plate reaches the same summing
+    node as that emitter's own capacitor of the class, and subtracts where it
+    reaches the other one.
+    """
     parts = subcircuit(text, cell)
-    gates = {}
-    for _, nodes, model, _ in parts:
-        if model.startswith("sg13_lv_nmos") and len(nodes) == 4:
-            for terminal in (nodes[0], nodes[2]):
-                gates.setdefault(terminal, set()).add(nodes[1])
-    totals = {}
+    plates = {}
+    for instance, nodes, model, _ in parts:
+        if not (model.startswith("sg13_lv_nmos") and len(nodes) == 4 and nodes[1] in ("s1d", "s1v")):
+            continue
+        drain, select, source = nodes[:3]
+        for plate, side in ((drain, source), (source, drain)):
+            if side in ("sump", "sumn"):
+                plates[plate] = ("c_delta" if select == "s1d" else "c_v", side)
+    totals, sides = {}, {}
     for instance, nodes, model, values in parts:
         if model != "cap_cmim" or nodes[0] not in ("a", "b"):
             continue
-        selects = gates.get(nodes[1], set()) & {"s1d", "s1v"}
-        if len(selects) != 1:
+        if nodes[1] not in plates:
             raise MeasureError(f"{instance} in {cell} has no single s1d or s1v switch on its bottom plate")
-        kind = "c_delta" if selects == {"s1d"} else "c_v"
+        kind, side = plates[nodes[1]]
+        if sides.setdefault((kind, nodes[0]), side) != side:
+            raise MeasureError(f"{instance} in {cell} reaches {side}, unlike the rest of its class")
         value = cmim_farads(number(values.get("w", "0")) * 1e6, number(values.get("l", "0")) * 1e6)
         totals[(kind, nodes[0])] = totals.get((kind, nodes[0]), 0.0) + value
     for kind in ("c_v", "c_delta"):
         for node in ("a", "b"):
             if (kind, node) not in totals:
                 raise MeasureError(f"{cell} has no {kind} on node {node}")
+
+    # extracted coupling
+    for instance, nodes, model, _ in parts:
+        if not instance.lower().startswith("c"):
+            continue
+        if len(nodes) != 2:
+            raise MeasureError(f"{instance} in {cell} is not a two-terminal capacitor")
+        for node, plate in (nodes, nodes[::-1]):
+            if node in ("a", "b") and plate in plates:
+                kind, side = plates[plate]
+                sign = 1.0 if side == sides[(kind, node)] else -1.0
+                totals[(kind, node)] += sign * number(model)
     return totals

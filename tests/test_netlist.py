@@ -1,0 +1,53 @@
+# ----------------------------------------------------------------------------
+# test_netlist.py    Capacitor values read from the simulated netlist
+# ----------------------------------------------------------------------------
+
+from pathlib import Path
+
+import pytest
+
+from olats.measure import MeasureError, cmim_farads
+from olats.netlist import sampling_capacitors
+
+CASES = Path(__file__).parent / "cases"
+UNIT = cmim_farads(6.3, 6.3)
+
+
+def extracted():
+    return (CASES / "int1_extracted.spice").read_text()
+
+
+def test_extracted_known_answer():
+    found = sampling_capacitors(extracted())
+    assert found[("c_v", "a")] == pytest.approx(UNIT + 0.6e-15, rel=1e-9)
+    assert found[("c_delta", "a")] == pytest.approx(UNIT + 4e-15 - 1e-15, rel=1e-9)
+    assert found[("c_v", "b")] == pytest.approx(UNIT + 0.2e-15, rel=1e-9)
+    assert found[("c_delta", "b")] == pytest.approx(UNIT, rel=1e-9)
+
+
+def test_schematic_known_answer():
+    text = (Path(__file__).parent.parent / "cells" / "olats_int1.spice").read_text()
+    found = sampling_capacitors(text)
+    assert found[("c_v", "a")] == pytest.approx(UNIT, rel=1e-9)
+    assert found[("c_delta", "b")] == pytest.approx(7 * UNIT, rel=1e-9)
+
+
+def test_coupling_to_the_other_side_subtracts():
+    text = extracted().replace("Cw2 bdb a 1e-15", "Cw2 bdb a 2e-15")
+    assert sampling_capacitors(text)[("c_delta", "a")] == pytest.approx(UNIT + 2e-15, rel=1e-9)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("Cw1 a bda 4e-15", "Cw1 a bda"),
+    ("Cw1 a bda 4e-15", "Cw1 a bda 4x-15"),
+    ("Cw1 a bda 4e-15", "Cw1 a bda bdb 4e-15"),
+    ("X1 a bda cap_cmim l=6.3u w=6.3u", "X1 a bda cap_cmim l=6.3u w=six"),
+    ("X6 bda s1d sumn", "X6 bda s1d bdb"),
+    ("X8 bdb s1d sump", "X8 bdb s1v sump"),
+    (".subckt olats_int1", ".subckt nokit_int1"),
+])
+def test_garbled_input_fails(old, new):
+    text = extracted()
+    assert old in text
+    with pytest.raises(MeasureError):
+        sampling_capacitors(text.replace(old, new))
