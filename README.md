@@ -38,19 +38,22 @@ and bs.
 ## 2. Results
 
 The table below gives each row of the specification with its worst figure
-over the corners that the row names. Every figure is from the schematic, as
-no layout is drawn yet, and comes from `signoff sim` of the row's bench at
-each corner of the present sources. An open row is listed in
-signoff/pending with its reason.
+over the corners that the row names. Each comes from `signoff sim` of the
+row's bench at each corner. The first integrator is drawn, and the int1 rows
+are from its extracted netlist. Every other figure is from the schematic
+runs made before the layout, and the top bench has not been run on the
+extracted first integrator yet. An open row is listed in signoff/pending
+with its reason.
 
 | Row | Limit | Figure | Worst corner | Status |
 |---|---|---|---|---|
 | function_typical (density error) | at most 0.02 | 0.0037 | tt | met |
 | function_corners (density error) | at most 0.02 | 0.0037 | tt | met |
 | active_power | at most 250 uW | 105.3 uW | tt | met |
-| int1_dc_gain | at least 50 dB | 55.8 dB | ff_hot | met |
-| int1_phase_margin_integrate | at least 55 deg | 78.5 deg | ff_hot | met |
-| int1_phase_margin_reset | at least 55 deg | 67.7 deg | ff_hot | met |
+| int1_dc_gain | at least 50 dB | 56.0 dB | ff_hot | met |
+| int1_phase_margin_integrate | at least 55 deg | 75.4 deg | ff_hot | met |
+| int1_phase_margin_reset | at least 55 deg | 63.7 deg | ff_hot | met |
+| int1_dc_gain_drawn | at least 50 dB | 56.0 dB | ff_hot | met |
 | int2_phase_margin_integrate | at least 55 deg | 86.0 deg | ff_hot | met |
 | int2_phase_margin_reset | at least 55 deg | 68.1 deg | ff_hot | met |
 | wake_time | at most 5 us | 1.53 us | ss_cold | met |
@@ -111,6 +114,8 @@ this project does not contain, and ngspice with the IHP SG13G2 kit under
 $PDK_ROOT. Other
 targets: `make signoff` runs every row at every corner, and
 `make bench BENCH=int1_ac CORNER=ss_cold` runs one bench at one corner.
+`make layout` draws the first integrator into build/gds/olats_int1.gds with
+KLayout, and `make plot` renews doc/olats_int1_layout.png from it.
 
 signoff holds each figure to the specification's limits. Its last line is
 the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF
@@ -122,6 +127,7 @@ which CI prints.
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, olats_mod on top |
+| layout/ | KLayout scripts of the drawn first integrator and its picture |
 | benches/ | ngspice decks, one a specification row group |
 | olats/ | measurement code of the top bench (density, charge balance, power) |
 | signoff/ | the locked limits, the project's benches and rows, the pending list |
