@@ -138,12 +138,9 @@ def stack_m5(x, y):
 
 
 def stack_tm1(x, y):
-    # Magic drops a lone TopVia1 when it reads the GDS, so four are used
     square("TopMetal1", x, y, 2.1)
-    for dx in (-0.42, 0.42):
-        for dy in (-0.42, 0.42):
-            square("TopVia1", x + dx, y + dy, 0.42)
-    square("Metal5", x, y, 1.5)
+    square("TopVia1", x, y, 0.42)
+    square("Metal5", x, y, 0.7)
     stack_m5(x, y)
 
 
@@ -213,11 +210,6 @@ def resistor_row(row, y, resistors, x=2.0):
     open_channel((row, "up"), y + 2.0, PITCH)
 
 
-def channel_depth(row, side):
-    nets = channels.get((row, side), {"nets": []})["nets"]
-    return 1.4 + PITCH * len(nets)
-
-
 # ----------------------------------------------------------------------------
 # Sampling-capacitor array
 # ----------------------------------------------------------------------------
@@ -266,7 +258,7 @@ def unit_array(x0, y0):
     pin("vss", x0 + UNIT / 2, (y0, y0 + UNIT), "tm1", ("array", 0))
     pin("vss", x0 + PX + UNIT / 2, (y0 - 0.6, y0 + UNIT + 0.6), "m5", ("array", 0))
 
-    # top plates on Metal7 straps, a joined above and b below
+    # top plates on TopMetal2 straps, a joined above and b below
     y_low, y_high = y0 - 4.0, y0 + last * PY + UNIT + 2.0
     for c in range(1, last):
         x = x0 + c * PX
