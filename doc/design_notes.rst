@@ -266,3 +266,115 @@ the control cells and the switching of the integrators. A charge tolerance
 of 0.1 fC cut the time by 30% but moved the integrator outputs by up to
 0.9 mV within ten cycles, and reltol of 3e-4 or above stopped the run at the
 grounded diode, so neither is used.
+
+8. Drawn first integrator
+=========================
+
+layout/olats_int1.py places the kit's PCells in rows and draws every net on
+its own Metal3 track in the channel above or below each row, with Metal2
+drops to the pins and a Metal4 spine left of the rows where a net spans
+more than one channel. The sampling capacitors are a 4 x 4 array of
+6.3 um units inside a ring of dummies. Node a takes the squares of one
+colour of a checkerboard and node b the other, and the two C_V units sit
+beside the centre, so node b is the mirror image of node a. Their top plates
+are joined on TopMetal2 straps. The opamp input pairs are split into halves
+in ABBA order. The schematic of olats_int1 uses the opamp half and the
+level shifter without wire loads (olats_ota_core and olats_lsh_core), while
+olats_ota and olats_lsh add the loads for olats_int2, so the circuit of
+olats_int2 is unchanged (bench int2_ac at tt gave the same figures before
+and after).
+
+8.1 Capacitor top plates open
+-----------------------------
+
+The first extraction left every capacitor top plate open except those of
+the units. The Metal6 (TopMetal1) tab to the via stack started at the MIM
+edge, but the cmim PCell draws TopMetal1 0.27 um inside the MIM on an
+8.1 um capacitor and flush with it only on the 6.3 um unit. The tab now
+starts at the middle of the plate.
+
+8.2 TopMetal1 notch and spacing to the MIM
+------------------------------------------
+
+The KLayout deck found TM1.b (1.64 um) between the 2.1 um via pad and the
+plate below it, and MIM.e (0.6 um) where a 1.64 um tab left a plate drawn
+flush with its MIM. Both went away with the tab as wide as the pad and
+started from the middle of the plate.
+
+8.3 Metal4 area
+---------------
+
+The 0.3 um Metal4 pads of the stacks from Metal5 down to Metal3 are
+0.09 um², under the 0.144 um² of M4.d. The pads are 0.4 um.
+
+8.4 Buried layer at the n-taps
+------------------------------
+
+The deck derives a buried layer from every n-well, 1 um inside its edge,
+and adds the one that the ntap1 PCell draws. With the tap at the corner of
+the row's well the two overlapped only in part, and NBL.a (1 um) failed at
+each tap. The tap is now 1 um up and 1.5 um into the well, where its layer
+lies inside the derived one.
+
+8.5 Latch-up distance
+---------------------
+
+One tie at the start of each row left devices more than 20 um from it
+(LU.a in the n-wells, LU.b in the substrate). Every row now gets a tie
+whenever 12 um of devices have been placed since the last one.
+
+8.6 Area, wiring and loop gain
+------------------------------
+
+The figures below are from `signoff run signoff/olats_int1.toml`, which
+ended SIGNOFF PASS with DRC, LVS, extraction, the row int1_dc_gain_drawn at
+every corner and the planted cross-wired input pair (caught by LVS).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Figure
+     - Value
+   * - Area (olats_int1.area_um2)
+     - 42,411 um²
+   * - Wiring capacitance, all nets (olats_int1.wiring_fF)
+     - 1,148 fF
+   * - Estimated wire loads that the layout replaces
+     - about 114 fF
+
+The extraction puts more on each net than the estimates did, for example
+30 fF on sump (6 fF estimated), 33 fF on sumn, 55 fF on y1p (8 fF), 49 fF
+on the opamp node x of the P half (4 fF) and 48 fF on hold (3 fF in
+olats_int1 and 5 fF in olats_lsh). The tracks run the whole width of their
+channel to the spines, and the spines are up to 250 um long, which
+accounts for most of it. Bench int1_ac on the extracted netlist gave:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - DC gain
+     - Phase margin, integrate
+     - Phase margin, reset
+   * - tt
+     - 58.5 dB
+     - 78.9 deg
+     - 68.3 deg
+   * - ss_cold
+     - 60.1 dB
+     - 81.9 deg
+     - 69.8 deg
+   * - ff_hot
+     - 56.0 dB
+     - 75.4 deg
+     - 63.7 deg
+
+On the schematic with estimated loads the reset phase margin was 67.7 deg
+at ff_hot, so the extra wiring costs 4 deg there. The extracted C_V and
+C_DELTA, with the coupling from each emitter node to the switched bottom
+plates counted, are 60.90 fF and 426.71 fF on node a and 60.93 fF and
+426.65 fF on node b, an alpha of 7.007 and 7.002. Node a also couples
+39 fF to node b through the TopMetal2 straps. The top bench has not been
+run on the extracted netlist.
