@@ -346,9 +346,10 @@ every corner and the planted cross-wired input pair (caught by LVS).
 The extraction puts more on each net than the estimates did, for example
 30 fF on sump (6 fF estimated), 33 fF on sumn, 55 fF on y1p (8 fF), 49 fF
 on the opamp node x of the P half (4 fF) and 48 fF on hold (3 fF in
-olats_int1 and 5 fF in olats_lsh). The tracks run the whole width of their
-channel to the spines, and the spines are up to 250 um long, which
-accounts for most of it. Bench int1_ac on the extracted netlist gave:
+olats_int1 and 5 fF in olats_lsh). Each track runs from its spine to its
+farthest pin, and the longest spine is 218 um, in a block of 163 um by
+260 um. The share of tracks, spines and plates in the total was not split
+out. Bench int1_ac on the extracted netlist gave:
 
 .. list-table::
    :header-rows: 1
