@@ -5,10 +5,10 @@
 
 import pya
 
-GRID    = 0.005
-PITCH   = 0.6     # track pitch in every channel
-PAD     = 0.3     # via pad on Metal1 to Metal5
-WIRE    = 0.2     # Metal2 and Metal3 wires
+GRID       = 0.005
+PITCH      = 0.6     # track pitch in every channel
+PAD        = 0.3     # via pad, Metal4 excepted (0.4 for its area rule)
+WIRE       = 0.2     # Metal2 to Metal4 wires
 DEVICE_GAP = 1.0
 CAP_GAP    = 1.5
 
@@ -407,4 +407,4 @@ for net, net_pins in pins.items():
         track = min(tracks)
         label("Metal3.text", net, min(tracks[track]), track)
 
-layout.write(out if "out" in globals() else "olats_int1.gds")
+layout.write(out)
