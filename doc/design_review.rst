@@ -150,3 +150,129 @@ the table below gives the result.
        follows pd_n, its release is synchronised to clk, the holdoff counts
        from that release, and the smallest setting is 14 cycles.
      - Pending (olats_decim_wake_reset), with the decimator's bench.
+
+3. Review of the first circuit
+==============================
+
+The first whole circuit (schematic, every block on transistors) was read
+against the specification and run in scratch decks. The table below gives
+each case that failed or could not be shown, and its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 37 8 28 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - Bench pd held only olats_bias and olats_fe, so its 0.020 uA left out
+       the integrators, level shifters and comparator. olats_mod with pd_n
+       low at ff_hot drew 1.63 uA with clk running, because the phases kept
+       switching capacitors to vdd, and 151 uA with clk stopped high, where
+       the strobe held the latch tail on with both latch inputs grounded.
+     - major
+     - olats_ctrl gates its clock with an enable flip-flop that pd_n resets
+       and the falling clk edge sets. In power-down the strobe is low and
+       the phases rest in the phase-2 state, whatever clk does.
+     - Row powerdown_current (bench pd, olats_mod with clk stopped low,
+       stopped high and running, worst of the three) at ff_hot.
+   * - V2
+     - Bench wake loaded vbp with 24 stand-in units where the macro has 30,
+       and loaded A and B with plain capacitors.
+     - minor
+     - Bench wake runs olats_mod from the pd_n release with its real loads.
+       The top bench also gives the wake with the clock running.
+     - Row wake_time (bench wake) and the own row wake_running (bench top)
+       at every corner.
+   * - V3
+     - The top transient stopped at a grounded npn13G2 with most simulator
+       settings, and the deck in use had been found by trial.
+     - major
+     - See the design notes, section 5, for the cause found and the fix.
+     - Bench top at every corner, with the extracted first integrator, and
+       at the two top-bench crossings.
+   * - V4
+     - A trim bench that sweeps only olats_bias and olats_fe cannot see the
+       C_V to C_DELTA mismatch, the opamp offsets, the switch charge
+       injection or the charge lost a reset.
+     - major
+     - Bench trim runs olats_int1 with its real front end, bias and control
+       in each decision at -40, 27 and 85 C for every mismatch sample, and
+       balances the charges it integrates.
+     - Row trim_error_two_point (bench trim, 20 samples at each corner).
+   * - V5
+     - The opamp-half port named inp carried the hold signal, and ibp was
+       unused.
+     - minor
+     - olats_ota has the ports vdd, vss, sum, hold, out and vbp. ibp is gone
+       from both integrators.
+     - Read in the netlists.
+   * - V6
+     - C_V (6.3 um square) and C_DELTA (19.45 um square) were not whole
+       numbers of one unit, so no common-centroid array could hold them.
+     - minor
+     - C_V is one unit cap_cmim of 6.3 um square and C_DELTA seven, in one
+       common-centroid array with a dummy ring.
+     - LVS of the drawn olats_int1.
+   * - V7
+     - At alpha 9.5 the curvature of VBE + alpha dVBE alone used 1.36 C of
+       the 2 C two-point limit before any mismatch.
+     - major
+     - alpha is 7, which leaves 0.12 C in the same sweep.
+     - make alpha (design notes, section 7) and row trim_error_two_point.
+
+4. Review of the power-down change
+==================================
+
+The change of V1, the capacitor ratio of V6 and V7 and the drawn first
+integrator were given to one reviewer who had no part in them, with only the
+specification and the changed plan. The table below gives the cases found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 37 8 28 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The enable rises only on a falling clk edge, so a wake bench with clk
+       stopped high never reaches phase 1. The macro rests in phase 2 with
+       dq = 0 (A at eight units, B at one), and a bench that expects the
+       phase-1 state misses by about 42 mV at ss_cold.
+     - minor
+     - Bench wake takes its final values from its own run in the rest state
+       and holds clk stopped, so phase 1 never begins.
+     - Row wake_time (bench wake).
+   * - P2
+     - The plan gave a reading as wake plus a holdoff of 8 cycles plus the
+       conversion. The smallest holdoff is 14 cycles and the wake falls
+       inside it, and the plan did not say what holdoff settings below 14
+       do.
+     - minor
+     - The reading time is the release synchronisation, the holdoff and
+       1024 cycles. Settings below 14 are taken as 14.
+     - Pending with olats_decim and its bench (olats_decim_wake_reset).
+   * - P3
+     - olats_ota and olats_lsh carried the estimated wire loads. Removing
+       them for the LVS of the drawn first integrator would leave olats_int2
+       without wire loads.
+     - minor
+     - The shared cells carry no wire loads, and olats_int2 adds its own one
+       level up.
+     - LVS of olats_int1, and bench int2_ac on the netlist with the loads.
+   * - P4
+     - Unbalanced coupling from an emitter net to a summing node moves the
+       effective alpha by about 0.13 a femtofarad, which moves the density
+       by 4.3e-3 a femtofarad at tt. The model would keep alpha at 7.
+     - minor
+     - The summing nodes are drawn symmetrically to a and b. The trim bench
+       takes the charge of each decision from the extracted first
+       integrator, and the model will take its charges the same way.
+     - Bench trim (extracted olats_int1); row model_agreement, pending with
+       the model.
