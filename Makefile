@@ -6,7 +6,7 @@ CONFIG  := signoff/olats.toml
 CORNER  ?= tt
 BENCHES := top int1_ac int2_ac wake startup pd fe_tran cmp ctrl
 
-.PHONY: deps sim test signoff bench corners clean
+.PHONY: deps sim test signoff bench corners alpha typical-gain clean
 
 # Python packages of the measurement code
 deps:
@@ -32,6 +32,18 @@ bench: deps
 corners:
 	for bench in $(BENCHES); do for corner in tt ss_cold ff_hot; do \
 	  signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; done; done
+
+# front-end residual against alpha at the three corners, no mismatch
+alpha: deps
+	signoff sim $(CONFIG) alpha --corner tt,ss_cold,ff_hot
+
+# Typical gain of the one-point trim (olats/typical.py) from bench trim at
+# tt without mismatch. The bench fails while olats/typical.py is missing, but
+# it writes trim.json first, so the generator can still read it.
+TRIM_TT := build/signoff/olats.sim.trim/spec/trim/tt
+typical-gain: deps
+	-signoff sim $(CONFIG) trim --corner tt --samples 0
+	python3 -m olats.typical_gain $(TRIM_TT)
 
 clean:
 	rm -rf build

@@ -15,7 +15,7 @@ class MeasureError(Exception):
 # Waveform files
 # ----------------------------------------------------------------------------
 
-def read_wrdata(path):
+def read_wrdata(path, scale="time"):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames, by lower-case name."""
     try:
         with open(path) as handle:
@@ -34,9 +34,9 @@ def read_wrdata(path):
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path} holds nan or inf")
     columns = {name.lower(): data[:, index] for index, name in enumerate(names)}
-    time = columns.get("time")
-    if time is None or np.any(np.diff(time) <= 0):
-        raise MeasureError(f"{path} has no rising time column")
+    rising = columns.get(scale)
+    if rising is None or np.any(np.diff(rising) <= 0):
+        raise MeasureError(f"{path} has no rising {scale} column")
     return columns
 
 

@@ -57,3 +57,16 @@ def sampling_capacitors(text, cell="olats_int1"):
             if (kind, node) not in totals:
                 raise MeasureError(f"{cell} has no {kind} on node {node}")
     return totals
+
+
+def integrating_capacitors(text, cell="olats_int1", outputs=("y1p", "y1n")):
+    """Integrating capacitor on each output of the first integrator."""
+    totals = {}
+    for _, nodes, model, values in subcircuit(text, cell):
+        if model == "cap_cmim" and nodes[0] in outputs:
+            value = cmim_farads(number(values.get("w", "0")) * 1e6, number(values.get("l", "0")) * 1e6)
+            totals[nodes[0]] = totals.get(nodes[0], 0.0) + value
+    for output in outputs:
+        if output not in totals:
+            raise MeasureError(f"{cell} has no integrating capacitor on {output}")
+    return totals

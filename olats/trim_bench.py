@@ -1,0 +1,248 @@
+# ----------------------------------------------------------------------------
+# trim_bench.py    Trim bench: front-end sweep, integrator runs, trim
+# ----------------------------------------------------------------------------
+
+import json
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import trim
+from .measure import MeasureError, bits, column, read_wrdata, sample
+from .netlist import integrating_capacitors, sampling_capacitors
+
+SWEEP_DECK = "benches/trim_sweep.sp"
+INTEGRATOR_DECK = "benches/trim_int.sp"
+SHARED_CELLS = ("olats_ota.spice", "olats_lsh.spice")
+
+SWEEP_STEP = 5.0
+RUN_TEMPS = (-40.0, 27.0, 85.0)
+
+# Integrator runs
+# Cycle 0 starts at the first rising clk edge, and pd_n is released 50 ns
+# later. Cycles 0 and 1 are the wake, since the bias is still starting in
+# cycle 1. The decisions repeat a pattern of density 3/8, near the middle of
+# the range, so that the first integrator stays in its working range, and
+# the counted cycles hold decision 0 after either decision.
+PERIOD = 976.5625e-9
+PATTERN = (1, 0, 0, 1, 0, 1, 0, 0)
+WAKE_CYCLES = 2
+COUNTED_CYCLES = 3
+EDGE_DELAY = 1e-9
+EDGE = 0.3e-9
+GUARD = 2e-9
+
+# Same draw in both decks
+# The sweep and the integrator runs are separate decks, and the front end
+# must be the same mismatch sample in both. VBE at 27 C must agree within
+# the front-end settling error.
+SAME_DRAW_UV = 50.0
+
+FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b(?!\s*=)|timestep too small|simulation\(s\) aborted|"
+                     r"no such command|unable to open|undefined parameter|too (few|many) parameters|can't find")
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+def decision(cycle):
+    return 0 if cycle == 0 else PATTERN[(cycle - 1) % len(PATTERN)]
+
+
+def decision_wave(cycles, level="{vddd}"):
+    """PWL points of d: each change 1 ns after the rising clk edge that opens its cycle."""
+    points = ["0 0"]
+    for cycle in range(1, cycles):
+        before, after = decision(cycle - 1), decision(cycle)
+        if before != after:
+            start = cycle * PERIOD + EDGE_DELAY
+            points.append(f"{start:.6e} {'0' if before == 0 else level}")
+            points.append(f"{start + EDGE:.6e} {'0' if after == 0 else level}")
+    return " ".join(points)
+
+
+def fill(template, values):
+    text = Path(template).read_text()
+    for name, value in values.items():
+        marker = f"@{name}@"
+        if marker not in text:
+            raise MeasureError(f"{template} has no {marker}")
+        text = text.replace(marker, str(value))
+    if left := re.findall(r"@[A-Z]+@", text):
+        raise MeasureError(f"{template} leaves {', '.join(left)} unfilled")
+    return text
+
+
+def simulate(folder, name, text):
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(text)
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    found = FAILURE.search(log.read_text(errors="replace"))
+    if done.returncode != 0 or found:
+        reason = found[0].strip() if found else f"exit code {done.returncode}"
+        raise MeasureError(f"ngspice failed in {name}: {reason}; see {log}")
+
+
+# ----------------------------------------------------------------------------
+# Integrator runs
+# ----------------------------------------------------------------------------
+
+def cycle_charges(columns, ratios, cycles):
+    """Decision, measured charge and ideal charge of each counted cycle."""
+    time = column(columns, "time")
+    swing = float(np.max(column(columns, "v(clk)")))
+    ends_one = np.array([(cycle + 0.5) * PERIOD - GUARD for cycle in cycles])
+    ends_two = np.array([(cycle + 1) * PERIOD - GUARD for cycle in cycles])
+    middles = np.array([(cycle + 0.75) * PERIOD for cycle in cycles])
+
+    # decisions as the register holds them
+    held = bits(time, column(columns, "v(dq)"), middles, 0.3 * swing, 0.7 * swing)
+    wanted = np.array([decision(cycle) for cycle in cycles])
+    if np.any(held != wanted):
+        raise MeasureError(f"the register holds {list(held)}, not the decisions {list(wanted)}")
+
+    # output steps, phase-2 end against the one before
+    difference = column(columns, "v(y1p)") - column(columns, "v(y1n)")
+    before = sample(time, difference, ends_two - PERIOD)
+    after = sample(time, difference, ends_two)
+    measured = -(after - before)
+
+    # emitter steps of the same cycle
+    step_a = sample(time, column(columns, "v(a)"), ends_two) - sample(time, column(columns, "v(a)"), ends_one)
+    step_b = sample(time, column(columns, "v(b)"), ends_two) - sample(time, column(columns, "v(b)"), ends_one)
+    ideal = np.array([trim.ideal_step(ratios, choice, a, b) for choice, a, b in zip(wanted, step_a, step_b)])
+
+    # VBE of A at eight units, for the same-draw check
+    vbe_a = float(np.mean(sample(time, column(columns, "v(a)"), ends_two)))
+    return wanted, measured, ideal, vbe_a
+
+
+def ratios_of(text):
+    """Each sampling capacitor over the integrating capacitor, from nominal sizes."""
+    sampling = sampling_capacitors(text)
+    integrating = integrating_capacitors(text)
+    c_i1 = 0.5 * (integrating["y1p"] + integrating["y1n"])
+    return {key: value / c_i1 for key, value in sampling.items()}
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+
+def link_shared_cells(folder, root):
+    """The integrator netlists include their opamp and level shifter by bare file name."""
+    for name in SHARED_CELLS:
+        link = folder / name
+        if not link.exists():
+            link.symlink_to(root / "cells" / name)
+
+
+def front_end_sweep(folder, header, netlist, root, step=SWEEP_STEP):
+    simulate(folder, "trim_sweep", fill(root / SWEEP_DECK, {"HEADER": header, "NETLIST": netlist, "STEP": step}))
+    return read_sweep(folder)
+
+
+def read_sweep(folder):
+    states, scales = [], []
+    for state in (0, 1):
+        columns = read_wrdata(folder / f"sweep_state{state}.dat", scale="temp-sweep")
+        states.append((column(columns, "v(a)"), column(columns, "v(b)")))
+        scales.append(column(columns, "temp-sweep"))
+    if not np.array_equal(*scales):
+        raise MeasureError("the two front-end sweeps differ in temperature")
+    return trim.front_end(scales[0], *states)
+
+
+def run(folder, header, netlist, root):
+    link_shared_cells(folder, root)
+    ratios = ratios_of(Path(netlist).read_text())
+    sweep = front_end_sweep(folder, header, netlist, root)
+
+    # integrator runs
+    cycles = list(range(WAKE_CYCLES, WAKE_CYCLES + COUNTED_CYCLES))
+    total = WAKE_CYCLES + COUNTED_CYCLES
+    errors = {1: [], 0: []}
+    same_draw = None
+    for temp in RUN_TEMPS:
+        name = f"trim_int_{temp:+.0f}".replace("+", "p").replace("-", "m")
+        simulate(folder, name, fill(root / INTEGRATOR_DECK, {
+            "HEADER": header, "NETLIST": netlist, "TEMP": f"{temp:g}",
+            "DECISIONS": decision_wave(total), "TSTOP": f"{total * PERIOD + 5e-9:.6e}"}))
+        (folder / "trim_int.dat").rename(folder / f"{name}.dat")
+        wanted, measured, ideal, vbe_a = cycle_charges(read_wrdata(folder / f"{name}.dat"), ratios, cycles)
+        found = trim.error_charges(wanted, measured, ideal)
+        for choice in (1, 0):
+            errors[choice].append(found[choice])
+        if temp == 27.0:
+            same_draw = abs(vbe_a - float(np.interp(27.0, sweep["temp"], sweep["vbe_a"]))) * 1e6
+
+    if same_draw is None or same_draw > SAME_DRAW_UV:
+        raise MeasureError(f"VBE of A at 27 C differs by {same_draw:.1f} uV between the sweep and the integrator run")
+
+    # balance over the sweep
+    ideal_one, ideal_zero = trim.ideal_charges(ratios, sweep)
+    q1 = ideal_one + trim.spread_errors(sweep["temp"], RUN_TEMPS, errors[1])
+    q0 = ideal_zero + trim.spread_errors(sweep["temp"], RUN_TEMPS, errors[0])
+    mu = trim.density(q1, q0)
+
+    # trims
+    gain, offset = trim.two_point(sweep["temp"], mu, trim.TRIM_TWO_POINT)
+    two_point, two_point_at = trim.worst_error(sweep["temp"], mu, gain, offset)
+    room = int(np.argmin(np.abs(sweep["temp"] - 27.0)))
+    figures = {
+        "error_two_point_c": two_point,
+        "worst_two_point_at_c": two_point_at,
+        "mu_cold": float(mu[0]),
+        "mu_hot": float(mu[-1]),
+        "alpha_eff": float((-q0[room] / (sweep["dvbe_a"][room] + sweep["dvbe_b"][room]))
+                           / (q1[room] / (sweep["vbe_a"][room] + sweep["vbe_b"][room]))),
+        "gain_c": gain,
+        "same_draw_uv": same_draw,
+    }
+    for index, temp in enumerate(RUN_TEMPS):
+        label = {-40.0: "cold", 27.0: "room", 85.0: "hot"}[temp]
+        at = int(np.argmin(np.abs(sweep["temp"] - temp)))
+        figures[f"error_one_{label}_ppm"] = errors[1][index] / ideal_one[at] * 1e6
+        figures[f"error_zero_{label}_ppm"] = errors[0][index] / ideal_zero[at] * 1e6
+    record = {"temp": sweep["temp"].tolist(), "mu": mu.tolist(), "gain_c": gain,
+              "corner": os.environ.get("SIGNOFF_CORNER", ""), "seed": os.environ.get("SIGNOFF_SEED", "")}
+    (folder / "trim.json").write_text(json.dumps(record, indent=1) + "\n")
+
+    # one-point trim with the typical gain
+    # The gain is imported only after trim.json is written, so that a first
+    # run at tt can make olats/typical.py (make typical-gain).
+    from .typical import GAIN_C
+    one_gain, one_offset = trim.one_point(sweep["temp"], mu, trim.TRIM_ONE_POINT, GAIN_C)
+    figures["error_one_point_c"], figures["worst_one_point_at_c"] = trim.worst_error(sweep["temp"], mu, one_gain, one_offset)
+    return figures
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    except KeyError as missing:
+        print(f"Error: trim_bench: {missing} is not set; run it through signoff")
+        return 1
+    try:
+        figures = run(folder, header, netlist, Path.cwd())
+    except (MeasureError, OSError, ImportError) as error:
+        print(f"Error: trim_bench: {error}")
+        return 1
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_s"] = used.ru_utime + used.ru_stime
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
