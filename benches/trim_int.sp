@@ -83,10 +83,11 @@ xwgb   gb     0 cparasitic c=3f
 * ----------------------------------------------------------------------------
 * Transient
 * ----------------------------------------------------------------------------
-* The simulator settings are those of bench top, whose transient completes
-* at a grounded npn13G2 at every corner with them (design notes, 5.2).
+* The simulator settings are those of bench top (design notes, 5.2). A run
+* that stops with 'timestep too small' at an npn13G2 is repeated with the
+* next tolerance that olats.trim_bench fills in below.
 
-.options vntol=1e-5 rshunt=1e12
+.options vntol=1e-5 rshunt=1e12 @OPTIONS@
 .tran 10n @TSTOP@
 .control
 save v(clk) v(dq) v(a) v(b) v(y1p) v(y1n)

@@ -43,6 +43,15 @@ GUARD = 2e-9
 # the front-end settling error.
 SAME_DRAW_UV = 50.0
 
+# Tolerances of the integrator runs
+# A transient can stop with 'timestep too small' at an npn13G2 diode near a
+# phase edge. A change of the print step leaves the stop where it is, but a
+# change of reltol or trtol moves it. Such a run is repeated with the next
+# tolerance, and the bench prints how many were repeated. On a run that
+# completes with all three, the charges per cycle agree within 20 ppm.
+TOLERANCES = ("", "reltol=8e-5", "trtol=10")
+STALL = re.compile(r"(?im)timestep too small.*npn13g2")
+
 FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b(?!\s*=)|timestep too small|simulation\(s\) aborted|"
                      r"no such command|unable to open|undefined parameter|too (few|many) parameters|can't find")
 
@@ -79,16 +88,34 @@ def fill(template, values):
     return text
 
 
+class Stalled(MeasureError):
+    pass
+
+
 def simulate(folder, name, text):
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(text)
     with open(log, "w") as handle:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    found = FAILURE.search(log.read_text(errors="replace"))
+    written = log.read_text(errors="replace")
+    found = FAILURE.search(written)
     if done.returncode != 0 or found:
         reason = found[0].strip() if found else f"exit code {done.returncode}"
-        raise MeasureError(f"ngspice failed in {name}: {reason}; see {log}")
+        kind = Stalled if STALL.search(written) else MeasureError
+        raise kind(f"ngspice failed in {name}: {reason}; see {log}")
+
+
+def integrator_run(folder, name, values, root):
+    """One integrator run, repeated with the next tolerance after a stall. Returns the repeats."""
+    for repeats, options in enumerate(TOLERANCES):
+        try:
+            simulate(folder, name, fill(root / INTEGRATOR_DECK, values | {"OPTIONS": options}))
+            return repeats
+        except Stalled as stall:
+            if repeats == len(TOLERANCES) - 1:
+                raise MeasureError(f"{stall} (with every tolerance)") from None
+            (folder / f"{name}.log").rename(folder / f"{name}.stalled{repeats}.log")
 
 
 # ----------------------------------------------------------------------------
@@ -171,11 +198,12 @@ def run(folder, header, netlist, root):
     total = WAKE_CYCLES + COUNTED_CYCLES
     errors = {1: [], 0: []}
     same_draw = None
+    repeats = 0
     for temp in RUN_TEMPS:
         name = f"trim_int_{temp:+.0f}".replace("+", "p").replace("-", "m")
-        simulate(folder, name, fill(root / INTEGRATOR_DECK, {
+        repeats += integrator_run(folder, name, {
             "HEADER": header, "NETLIST": netlist, "TEMP": f"{temp:g}",
-            "DECISIONS": decision_wave(total), "TSTOP": f"{total * PERIOD + 5e-9:.6e}"}))
+            "DECISIONS": decision_wave(total), "TSTOP": f"{total * PERIOD - 1e-9:.6e}"}, root)
         (folder / "trim_int.dat").rename(folder / f"{name}.dat")
         wanted, measured, ideal, vbe_a = cycle_charges(read_wrdata(folder / f"{name}.dat"), ratios, cycles)
         found = trim.error_charges(wanted, measured, ideal)
@@ -206,6 +234,7 @@ def run(folder, header, netlist, root):
                            / (q1[room] / (sweep["vbe_a"][room] + sweep["vbe_b"][room]))),
         "gain_c": gain,
         "same_draw_uv": same_draw,
+        "repeats": repeats,
     }
     for index, temp in enumerate(RUN_TEMPS):
         label = {-40.0: "cold", 27.0: "room", 85.0: "hot"}[temp]
