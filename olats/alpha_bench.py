@@ -15,7 +15,7 @@ from .trim_bench import front_end_sweep, link_shared_cells
 
 ALPHAS = (6.0, 6.5, 7.0, 7.5, 8.0, 9.5)
 WHOLE = (5.0, 6.0, 7.0, 8.0, 9.0, 10.0)
-RANGE_ENDS = (trim.LOW, trim.HIGH)
+ROOM_HOT = (25.0, 85.0)
 BOLTZMANN_OVER_Q = 1.380649e-23 / 1.602176634e-19
 
 
@@ -30,8 +30,8 @@ def figures(sweep):
     values = {}
     for alpha in sorted({*ALPHAS, *WHOLE}):
         label = f"{alpha:g}".replace(".", "p")
-        values[f"ends_alpha_{label}_c"] = residual(sweep, alpha, RANGE_ENDS)
         values[f"trim_alpha_{label}_c"] = residual(sweep, alpha, trim.TRIM_TWO_POINT)
+        values[f"room_hot_alpha_{label}_c"] = residual(sweep, alpha, ROOM_HOT)
 
     # dVBE above (kT/q) ln 8, transistor A
     kelvin = sweep["temp"] + 273.15

@@ -10,14 +10,14 @@ LOW, HIGH = -40.0, 85.0
 LEAST_POINTS = 11
 
 # Trim temperatures
-# The one-point trim and the first point of the two-point trim are taken at
-# 25 C, the room insertion of a tester, which needs no chamber. The second
-# point is 85 C, the upper end of the range and the usual hot-chuck
-# insertion. A cold insertion is avoided, since it costs a dry chamber and a
-# longer soak. The residual then grows toward -40 C, which the trim rows
-# include. Both must be points of the sweep, so that no interpolation enters
-# the trim.
-TRIM_TWO_POINT = (25.0, 85.0)
+# The two-point trim is taken at the ends of the range, -40 C and 85 C, so
+# that no temperature of the range is read by extrapolation. The charge lost
+# per reset grows steeply toward 85 C, and a trim at 25 C and 85 C carried
+# its slope down to -40 C (design notes, section 7). The one-point trim is
+# taken at 25 C, the room insertion of a tester, which needs no chamber.
+# Both must be points of the sweep, so that no interpolation enters the
+# trim.
+TRIM_TWO_POINT = (-40.0, 85.0)
 TRIM_ONE_POINT = 25.0
 
 # A measured charge that is off its ideal by more than this share is a

@@ -5,4 +5,4 @@
 # bench trim, corner tt, schematic, no mismatch.
 # The one-point trim holds this gain and sets the offset alone.
 
-GAIN_C = 844.5149
+GAIN_C = 844.8015
