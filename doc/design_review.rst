@@ -86,8 +86,9 @@ covers it.
      - Minimum-size summing-node switches. The trim bench measures the charge
        loss of olats_int1 a reset for each mismatch sample and feeds it to the
        model. C_V, C_DELTA and C_I1 are doubled if the trim row misses.
-     - Not yet built. The trim bench and the model come with the trim and
-       model work (row trim_error_two_point, pending).
+     - Row trim_error_two_point (bench trim, error charges of olats_int1 at
+       -40, 27 and 85 C for each mismatch sample). The loss per reset
+       dominates at ff_hot (design notes, section 7.4.5).
    * - R7
      - A reading takes the wake time, the holdoff and 1024 cycles, about
        1.01 ms, not 1 ms.

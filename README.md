@@ -57,7 +57,8 @@ signoff/pending with its reason.
 | bias_startup | at most 5 us | 2.26 us | ss_cold | met |
 | powerdown_current | at most 1 uA | 0.020 uA | ff_hot | met |
 | model_agreement | at most 0.02 | none | | open, no Python model yet |
-| trim_error_two_point | at most 2 C | none | | open, no trim bench yet |
+| trim_error_two_point | at most 2 C | 1.08 C | ff_hot | met at the samples run (section 3) |
+| trim_error_one_point (stretch) | at most 3 C | 3.41 C | ff_hot | missed at one sample (section 3) |
 | resolution | at most 0.1 C rms | none | | open, no noise estimate yet |
 | logic_bench, flow_route, flow_slack_slow, flow_slack_fast | as specified | none | | open, no decimator yet |
 
@@ -96,7 +97,30 @@ review, section 1) and the cases of the second plan review (section 2):
 | control_decode_table (errors) | 0 | 0 | every corner |
 | frontend_phase_glitch | 0 ns | 0 ns | every corner |
 
-## 3. Use
+## 3. Trim
+
+A reading is T = G·μ + T0. The two-point trim sets G and T0 at -40 C and
+85 C, the ends of the range, so that no temperature is read by
+extrapolation. The one-point trim sets T0 alone at 25 C, the room insertion
+of a tester, with the typical gain G = 844.80 C (olats/typical.py, made by
+`make typical-gain` from bench trim at tt without mismatch).
+
+Bench trim finds μ(T) of one mismatch sample from a front-end temperature
+sweep and from olats_int1 runs at -40, 27 and 85 C (OLATS design notes,
+section 7). It gave these worst errors over the samples run (`signoff sim`,
+schematic, seeds 1 to N):
+
+| Corner | Samples | Two-point error | One-point error | CPU time a run |
+|---|---|---|---|---|
+| tt | 10 | 0.13 C | 1.88 C | 61 to 84 s |
+| ss_cold | 6 | 0.11 C | 1.81 C | 66 to 84 s |
+| ff_hot | 6 | 1.08 C | 3.41 C | 54 to 66 s |
+
+The tt and ss_cold figures were computed from the μ(T) of runs made while
+the two-point trim was still at 25 C and 85 C. No corner has been run with
+all 20 samples of the rows yet.
+
+## 4. Use
 
 Two commands set up and check a fresh machine from the project's root:
 
@@ -109,21 +133,23 @@ Both install the Python packages of requirements.txt (numpy, scipy and
 pytest) with pip first. `make sim` also needs the `signoff` command, which
 this project does not contain, and ngspice with the IHP SG13G2 kit under
 $PDK_ROOT. Other
-targets: `make signoff` runs every row at every corner, and
-`make bench BENCH=int1_ac CORNER=ss_cold` runs one bench at one corner.
+targets: `make signoff` runs every row at every corner,
+`make bench BENCH=int1_ac CORNER=ss_cold` runs one bench at one corner,
+`make alpha` prints the front-end trim residual against α at the three
+corners, and `make typical-gain` makes olats/typical.py again.
 
 signoff holds each figure to the specification's limits. Its last line is
 the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that every failure is on the pending list, signoff/pending,
 which CI prints.
 
-## 4. Layout of the project
+## 5. Layout of the project
 
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, olats_mod on top |
 | benches/ | ngspice decks, one a specification row group |
-| olats/ | measurement code of the top bench (density, charge balance, power) |
+| olats/ | measurement code of the benches (density, charge balance, power), trim fit and the typical trim gain |
 | signoff/ | the locked limits, the project's benches and rows, the pending list |
 | tests/ | pytest cases of the measurement code |
 | doc/ | design review, design notes, decimator description |
