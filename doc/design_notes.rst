@@ -376,13 +376,13 @@ of the row). No corner has been run with all 20 samples of the row yet.
      - 0.13 C
      - 1.88 C
      - 819 to 869 C
-     - 61 to 84 s
+     - 53 to 79 s
    * - ss_cold
      - 6
      - 0.11 C
      - 1.81 C
-     - 822 to 869 C
-     - 66 to 84 s
+     - 824 to 869 C
+     - 53 to 67 s
    * - ff_hot
      - 6
      - 1.08 C
@@ -390,12 +390,14 @@ of the row). No corner has been run with all 20 samples of the row yet.
      - 807 to 867 C
      - 54 to 66 s
 
-The tt and ss_cold samples were run while the two-point trim was still taken
-at 25 C and 85 C. Their two-point and one-point figures were computed again
-from the μ(T) that those runs wrote (trim.json), which the trim temperatures
-do not change. The ff_hot row is a run of the present bench. The CPU time
-includes every ngspice run of a sample and depends on the load of the
-machine. The first four tt samples alone on the machine took 51 to 55 s.
+The ten tt samples were run while the two-point trim was still taken at
+25 C and 85 C, and their figures were computed again from the μ(T) that the
+runs wrote (trim.json), which the trim temperatures do not change. Samples 1
+to 6 at tt, and the ss_cold and ff_hot rows, are runs of the present bench,
+and they gave the same figures. The CPU time includes every ngspice run of a
+sample, with two samples run side by side, and the repeats of 7.4.3. It
+depends on the load of the machine: a sample without a repeat took 53 to
+62 s.
 
 The one-point trim misses its stretch limit at ff_hot sample 4, whose gain
 is 4.5 % below the typical one. The gain spread of the samples is about

@@ -28,7 +28,9 @@ RUN_TEMPS = (-40.0, 27.0, 85.0)
 # later. Cycles 0 and 1 are the wake, since the bias is still starting in
 # cycle 1. The decisions repeat a pattern of density 3/8, near the middle of
 # the range, so that the first integrator stays in its working range, and
-# the counted cycles hold decision 0 after either decision.
+# the counted cycles hold decision 0 after either decision. The integrator
+# outputs are still rising toward mid-supply in the counted cycles (design
+# notes, section 7.4.4).
 PERIOD = 976.5625e-9
 PATTERN = (1, 0, 0, 1, 0, 1, 0, 0)
 WAKE_CYCLES = 2

@@ -112,13 +112,13 @@ schematic, seeds 1 to N):
 
 | Corner | Samples | Two-point error | One-point error | CPU time a run |
 |---|---|---|---|---|
-| tt | 10 | 0.13 C | 1.88 C | 61 to 84 s |
-| ss_cold | 6 | 0.11 C | 1.81 C | 66 to 84 s |
+| tt | 10 | 0.13 C | 1.88 C | 53 to 79 s |
+| ss_cold | 6 | 0.11 C | 1.81 C | 53 to 67 s |
 | ff_hot | 6 | 1.08 C | 3.41 C | 54 to 66 s |
 
-The tt and ss_cold figures were computed from the μ(T) of runs made while
-the two-point trim was still at 25 C and 85 C. No corner has been run with
-all 20 samples of the rows yet.
+Samples 7 to 10 at tt were computed from the μ(T) of runs made while the
+two-point trim was still at 25 C and 85 C. No corner has been run with all
+20 samples of the rows yet.
 
 ## 4. Use
 
