@@ -400,8 +400,8 @@ depends on the load of the machine: a sample without a repeat took 53 to
 62 s.
 
 The one-point trim misses its stretch limit at ff_hot sample 4, whose gain
-is 4.5 % below the typical one. The gain spread of the samples is about
-±3.5 %, mostly from the opamp offsets (7.3).
+is 4.5 % below the typical one. The gains of the samples lie 4.5 % below
+to 2.9 % above the typical one, mostly because of the opamp offsets (7.3).
 
 7.3 Error terms
 ---------------
@@ -411,7 +411,7 @@ for decision 1 and -0.19 % to -0.44 % for decision 0 (bench trim, tt), about
 what a 56 dB opamp gain leaves. With mismatch the decision-0 error charge
 spreads by up to ±9.6 % at -40 C and ±5 % at 85 C, and the decision-1 charge
 by up to ±2 % (ff_hot, six samples). The decision-0 spread falls as ΔVBE
-rises, as an offset voltage of about 7 mV between the opamp halves would
+rises, as an offset voltage of 7 to 8 mV between the opamp halves would
 make it. Such an offset adds a constant to ΔVBE and is removed by the
 two-point trim, but it sets the gain spread that the one-point trim leaves.
 
@@ -572,8 +572,8 @@ brackets, at 25 C and 85 C.
      - 1.38 C (2.93 C)
      - 1.35 C (2.87 C)
 
-α = 7 is the best whole number at every corner. 5, 9 and 10 give 1.55 to
-1.63 C at the range ends. ΔVBE of node A lies 1.2 to 1.3 % above
+α = 7 is the best whole number at every corner. 6 and 8 give 0.50 to
+0.83 C at the range ends, and 5, 9 and 10 give more than 1 C. ΔVBE of node A lies 1.2 to 1.3 % above
 (kT/q) ln 8 at -40 C and 3.4 % above at 85 C. At tt the bench trim measures
 alpha_eff = 6.99 without mismatch and 6.46 to 7.63 over the samples, where
 the opamp offsets enter as a change of the decision-0 charge.
