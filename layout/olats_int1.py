@@ -6,7 +6,8 @@
 import pya
 
 GRID       = 0.005
-PITCH      = 0.6     # track pitch in every channel
+PITCH      = 1.2     # track pitch, a vss shield between neighbours
+ARRAY_PITCH = 0.6    # bottom-plate tracks inside the array, no shields
 PAD        = 0.3     # via pad, Metal4 excepted (0.4 for its area rule)
 WIRE       = 0.2     # Metal2 to Metal4 wires
 DEVICE_GAP = 1.0
@@ -240,7 +241,7 @@ def unit_array(x0, y0):
             pin(bottom_net, x + UNIT / 2, (y - 0.6, y + UNIT + 0.6), "m5", ("array", r))
             strap = x + 1.15 if top_net == "a" else x + UNIT - 1.15
             square("TopVia2", strap, y + UNIT / 2, 0.9)
-        open_channel(("array", r), y0 + r * PY - 1.2, -PITCH)
+        open_channel(("array", r), y0 + r * PY - 1.2, -ARRAY_PITCH)
 
     # dummy ring, both plates on vss
     last = len(grid) - 1
@@ -384,27 +385,64 @@ for name, caps in (("small_caps", small_caps), ("integrating_caps", integrating_
 PORTS = ["vdd", "vss", "y1p", "y1n", "o1p", "o1n", "vbp", "p1", "p1_n", "p2",
          "p2_n", "r1_n", "s1d", "s1v", "g1d", "g1v", "sump", "sumn", "hold"]
 
+def via3(x, y):
+    square("Metal3", x, y, PAD)
+    square("Via3", x, y, 0.19)
+    square("Metal4", x, y, PAD)
+
+
+# vss is routed last, so that its spine is the outermost and its tracks cross
+# every other spine
+order = [net for net in pins if net != "vss"] + ["vss"]
 spine_x = -1.5
-for net, net_pins in pins.items():
+spines, ends = [], {}
+for net in order:
     tracks = {}
-    for x, y, kind, channel in net_pins:
+    for x, y, kind, channel in pins[net]:
         lane = channels[channel]
         track = lane["base"] + lane["step"] * lane["nets"].index(net)
         tracks.setdefault(track, []).append(x)
+        ends[channel] = max(ends.get(channel, x), x)
         branch(x, y, kind, track)
-    left = spine_x if len(tracks) > 1 else None
+    left = spine_x if len(tracks) > 1 or net == "vss" else None
     for track, xs in tracks.items():
         x0 = min(xs) if left is None else left
         box("Metal3", x0 - 0.1, track - WIRE / 2, max(xs) + 0.1, track + WIRE / 2)
         if left is not None:
-            square("Metal3", left, track, PAD)
-            square("Via3", left, track, 0.19)
-            square("Metal4", left, track, PAD)
+            via3(left, track)
     if left is not None:
         box("Metal4", left - WIRE / 2, min(tracks), left + WIRE / 2, max(tracks))
+        spines.append(left)
         spine_x -= PITCH
     if net in PORTS:
         track = min(tracks)
         label("Metal3.text", net, min(tracks[track]), track)
+
+# ----------------------------------------------------------------------------
+# Shields
+# ----------------------------------------------------------------------------
+# Every Metal3 track of a row channel has a vss line on either side, and every
+# Metal4 spine a vss spine, so that no two signal wires run side by side. The
+# array channels carry bottom plates alone and stay unshielded.
+
+vss_x = spines[-1]
+vss_tracks = [lane["base"] + lane["step"] * lane["nets"].index("vss")
+              for channel, lane in channels.items() if "vss" in lane["nets"]]
+lines = []
+for channel, lane in channels.items():
+    if channel[0] == "array" or channel not in ends:
+        continue
+    for k in range(-1, len(lane["nets"])):
+        track = lane["base"] + lane["step"] * (k + 0.5)
+        lines.append(track)
+        box("Metal3", vss_x - 0.1, track - WIRE / 2, ends[channel] + 1.0, track + WIRE / 2)
+        via3(vss_x, track)
+low = min(lines + vss_tracks) - 0.2
+high = max(lines + vss_tracks) + 0.2
+box("Metal4", vss_x - WIRE / 2, low, vss_x + WIRE / 2, high)
+for x in [x + PITCH / 2 for x in spines[:-1]]:
+    box("Metal4", x - WIRE / 2, low, x + WIRE / 2, high)
+    for track in lines:
+        via3(x, track)
 
 layout.write(out)
