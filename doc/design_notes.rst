@@ -273,7 +273,8 @@ grounded diode, so neither is used.
 layout/olats_int1.py places the kit's PCells in rows and draws every net on
 its own Metal3 track in the channel above or below each row, with Metal2
 drops to the pins and a Metal4 spine left of the rows where a net spans
-more than one channel. The sampling capacitors are a 4 x 4 array of
+more than one channel. A vss line runs beside every track and a vss spine
+beside every spine (8.7). The sampling capacitors are a 4 x 4 array of
 6.3 um units inside a ring of dummies. Node a takes the squares of one
 colour of a checkerboard and node b the other, and the two C_V units sit
 beside the centre, so node b is the mirror image of node a. Their top plates
@@ -326,9 +327,11 @@ whenever 12 um of devices have been placed since the last one.
 8.6 Area, wiring and loop gain
 ------------------------------
 
-The figures below are from `signoff run signoff/olats_int1.toml`, which
-ended SIGNOFF PASS with DRC, LVS, extraction, the row int1_dc_gain_drawn at
-every corner and the planted cross-wired input pair (caught by LVS).
+The figures below are from `signoff run signoff/olats_int1.toml` on the
+shielded layout of 8.7, which ended SIGNOFF PASS with DRC, LVS, extraction,
+the row int1_dc_gain_drawn at every corner and the planted cross-wired input
+pair (caught by LVS). The capacitance totals are sums over the Cw lines of
+build/extracted/olats_int1.spice.
 
 .. list-table::
    :header-rows: 1
@@ -337,19 +340,21 @@ every corner and the planted cross-wired input pair (caught by LVS).
    * - Figure
      - Value
    * - Area (olats_int1.area_um2)
-     - 42,411 um²
-   * - Wiring capacitance, all nets (olats_int1.wiring_fF)
-     - 1,148 fF
+     - 59,388 um²
+   * - Block size
+     - 184 um by 324 um
+   * - Extracted wiring capacitance, all nets
+     - 2,675 fF
+   * - of which between two signal nets
+     - 186 fF
    * - Estimated wire loads that the layout replaces
      - about 114 fF
 
-The extraction puts more on each net than the estimates did, for example
-30 fF on sump (6 fF estimated), 33 fF on sumn, 55 fF on y1p (8 fF), 49 fF
-on the opamp node x of the P half (4 fF) and 48 fF on hold (3 fF in
-olats_int1 and 5 fF in olats_lsh). Each track runs from its spine to its
-farthest pin, and the longest spine is 218 um, in a block of 163 um by
-260 um. The share of tracks, spines and plates in the total was not split
-out. Bench int1_ac on the extracted netlist gave:
+Almost all the wiring capacitance is now to the vss shields, for example
+44 fF on sump and 55 fF on sumn (6 fF estimated), 84 fF on y1p (8 fF),
+78 fF on the opamp node x of the P half (4 fF) and 69 fF on hold (3 fF in
+olats_int1 and 5 fF in olats_lsh). Bench int1_ac on the extracted netlist
+(`signoff sim signoff/olats.toml int1_ac`) gave:
 
 .. list-table::
    :header-rows: 1
@@ -361,21 +366,124 @@ out. Bench int1_ac on the extracted netlist gave:
      - Phase margin, reset
    * - tt
      - 58.5 dB
-     - 78.9 deg
-     - 68.3 deg
+     - 75.5 deg
+     - 65.2 deg
    * - ss_cold
      - 60.1 dB
-     - 81.9 deg
-     - 69.8 deg
+     - 78.8 deg
+     - 66.6 deg
    * - ff_hot
      - 56.0 dB
-     - 75.4 deg
-     - 63.7 deg
+     - 71.7 deg
+     - 60.0 deg
 
-On the schematic with estimated loads the reset phase margin was 67.7 deg
-at ff_hot, so the extra wiring costs 4 deg there. The extracted C_V and
-C_DELTA, with the coupling from each emitter node to the switched bottom
-plates counted, are 60.90 fF and 426.71 fF on node a and 60.93 fF and
-426.65 fF on node b, an alpha of 7.007 and 7.002. Node a also couples
-39 fF to node b through the TopMetal2 straps. The top bench has not been
-run on the extracted netlist.
+Before the shields the reset phase margin at ff_hot was 63.7 deg, and on the
+schematic with estimated loads 67.7 deg, so the added ground capacitance
+costs about 4 deg there. The extracted C_V and C_DELTA, with the coupling
+from each emitter node to the switched bottom plates counted, are 60.90 fF
+and 426.71 fF on node a and 60.93 fF and 426.65 fF on node b, an alpha of
+7.007 and 7.002. Node a also couples 39 fF to node b through the TopMetal2
+straps. The array was not changed by the shields, and these figures are the
+same as before them.
+
+Bench top at tt (`signoff sim signoff/olats.toml top --corner tt`, with the
+extracted olats_int1) gave a density of 0.35938 against a model value
+(mu_ref) of 0.35511, a density error of 0.0043, in 668 s of CPU. The other
+corners of bench top were not run on the extracted netlist.
+
+8.7 Offset charge from the reset-shift plates
+---------------------------------------------
+
+Bench top at tt with the first extraction gave a density of 0.242 against a
+model value of 0.355, where the schematic gave 0.359. The differential
+first-integrator step per cycle was -164.9 mV with a decision of 1 and
++53.5 mV with 0, against about -141 mV and +78 mV for C_I1 = 0.6 pF. About
+14.5 fC of differential charge, the same for either decision, was integrated
+every cycle on top of the signal.
+
+A scratch deck held olats_int1 with the real olats_bias, olats_fe and
+olats_ctrl, C_S2 as the only load on y1p and y1n, and the decisions 1, 0, 0
+repeated for 15 cycles (tt, 27 C, about 55 s of CPU a run). The step was
+taken at the end of each integrate phase, and the first three cycles were
+discarded. The table below gives the mean steps for the schematic and for
+copies of the extracted netlist with groups of Cw lines removed. The error is
+the ratio of a step to the schematic's step, less one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - olats_int1
+     - Step, d = 1
+     - Step, d = 0
+     - Error, d = 1 / d = 0
+   * - schematic
+     - -140.42 mV
+     - +77.18 mV
+     - reference
+   * - first extraction
+     - -165.13 mV
+     - +53.97 mV
+     - +17.60 % / -30.07 %
+   * - first extraction, couplings of cip, cin, sump and sumn removed
+     - -164.04 mV
+     - +55.52 mV
+     - +16.82 % / -28.06 %
+   * - first extraction, couplings among a, b and the plates removed
+     - -164.28 mV
+     - +53.45 mV
+     - +16.99 % / -30.75 %
+   * - first extraction, couplings of the level-shifter nets and hold removed
+     - -143.30 mV
+     - +75.27 mV
+     - +2.05 % / -2.47 %
+   * - first extraction, couplings of dp and dn removed (91 fF)
+     - -129.88 mV
+     - +88.82 mV
+     - -7.51 % / +15.08 %
+   * - first extraction, every Cw line removed
+     - -140.43 mV
+     - +77.18 mV
+     - +0.01 % / +0.00 %
+   * - shielded layout
+     - -140.66 mV
+     - +77.72 mV
+     - +0.17 % / +0.70 %
+   * - shielded layout, couplings among a, b and the plates removed
+     - -139.80 mV
+     - +77.20 mV
+     - -0.44 % / +0.03 %
+
+The reset-shift plates dp and dn swing the full supply every cycle and fall
+in the integrate phase, while the CMFB far nodes fp and fn are joined to the
+summing nodes. dn coupled 25.7 fF to fn and 20.7 fF to en, but dp only
+8.1 fF to fp and 18.1 fF to ep, so about 18 fF times 1.2 V more charge left
+sumn than sump each cycle. The remaining level-shifter couplings pulled about
+7 fC the other way. That layout ran the Metal4 spines side by side on a
+0.6 um pitch for up to 218 um, and the P and N nets met different neighbours
+in the shared Metal3 channels. The shields below removed these couplings, so
+they lay in those wires.
+
+The tracks are now on a 1.2 um pitch with a vss line between and beside
+them, every spine has a vss spine beside it, and the vss spine is the
+outermost, so that its tracks and the shield lines tie every vss spine. The
+couplings between signal nets fell from 762 fF to 186 fF in all, and the
+largest outside the sampling array is 3.3 fF (bp to tp). The fault of dp and
+dn is gone (dn to fn is 0.54 fF, dp to fp 0.45 fF).
+
+The shielded layout integrates the schematic's charge within 0.17 % with a
+decision of 1 and 0.70 % with 0. The rest comes from the coupling of each
+emitter node to its own switched bottom plates, about 0.6 fF a unit (a to
+bda 4.17 fF over seven units, a to bva 0.60 fF), which the extraction finds
+at the edge of every MIM unit, less 1.27 fF to the other node's plates. It
+scales C_V and C_DELTA alike, so alpha is kept. The capacitor readout of the
+model (olats.netlist) counts these couplings, adding those to a node's own
+plates and subtracting those to plates that reach the other summing node.
+That rule gives a C_DELTA 0.68 % above the drawn value, against +1.28 % if
+every coupling were added, and the deck measured +0.70 % on the step with a
+decision of 0, so the rule stands.
+
+The P and N halves are not mirror images. The N nets' spines lie further out
+than the P nets', so their wiring capacitance is larger (bn 190 fF against
+bp 124 fF, sumn 55 fF against sump 44 fF, cin 74 fF against cip 69 fF). Its
+share of the remaining step errors was not separated.
