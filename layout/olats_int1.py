@@ -5,13 +5,13 @@
 
 import pya
 
-GRID       = 0.005
-PITCH      = 1.2     # track pitch, a vss shield between neighbours
+GRID        = 0.005
+PITCH       = 1.2     # track pitch, a vss shield between neighbours
 ARRAY_PITCH = 0.6    # bottom-plate tracks inside the array, no shields
-PAD        = 0.3     # via pad, Metal4 excepted (0.4 for its area rule)
-WIRE       = 0.2     # Metal2 to Metal4 wires
-DEVICE_GAP = 1.0
-CAP_GAP    = 1.5
+PAD         = 0.3     # via pad, Metal4 excepted (0.4 for its area rule)
+WIRE        = 0.2     # Metal2 to Metal4 wires
+DEVICE_GAP  = 1.0
+CAP_GAP     = 1.5
 
 LAYERS = {
     "Activ": (1, 0),   "GatPoly": (5, 0), "Cont": (6, 0),    "Metal1": (8, 0),
