@@ -7,7 +7,7 @@ import pya
 
 GRID        = 0.005
 PITCH       = 1.2     # track pitch, a vss shield between neighbours
-ARRAY_PITCH = 0.6    # bottom-plate tracks inside the array, no shields
+ARRAY_PITCH = 0.6     # bottom-plate tracks inside the array, no shields
 PAD         = 0.3     # via pad, Metal4 excepted (0.4 for its area rule)
 WIRE        = 0.2     # Metal2 to Metal4 wires
 DEVICE_GAP  = 1.0
