@@ -6,7 +6,7 @@ CONFIG  := signoff/olats.toml
 CORNER  ?= tt
 BENCHES := top int1_ac int2_ac wake startup pd fe_tran cmp ctrl
 
-.PHONY: deps sim test signoff bench corners clean
+.PHONY: deps sim test signoff bench corners crossings clean
 
 # Python packages of the measurement code
 deps:
@@ -32,6 +32,10 @@ bench: deps
 corners:
 	for bench in $(BENCHES); do for corner in tt ss_cold ff_hot; do \
 	  signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; done; done
+
+# crossed corners outside CI, written to doc/verification.rst
+crossings: deps
+	python3 -m olats.crossings
 
 clean:
 	rm -rf build

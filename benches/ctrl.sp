@@ -10,7 +10,7 @@ OLATS control, phases, register and front-end decode
 .options vntol=1e-5
 
 .param period=976.5625n thigh=488.28125n tdelay=100n
-.param trelease=600n tstop=10.9u
+.param trelease=300n tstop=10.9u
 
 * ----------------------------------------------------------------------------
 * Supplies and inputs
@@ -69,8 +69,10 @@ BOVL  overlap 0 v=min(v(p1), v(p2))
 * ----------------------------------------------------------------------------
 * Measurements
 * ----------------------------------------------------------------------------
-* Cycle k starts at clk rise k. The register is released before cycle 1,
-* which takes bit 1 at its p1 edge, so cycles 1 to 10 are checked.
+* Cycle k starts at clk rise k. pd_n is released while clk is high, and the
+* clock enable is set at the falling edge that follows, so cycle 1 is the
+* first whole cycle. It takes bit 1 at its p1 edge, and cycles 1 to 10 are
+* checked.
 
 .control
 save vddd clk strobe d pd_n p1 p1_n p2 p2_n r1_n r2_n s1d s1v g1d g1v dq dq_n
@@ -201,11 +203,17 @@ while k le 10
   let k = k + 1
 end
 
-* register held in reset before the release
-meas tran dq_pd find v(dq) at=500n
+* register held in reset and phases stopped before the release
+meas tran dq_pd find v(dq) at=250n
 if dq_pd gt vh
   let errors = errors + 1
   echo "decode error: dq not reset while pd_n is low"
+end
+meas tran p1_pd max v(p1) from=0 to=290n
+meas tran strobe_pd max v(strobe) from=0 to=290n
+if (p1_pd gt vh) | (strobe_pd gt vh)
+  let errors = errors + 1
+  echo "decode error: clk reaches the phases or the strobe while pd_n is low"
 end
 
 * supply current over eight whole cycles

@@ -33,13 +33,13 @@ cbs bs 0 5f
 .options vntol=1e-5 rshunt=1e12
 .tran 10n {tstop}
 .control
-save v(clk) v(bs) v(vdd) v(vddd) i(vdd) i(vddd) v(xmod.a) v(xmod.b)
+save v(clk) v(pd_n) v(bs) v(vdd) v(vddd) i(vdd) i(vddd) v(xmod.a) v(xmod.b) v(xmod.p1) v(xmod.p2)
 + v(xmod.xint1.sump) v(xmod.xint1.sumn) v(xmod.xint2.sump) v(xmod.xint2.sumn)
 + v(xmod.y1p) v(xmod.y1n) v(xmod.y2p) v(xmod.y2n)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata top.dat v(clk) v(bs) v(vdd) v(vddd) i(vdd) i(vddd) v(xmod.a) v(xmod.b)
+wrdata top.dat v(clk) v(pd_n) v(bs) v(vdd) v(vddd) i(vdd) i(vddd) v(xmod.a) v(xmod.b) v(xmod.p1) v(xmod.p2)
 + v(xmod.xint1.sump) v(xmod.xint1.sumn) v(xmod.xint2.sump) v(xmod.xint2.sumn)
 + v(xmod.y1p) v(xmod.y1n) v(xmod.y2p) v(xmod.y2n)
 rusage totiter traniter time

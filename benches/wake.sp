@@ -1,88 +1,102 @@
-OLATS wake from power-down, clocks stopped in phase 1
+OLATS wake from power-down, clock stopped low and stopped high
 * ----------------------------------------------------------------------------
-* wake.sp    bias and front end waking from power-down
+* wake.sp    whole macro waking from power-down with the clock stopped
 * ----------------------------------------------------------------------------
 
-.include ../cells/olats_bias.spice
-.include ../cells/olats_fe.spice
+.include ../cells/olats_mod.spice
 
 .param trelease=1u
 
 * ----------------------------------------------------------------------------
-* Supplies and controls
+* Supplies, clocks and power-down
 * ----------------------------------------------------------------------------
-* Front end held in the phase-1 state with dq = 0: node a one unit, node b
-* eight units.
+* Two macros wake side by side, one with clk held low and one with clk held
+* high. The clock enable needs a falling clk edge, so neither clock reaches
+* the phases. Both macros must rest in phase 2 with dq = 0 (node a at eight
+* units, node b at one unit) and settle to the same values.
 
-VDD   vdd   0 {vdd}
-VLOAD vddl  0 {vdd}
-VPD   pd_src 0 pwl(0 0 {trelease} 0 {trelease+0.2n} {vddd})
-RPD   pd_src pd_n 300
+VDDL  vddl  0 {vdd}
+VDDH  vddh  0 {vdd}
+VDDD  vddd  0 {vddd}
+VCKL  clkl_s 0 0
+VCKH  clkh_s 0 {vddd}
+RCKL  clkl_s clkl 200
+RCKH  clkh_s clkh 200
+VPD   pd_src 0 pwl(0 0 {trelease} 0 {trelease+0.5n} {vddd})
+RPD   pd_src pd_n 200
 
-VUA1  ua1_s 0 0
-VUA7  ua7_s 0 {vddd}
-VGA   ga_s  0 0
-VUB1  ub1_s 0 0
-VUB7  ub7_s 0 0
-VGB   gb_s  0 0
-RUA1  ua1_s ua1_n 300
-RUA7  ua7_s ua7_n 300
-RGA   ga_s  ga    300
-RUB1  ub1_s ub1_n 300
-RUB7  ub7_s ub7_n 300
-RGB   gb_s  gb    300
-
-* ----------------------------------------------------------------------------
-* Blocks and loads
-* ----------------------------------------------------------------------------
-* The capacitors stand in for the first integrator's sampling capacitors. The
-* wide devices stand in for the bias gates of the integrators and the
-* comparator (24 units on vbp, 20 on ibp) and run from their own supply.
-
-XBIAS vdd 0 pd_n ibp vbp olats_bias
-XFE   vdd 0 pd_n vbp a b ua1_n ua7_n ga ub1_n ub7_n gb olats_fe
-XCA   a 0 cap_cmim w=20.4u l=20.4u
-XCB   b 0 cap_cmim w=20.4u l=20.4u
-XWA   a 0 cparasitic c=10f
-XWB   b 0 cparasitic c=10f
-
-VGP   load_p 0 0.6
-XLP   load_p vbp vddl vddl sg13_lv_pmos w=48u l=4u ng=8
-VGN   vddl load_n 0.6
-XLN   load_n ibp 0 0 sg13_lv_nmos w=20u l=4u ng=4
-XWP   vbp 0 cparasitic c=30f
-XWN   ibp 0 cparasitic c=30f
+XLOW  vddl vddd 0 clkl pd_n bsl olats_mod
+XHIGH vddh vddd 0 clkh pd_n bsh olats_mod
+CBSL  bsl 0 5f
+CBSH  bsh 0 5f
 
 * ----------------------------------------------------------------------------
 * Settling
 * ----------------------------------------------------------------------------
-* The settled time is the last sample at which any of the four nets is more
-* than 0.2 mV from its value at the end of the run, counted from the release
-* at 1 us. A bias that never started would look settled, so it is flagged
-* with a time far over the limit.
+* The settled time is the last sample at which vbp, ibp, a or b of either
+* macro is more than 0.2 mV from its value at the end of the run, counted
+* from the release. A bias that never started would look settled, so it is
+* flagged with a time far over the limit.
 
+.options vntol=1e-5
 .control
-save v(vbp) v(ibp) v(a) v(b) v(vdd)
+save v(pd_n) v(vddl) v(vddd) v(xlow.vbp) v(xlow.ibp) v(xlow.a) v(xlow.b) v(xlow.p1)
++ v(xhigh.vbp) v(xhigh.ibp) v(xhigh.a) v(xhigh.b) v(xhigh.p1)
 tran 2n 12u 0 2n
-let final_vbp = v(vbp)[length(time) - 1]
-let final_ibp = v(ibp)[length(time) - 1]
-let final_a   = v(a)[length(time) - 1]
-let final_b   = v(b)[length(time) - 1]
-let away = (abs(v(vbp) - final_vbp) gt 2e-4) | (abs(v(ibp) - final_ibp) gt 2e-4) | (abs(v(a) - final_a) gt 2e-4) | (abs(v(b) - final_b) gt 2e-4)
-let last_away = vecmax(away * time)
-let settle_us = (last_away - 1u) * 1e6
-if final_vbp > v(vdd)[length(time) - 1] - 0.2
-  let settle_us = 1000
+let last = length(time) - 1
+let supply = v(vddl)[last]
+let logic = v(vddd)[last]
+
+* clock stopped low
+let away = time * 0
+foreach net vbp ibp a b
+  let final = v(xlow.$net)[last]
+  let away = away | (abs(v(xlow.$net) - final) gt 2e-4)
 end
+let settle_low_us = (vecmax(away * time) - 1u) * 1e6
+if v(xlow.vbp)[last] gt supply - 0.2
+  let settle_low_us = 1000
+end
+
+* clock stopped high
+let away = time * 0
+foreach net vbp ibp a b
+  let final = v(xhigh.$net)[last]
+  let away = away | (abs(v(xhigh.$net) - final) gt 2e-4)
+end
+let settle_high_us = (vecmax(away * time) - 1u) * 1e6
+if v(xhigh.vbp)[last] gt supply - 0.2
+  let settle_high_us = 1000
+end
+
+* both clock states
+let settle_us = settle_low_us
+if settle_high_us gt settle_us
+  let settle_us = settle_high_us
+end
+let state_difference_mv = 1e3 * abs(v(xlow.a)[last] - v(xhigh.a)[last])
+let difference_b = 1e3 * abs(v(xlow.b)[last] - v(xhigh.b)[last])
+if difference_b gt state_difference_mv
+  let state_difference_mv = difference_b
+end
+let p1_rises = 0
+if vecmax(v(xlow.p1)) gt logic / 2
+  let p1_rises = p1_rises + 1
+end
+if vecmax(v(xhigh.p1)) gt logic / 2
+  let p1_rises = p1_rises + 1
+end
+let va_v = v(xlow.a)[last]
+let vb_v = v(xlow.b)[last]
+let vbp_v = v(xlow.vbp)[last]
+echo "settle_low_us = $&settle_low_us"
+echo "settle_high_us = $&settle_high_us"
 echo "settle_us = $&settle_us"
-let vbp_v = final_vbp
-let ibp_v = final_ibp
-let va_v = final_a
-let vb_v = final_b
-echo "vbp_v = $&vbp_v"
-echo "ibp_v = $&ibp_v"
+echo "state_difference_mv = $&state_difference_mv"
+echo "p1_rises = $&p1_rises"
 echo "va_v = $&va_v"
 echo "vb_v = $&vb_v"
+echo "vbp_v = $&vbp_v"
 .endc
 
 .end

@@ -5,11 +5,24 @@
 * element. Wire loads are estimated as 1 fF plus 0.5 fF per cell pin on the
 * net.
 *
-* In power-down the register is held at dq = 0 and the phases keep following
-* clk, so the front end and the integrators sit in the dq = 0 states.
+* In power-down the clock enable is reset, so the gated clock stays low
+* whatever clk does. The phases rest in phase 2, the strobe stays low and the
+* register is held at dq = 0.
 
 .subckt olats_ctrl vddd vss clk pd_n d p1 p1_n p2 p2_n r1_n r2_n s1d s1v g1d
 + g1v dq dq_n strobe ua1_n ua7_n ga ub1_n ub7_n gb bs
+
+* ----------------------------------------------------------------------------
+* Clock enable
+* ----------------------------------------------------------------------------
+* The enable is set on the first falling clk edge after pd_n rises, so the
+* gated clock starts with a whole high half period and never carries a runt
+* pulse. The library has no falling-edge flip-flop, hence the inverter on
+* CLK, whose delay also lets clk fall at the AND gate before the enable rises.
+
+XENI   clk_n  clk    vddd vss sg13g2_inv_1
+XEN    en     en_n   clk_n  vddd   pd_n   vddd vss sg13g2_dfrbp_1
+XGCK   gclk   clk    en     vddd vss sg13g2_and2_2     $ drives the strobe buffer and the hold delay
 
 * ----------------------------------------------------------------------------
 * Strobe and hold delay
@@ -21,9 +34,9 @@
 * sg13g2_dlygate4sd3_1 cells for the same 5 ns takes eleven cells, whose 44
 * moving nets made the whole-circuit transient take hours a corner.
 
-XSTB   strobe clk vddd vss sg13g2_buf_2        $ raw clk edge for the latch
+XSTB   strobe gclk   vddd vss sg13g2_buf_2     $ gated clk edge for the latch
 
-XH1    h0     clk    vddd vss sg13g2_inv_1     $ driver, its on-resistance is small beside the resistor
+XH1    h0     gclk   vddd vss sg13g2_inv_1     $ driver, its on-resistance is small beside the resistor
 XHR    h0     h1     vss rppd w=0.5u l=33u     $ about 17 kohm (66 squares), sets t_hold with the capacitor
 XHC    h1     vss    cap_cmim w=14u l=14u      $ 0.3 pF: t_hold about 5 ns at tt, 3 to 8 ns at every corner
 XH2    a      h1     vddd vss sg13g2_inv_2     $ squares the ramp up; drives five gate inputs
@@ -104,7 +117,11 @@ XGB    gb     bph    dq_n   vddd vss sg13g2_nor2_1
 * Wire load
 * ----------------------------------------------------------------------------
 
-XW1    clk    vss cparasitic c=2f
+XW1    clk    vss cparasitic c=2.5f
+XW9    clk_n  vss cparasitic c=1.5f
+XW10   en     vss cparasitic c=1.5f
+XW37   en_n   vss cparasitic c=1f
+XW38   gclk   vss cparasitic c=2f
 XW2    strobe vss cparasitic c=1.5f
 XW3    a      vss cparasitic c=2.5f
 XW4    a_n    vss cparasitic c=2.5f

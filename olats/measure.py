@@ -116,6 +116,29 @@ def worst_low(values):
     return float(values.min())
 
 
+def wake_time(time, release, ends, nodes, tolerance):
+    """Time from release to the last phase end at which a node differs by more than tolerance from its final value in the same state.
+
+    nodes holds one (signal, states) pair a node, with one state a phase end.
+    The final value of a state is the node's sample at the last end in it.
+    Where no end differs, the nodes are settled at the first end, which is
+    then the figure.
+    """
+    ends = np.asarray(ends, dtype=float)
+    if ends.size == 0 or np.any(np.diff(ends) <= 0) or ends[0] <= release:
+        raise MeasureError("the phase ends must rise and follow the release")
+    last_away = 0
+    for signal, states in nodes:
+        if len(states) != ends.size:
+            raise MeasureError(f"{len(states)} states for {ends.size} phase ends")
+        values = sample(time, signal, ends)
+        final = {state: values[index] for index, state in enumerate(states)}
+        away = np.flatnonzero(np.abs(values - np.array([final[state] for state in states])) > tolerance)
+        if away.size and away[-1] > last_away:
+            last_away = away[-1]
+    return float(ends[last_away] - release)
+
+
 def cmim_farads(width, length, area=1.5e-15, perimeter=40e-18):
     """cap_cmim value from drawn size in um, at the kit's typical area and perimeter capacitance."""
     if width <= 0 or length <= 0:

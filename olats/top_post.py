@@ -9,13 +9,14 @@ from pathlib import Path
 
 import numpy as np
 
-from .measure import MeasureError, bits, charge_balance, column, density, edges, mean_power, read_wrdata, sample, worst_low
+from .measure import MeasureError, bits, charge_balance, column, density, edges, mean_power, read_wrdata, sample, wake_time, worst_low
 from .netlist import sampling_capacitors
 
 # Must agree with benches/top.sp
 COUNT_FROM = 8e-6
 CYCLES = 128
 GUARD = 1e-9
+WAKE_TOLERANCE = 0.2e-3
 
 
 def figures(columns, capacitors):
@@ -70,6 +71,7 @@ def figures(columns, capacitors):
         headroom[stage] = float(np.min((supply - levels) / supply))
 
     return {
+        "wake_running_us": wake(columns, level) * 1e6,
         "density": measured,
         "mu_ref": mu_ref,
         "density_error": abs(measured - mu_ref),
@@ -81,6 +83,34 @@ def figures(columns, capacitors):
         "reset_headroom_int1": headroom["int1"],
         "reset_headroom_int2": headroom["int2"],
     }
+
+
+def wake(columns, level):
+    """Wake with the clock running: release of pd_n to the last phase end at which A or B is off its settled value.
+
+    A's state is its phase and, in phase 1, the decision; B's is its phase
+    and, in phase 2, the decision. The decision of a phase is the one that bs
+    shows just before the phase ends.
+    """
+    time = column(columns, "time")
+    releases = edges(time, column(columns, "v(pd_n)"), level, rising=True)
+    if releases.size != 1:
+        raise MeasureError(f"pd_n rises {releases.size} times; one release is expected")
+    release = releases[0]
+    ends, phases = [], []
+    for phase in (1, 2):
+        found = edges(time, column(columns, f"v(xmod.p{phase})"), level, rising=False)
+        found = found[found > release + GUARD]
+        ends.extend(found - GUARD)
+        phases.extend([phase] * found.size)
+    order = np.argsort(ends)
+    ends, phases = np.array(ends)[order], np.array(phases)[order]
+    swing = 2 * level
+    decisions = bits(time, column(columns, "v(bs)"), ends, 0.3 * swing, 0.7 * swing)
+    states_a = [(phase, decision if phase == 1 else None) for phase, decision in zip(phases, decisions)]
+    states_b = [(phase, decision if phase == 2 else None) for phase, decision in zip(phases, decisions)]
+    nodes = [(column(columns, "v(xmod.a)"), states_a), (column(columns, "v(xmod.b)"), states_b)]
+    return wake_time(time, release, ends, nodes, WAKE_TOLERANCE)
 
 
 def reference(capacitors, vbe_a, vbe_b, dvbe_a, dvbe_b):

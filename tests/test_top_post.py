@@ -12,10 +12,16 @@ PERIOD = 1 / 1.024e6
 VBE8 = {"a": 0.700, "b": 0.690}
 VBE1 = {"a": 0.646, "b": 0.637}
 CAPACITORS = {("c_v", "a"): 60e-15, ("c_v", "b"): 60e-15, ("c_delta", "a"): 570e-15, ("c_delta", "b"): 570e-15}
+RELEASE = 1e-6
+WAKE_STEP = 5e-3
 
 
-def waveform(pattern, cycles=140, points=200):
-    """Clock, bitstream and emitter nodes as the circuit would show them; decision k holds from just after rise k."""
+def waveform(pattern, cycles=140, points=200, wake_a=0.3e-6, wake_b=0.3e-6):
+    """Clock, phases, bitstream and emitter nodes as the circuit would show them; decision k holds from just after rise k.
+
+    Both nodes are at ground before the release of pd_n and then approach
+    their values with a 5 mV step that decays with the given time constant.
+    """
     time = np.linspace(0, cycles * PERIOD, cycles * points + 1)
     cycle = np.floor(time / PERIOD).astype(int)
     phase = time / PERIOD - cycle
@@ -26,6 +32,12 @@ def waveform(pattern, cycles=140, points=200):
     first_half = (phase > 0.01) & (phase < 0.51)
     node_a = np.where(first_half, np.where(decision == 1, 0.0, VBE1["a"]), VBE8["a"])
     node_b = np.where(first_half, VBE8["b"], np.where(decision == 1, 0.0, VBE1["b"]))
+    awake = time > RELEASE
+    since = np.maximum(time - RELEASE, 0.0)
+    node_a = np.where(awake, node_a + WAKE_STEP * np.exp(-since / wake_a), 0.0)
+    node_b = np.where(awake, node_b + WAKE_STEP * np.exp(-since / wake_b), 0.0)
+    phase_one = np.where(first_half & (phase < 0.5), 1.2, 0.0)
+    phase_two = np.where((phase > 0.51) & (phase < 0.995), 1.2, 0.0)
     bitstream = decision * 1.2
     sump1 = np.zeros_like(time)
     sump1[np.argmin(np.abs(time - 60e-6))] = -0.020
@@ -45,7 +57,8 @@ def waveform(pattern, cycles=140, points=200):
     y2n = np.where(second, np.where(owner == 70, 1.11, 1.08), 0.6)
     return {
         "v(xmod.y1p)": y1p, "v(xmod.y1n)": y1n, "v(xmod.y2p)": y2p, "v(xmod.y2n)": y2n,
-        "time": time, "v(clk)": clock, "v(bs)": bitstream, "v(xmod.a)": node_a, "v(xmod.b)": node_b,
+        "time": time, "v(clk)": clock, "v(bs)": bitstream, "v(pd_n)": np.where(awake, 1.2, 0.0),
+        "v(xmod.p1)": phase_one, "v(xmod.p2)": phase_two, "v(xmod.a)": node_a, "v(xmod.b)": node_b,
         "v(vdd)": np.full_like(time, 1.2), "v(vddd)": np.full_like(time, 1.2),
         "i(vdd)": np.full_like(time, -100e-6), "i(vddd)": np.full_like(time, -10e-6),
         "v(xmod.xint1.sump)": sump1, "v(xmod.xint1.sumn)": np.full_like(time, -0.005),
@@ -66,6 +79,60 @@ def test_known_answers():
     assert values["sum_min_int2_mv"] == pytest.approx(-10.0)
     assert values["reset_headroom_int1"] == pytest.approx((1.2 - 1.08) / 1.2)
     assert values["reset_headroom_int2"] == pytest.approx((1.2 - 1.11) / 1.2)
+
+
+def phase_ends(cycles=140):
+    starts = np.arange(cycles) * PERIOD
+    return np.sort(np.concatenate([starts + 0.5 * PERIOD, starts + 0.995 * PERIOD]))
+
+
+def expected_wake(constant):
+    """Last phase end, counted from the release, at which the decaying step exceeds 0.2 mV."""
+    crossing = RELEASE + constant * np.log(WAKE_STEP / 0.2e-3)
+    ends = phase_ends()
+    return ends[ends < crossing][-1] - RELEASE
+
+
+def test_wake_known_answer():
+    values = top_post.figures(waveform([1, 0, 0]), CAPACITORS)
+    assert values["wake_running_us"] == pytest.approx(expected_wake(0.3e-6) * 1e6, abs=0.01)
+    assert 0.9 < values["wake_running_us"] < 1.0
+
+
+def test_wake_takes_the_later_node():
+    late_a = top_post.figures(waveform([1, 0], wake_a=0.9e-6), CAPACITORS)["wake_running_us"]
+    late_b = top_post.figures(waveform([1, 0], wake_b=0.9e-6), CAPACITORS)["wake_running_us"]
+    assert late_a == pytest.approx(expected_wake(0.9e-6) * 1e6, abs=0.01)
+    assert late_b == pytest.approx(expected_wake(0.9e-6) * 1e6, abs=0.01)
+    assert late_a > 2 * expected_wake(0.3e-6) * 1e6
+
+
+def test_wake_without_release_fails():
+    columns = waveform([1, 0])
+    columns["v(pd_n)"] = np.full_like(columns["time"], 1.2)
+    with pytest.raises(MeasureError):
+        top_post.figures(columns, CAPACITORS)
+
+
+def test_wake_without_phases_fails():
+    columns = waveform([1, 0])
+    del columns["v(xmod.p2)"]
+    with pytest.raises(MeasureError):
+        top_post.figures(columns, CAPACITORS)
+
+
+def test_wake_settled_at_the_first_end():
+    ends = phase_ends()
+    ends = ends[ends > RELEASE]
+    time = np.linspace(0, ends[-1] + 1e-6, 10001)
+    flat = np.full_like(time, 0.7)
+    assert measure.wake_time(time, RELEASE, ends, [(flat, [0] * ends.size)], 0.2e-3) == pytest.approx(ends[0] - RELEASE)
+
+
+def test_wake_rejects_mismatched_states():
+    time = np.linspace(0, 10e-6, 1001)
+    with pytest.raises(MeasureError):
+        measure.wake_time(time, RELEASE, [2e-6, 3e-6], [(np.zeros_like(time), [0])], 0.2e-3)
 
 
 def test_reset_headroom_takes_the_higher_side():
