@@ -47,7 +47,9 @@ CBSR  bsr 0 5f
 * Each current is averaged over the last 10 us from its time integral, which
 * starts two microseconds after the last clock edge of the stopped clocks.
 
-.options vntol=1e-5
+* As in bench top, the voltage tolerance is relaxed to 10 uV and 1 Tohm ties
+* every node to ground, without which the operating point fails at ss_cold.
+.options vntol=1e-5 rshunt=1e12
 .control
 save i(vddl) i(vddh) i(vddr)
 tran 10n 14u 0 10n

@@ -38,7 +38,9 @@ CBSH  bsh 0 5f
 * from the release. A bias that never started would look settled, so it is
 * flagged with a time far over the limit.
 
-.options vntol=1e-5
+* As in bench top, the voltage tolerance is relaxed to 10 uV and 1 Tohm ties
+* every node to ground, without which the operating point fails at ss_cold.
+.options vntol=1e-5 rshunt=1e12
 .control
 save v(pd_n) v(vddl) v(vddd) v(xlow.vbp) v(xlow.ibp) v(xlow.a) v(xlow.b) v(xlow.p1)
 + v(xhigh.vbp) v(xhigh.ibp) v(xhigh.a) v(xhigh.b) v(xhigh.p1)
