@@ -266,3 +266,125 @@ the control cells and the switching of the integrators. A charge tolerance
 of 0.1 fC cut the time by 30% but moved the integrator outputs by up to
 0.9 mV within ten cycles, and reltol of 3e-4 or above stopped the run at the
 grounded diode, so neither is used.
+
+5.4 Stop reproduced on the present circuit
+------------------------------------------
+
+After the change to alpha 7 and the removal of ibp from the integrators, the
+top deck with 0.5 ns clk edges still stops at ff_hot, now at 55.18 us, and
+with 1 ns edges at 120.1 us (bench top deck, schematic, control before the
+clock gating of section 6). Both stops name q.xmod.xfe.xqa. At 55.18 us node
+A is grounded in a phase 1 with d = 1, and the step had grown to 0.64 ns
+after a falling clk edge. At 120.1 us node B is grounded and A carries eight
+units, at a rising clk edge. The same deck rerun stops at the same time, so
+the stop is deterministic. The ngspice command `where` after the stop reports
+no unconverged node: every node voltage met its tolerance, and only the
+convergence flag of the npn13G2 instance failed.
+
+The front end with its sampling capacitors, driven by the unit, ground and
+bias waveforms of the 55.18 us run, ran to 55.2 us without a stop. So did the
+same deck with the bottom-plate switches in place, driven by their phase
+waveforms and the summing-node voltages of that run. The stop therefore needs
+more of the macro than the front end and its capacitors, and the smallest
+deck that shows it is the top deck.
+
+5.5 Attempt 1: self-heating off
+-------------------------------
+
+Lead: the log line 'The temperature limiting function received NaN' from
+npn13G2 self-heating. With selft=0 on both diodes (0.5 ns edges, ff_hot) the
+line is gone, but the run stops at 41.51 us at xqa. The node voltages before
+that stop equal those before the 55.18 us stop to four digits, 14 cycles
+earlier. The NaN in the operating point is not the cause. Self-heating stays
+on, because at eight units it lowers VBE by about 70 uV at ff_hot (0.043 K),
+which the trim must see.
+
+5.6 Attempt 2: trapezoidal integration
+--------------------------------------
+
+With method=trap in place of gear (0.5 ns edges, ff_hot) the run stops at
+1.96 us at xqa, while node A carries eight units and the ground-switch
+controls ring by 10 uV from step to step. Gear stays.
+
+5.7 Attempt 3: more iterations a time point
+-------------------------------------------
+
+The stop looked like a device that cannot meet its own convergence test
+before the iteration limit cuts the step, so itl4 was raised from 10 to 100
+(0.5 ns edges, ff_hot). The run stops at 55.1788 us, exactly as before. The
+limit is not involved.
+
+5.8 Cause not known
+-------------------
+
+After three attempts the cause of the stop is not known, and the top deck
+stays as in 5.2. The remaining lead is the convergence test of the VBIC
+instance, which compares currents that include the junction charge currents
+against reltol·|I| + abstol. A grounded diode carries almost no current, so
+its tolerance is abstol alone, while its charge current grows as the step is
+cut. This has not been shown.
+
+With the clock gating of section 6 the top deck completes at tt and ff_hot
+and stops at ss_cold at 1.97 us, at xqa, about 12 ns after the first gated
+clk edge, when node A leaves its rest state (bench top, schematic). The rows
+that bench top measures are open at ss_cold until the stop is understood.
+
+6. Power-down and wake
+======================
+
+6.1 Phases kept switching in power-down
+---------------------------------------
+
+Bench pd simulated only olats_bias and olats_fe (0.020 uA at ff_hot). The
+whole macro with pd_n low at ff_hot drew 1.63 uA with clk running, because
+the phases kept switching the capacitors to vdd, and 151 uA with clk stopped
+high, because the strobe kept the latch tail on. A clock enable now stops
+both. It is an sg13g2_dfrbp_1 with an inverter on CLK, so it is set on the
+first falling clk edge after pd_n rises, with D tied high and pd_n on its
+reset. The gated clock, clk AND enable, drives the strobe buffer and the
+hold delay. In power-down the macro rests in phase 2 with dq = 0 and the
+strobe low. Bench pd now runs three macros with pd_n low and clk stopped low,
+stopped high and running, each with 0.5 ns edges through 200 ohm, and takes
+the worst. Each draws 0.124 uA at ff_hot (bench pd, schematic), so the
+figure no longer depends on the clock. The 151 uA was taken from a latch left
+at its balanced point by the operating point; with real edges the latch
+resolves, and the same macro without the clock gating draws 0.126 uA with
+clk stopped high and 1.54 uA with clk running (planted fault, section 6.4).
+
+6.2 Bench ctrl released pd_n too late
+-------------------------------------
+
+Bench ctrl released pd_n at 600 ns, after the falling clk edge at 588 ns, so
+the enable missed cycle 1. pd_n is now released at 300 ns. The bench also
+counts a phase or strobe pulse while pd_n is low as a decode error. The rows
+of bench ctrl hold at tt, ss_cold and ff_hot (t_hold 3.79 to 7.29 ns, gap
+3.48 to 7.32 ns).
+
+6.3 Wake on stand-in loads
+--------------------------
+
+Bench wake loaded vbp with 24 stand-in units where the macro has 30, and
+nodes A and B with plain capacitors. It now wakes two whole macros from the
+release of pd_n, one with clk stopped low and one with clk stopped high.
+Without a falling clk edge the enable stays reset, so both rest in phase 2
+with dq = 0 (A at eight units, B at one unit), must settle to the same values
+and must never raise p1. The operating point of two macros failed at ss_cold
+until every node was tied to ground through 1 Tohm, as in bench top; benches
+pd and wake now do the same. The settling time is 1.15 us at tt, 1.33 us at
+ss_cold and 1.07 us at ff_hot, the two clock states agree within 1 nV, and p1
+stays low (bench wake, schematic).
+
+With the clock running, bench top takes the last phase end at which A or B
+differs by more than 0.2 mV from its value at the end of the run in the same
+front-end state. The phases start only at the first rising edge after the
+enable is set, and the nodes are settled at the first phase end, 0.96 us
+after the release at tt and ff_hot (bench top, schematic). That figure is
+then an upper bound.
+
+6.4 Planted fault
+-----------------
+
+tests/faults/powerdown_gating_lost.patch drives the strobe buffer and the
+hold delay from the raw clk. On a patched copy bench pd reads 1.54 uA at
+ff_hot with clk running and fails row powerdown_current, which the clean
+copy meets with 0.124 uA.

@@ -53,10 +53,23 @@ def simulate(bench, corner):
         return {}, f"{error}; exit {done.returncode}; {tail[0]}"
 
 
-def run_queue(tasks, results):
-    for bench, corner in tasks:
-        results[(bench, corner)] = simulate(bench, corner)
-        figures, failure = results[(bench, corner)]
+def worker(tasks, running, lock, results):
+    """Takes the next task whose bench is not running, since runs of one bench share a folder."""
+    while True:
+        with lock:
+            task = next((task for task in tasks if task[0] not in running), None)
+            if task is None and not tasks:
+                return
+            if task is not None:
+                tasks.remove(task)
+                running.add(task[0])
+        if task is None:
+            threading.Event().wait(5)
+            continue
+        bench, corner = task
+        figures, failure = results[task] = simulate(bench, corner)
+        with lock:
+            running.discard(bench)
         print(f"{bench} {corner}: {failure or ', '.join(f'{k}={v}' for k, v in figures.items())}", flush=True)
 
 
@@ -128,9 +141,9 @@ def document(results):
 
 def main():
     results = {}
-    queues = [[("top", corner) for corner in TOP_CORNERS],
-              [(bench, corner) for bench in BENCHES for corner in CORNERS]]
-    threads = [threading.Thread(target=run_queue, args=(tasks, results)) for tasks in queues]
+    tasks = [("top", corner) for corner in TOP_CORNERS] + [(bench, corner) for bench in BENCHES for corner in CORNERS]
+    running, lock = set(), threading.Lock()
+    threads = [threading.Thread(target=worker, args=(tasks, running, lock, results)) for _ in range(2)]
     for thread in threads:
         thread.start()
     for thread in threads:
