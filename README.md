@@ -45,17 +45,17 @@ signoff/pending with its reason.
 
 | Row | Limit | Figure | Worst corner | Status |
 |---|---|---|---|---|
-| function_typical (density error) | at most 0.02 | 0.0037 | tt | met |
-| function_corners (density error) | at most 0.02 | 0.0037 | tt | met |
-| active_power | at most 250 uW | 105.3 uW | tt | met |
+| function_typical (density error) | at most 0.02 | 0.0044 | tt | met |
+| function_corners (density error) | at most 0.02 | 0.0048 | ff_hot | open, bench top stops at ss_cold |
+| active_power | at most 250 uW | 105.4 uW | tt | met |
 | int1_dc_gain | at least 50 dB | 55.8 dB | ff_hot | met |
 | int1_phase_margin_integrate | at least 55 deg | 78.5 deg | ff_hot | met |
 | int1_phase_margin_reset | at least 55 deg | 67.7 deg | ff_hot | met |
 | int2_phase_margin_integrate | at least 55 deg | 86.0 deg | ff_hot | met |
 | int2_phase_margin_reset | at least 55 deg | 68.1 deg | ff_hot | met |
-| wake_time | at most 5 us | 1.53 us | ss_cold | met |
+| wake_time | at most 5 us | 1.33 us | ss_cold | met |
 | bias_startup | at most 5 us | 2.26 us | ss_cold | met |
-| powerdown_current | at most 1 uA | 0.020 uA | ff_hot | met |
+| powerdown_current | at most 1 uA | 0.124 uA | ff_hot | met |
 | model_agreement | at most 0.02 | none | | open, no Python model yet |
 | trim_error_two_point | at most 2 C | none | | open, no trim bench yet |
 | resolution | at most 0.1 C rms | none | | open, no noise estimate yet |
@@ -66,32 +66,40 @@ balance μ_ref = C_DELTA·ΔVBE/(C_V·VBE + C_DELTA·ΔVBE), computed from the
 capacitor values and the VBE and ΔVBE that nodes A and B show in the same
 run. Bench top gives these figures at each corner:
 
-| Corner | Density | μ_ref | Density error | VBE | ΔVBE | Power | CPU time |
-|---|---|---|---|---|---|---|---|
-| tt, 1.2 V, 27 C | 0.4219 | 0.4256 | 0.0037 | 0.701 V | 55.1 mV | 105.3 uW | 658 s |
-| ss_cold, 1.08 V, -40 C | 0.3359 | 0.3376 | 0.0016 | 0.782 V | 42.3 mV | 65.3 uW | 666 s |
-| ff_hot, 1.32 V, 85 C | 0.5000 | 0.4987 | 0.0013 | 0.629 V | 66.4 mV | 165.1 uW | 632 s |
+| Corner | Density | μ_ref | Density error | VBE | ΔVBE | Power | Wake, clock running | CPU time |
+|---|---|---|---|---|---|---|---|---|
+| tt, 1.2 V, 27 C | 0.3594 | 0.3550 | 0.0044 | 0.701 V | 55.1 mV | 105.4 uW | 0.96 us | 955 s |
+| ss_cold, 1.08 V, -40 C | stopped at 1.97 us | | | | | | | |
+| ff_hot, 1.32 V, 85 C | 0.4297 | 0.4249 | 0.0048 | 0.629 V | 66.4 mV | 165.3 uW | 0.96 us | 697 s |
 
-The CPU time is ngspice's analysis time for the 135 us run (figure cpu_s),
-taken from the whole `signoff run` of .ci/run on a clean clone, which ran
-the three corners side by side with the other benches. That run gave the
-same figures as the table above for every row. The transient of bench top has stopped at a grounded
-diode with other simulator settings (OLATS design notes, section 5.2).
+The CPU time is ngspice's analysis time for the 135 us run (figure cpu_s)
+from `signoff sim` of each corner, with other simulations on the machine.
+The ff_hot figures were printed by olats.top_post rerun on that run's
+waveforms. Since the clock gating, the transient of bench top stops at
+ss_cold with 'timestep too small' at the npn13G2 of node A, whose cause is
+not known (OLATS design notes, sections 5.2 to 5.8).
+
+In power-down every clock state draws the same 0.124 uA at ff_hot (bench pd:
+clk stopped low, stopped high and running). Bench wake settles in 1.15 us at
+tt, 1.33 us at ss_cold and 1.07 us at ff_hot.
 
 The project's own rows guard the fixes of the design review (OLATS design
 review, section 1) and the cases of the second plan review (section 2):
 
 | Row | Limit | Figure | Worst corner |
 |---|---|---|---|
-| summing_node_int1 (lowest summing-node voltage) | at least -50 mV | -18.0 mV | ff_hot |
+| summing_node_int1 (lowest summing-node voltage) | at least -50 mV | -20.5 mV | ff_hot |
 | summing_node_int2 | at least -50 mV | -16.3 mV | ff_hot |
 | reset_shift_int1 (reset level below vdd, over vdd) | at least 0.06 | 0.158 | ff_hot |
-| reset_shift_int2 | at least 0.06 | 0.179 | ff_hot |
+| reset_shift_int2 | at least 0.06 | 0.178 | ff_hot |
+| wake_running (release to the last unsettled phase end) | at most 5 us | 0.96 us | tt, ff_hot |
+| wake_clock_states (clk stopped low against high) | at most 0.2 mV | 0.7 nV | tt |
+| wake_phases_held (p1 raised with clk stopped) | 0 | 0 | every corner |
 | comparator_decision (1 mV, real level shifters) | at most 3 ns | 1.94 ns | ss_cold |
 | comparator_sign (wrong decisions) | 0 | 0 | every corner |
 | frontend_settling (node error at phase end) | at most 20 uV | 6.1 uV | ss_cold |
-| control_hold, control_hold_max (t_hold) | 3 to 8 ns | 3.71 to 7.16 ns | ff_hot, ss_cold |
-| control_gap, control_gap_max | 3 to 8 ns | 3.49 to 7.32 ns | ff_hot, ss_cold |
+| control_hold, control_hold_max (t_hold) | 3 to 8 ns | 3.79 to 7.29 ns | ff_hot, ss_cold |
+| control_gap, control_gap_max | 3 to 8 ns | 3.48 to 7.32 ns | ff_hot, ss_cold |
 | control_decode | at most 15 ns | 2.74 ns | ss_cold |
 | control_decode_table (errors) | 0 | 0 | every corner |
 | frontend_phase_glitch | 0 ns | 0 ns | every corner |
@@ -109,8 +117,10 @@ Both install the Python packages of requirements.txt (numpy, scipy and
 pytest) with pip first. `make sim` also needs the `signoff` command, which
 this project does not contain, and ngspice with the IHP SG13G2 kit under
 $PDK_ROOT. Other
-targets: `make signoff` runs every row at every corner, and
-`make bench BENCH=int1_ac CORNER=ss_cold` runs one bench at one corner.
+targets: `make signoff` runs every row at every corner,
+`make bench BENCH=int1_ac CORNER=ss_cold` runs one bench at one corner, and
+`make crossings` runs the benches at the crossed corners of
+verification/crossings.toml, outside CI, and writes doc/verification.rst.
 
 signoff holds each figure to the specification's limits. Its last line is
 the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF
