@@ -388,3 +388,16 @@ tests/faults/powerdown_gating_lost.patch drives the strobe buffer and the
 hold delay from the raw clk. On a patched copy bench pd reads 1.54 uA at
 ff_hot with clk running and fails row powerdown_current, which the clean
 copy meets with 0.124 uA.
+
+6.5 Crossed corners
+-------------------
+
+In the crossed-corner run of `make crossings` (OLATS verification, section
+2) the operating point of bench pd failed at ss, 1.32 V and -40 C, after
+gmin and source stepping, with three macros in the deck. More operating-point
+iterations and source steps (itl1 1000, itl6 200) let it converge, and the
+macro then draws 0.0005 uA with every clock state (bench pd, schematic). That
+case is now the row powerdown_current_ss_high_supply. The same run stopped
+bench top at ss, 1.08 V and 85 C at 73.25 us with 'timestep too small' at the
+npn13G2 of node A, the stop of section 5. Every other bench met every row of
+its block at each crossed corner.

@@ -45,12 +45,27 @@ def parse_figures(output, bench, corner):
 def simulate(bench, corner):
     """Figures of one run, or the reason that it gave none."""
     done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner], capture_output=True, text=True)
-    output = done.stdout + done.stderr
+    return outcome(done.stdout + done.stderr, bench, corner)
+
+
+def outcome(output, bench, corner):
+    """Figures, or the run's own line (or last line) as the reason that it gave none."""
     try:
         return parse_figures(output, bench, corner), None
-    except MeasureError as error:
-        tail = [line for line in output.splitlines() if line.strip()][-1:] or ["no output"]
-        return {}, f"{error}; exit {done.returncode}; {tail[0]}"
+    except MeasureError:
+        own = re.findall(rf"(?m)^{re.escape(bench)} {re.escape(corner)}: (.*)$", output)
+        lines = own or [line for line in output.splitlines() if line.strip()][-1:] or ["no output"]
+        return {}, lines[0].strip()[:240]
+
+
+def from_log(text):
+    """Results again from the lines that a whole run printed, to write the document without simulating."""
+    results = {}
+    for bench, corner in re.findall(r"(?m)^(\w+) (\w+): ", text):
+        if (bench, corner) in results or bench not in BENCHES + ["top"] or corner not in CORNERS:
+            continue
+        results[(bench, corner)] = outcome(text, bench, corner)
+    return results
 
 
 def worker(tasks, running, lock, results):
@@ -140,6 +155,10 @@ def document(results):
 
 
 def main():
+    if len(sys.argv) == 3 and sys.argv[1] == "--from-log":
+        DOCUMENT.write_text(document(from_log(Path(sys.argv[2]).read_text())))
+        print(f"wrote {DOCUMENT}")
+        return 0
     results = {}
     tasks = [("top", corner) for corner in TOP_CORNERS] + [(bench, corner) for bench in BENCHES for corner in CORNERS]
     running, lock = set(), threading.Lock()

@@ -32,3 +32,15 @@ def test_document_lists_a_failed_run():
     text = crossings.document(results)
     assert "pd at ff_lv_hot: no figure line" in text
     assert "4.5" in text
+
+
+def test_failed_run_keeps_its_own_line():
+    output = "top ss_lv_hot: ngspice: Timestep too small\nNot a sign-off.\n"
+    assert crossings.outcome(output, "top", "ss_lv_hot") == ({}, "ngspice: Timestep too small")
+
+
+def test_results_from_a_run_log():
+    text = OUTPUT + "top ss_lv_hot: ngspice: Timestep too small\n"
+    results = crossings.from_log(text)
+    assert results[("pd", "ff_lv_hot")][0]["idd_analog_ua"] == 0.2
+    assert results[("top", "ss_lv_hot")] == ({}, "ngspice: Timestep too small")
