@@ -70,12 +70,11 @@ run. Bench top gives these figures at each corner:
 |---|---|---|---|---|---|---|---|---|
 | tt, 1.2 V, 27 C | 0.3594 | 0.3550 | 0.0044 | 0.701 V | 55.1 mV | 105.4 uW | 0.96 us | 955 s |
 | ss_cold, 1.08 V, -40 C | stopped at 1.97 us | | | | | | | |
-| ff_hot, 1.32 V, 85 C | 0.4297 | 0.4249 | 0.0048 | 0.629 V | 66.4 mV | 165.3 uW | 0.96 us | 697 s |
+| ff_hot, 1.32 V, 85 C | 0.4297 | 0.4249 | 0.0048 | 0.629 V | 66.4 mV | 165.3 uW | 0.96 us | 700 s |
 
 The CPU time is ngspice's analysis time for the 135 us run (figure cpu_s)
 from `signoff sim` of each corner, with other simulations on the machine.
-The ff_hot figures were printed by olats.top_post rerun on that run's
-waveforms. Since the clock gating, the transient of bench top stops at
+Since the clock gating, the transient of bench top stops at
 ss_cold with 'timestep too small' at the npn13G2 of node A, whose cause is
 not known (OLATS design notes, sections 5.2 to 5.8).
 
@@ -95,6 +94,7 @@ review, section 1) and the cases of the second plan review (section 2):
 | wake_running (release to the last unsettled phase end) | at most 5 us | 0.96 us | tt, ff_hot |
 | wake_clock_states (clk stopped low against high) | at most 0.2 mV | 0.7 nV | tt |
 | wake_phases_held (p1 raised with clk stopped) | 0 | 0 | every corner |
+| powerdown_current_ss_high_supply (ss, 1.32 V, -40 C) | at most 1 uA | 0.0005 uA | ss_cold at 1.32 V |
 | comparator_decision (1 mV, real level shifters) | at most 3 ns | 1.94 ns | ss_cold |
 | comparator_sign (wrong decisions) | 0 | 0 | every corner |
 | frontend_settling (node error at phase end) | at most 20 uV | 6.1 uV | ss_cold |
