@@ -6,7 +6,7 @@ CONFIG  := signoff/olats.toml
 CORNER  ?= tt
 BENCHES := top int1_ac int2_ac wake startup pd fe_tran cmp ctrl
 
-.PHONY: deps layout plot sim test signoff bench corners alpha typical-gain clean
+.PHONY: deps layout plot sim test signoff bench corners alpha typical-gain crossings clean
 
 # Python packages of the measurement code
 deps:
@@ -50,6 +50,10 @@ TRIM_TT := build/signoff/olats.sim.trim/spec/trim/tt
 typical-gain: deps
 	-signoff sim $(CONFIG) trim --corner tt --samples 0
 	python3 -m olats.typical_gain $(TRIM_TT)
+
+# crossed corners outside CI, written to doc/verification.rst
+crossings: deps
+	python3 -m olats.crossings
 
 clean:
 	rm -rf build
