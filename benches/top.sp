@@ -3,9 +3,13 @@
 * top.sp    OLATS modulator on transistors, wake plus 128 cycles
 * ----------------------------------------------------------------------------
 
-.include ../cells/olats_mod.spice
+* A template: olats.top_bench fills in the header, the netlist of the listed
+* cells, the macro and the tolerances.
 
-.param vdd=1.2 vddd=1.2
+.include "@HEADER@"
+.include "@NETLIST@"
+.include "@MACRO@"
+
 .param tclk=976.5625n trelease=1u tstop=135u
 
 * supplies
@@ -27,10 +31,10 @@ cbs bs 0 5f
 * the operating point fails at ss_cold, so the voltage tolerance is relaxed to
 * 10 uV, as in bench ctrl. 1 Tohm from every node to ground (rshunt) draws
 * under 1 pA from a diode. The transient can stop with 'timestep too small' at
-* a grounded npn13G2, and where it stops moves with any change of the deck.
-* This combination of settings and clock edges completes at all three corners
-* (design notes, section 5.2).
-.options vntol=1e-5 rshunt=1e12
+* a grounded npn13G2, and where it stops moves with any change of the deck
+* (design notes, section 5). olats.top_bench then repeats the run with the
+* next tolerance that it fills in below.
+.options vntol=1e-5 rshunt=1e12 @OPTIONS@
 .tran 10n {tstop}
 .control
 save v(clk) v(pd_n) v(bs) v(vdd) v(vddd) i(vdd) i(vddd) v(xmod.a) v(xmod.b) v(xmod.p1) v(xmod.p2)

@@ -318,16 +318,52 @@ limit is not involved.
 -------------------
 
 After three attempts the cause of the stop is not known, and the top deck
-stays as in 5.2. The remaining lead is the convergence test of the VBIC
-instance, which compares currents that include the junction charge currents
-against reltol·|I| + abstol. A grounded diode carries almost no current, so
-its tolerance is abstol alone, while its charge current grows as the step is
-cut. This has not been shown.
+stays as in 5.2. The instance named by the stop is the one that failed
+ngspice's device convergence test of the VBIC model. That test compares the
+linearised and the evaluated value of each of eleven branch currents
+(junction, transfer, internal resistance and parasitic-substrate currents)
+against reltol·|I| + abstol, and a grounded diode leaves abstol alone as the
+tolerance. Which current fails was not found, since ngspice does not print
+it.
 
 With the clock gating of section 6 the top deck completes at tt and ff_hot
 and stops at ss_cold at 1.97 us, at xqa, about 12 ns after the first gated
-clk edge, when node A leaves its rest state (bench top, schematic). The rows
-that bench top measures are open at ss_cold until the stop is understood.
+clk edge, when node A leaves its rest state (bench top, schematic).
+
+5.9 Stop handled by a repeated run
+----------------------------------
+
+The cause stays unknown, so bench top is now a command bench
+(olats/top_bench.py) that runs the same deck and, after a stop at an
+npn13G2, repeats the whole run with reltol 8e-5 and then with trtol 10. The
+trim bench already did the same for its integrator runs (section 7). It
+prints the number of repeated runs as top.repeats. reltol 8e-5 is tighter
+than the header's 1e-4, so the repeated run is no less accurate. The runs
+below, at ss_cold with the extracted first integrator and the clock gating
+(bench top deck, one change each), show how the stop moves.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Deck at ss_cold
+     - Result
+   * - as in 5.2
+     - stopped at 55.68 us at xqa
+   * - clk edges of 0.4 ns
+     - stopped at 31.26 us at xqb
+   * - pd_n released at 1.3 us
+     - complete, density error 0.0013, 934 s
+   * - reltol 8e-5
+     - complete, density error 0.0091, 994 s
+   * - trtol 10
+     - stopped at 36.15 us at xqb
+   * - print step of 5 ns
+     - stopped at 11.73 us at xqa
+
+A run that stops late costs most of a second run, so a corner can take up to
+about twice the CPU time of one run. The figures of section 2 of the README
+give the CPU time and the repeats of each corner.
 
 6. Power-down and wake
 ======================
@@ -652,6 +688,40 @@ capacitors lowers the worst figure by about 0.4 C. The reference row also
 shows that the short wake of the present bench reads the error about 0.3 to
 0.5 C high at ff_hot (7.4.4). Five wake cycles take 92 to 98 s of CPU a
 sample, over the 90 s that a run may take in CI.
+
+7.4.7 Extracted first integrator
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the extracted olats_int1 every ff_hot sample first stopped at the
+bench's charge check, because the flat netlist also puts the CMFB
+capacitors of the level shifter on y1p and y1n, and the bench counted them
+in C_I1 (30 % off). olats/netlist.py now leaves out a plate that both
+outputs reach. The bench then still stopped at the charge check (12 % off),
+because the extracted integrator lifts its outputs off the lower rail more
+slowly than the schematic, and with two wake cycles the counted cycles
+began with both outputs near ground. The table below gives the attempts
+(bench trim, ff_hot, extracted first integrator, samples 1 to 5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 54
+
+   * - Attempt
+     - Result
+   * - C_I1 read from the flat netlist with the CMFB capacitors
+     - every sample stopped, decision-1 charge 30 % off
+   * - C_I1 without the shared plates, two wake cycles
+     - every sample stopped, decision-0 charge 12 % off
+   * - four wake cycles
+     - samples 1, 2, 4 and 5 give 0.32, 0.14, 0.19 and 0.24 C (two-point)
+       and 0.43 to 1.79 C (one-point); sample 3 stops at the charge check
+       (16 % off); 101 s of CPU a run
+
+The bench runs four wake cycles. Row trim_error_two_point stays open, with
+its best figure of 0.32 C over the samples that ran, until every sample of
+every corner gives a figure. A run takes about 101 s of CPU, over the 90 s
+aim. A longer wake, or a power-down state that leaves the integrator
+outputs near mid-supply, is the next step.
 
 7.4.6 Self-heating
 ~~~~~~~~~~~~~~~~~~

@@ -174,12 +174,17 @@ each case that failed or could not be shown, and its fix.
        low at ff_hot drew 1.63 uA with clk running, because the phases kept
        switching capacitors to vdd, and 151 uA with clk stopped high, where
        the strobe held the latch tail on with both latch inputs grounded.
+       That 151 uA came from an operating point that left the latch at its
+       balanced point. With real clk edges the latch resolves, and the same
+       state drew 0.126 uA (bench pd, schematic).
      - major
      - olats_ctrl gates its clock with an enable flip-flop that pd_n resets
        and the falling clk edge sets. In power-down the strobe is low and
        the phases rest in the phase-2 state, whatever clk does.
      - Row powerdown_current (bench pd, olats_mod with clk stopped low,
-       stopped high and running, worst of the three) at ff_hot.
+       stopped high and running, worst of the three) at ff_hot: 0.124 uA in
+       each state (schematic). The planted fault that drives the strobe and
+       the hold delay from the raw clk reads 1.54 uA there.
    * - V2
      - Bench wake loaded vbp with 24 stand-in units where the macro has 30,
        and loaded A and B with plain capacitors.
@@ -192,9 +197,12 @@ each case that failed or could not be shown, and its fix.
      - The top transient stopped at a grounded npn13G2 with most simulator
        settings, and the deck in use had been found by trial.
      - major
-     - See the design notes, section 5, for the cause found and the fix.
-     - Bench top at every corner, with the extracted first integrator, and
-       at the two top-bench crossings.
+     - The cause is not known after three recorded attempts (design notes,
+       sections 5.4 to 5.8). Bench top repeats a stopped run with reltol
+       8e-5 and then with trtol 10, and prints the repeats (section 5.9).
+     - Bench top at every corner with the extracted first integrator (figure
+       top.repeats), and at the two top-bench crossings (the verification
+       document).
    * - V4
      - A trim bench that sweeps only olats_bias and olats_fe cannot see the
        C_V to C_DELTA mismatch, the opamp offsets, the switch charge
@@ -203,7 +211,9 @@ each case that failed or could not be shown, and its fix.
      - Bench trim runs olats_int1 with its real front end, bias and control
        in each decision at -40, 27 and 85 C for every mismatch sample, and
        balances the charges it integrates.
-     - Row trim_error_two_point (bench trim, 20 samples at each corner).
+     - Row trim_error_two_point (bench trim, 20 samples at each corner),
+       open while one ff_hot sample stops at the bench's charge check
+       (design notes, section 7.4.7).
    * - V5
      - The opamp-half port named inp carried the hold signal, and ibp was
        unused.

@@ -82,12 +82,24 @@ def sampling_capacitors(text, cell="olats_int1"):
 
 
 def integrating_capacitors(text, cell="olats_int1", outputs=("y1p", "y1n")):
-    """Integrating capacitor on each output of the first integrator."""
-    totals = {}
+    """Integrating capacitor on each output of the first integrator.
+
+    In a flat extracted netlist the CMFB capacitors of the level shifter also
+    hang on the outputs. Their far plate is reached from both outputs, while
+    the plate of an integrating capacitor is reached from its own output
+    alone, so a plate shared by both outputs is left out.
+    """
+    plates = {}
     for _, nodes, model, values in subcircuit(text, cell):
         if model == "cap_cmim" and nodes[0] in outputs:
             value = cmim_farads(number(values.get("w", "0")) * 1e6, number(values.get("l", "0")) * 1e6)
-            totals[nodes[0]] = totals.get(nodes[0], 0.0) + value
+            plates.setdefault(nodes[1], []).append((nodes[0], value))
+    totals = {}
+    for plate, found in plates.items():
+        if len({output for output, _ in found}) > 1:
+            continue
+        for output, value in found:
+            totals[output] = totals.get(output, 0.0) + value
     for output in outputs:
         if output not in totals:
             raise MeasureError(f"{cell} has no integrating capacitor on {output}")

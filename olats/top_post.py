@@ -2,15 +2,9 @@
 # top_post.py    Figures of the whole-circuit transient
 # ----------------------------------------------------------------------------
 
-import os
-import re
-import sys
-from pathlib import Path
-
 import numpy as np
 
-from .measure import MeasureError, bits, charge_balance, column, density, edges, mean_power, read_wrdata, sample, wake_time, worst_low
-from .netlist import sampling_capacitors
+from .measure import MeasureError, bits, charge_balance, column, density, edges, mean_power, sample, wake_time, worst_low
 
 # Must agree with benches/top.sp
 COUNT_FROM = 8e-6
@@ -118,29 +112,3 @@ def reference(capacitors, vbe_a, vbe_b, dvbe_a, dvbe_b):
     c_v = 0.5 * (capacitors[("c_v", "a")] + capacitors[("c_v", "b")])
     c_delta = 0.5 * (capacitors[("c_delta", "a")] + capacitors[("c_delta", "b")])
     return charge_balance(c_v, c_delta, vbe_a + vbe_b, dvbe_a + dvbe_b)
-
-
-def cpu_seconds(log):
-    match = re.findall(r"(?m)^\s*Total analysis time \(seconds\)\s*=\s*(\S+)", log)
-    return float(match[-1]) if match else None
-
-
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        columns = read_wrdata(folder / "top.dat")
-        capacitors = sampling_capacitors((folder / "cells.spice").read_text())
-        values = figures(columns, capacitors)
-    except (MeasureError, OSError) as error:
-        print(f"Error: top_post: {error}")
-        return 1
-    log = folder / "run.log"
-    if log.exists() and (seconds := cpu_seconds(log.read_text(errors="replace"))) is not None:
-        values["cpu_s"] = seconds
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

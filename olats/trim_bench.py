@@ -4,9 +4,7 @@
 
 import json
 import os
-import re
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -15,25 +13,26 @@ import numpy as np
 from . import trim
 from .measure import MeasureError, bits, column, read_wrdata, sample
 from .netlist import integrating_capacitors, sampling_capacitors
+from .spice import fill, link_shared_cells, simulate, transient
 
 SWEEP_DECK = "benches/trim_sweep.sp"
 INTEGRATOR_DECK = "benches/trim_int.sp"
-SHARED_CELLS = ("olats_ota.spice", "olats_lsh.spice")
 
 SWEEP_STEP = 5.0
 RUN_TEMPS = (-40.0, 27.0, 85.0)
 
 # Integrator runs
 # Cycle 0 starts at the first rising clk edge, and pd_n is released 50 ns
-# later. Cycles 0 and 1 are the wake, since the bias is still starting in
-# cycle 1. The decisions repeat a pattern of density 3/8, near the middle of
+# later. Cycles 0 to 3 are the wake: the bias is still starting in cycle 1,
+# and the extracted first integrator needs the other two to lift its outputs
+# off the lower rail. The decisions repeat a pattern of density 3/8, near the middle of
 # the range, so that the first integrator stays in its working range, and
 # the counted cycles hold decision 0 after either decision. The integrator
 # outputs are still rising toward mid-supply in the counted cycles (design
 # notes, section 7.4.4).
 PERIOD = 976.5625e-9
 PATTERN = (1, 0, 0, 1, 0, 1, 0, 0)
-WAKE_CYCLES = 2
+WAKE_CYCLES = 4
 COUNTED_CYCLES = 3
 EDGE_DELAY = 1e-9
 EDGE = 0.3e-9
@@ -44,19 +43,6 @@ GUARD = 2e-9
 # must be the same mismatch sample in both. VBE at 27 C must agree within
 # the front-end settling error.
 SAME_DRAW_UV = 50.0
-
-# Tolerances of the integrator runs
-# A transient can stop with 'timestep too small' at an npn13G2 diode near a
-# phase edge. A change of the print step leaves the stop where it is, but a
-# change of reltol or trtol moves it. Such a run is repeated with the next
-# tolerance, and the bench prints how many were repeated. On a run that
-# completes with all three, the charges per cycle agree within 20 ppm.
-TOLERANCES = ("", "reltol=8e-5", "trtol=10")
-STALL = re.compile(r"(?im)timestep too small.*npn13g2")
-
-FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b(?!\s*=)|timestep too small|simulation\(s\) aborted|"
-                     r"no such command|unable to open|undefined parameter|too (few|many) parameters|can't find")
-
 
 # ----------------------------------------------------------------------------
 # Decks
@@ -78,46 +64,8 @@ def decision_wave(cycles, level="{vddd}"):
     return " ".join(points)
 
 
-def fill(template, values):
-    text = Path(template).read_text()
-    for name, value in values.items():
-        marker = f"@{name}@"
-        if marker not in text:
-            raise MeasureError(f"{template} has no {marker}")
-        text = text.replace(marker, str(value))
-    if left := re.findall(r"@[A-Z]+@", text):
-        raise MeasureError(f"{template} leaves {', '.join(left)} unfilled")
-    return text
-
-
-class Stalled(MeasureError):
-    pass
-
-
-def simulate(folder, name, text):
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    deck.write_text(text)
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    written = log.read_text(errors="replace")
-    found = FAILURE.search(written)
-    if done.returncode != 0 or found:
-        reason = found[0].strip() if found else f"exit code {done.returncode}"
-        kind = Stalled if STALL.search(written) else MeasureError
-        raise kind(f"ngspice failed in {name}: {reason}; see {log}")
-
-
 def integrator_run(folder, name, values, root):
-    """One integrator run, repeated with the next tolerance after a stall. Returns the repeats."""
-    for repeats, options in enumerate(TOLERANCES):
-        try:
-            simulate(folder, name, fill(root / INTEGRATOR_DECK, values | {"OPTIONS": options}))
-            return repeats
-        except Stalled as stall:
-            if repeats == len(TOLERANCES) - 1:
-                raise MeasureError(f"{stall} (with every tolerance)") from None
-            (folder / f"{name}.log").rename(folder / f"{name}.stalled{repeats}.log")
+    return transient(folder, name, root / INTEGRATOR_DECK, values)[1]
 
 
 # ----------------------------------------------------------------------------
@@ -165,14 +113,6 @@ def ratios_of(text):
 # ----------------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------------
-
-def link_shared_cells(folder, root):
-    """The integrator netlists include their opamp and level shifter by bare file name."""
-    for name in SHARED_CELLS:
-        link = folder / name
-        if not link.exists():
-            link.symlink_to(root / "cells" / name)
-
 
 def front_end_sweep(folder, header, netlist, root, step=SWEEP_STEP):
     simulate(folder, "trim_sweep", fill(root / SWEEP_DECK, {"HEADER": header, "NETLIST": netlist, "STEP": step}))

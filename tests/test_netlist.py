@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from olats.measure import MeasureError, cmim_farads
-from olats.netlist import sampling_capacitors
+from olats.netlist import integrating_capacitors, sampling_capacitors
 
 CASES = Path(__file__).parent / "cases"
 UNIT = cmim_farads(6.3, 6.3)
@@ -51,3 +51,25 @@ def test_garbled_input_fails(old, new):
     assert old in text
     with pytest.raises(MeasureError):
         sampling_capacitors(text.replace(old, new))
+
+
+FLAT = """.subckt olats_int1 vdd vss a b y1p y1n
+X24 y1p cip cap_cmim l=20u w=20u
+X54 y1n cin cap_cmim l=20u w=20u
+X12 y1p fn cap_cmim l=8.1u w=8.1u
+X58 y1n fn cap_cmim l=8.1u w=8.1u
+X67 y1n fp cap_cmim l=8.1u w=8.1u
+X13 y1p fp cap_cmim l=8.1u w=8.1u
+.ends olats_int1
+"""
+
+
+def test_integrating_capacitor_leaves_out_shared_plates():
+    found = integrating_capacitors(FLAT)
+    assert found["y1p"] == pytest.approx(cmim_farads(20, 20))
+    assert found["y1n"] == pytest.approx(cmim_farads(20, 20))
+
+
+def test_integrating_capacitor_missing_on_one_output_fails():
+    with pytest.raises(MeasureError):
+        integrating_capacitors(FLAT.replace("X54 y1n cin", "X54 y1n fp"))

@@ -2,10 +2,13 @@
 # test_top_post.py    Whole-circuit figures from a made-up waveform
 # ----------------------------------------------------------------------------
 
+import pathlib
+
 import numpy as np
+
 import pytest
 
-from olats import measure, top_post
+from olats import measure, top_bench, top_post
 from olats.measure import MeasureError
 
 PERIOD = 1 / 1.024e6
@@ -174,7 +177,27 @@ def test_all_ones_has_no_dvbe():
         top_post.figures(waveform([1]), CAPACITORS)
 
 
-def test_main_fails_without_files(tmp_path, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert top_post.main() == 1
+def test_bench_fails_without_signoff(monkeypatch, capsys):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    assert top_bench.main() == 1
     assert "Error" in capsys.readouterr().out
+
+
+def test_bench_fails_without_netlist(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(pathlib.Path(__file__).resolve().parents[1])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "missing.spice"))
+    assert top_bench.main() == 1
+    assert "Error" in capsys.readouterr().out
+
+
+def test_macro_keeps_subcircuit_and_drops_includes():
+    text = ".include olats_bias.spice\n.INCLUDE olats_fe.spice\n.subckt olats_mod vdd vss\nx1 a b c\n.ends olats_mod\n"
+    assert top_bench.macro_only(text) == ".subckt olats_mod vdd vss\nx1 a b c\n.ends olats_mod\n"
+
+
+def test_macro_without_subcircuit_fails():
+    with pytest.raises(MeasureError):
+        top_bench.macro_only(".include olats_bias.spice\n.subckt olats_modx vdd\n.ends\n")

@@ -1,0 +1,74 @@
+# ----------------------------------------------------------------------------
+# spice.py    ngspice runs of the command benches
+# ----------------------------------------------------------------------------
+
+import re
+import subprocess
+from pathlib import Path
+
+from .measure import MeasureError
+
+# Tolerances of a transient
+# A transient of the front end can stop with 'timestep too small' at an
+# npn13G2 diode near a phase edge, and where it stops moves with any change
+# of the deck (design notes, section 5). A change of the print step leaves
+# the stop where it is, but a change of reltol or trtol moves it. Such a run
+# is repeated with the next tolerance, and the bench prints how many runs
+# were repeated. reltol 8e-5 is tighter than the default of the header.
+TOLERANCES = ("", "reltol=8e-5", "trtol=10")
+STALL = re.compile(r"(?im)timestep too small.*npn13g2")
+
+FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b(?!\s*=)|timestep too small|simulation\(s\) aborted|"
+                     r"no such command|unable to open|undefined parameter|too (few|many) parameters|can't find")
+
+SHARED_CELLS = ("olats_ota.spice", "olats_lsh.spice")
+
+
+class Stalled(MeasureError):
+    pass
+
+
+def fill(template, values):
+    text = Path(template).read_text()
+    for name, value in values.items():
+        marker = f"@{name}@"
+        if marker not in text:
+            raise MeasureError(f"{template} has no {marker}")
+        text = text.replace(marker, str(value))
+    if left := re.findall(r"@[A-Z]+@", text):
+        raise MeasureError(f"{template} leaves {', '.join(left)} unfilled")
+    return text
+
+
+def simulate(folder, name, text):
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(text)
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    written = log.read_text(errors="replace")
+    found = FAILURE.search(written)
+    if done.returncode != 0 or found:
+        reason = found[0].strip() if found else f"exit code {done.returncode}"
+        kind = Stalled if STALL.search(written) else MeasureError
+        raise kind(f"ngspice failed in {name}: {reason}; see {log}")
+    return written
+
+
+def transient(folder, name, template, values):
+    """One transient, repeated with the next tolerance after a stall. Returns the log and the repeats."""
+    for repeats, options in enumerate(TOLERANCES):
+        try:
+            return simulate(folder, name, fill(template, values | {"OPTIONS": options})), repeats
+        except Stalled as stall:
+            if repeats == len(TOLERANCES) - 1:
+                raise MeasureError(f"{stall} (with every tolerance)") from None
+            (folder / f"{name}.log").rename(folder / f"{name}.stalled{repeats}.log")
+
+
+def link_shared_cells(folder, root):
+    """The integrator netlists include their opamp and level shifter by bare file name."""
+    for name in SHARED_CELLS:
+        link = folder / name
+        if not link.exists():
+            link.symlink_to(root / "cells" / name)

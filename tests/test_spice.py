@@ -1,0 +1,98 @@
+# ----------------------------------------------------------------------------
+# test_spice.py    Deck templates and repeated transients
+# ----------------------------------------------------------------------------
+
+import pytest
+
+from olats import spice
+from olats.measure import MeasureError
+
+
+@pytest.fixture
+def template(tmp_path):
+    path = tmp_path / "deck.sp"
+    path.write_text("title\n.options @OPTIONS@\n.include \"@NETLIST@\"\n")
+    return path
+
+
+def test_fill_replaces_every_marker(template):
+    text = spice.fill(template, {"OPTIONS": "reltol=8e-5", "NETLIST": "cells.spice"})
+    assert text == "title\n.options reltol=8e-5\n.include \"cells.spice\"\n"
+
+
+def test_fill_fails_on_unknown_marker(template):
+    with pytest.raises(MeasureError):
+        spice.fill(template, {"OPTIONS": "", "NETLIST": "x", "HEADER": "y"})
+
+
+def test_fill_fails_on_unfilled_marker(template):
+    with pytest.raises(MeasureError):
+        spice.fill(template, {"OPTIONS": ""})
+
+
+def fake_runs(outcomes, seen):
+    def simulate(folder, name, text):
+        seen.append(text.splitlines()[1])
+        (folder / f"{name}.log").write_text("log\n")
+        outcome = outcomes.pop(0)
+        if outcome is not None:
+            raise outcome
+        return "done"
+    return simulate
+
+
+def test_stall_repeats_with_next_tolerance(template, tmp_path, monkeypatch):
+    seen = []
+    monkeypatch.setattr(spice, "simulate", fake_runs([spice.Stalled("stop"), spice.Stalled("stop"), None], seen))
+    log, repeats = spice.transient(tmp_path, "top", template, {"NETLIST": "cells.spice"})
+    assert (log, repeats) == ("done", 2)
+    assert seen == [".options ", ".options reltol=8e-5", ".options trtol=10"]
+    assert (tmp_path / "top.stalled0.log").exists() and (tmp_path / "top.stalled1.log").exists()
+
+
+def test_first_run_that_completes_is_kept(template, tmp_path, monkeypatch):
+    seen = []
+    monkeypatch.setattr(spice, "simulate", fake_runs([None], seen))
+    assert spice.transient(tmp_path, "top", template, {"NETLIST": "cells.spice"})[1] == 0
+    assert seen == [".options "]
+
+
+def test_stall_at_every_tolerance_fails(template, tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "simulate", fake_runs([spice.Stalled("stop")] * 3, []))
+    with pytest.raises(MeasureError, match="every tolerance"):
+        spice.transient(tmp_path, "top", template, {"NETLIST": "cells.spice"})
+
+
+def test_other_failure_is_not_repeated(template, tmp_path, monkeypatch):
+    seen = []
+    monkeypatch.setattr(spice, "simulate", fake_runs([MeasureError("no model"), None], seen))
+    with pytest.raises(MeasureError, match="no model"):
+        spice.transient(tmp_path, "top", template, {"NETLIST": "cells.spice"})
+    assert len(seen) == 1
+
+
+def test_simulate_classes_a_diode_stall(tmp_path, monkeypatch):
+    class Done:
+        returncode = 1
+
+    def run(command, cwd, stdout, stderr):
+        stdout.write("doAnalyses: TRAN:  Timestep too small; trouble with xmod.xfe.xqa:npn13g2_nx_vbic-instance\n")
+        return Done()
+
+    monkeypatch.setattr(spice.subprocess, "run", run)
+    with pytest.raises(spice.Stalled):
+        spice.simulate(tmp_path, "top", "title\n")
+
+
+def test_simulate_fails_on_error_line(tmp_path, monkeypatch):
+    class Done:
+        returncode = 0
+
+    def run(command, cwd, stdout, stderr):
+        stdout.write("Error: unknown subckt: olats_mod\n")
+        return Done()
+
+    monkeypatch.setattr(spice.subprocess, "run", run)
+    with pytest.raises(MeasureError) as caught:
+        spice.simulate(tmp_path, "top", "title\n")
+    assert not isinstance(caught.value, spice.Stalled)

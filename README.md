@@ -17,7 +17,7 @@ sg13_lv PMOS at the supply.
 ```
           vdd (analog)                         vddd (digital)
             |                                      |
-  pd_n -> olats_bias --ibp, vbp--> olats_fe  (nodes A, B: npn13G2 diodes, unit sources, ground switches)
+  pd_n -> olats_bias ----vbp----> olats_fe  (nodes A, B: npn13G2 diodes, unit sources, ground switches)
                                    | A, B (capacitor top plates)
                                    v
                  +------------ olats_int1 (2 x olats_ota, olats_lsh, C_DELTA/C_V array, C_I1) --+
@@ -26,7 +26,7 @@ sg13_lv PMOS at the supply.
                  |                                                                              | y2p, y2n
                  |             olats_cmp (level-shift and CM-shift caps, latch, grounded reset) <-+
                  |                                | d
-  clk -----> olats_ctrl (RC-timed phases, raw-edge strobe, decision register, decode) --> bs
+  clk -----> olats_ctrl (clock enable, RC-timed phases, strobe, decision register, decode) --> bs
                                                   |
                                       olats_decim (sinc², holdoff; not built yet) --> result, valid
 ```
@@ -38,75 +38,91 @@ and bs.
 ## 2. Results
 
 The table below gives each row of the specification with its worst figure
-over the corners that the row names. Each comes from `signoff sim` of the
-row's bench at each corner. The first integrator is drawn, and the int1 rows
-are from its extracted netlist. Every other figure is from the schematic
-runs made before the layout, and the top bench has not been run on the
-extracted first integrator yet. An open row is listed in signoff/pending
-with its reason.
+over the corners that the row names, the source of that figure and the run
+that made it. The first integrator is drawn (layout/olats_int1.py), and
+every bench that instantiates it simulates its extracted netlist
+(capacitance only). The other blocks are schematics with estimated wire
+loads. Runs named `sim` are `signoff sim` of the row's bench at each corner,
+one corner a run, on the sources of this revision unless the row says
+otherwise. An open row is listed in signoff/pending with its reason.
 
-| Row | Limit | Figure | Worst corner | Status |
-|---|---|---|---|---|
-| function_typical (density error) | at most 0.02 | 0.0037 | tt | met |
-| function_corners (density error) | at most 0.02 | 0.0037 | tt | met |
-| active_power | at most 250 uW | 105.3 uW | tt | met |
-| int1_dc_gain | at least 50 dB | 56.0 dB | ff_hot | met |
-| int1_phase_margin_integrate | at least 55 deg | 75.4 deg | ff_hot | met |
-| int1_phase_margin_reset | at least 55 deg | 63.7 deg | ff_hot | met |
-| int1_dc_gain_drawn | at least 50 dB | 56.0 dB | ff_hot | met |
-| int2_phase_margin_integrate | at least 55 deg | 86.0 deg | ff_hot | met |
-| int2_phase_margin_reset | at least 55 deg | 68.1 deg | ff_hot | met |
-| wake_time | at most 5 us | 1.33 us | ss_cold | met |
-| bias_startup | at most 5 us | 2.26 us | ss_cold | met |
-| powerdown_current | at most 1 uA | 0.124 uA | ff_hot | met |
-| model_agreement | at most 0.02 | none | | open, no Python model yet |
-| trim_error_two_point | at most 2 C | 1.08 C | ff_hot | met at the samples run (section 3) |
-| trim_error_one_point (stretch) | at most 3 C | 3.41 C | ff_hot | missed at one sample (section 3) |
-| resolution | at most 0.1 C rms | none | | open, no noise estimate yet |
-| logic_bench, flow_route, flow_slack_slow, flow_slack_fast | as specified | none | | open, no decimator yet |
+| Row | Limit | Figure | Worst corner | Source and run | Status |
+|---|---|---|---|---|---|
+| function_typical (density error) | at most 0.02 | 0.0043 | tt | extracted, sim top | met |
+| function_corners (density error) | at most 0.02 | 0.0091 | ss_cold | extracted, sim top | met |
+| active_power | at most 250 uW | 106.7 uW | tt | extracted, sim top | met |
+| int1_dc_gain | at least 50 dB | 56.0 dB | ff_hot | extracted, sim int1_ac | met |
+| int1_phase_margin_integrate | at least 55 deg | 71.7 deg | ff_hot | extracted, sim int1_ac | met |
+| int1_phase_margin_reset | at least 55 deg | 60.0 deg | ff_hot | extracted, sim int1_ac | met |
+| int1_dc_gain_drawn | at least 50 dB | 56.0 dB | ff_hot | extracted, `signoff run signoff/olats_int1.toml` | met |
+| int2_phase_margin_integrate | at least 55 deg | 86.0 deg | ff_hot | schematic, CI run of the previous revision | met |
+| int2_phase_margin_reset | at least 55 deg | 68.1 deg | ff_hot | schematic, CI run of the previous revision | met |
+| wake_time | at most 5 us | 1.33 us | ss_cold | schematic first integrator, sim wake | met |
+| bias_startup | at most 5 us | 2.26 us | ss_cold | schematic, CI run of the previous revision | met |
+| powerdown_current | at most 1 uA | 0.124 uA | ff_hot | schematic first integrator, sim pd | met |
+| trim_error_two_point | at most 2 C | 0.32 C | ff_hot | extracted, sim trim, samples 1 to 5 (section 3) | open, ff_hot sample 3 stops at the bench's charge check |
+| trim_error_one_point (stretch) | at most 3 C | 1.79 C | ff_hot | as above | met at the samples that ran |
+| model_agreement | at most 0.02 | none | | | open, no Python model yet |
+| resolution, resolution_stretch | at most 0.1 C rms, 0.03 C rms | none | | | open, no noise estimate yet |
+| logic_bench, flow_route, flow_slack_slow, flow_slack_fast | as specified | none | | | open, no decimator yet |
 
 The density error is the 128-cycle bitstream density against the charge
 balance μ_ref = C_DELTA·ΔVBE/(C_V·VBE + C_DELTA·ΔVBE), computed from the
-capacitor values and the VBE and ΔVBE that nodes A and B show in the same
-run. Bench top gives these figures at each corner:
+capacitor values of the simulated netlist and the VBE and ΔVBE that nodes A
+and B show in the same run. With the extracted first integrator the
+capacitor values include the coupling from each emitter node to the switched
+bottom plates (OLATS design notes, section 8.7). Bench top (extracted first
+integrator, sim top) gives these figures at each corner:
 
-| Corner | Density | μ_ref | Density error | VBE | ΔVBE | Power | Wake, clock running | CPU time |
-|---|---|---|---|---|---|---|---|---|
-| tt, 1.2 V, 27 C | 0.3594 | 0.3550 | 0.0044 | 0.701 V | 55.1 mV | 105.4 uW | 0.96 us | 955 s |
-| ss_cold, 1.08 V, -40 C | stopped at 1.97 us | | | | | | | |
-| ff_hot, 1.32 V, 85 C | 0.4297 | 0.4249 | 0.0048 | 0.629 V | 66.4 mV | 165.3 uW | 0.96 us | 700 s |
+| Corner | Density | μ_ref | Density error | VBE | ΔVBE | Power | Wake, clock running | Repeats | CPU time |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, 1.2 V, 27 C | 0.3594 | 0.3551 | 0.0043 | 0.701 V | 55.1 mV | 106.7 uW | 0.96 us | 0 | 900 s |
+| ss_cold, 1.08 V, -40 C | 0.2656 | 0.2747 | 0.0091 | 0.782 V | 42.3 mV | 66.2 uW | 0.96 us | 1 | 1397 s |
+| ff_hot, 1.32 V, 85 C | 0.4297 | 0.4251 | 0.0046 | 0.629 V | 66.4 mV | 167.4 uW | 0.96 us | 0 | 869 s |
 
-The CPU time is ngspice's analysis time for the 135 us run (figure cpu_s)
-from `signoff sim` of each corner, with other simulations on the machine.
-Since the clock gating, the transient of bench top stops at
-ss_cold with 'timestep too small' at the npn13G2 of node A, whose cause is
-not known (OLATS design notes, sections 5.2 to 5.8).
+The CPU time is that of the bench's ngspice runs (figure cpu_s), with four
+to six other simulations on the machine. At ss_cold the first run stopped at
+55.7 us with 'timestep too small' at the npn13G2 of node A, and the bench
+repeated it with reltol 8e-5 (OLATS design notes, section 5.9). That corner
+therefore took 1397 s, over the 15 minute aim for one corner, and the other
+two took about 15 minutes on the loaded machine.
 
 In power-down every clock state draws the same 0.124 uA at ff_hot (bench pd:
 clk stopped low, stopped high and running). Bench wake settles in 1.15 us at
-tt, 1.33 us at ss_cold and 1.07 us at ff_hot.
+tt, 1.33 us at ss_cold and 1.07 us at ff_hot. These two benches ran with the
+schematic first integrator, before the layout was merged.
+
+The drawn first integrator measures 184 by 324 um (59,388 um²) and passes
+DRC and LVS (`signoff run signoff/olats_int1.toml`, SIGNOFF PASS, with the
+planted cross-wired input pair caught by LVS). Its picture is
+doc/olats_int1_layout.png.
 
 The project's own rows guard the fixes of the design review (OLATS design
-review, section 1) and the cases of the second plan review (section 2):
+review, sections 1 to 4). The table below gives their worst figures.
 
-| Row | Limit | Figure | Worst corner |
-|---|---|---|---|
-| summing_node_int1 (lowest summing-node voltage) | at least -50 mV | -20.5 mV | ff_hot |
-| summing_node_int2 | at least -50 mV | -16.3 mV | ff_hot |
-| reset_shift_int1 (reset level below vdd, over vdd) | at least 0.06 | 0.158 | ff_hot |
-| reset_shift_int2 | at least 0.06 | 0.178 | ff_hot |
-| wake_running (release to the last unsettled phase end) | at most 5 us | 0.96 us | tt, ff_hot |
-| wake_clock_states (clk stopped low against high) | at most 0.2 mV | 0.7 nV | tt |
-| wake_phases_held (p1 raised with clk stopped) | 0 | 0 | every corner |
-| powerdown_current_ss_high_supply (ss, 1.32 V, -40 C) | at most 1 uA | 0.0005 uA | ss_cold at 1.32 V |
-| comparator_decision (1 mV, real level shifters) | at most 3 ns | 1.94 ns | ss_cold |
-| comparator_sign (wrong decisions) | 0 | 0 | every corner |
-| frontend_settling (node error at phase end) | at most 20 uV | 6.1 uV | ss_cold |
-| control_hold, control_hold_max (t_hold) | 3 to 8 ns | 3.79 to 7.29 ns | ff_hot, ss_cold |
-| control_gap, control_gap_max | 3 to 8 ns | 3.48 to 7.32 ns | ff_hot, ss_cold |
-| control_decode | at most 15 ns | 2.74 ns | ss_cold |
-| control_decode_table (errors) | 0 | 0 | every corner |
-| frontend_phase_glitch | 0 ns | 0 ns | every corner |
+| Row | Limit | Figure | Worst corner | Source and run |
+|---|---|---|---|---|
+| summing_node_int1 (lowest summing-node voltage) | at least -50 mV | -28.8 mV | ss_cold | extracted, sim top |
+| summing_node_int2 | at least -50 mV | -16.9 mV | ff_hot | extracted, sim top |
+| reset_shift_int1 (reset level below vdd, over vdd) | at least 0.06 | 0.180 | tt | extracted, sim top |
+| reset_shift_int2 | at least 0.06 | 0.178 | ff_hot | extracted, sim top |
+| wake_running (release to the last unsettled phase end) | at most 5 us | 0.96 us | every corner | extracted, sim top |
+| wake_clock_states (clk stopped low against high) | at most 0.2 mV | 0.7 nV | tt | schematic, sim wake |
+| wake_phases_held (p1 raised with clk stopped) | 0 | 0 | every corner | schematic, sim wake |
+| powerdown_current_ss_high_supply (ss, 1.32 V, -40 C) | at most 1 uA | 0.0005 uA | ss_cold at 1.32 V | schematic, sim pd |
+| comparator_decision (1 mV, real level shifters) | at most 3 ns | 1.94 ns | ss_cold | schematic, CI run of the previous revision |
+| comparator_sign (wrong decisions) | 0 | 0 | every corner | schematic, CI run of the previous revision |
+| frontend_settling (node error at phase end) | at most 20 uV | 6.1 uV | ss_cold | schematic, CI run of the previous revision |
+| control_hold, control_hold_max (t_hold) | 3 to 8 ns | 3.79 to 7.29 ns | ff_hot, ss_cold | schematic, sim ctrl |
+| control_gap, control_gap_max | 3 to 8 ns | 3.48 to 7.32 ns | ff_hot, ss_cold | schematic, sim ctrl |
+| control_decode | at most 15 ns | 2.74 ns | ss_cold | schematic, CI run of the previous revision |
+| control_decode_table (errors) | 0 | 0 | every corner | schematic, sim ctrl |
+| frontend_phase_glitch | 0 ns | 0 ns | every corner | schematic, sim ctrl |
+
+'signoff sim' labels a row on a bench with the extracted first integrator
+"met on the schematic", because signoff/olats.toml is of kind models. The
+run folder's netlist (cells.spice) holds the extracted olats_int1, and the
+run's footer no longer names olats_int1 among the schematics.
 
 ## 3. Trim
 
@@ -118,18 +134,24 @@ of a tester, with the typical gain G = 844.80 C (olats/typical.py, made by
 
 Bench trim finds μ(T) of one mismatch sample from a front-end temperature
 sweep and from olats_int1 runs at -40, 27 and 85 C (OLATS design notes,
-section 7). It gave these worst errors over the samples run (`signoff sim`,
-schematic, seeds 1 to N):
+section 7). On the extracted first integrator, with four wake cycles, it
+gave these errors at ff_hot (`signoff sim`, samples 1 to 5):
 
-| Corner | Samples | Two-point error | One-point error | CPU time a run |
-|---|---|---|---|---|
-| tt | 10 | 0.13 C | 1.88 C | 53 to 79 s |
-| ss_cold | 6 | 0.11 C | 1.81 C | 53 to 67 s |
-| ff_hot | 6 | 1.08 C | 3.41 C | 54 to 66 s |
+| Sample | Two-point error | One-point error | CPU time |
+|---|---|---|---|
+| 1 | 0.32 C | 0.43 C | 101 s |
+| 2 | 0.14 C | 1.79 C | 102 s |
+| 3 | stopped at the charge check | | |
+| 4 | 0.19 C | 0.89 C | 101 s |
+| 5 | 0.24 C | 1.41 C | 103 s |
 
-Samples 7 to 10 at tt were computed from the μ(T) of runs made while the
-two-point trim was still at 25 C and 85 C. No corner has been run with all
-20 samples of the rows yet.
+Sample 3 still has its integrator outputs near the lower rail in the counted
+cycles, and the bench's charge check stops it (16 % off), so row
+trim_error_two_point stays open (design notes, section 7.4.7). Before the
+layout, on the schematic first integrator with two wake cycles, the worst
+two-point errors were 0.13 C at tt (10 samples), 0.11 C at ss_cold (6) and
+1.08 C at ff_hot (6), and the worst one-point error 3.41 C at ff_hot. No
+corner has been run with all 20 samples outside CI.
 
 ## 4. Use
 
@@ -143,14 +165,20 @@ make test    # the tests of the measurement code
 Both install the Python packages of requirements.txt (numpy, scipy and
 pytest) with pip first. `make sim` also needs the `signoff` command, which
 this project does not contain, and ngspice with the IHP SG13G2 kit under
-$PDK_ROOT. Other
-targets: `make signoff` runs every row at every corner,
-`make bench BENCH=int1_ac CORNER=ss_cold` runs one bench at one corner,
-`make layout` draws the first integrator into build/gds/olats_int1.gds with
-KLayout, `make plot` renews doc/olats_int1_layout.png from it, `make alpha`
-prints the front-end trim residual against α at the three corners,
-`make typical-gain` makes olats/typical.py again, and `make crossings` runs the benches at the crossed corners of
-verification/crossings.toml, outside CI, and writes doc/verification.rst.
+$PDK_ROOT. `make sim` draws the first integrator first, since the top bench
+simulates its extracted netlist.
+
+The other targets are given in the table below.
+
+| Target | What it does |
+|---|---|
+| make signoff | every row of signoff/olats.toml at every corner |
+| make bench BENCH=int1_ac CORNER=ss_cold | one bench at one corner |
+| make layout | draws the first integrator into build/gds/olats_int1.gds with KLayout |
+| make plot | renews doc/olats_int1_layout.png from the layout |
+| make alpha | front-end two-point residual against α at the three corners |
+| make typical-gain | makes olats/typical.py again from bench trim at tt |
+| make crossings | the benches at the crossed corners of verification/crossings.toml, outside CI, into doc/verification.rst |
 
 signoff holds each figure to the specification's limits. Its last line is
 the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF
@@ -166,5 +194,6 @@ which CI prints.
 | benches/ | ngspice decks, one a specification row group |
 | olats/ | measurement code of the benches (density, charge balance, power), trim fit and the typical trim gain |
 | signoff/ | the locked limits, the project's benches and rows, the pending list |
-| tests/ | pytest cases of the measurement code |
-| doc/ | design review, design notes, decimator description |
+| verification/ | configuration of the crossed corners, run outside CI |
+| tests/ | pytest cases of the measurement and trim code, planted faults, test inputs |
+| doc/ | design review, design notes, verification at the crossed corners, decimator description, layout picture |
