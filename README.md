@@ -60,8 +60,8 @@ otherwise. An open row is listed in signoff/pending with its reason.
 | wake_time | at most 5 us | 1.33 us | ss_cold | schematic first integrator, sim wake | met |
 | bias_startup | at most 5 us | 2.26 us | ss_cold | schematic, CI run of the previous revision | met |
 | powerdown_current | at most 1 uA | 0.124 uA | ff_hot | schematic first integrator, sim pd | met |
-| trim_error_two_point | at most 2 C | 0.32 C | ff_hot | extracted, sim trim, samples 1 to 5 (section 3) | open, ff_hot sample 3 stops at the bench's charge check |
-| trim_error_one_point (stretch) | at most 3 C | 1.79 C | ff_hot | as above | met at the samples that ran |
+| trim_error_two_point | at most 2 C | 1.21 C | ff_hot | extracted, clean-clone CI run, 52 of 60 samples (section 3) | open, 8 samples give no figure |
+| trim_error_one_point (stretch) | at most 3 C | 1.94 C | ss_cold | as above | met at the 52 samples that ran |
 | model_agreement | at most 0.02 | none | | | open, no Python model yet |
 | resolution, resolution_stretch | at most 0.1 C rms, 0.03 C rms | none | | | open, no noise estimate yet |
 | logic_bench, flow_route, flow_slack_slow, flow_slack_fast | as specified | none | | | open, no decimator yet |
@@ -92,6 +92,13 @@ clk stopped low, stopped high and running). Bench wake settles in 1.15 us at
 tt, 1.33 us at ss_cold and 1.07 us at ff_hot. These two benches ran with the
 schematic first integrator, before the layout was merged.
 
+`make crossings` ran every block's shortest bench at the six crossed
+corners of the specification's ranges and the top bench at ff and at ss,
+1.08 V and 85 C (schematic, doc/verification.rst). Every figure there meets
+its row. The top bench at ss, 1.08 V, 85 C completed after one repeated run
+(density error 0.0005). Bench wake could not find its operating point at
+ss, 1.32 V, -40 C, and that case is listed in signoff/pending.
+
 The drawn first integrator measures 184 by 324 um (59,388 um²) and passes
 DRC and LVS (`signoff run signoff/olats_int1.toml`, SIGNOFF PASS, with the
 planted cross-wired input pair caught by LVS). Its picture is
@@ -109,7 +116,6 @@ review, sections 1 to 4). The table below gives their worst figures.
 | wake_running (release to the last unsettled phase end) | at most 5 us | 0.96 us | every corner | extracted, sim top |
 | wake_clock_states (clk stopped low against high) | at most 0.2 mV | 0.7 nV | tt | schematic, sim wake |
 | wake_phases_held (p1 raised with clk stopped) | 0 | 0 | every corner | schematic, sim wake |
-| powerdown_current_ss_high_supply (ss, 1.32 V, -40 C) | at most 1 uA | 0.0005 uA | ss_cold at 1.32 V | schematic, sim pd |
 | comparator_decision (1 mV, real level shifters) | at most 3 ns | 1.94 ns | ss_cold | schematic, CI run of the previous revision |
 | comparator_sign (wrong decisions) | 0 | 0 | every corner | schematic, CI run of the previous revision |
 | frontend_settling (node error at phase end) | at most 20 uV | 6.1 uV | ss_cold | schematic, CI run of the previous revision |
@@ -134,24 +140,23 @@ of a tester, with the typical gain G = 844.80 C (olats/typical.py, made by
 
 Bench trim finds μ(T) of one mismatch sample from a front-end temperature
 sweep and from olats_int1 runs at -40, 27 and 85 C (OLATS design notes,
-section 7). On the extracted first integrator, with four wake cycles, it
-gave these errors at ff_hot (`signoff sim`, samples 1 to 5):
+section 7). In the clean-clone run of .ci/run (extracted first integrator,
+four wake cycles, 20 samples a corner) it gave the figures below.
 
-| Sample | Two-point error | One-point error | CPU time |
+| Corner | Samples with a figure | Two-point error | One-point error |
 |---|---|---|---|
-| 1 | 0.32 C | 0.43 C | 101 s |
-| 2 | 0.14 C | 1.79 C | 102 s |
-| 3 | stopped at the charge check | | |
-| 4 | 0.19 C | 0.89 C | 101 s |
-| 5 | 0.24 C | 1.41 C | 103 s |
+| tt | 17 of 20 | 0.25 C | 1.56 C |
+| ss_cold | 16 of 20 | 0.15 C | 1.94 C |
+| ff_hot | 16 of 20 | 1.21 C | 1.84 C |
 
-Sample 3 still has its integrator outputs near the lower rail in the counted
-cycles, and the bench's charge check stops it (16 % off), so row
-trim_error_two_point stays open (design notes, section 7.4.7). Before the
-layout, on the schematic first integrator with two wake cycles, the worst
-two-point errors were 0.13 C at tt (10 samples), 0.11 C at ss_cold (6) and
-1.08 C at ff_hot (6), and the worst one-point error 3.41 C at ff_hot. No
-corner has been run with all 20 samples outside CI.
+Samples 3, 11 and 17 at every corner, and ff_hot sample 16, integrate a
+decision-0 charge more than 10 % off its ideal in a counted cycle, and the
+bench's charge check stops them. That check takes a charge more than 10 %
+off its ideal as a broken run, which the offsets of these samples exceed.
+With a 50 % bound, ff_hot sample 3 gave 0.35 C, but that change has not been
+run over every sample. ss_cold sample 18 stalled at a diode with every
+tolerance. Row trim_error_two_point therefore stays open (design notes,
+section 7.4.7). A run took 84 to 143 s of CPU, over the 90 s aim.
 
 ## 4. Use
 
