@@ -14,8 +14,10 @@ from .measure import MeasureError
 # of the deck (design notes, section 5). A change of the print step leaves
 # the stop where it is, but a change of reltol or trtol moves it. Such a run
 # is repeated with the next tolerance, and the bench prints how many runs
-# were repeated. reltol 8e-5 is tighter than the default of the header.
-TOLERANCES = ("", "reltol=8e-5", "trtol=10")
+# were repeated. reltol 8e-5 and 5e-5 are tighter than the default of the
+# header. The last step rescued a trim run at ss_cold that stopped with each
+# of the others (design notes, section 7.4.8).
+TOLERANCES = ("", "reltol=8e-5", "trtol=10", "reltol=5e-5")
 STALL = re.compile(r"(?im)timestep too small.*npn13g2")
 
 FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b(?!\s*=)|timestep too small|simulation\(s\) aborted|"

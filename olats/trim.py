@@ -21,8 +21,11 @@ TRIM_TWO_POINT = (-40.0, 85.0)
 TRIM_ONE_POINT = 25.0
 
 # A measured charge that is off its ideal by more than this share is a
-# broken run or a broken measurement, never a circuit error.
-LARGEST_ERROR_SHARE = 0.1
+# broken run or a broken measurement, never a circuit error. The opamp
+# offsets of a mismatch sample move the small decision-0 charge by up to
+# about a quarter, and the trim figure must carry that error, so the bound
+# only catches a factor of 2 or a swapped sign.
+LARGEST_ERROR_SHARE = 0.5
 
 
 # ----------------------------------------------------------------------------

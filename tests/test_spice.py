@@ -43,10 +43,11 @@ def fake_runs(outcomes, seen):
 
 def test_stall_repeats_with_next_tolerance(template, tmp_path, monkeypatch):
     seen = []
-    monkeypatch.setattr(spice, "simulate", fake_runs([spice.Stalled("stop"), spice.Stalled("stop"), None], seen))
+    stall = spice.Stalled("stop")
+    monkeypatch.setattr(spice, "simulate", fake_runs([stall, stall, stall, None], seen))
     log, repeats = spice.transient(tmp_path, "top", template, {"NETLIST": "cells.spice"})
-    assert (log, repeats) == ("done", 2)
-    assert seen == [".options ", ".options reltol=8e-5", ".options trtol=10"]
+    assert (log, repeats) == ("done", 3)
+    assert seen == [".options ", ".options reltol=8e-5", ".options trtol=10", ".options reltol=5e-5"]
     assert (tmp_path / "top.stalled0.log").exists() and (tmp_path / "top.stalled1.log").exists()
 
 
@@ -58,7 +59,7 @@ def test_first_run_that_completes_is_kept(template, tmp_path, monkeypatch):
 
 
 def test_stall_at_every_tolerance_fails(template, tmp_path, monkeypatch):
-    monkeypatch.setattr(spice, "simulate", fake_runs([spice.Stalled("stop")] * 3, []))
+    monkeypatch.setattr(spice, "simulate", fake_runs([spice.Stalled("stop")] * len(spice.TOLERANCES), []))
     with pytest.raises(MeasureError, match="every tolerance"):
         spice.transient(tmp_path, "top", template, {"NETLIST": "cells.spice"})
 

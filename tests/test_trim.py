@@ -141,6 +141,15 @@ def test_error_charges_catch_a_broken_charge(damage):
         trim.error_charges(decisions, measured, ideal)
 
 
+def test_error_charges_keep_an_offset_error():
+    decisions = [1, 0, 0, 1]
+    ideal = np.array([0.14, -0.077, -0.077, 0.14])
+    measured = ideal * np.array([1.05, 0.78, 0.78, 1.05])
+    errors = trim.error_charges(decisions, measured, ideal)
+    assert errors[0] == pytest.approx(0.22 * 0.077)
+    assert errors[1] == pytest.approx(0.05 * 0.14)
+
+
 def test_error_charges_need_both_decisions():
     with pytest.raises(MeasureError):
         trim.error_charges([0, 0], [-0.077, -0.077], [-0.077, -0.077])
