@@ -6,7 +6,7 @@ CONFIG  := signoff/olats.toml
 CORNER  ?= tt
 BENCHES := top int1_ac int2_ac wake startup pd fe_tran cmp ctrl
 
-.PHONY: deps layout plot sim test signoff bench corners alpha typical-gain crossings clean
+.PHONY: deps layout plot sim test signoff bench corners logic flow alpha typical-gain crossings clean
 
 # Python packages of the measurement code
 deps:
@@ -38,6 +38,14 @@ bench: deps layout
 corners: layout
 	for bench in $(BENCHES); do for corner in tt ss_cold ff_hot; do \
 	  signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; done; done
+
+# decimator bench in Icarus
+logic: deps
+	signoff sim $(CONFIG) logic --corner tt
+
+# decimator through the OpenROAD flow
+flow: deps
+	signoff sim $(CONFIG) flow --corner tt
 
 # front-end residual against alpha at the three corners, no mismatch
 alpha: deps

@@ -1028,3 +1028,23 @@ The P and N halves are not mirror images. The N nets' spines lie further out
 than the P nets', so their wiring capacitance is larger (bn 190 fF against
 bp 124 fF, sumn 55 fF against sump 44 fF, cin 74 fF against cip 69 fF). Its
 share of the remaining step errors was not separated.
+
+11. Decimator and flow
+======================
+
+The RTL of olats_decim (decimator description) met its cocotb bench in
+Icarus without change. The note below is the one failure met in its
+OpenROAD flow.
+
+11.1 Clock root over its fanout limit
+-------------------------------------
+
+The first routed layout met both slack rows but broke a fanout limit. With
+100 um between clock-tree buffers (CTS_BUF_DISTANCE), the H-tree over 58
+flip-flops placed no buffer at its inner branch points, so the root buffer
+drove all 16 leaf buffers against the Liberty limit of 8. This was seen in
+the final report of the flow in `signoff sim signoff/olats.toml flow
+--corner tt`. With 50 um the tree gains a level, and no clock buffer drives
+more than 8 loads. The own row flow_electrical (slew, capacitance and
+fanout violations of the routed block, at most 0) now guards this. The hold
+slack at the fast corner went from 0.123 ns to 0.122 ns.

@@ -95,8 +95,10 @@ covers it.
      - minor
      - The window stays at 1024 cycles. The datasheet states the conversion
        time and the reading time apart.
-     - Not yet built. The datasheet figure comes with the decimator and the
-       datasheet.
+     - Decimator description, section 4: the first result comes H + 1026
+       rising clk edges after pd_n rises, 1.0146 ms to 1.0156 ms with the
+       smallest holdoff (bench logic, case holdoff_settings). The datasheet
+       figure is still to come.
 
 2. Second review of the plan
 ============================
@@ -147,10 +149,11 @@ the table below gives the result.
        after pd_n falls and rises again gets no new holdoff, and its window
        can hold bits from power-down.
      - major
-     - Not yet built. The rule is in the decimator's description: its reset
-       follows pd_n, its release is synchronised to clk, the holdoff counts
-       from that release, and the smallest setting is 14 cycles.
-     - Pending (olats_decim_wake_reset), with the decimator's bench.
+     - olats_decim has no rst_n. Its reset follows pd_n, the release is
+       synchronised to clk by two flip-flops, and the holdoff counts from
+       that release.
+     - Row logic_bench (bench logic, cases second_reading_after_wake,
+       power_down_mid_conversion and short_power_down_pulse).
 
 3. Review of the first circuit
 ==============================
@@ -268,7 +271,8 @@ specification and the changed plan. The table below gives the cases found.
      - minor
      - The reading time is the release synchronisation, the holdoff and
        1024 cycles. Settings below 14 are taken as 14.
-     - Pending with olats_decim and its bench (olats_decim_wake_reset).
+     - Row logic_bench (bench logic, case holdoff_settings: settings 0
+       and 13 count 14 cycles, 14, 15 and 63 count themselves).
    * - P3
      - olats_ota and olats_lsh carried the estimated wire loads. Removing
        them for the LVS of the drawn first integrator would leave olats_int2
