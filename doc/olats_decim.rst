@@ -129,7 +129,7 @@ Routing violations (DRC, antenna)   0, 0
 Slew, capacitance, fanout           0 violations
 Setup slack, slow and fast          780.40 ns, 780.89 ns
 Hold slack, slow and fast           0.289 ns, 0.122 ns
-CPU time of the flow                123 s on 2 cores (97 s elapsed)
+CPU time of the flow                123 s and 130 s in two runs, 2 cores
 ==================================  ==================================
 
 The worst hold path at both corners runs between the two synchroniser
