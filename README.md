@@ -5,7 +5,7 @@ diodes, biased from switched unit current sources at a 1:8 ratio, feed VBE
 and ΔVBE to a pseudo-differential second-order charge-balancing delta-sigma
 modulator built from unity-gain-reset integrators. The bitstream density is
 μ = αΔVBE/(VBE + αΔVBE), with α = C_DELTA/C_V. A sinc² decimator over 1024
-cycles of the 1.024 MHz clock will turn it into one reading a millisecond.
+cycles of the 1.024 MHz clock turns it into one reading a millisecond.
 
 The sampling-capacitor top plates stay on the emitters. The front end steps
 the bipolar currents for ΔVBE and grounds an emitter for VBE, so every
@@ -28,7 +28,7 @@ sg13_lv PMOS at the supply.
                  |                                | d
   clk -----> olats_ctrl (clock enable, RC-timed phases, strobe, decision register, decode) --> bs
                                                   |
-                                      olats_decim (sinc², holdoff; not built yet) --> result, valid
+                                      olats_decim (sinc², holdoff) --> result, valid
 ```
 
 The cells are hand-written SPICE subcircuits in cells/, one block a file.
