@@ -104,3 +104,33 @@ def integrating_capacitors(text, cell="olats_int1", outputs=("y1p", "y1n")):
         if output not in totals:
             raise MeasureError(f"{cell} has no integrating capacitor on {output}")
     return totals
+
+
+def node_capacitance(text, node, cell="olats_int1", leave_out=()):
+    """Every cap_cmim and extracted capacitor on one node of a flat netlist, less those to the nodes left out."""
+    total, found = 0.0, False
+    for instance, nodes, model, values in subcircuit(text, cell):
+        if model == "cap_cmim":
+            value = cmim_farads(number(values.get("w", "0")) * 1e6, number(values.get("l", "0")) * 1e6)
+        elif instance.lower().startswith("c") and len(nodes) == 2:
+            value = number(model)
+        else:
+            continue
+        if node in nodes[:2]:
+            other = nodes[1] if nodes[0] == node else nodes[0]
+            if other not in leave_out and other != node:
+                total += value
+                found = True
+    if not found:
+        raise MeasureError(f"{cell} has no capacitor on node {node}; the flat extracted netlist is needed")
+    return total
+
+
+def instance_capacitor(text, cell, instance):
+    """Value of one cap_cmim instance of a schematic, from its drawn size."""
+    for name, _, model, values in subcircuit(text, cell):
+        if name.lower() == instance.lower():
+            if model != "cap_cmim":
+                raise MeasureError(f"{instance} in {cell} is a {model}, not a cap_cmim")
+            return cmim_farads(number(values.get("w", "0")) * 1e6, number(values.get("l", "0")) * 1e6)
+    raise MeasureError(f"{cell} has no instance {instance}")

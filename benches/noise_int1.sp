@@ -1,0 +1,148 @@
+OLATS first integrator, noise in its integrate and reset phases
+* ----------------------------------------------------------------------------
+* noise_int1.sp    First-integrator noise across C_I1 and at the summing nodes
+* ----------------------------------------------------------------------------
+* A template: olats.noise_bench fills in the header and the netlist. The
+* operating points are those of bench int1_ac, with the loop closed at the
+* opamp outputs and the next stage as load. Every spectrum is written to its
+* own file, frequency and onoise_spectrum.
+
+.include "@HEADER@"
+.include "@NETLIST@"
+
+.param cfg = 1
+.param sel = 1
+.param vy  = {0.5*vdd}
+.param vr  = {0.81*vdd}
+
+* ----------------------------------------------------------------------------
+* Supply and bias
+* ----------------------------------------------------------------------------
+
+VDD   vdd  0 {vdd}
+VPD   pd_n 0 {vdd}
+XBIAS vdd  0 pd_n ibp vbp olats_bias
+
+* ----------------------------------------------------------------------------
+* Phase levels
+* ----------------------------------------------------------------------------
+* cfg = 1 integrate (phase 2), cfg = 0 reset (phase 1). sel = 1 puts C_V on
+* the summing nodes in phase 2 (d = 1), sel = 0 puts C_DELTA there (d = 0).
+
+VP1   p1   0 {(1-cfg)*vdd}
+VP1N  p1_n 0 {cfg*vdd}
+VP2   p2   0 {cfg*vdd}
+VP2N  p2_n 0 {(1-cfg)*vdd}
+VR1N  r1_n 0 {cfg*vdd}
+VS1V  s1v  0 {cfg*sel*vdd}
+VS1D  s1d  0 {cfg*(1-sel)*vdd}
+VG1V  g1v  0 {(1-cfg*sel)*vdd}
+VG1D  g1d  0 {(1-cfg*(1-sel))*vdd}
+
+* ----------------------------------------------------------------------------
+* First integrator
+* ----------------------------------------------------------------------------
+* Emitters held by the bench, so that the front end's own noise is left to
+* bench noise_fe. VA carries the ac input to which the noise is referred.
+
+VA    a    0 dc 0.7 ac 1
+VB    b    0 0.7
+XINT1 vdd  0 a b y1p y1n y1p y1n vbp p1 p1_n p2 p2_n r1_n s1d s1v g1d g1v
++     olats_int1
+
+* ----------------------------------------------------------------------------
+* Next stage
+* ----------------------------------------------------------------------------
+
+VR2N  r2_n 0 {(1-cfg)*vdd}
+VDQ   dq   0 {vdd}
+VDQN  dq_n 0 0
+XINT2 vdd  0 y1p y1n y2p y2n y2p y2n vbp p1 p1_n p2 p2_n r2_n dq dq_n
++     olats_int2
+
+* ----------------------------------------------------------------------------
+* DC servo
+* ----------------------------------------------------------------------------
+* As in bench int1_ac, 1 Gohm from each output level to its summing node.
+* noisy=0 keeps the servo out of the spectra, since its current noise would
+* integrate on C_I1 below a few hundred hertz.
+
+VSP   y1p  sp {cfg*vy + (1-cfg)*vr}
+VSN   y1n  sn {cfg*vy + (1-cfg)*vr}
+RSP   sp   xint1.sump 1e9 noisy=0
+RSN   sn   xint1.sumn 1e9 noisy=0
+VSP2  y2p  sp2 {(1-cfg)*vy + cfg*vr}
+VSN2  y2n  sn2 {(1-cfg)*vy + cfg*vr}
+RSP2  sp2  xint2.sump 1e9 noisy=0
+RSN2  sn2  xint2.sumn 1e9 noisy=0
+
+* ----------------------------------------------------------------------------
+* Probes
+* ----------------------------------------------------------------------------
+* No load. q is the differential voltage across both C_I1, which is what the
+* integrator keeps when p2 falls; sum is the differential summing node.
+
+BQ    q    0 v=v(y1p)-v(xint1.cip)-v(y1n)+v(xint1.cin)
+BSUM  sum  0 v=v(xint1.sump)-v(xint1.sumn)
+
+.option rshunt=1e15
+
+* ----------------------------------------------------------------------------
+* Runs
+* ----------------------------------------------------------------------------
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* integrate, C_V (d = 1)
+alterparam cfg = 1
+alterparam sel = 1
+reset
+op
+echo "value integrate_cv_y1p = $&v(y1p)"
+echo "value integrate_cv_sump = $&v(xint1.sump)"
+noise v(q) va dec 20 1 10g
+setplot noise1
+wrdata int1_integrate_cv_q.dat onoise_spectrum inoise_spectrum
+destroy all
+noise v(sum) va dec 20 1 10g
+setplot noise1
+wrdata int1_integrate_cv_sum.dat onoise_spectrum
+destroy all
+ac lin 1 10 10
+let gain = mag(v(y1p)/(v(xint1.sump)-v(xint1.hold)))
+echo "value integrate_gain = $&gain"
+destroy all
+
+* integrate, C_DELTA (d = 0)
+alterparam cfg = 1
+alterparam sel = 0
+reset
+op
+echo "value integrate_cdelta_y1p = $&v(y1p)"
+echo "value integrate_cdelta_sump = $&v(xint1.sump)"
+noise v(q) va dec 20 1 10g
+setplot noise1
+wrdata int1_integrate_cdelta_q.dat onoise_spectrum inoise_spectrum
+destroy all
+noise v(sum) va dec 20 1 10g
+setplot noise1
+wrdata int1_integrate_cdelta_sum.dat onoise_spectrum
+destroy all
+
+* reset
+alterparam cfg = 0
+alterparam sel = 1
+reset
+op
+echo "value reset_y1p = $&v(y1p)"
+echo "value reset_sump = $&v(xint1.sump)"
+noise v(sum) va dec 20 1 10g
+setplot noise1
+wrdata int1_reset_sum.dat onoise_spectrum
+destroy all
+rusage time
+.endc
+
+.end

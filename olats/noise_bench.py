@@ -1,0 +1,277 @@
+# ----------------------------------------------------------------------------
+# noise_bench.py    Resolution estimate from .noise, kT/C and the model
+# ----------------------------------------------------------------------------
+
+import math
+import os
+import re
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import noise
+from .decimation import FULL_SCALE, WEIGHTS, sinc2
+from .measure import MeasureError, column, finite, read_wrdata
+from .model import Inputs, Parameters, simulate
+from .netlist import instance_capacitor, integrating_capacitors, node_capacitance, sampling_capacitors
+from .spice import fill, link_shared_cells
+from .spice import simulate as ngspice
+
+DEVICE_DECK = "benches/noise_devices.sp"
+FRONT_END_DECK = "benches/noise_fe.sp"
+INTEGRATOR_DECK = "benches/noise_int1.sp"
+
+# Conversions
+# The conversions run back to back from one start, so that each begins
+# from the state that the last one left, and the first window is dropped
+# while the loop leaves its zero start.
+CONVERSIONS = 64
+WINDOW = len(WEIGHTS)
+SEED = 1
+
+# Energy per conversion
+# The bench simulates no whole macro, so the power is the typical figure of
+# bench top (extracted first integrator, tt), given as an input.
+TOP_POWER_W = 106.7e-6
+CONVERSION_S = WINDOW / noise.CLOCK
+
+# Device checks, each a ratio to its textbook noise
+DEVICE_BOUNDS = {
+    "rppd_noise_ratio": (0.9, 1.1),
+    "nmos_noise_gamma": (0.3, 3.0),
+    "pmos_noise_gamma": (0.3, 3.0),
+    "npn_shot_ratio": (0.5, 2.0),
+}
+NPN_CURRENT = 16e-6
+
+VALUE = re.compile(r"(?m)^value (\w+) = (\S+)\s*$")
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+def values(log):
+    found = {}
+    for name, text in VALUE.findall(log):
+        try:
+            found[name] = float(text)
+        except ValueError:
+            raise MeasureError(f"the run printed {name} = {text}, not a number") from None
+    return found
+
+
+def need(found, *names):
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"the run printed no {', '.join(missing)}")
+    return [finite(found[name], name) for name in names]
+
+
+def device_checks(folder, temp_c):
+    figures = {}
+    for device in ("rppd", "nmos", "pmos", "npn"):
+        columns = read_wrdata(folder / f"device_{device}.dat", scale="frequency")
+        frequency = column(columns, "frequency")
+        onoise, inoise = column(columns, "onoise_spectrum"), column(columns, "inoise_spectrum")
+        if device == "rppd":
+            figures["rppd_noise_ratio"] = noise.resistor_ratio(frequency, onoise, inoise, temp_c)
+        elif device == "npn":
+            figures["npn_shot_ratio"] = noise.shot_ratio(frequency, inoise, NPN_CURRENT)
+        else:
+            figures[f"{device}_noise_gamma"] = noise.channel_gamma(frequency, onoise, inoise, temp_c)
+    for name, (low, high) in DEVICE_BOUNDS.items():
+        noise.within(name, figures[name], low, high)
+    return figures
+
+
+def spectra(folder, names):
+    return {name: noise.read_spectrum(folder / f"{name}.dat") for name in names}
+
+
+# ----------------------------------------------------------------------------
+# Capacitors
+# ----------------------------------------------------------------------------
+
+def capacitors(text):
+    sampling = sampling_capacitors(text)
+    integrating = integrating_capacitors(text)
+    return {
+        "c_v_a": sampling[("c_v", "a")], "c_v_b": sampling[("c_v", "b")],
+        "c_delta_a": sampling[("c_delta", "a")], "c_delta_b": sampling[("c_delta", "b")],
+        "c_i1": 0.5 * (integrating["y1p"] + integrating["y1n"]),
+        "c_cmfb": 0.5 * (node_capacitance(text, "fp", leave_out=("sump", "sumn"))
+                         + node_capacitance(text, "fn", leave_out=("sump", "sumn"))),
+        "c_s2": instance_capacitor(text, "olats_int2", "XCSP"),
+        "c_i2": instance_capacitor(text, "olats_int2", "XCIP"),
+        "c_dac2": instance_capacitor(text, "olats_int2", "XCDP"),
+    }
+
+
+# ----------------------------------------------------------------------------
+# Noise a cycle
+# ----------------------------------------------------------------------------
+
+def cycle_noise(folder, caps, temp_c, mu):
+    """noise_int1_v and its parts, from the spectra of both decks."""
+    found = spectra(folder, ("fe_eight_eight_sum", "fe_one_eight_dif", "fe_eight_one_dif",
+                             "int1_integrate_cv_q", "int1_integrate_cv_sum",
+                             "int1_integrate_cdelta_q", "int1_integrate_cdelta_sum", "int1_reset_sum"))
+
+    def cycle(name):
+        return noise.cycle_variance(*found[name], WEIGHTS)
+
+    def low(name):
+        frequency, density = found[name]
+        return (noise.cycle_variance(frequency, density, WEIGHTS, split=noise.SPLIT)
+                - noise.band(frequency, density, noise.SPLIT, frequency[-1]))
+
+    def high(name):
+        frequency, density = found[name]
+        return noise.band(frequency, density, noise.SPLIT, frequency[-1])
+
+    c_one = 0.5 * (caps["c_v_a"] + caps["c_v_b"])
+    c_zero = 0.5 * (caps["c_delta_a"] + caps["c_delta_b"])
+    other = {
+        decision: noise.gain_ratio(*found[f"int1_integrate_{label}_q"], found[f"int1_integrate_{label}_sum"][1]) * caps["c_i1"]
+        for decision, label in ((1, "cv"), (0, "cdelta"))
+    }
+    parts = {
+        1: noise.int1_cycle(c_one, caps["c_i1"], caps["c_cmfb"], temp_c, cycle("fe_eight_eight_sum"),
+                            low("int1_integrate_cv_sum"), high("int1_integrate_cv_q"), high("int1_reset_sum"), other[1]),
+        0: noise.int1_cycle(c_zero, caps["c_i1"], caps["c_cmfb"], temp_c,
+                            cycle("fe_one_eight_dif") + cycle("fe_eight_one_dif"),
+                            low("int1_integrate_cdelta_sum"), high("int1_integrate_cdelta_q"), high("int1_reset_sum"),
+                            other[0]),
+    }
+    figures = {}
+    for part in parts[1]:
+        figures[f"int1_{part}_uv"] = math.sqrt(noise.decision_mix(mu, parts[1][part], parts[0][part])) * 1e6
+    total = noise.decision_mix(mu, sum(parts[1].values()), sum(parts[0].values()))
+    figures["noise_int1_v"] = math.sqrt(total)
+    figures["c_other_one_ff"] = other[1] * 1e15
+    figures["c_other_zero_ff"] = other[0] * 1e15
+
+    # opamp input noise, differential, for the record
+    frequency, density = found["int1_reset_sum"]
+    figures["opamp_noise_1khz_nv"] = float(noise.resample(frequency, density, np.array([1e3]))[0]) * 1e9
+    figures["opamp_noise_1mhz_nv"] = float(noise.resample(frequency, density, np.array([1e6]))[0]) * 1e9
+    return figures
+
+
+def int2_noise(caps, temp_c):
+    """kT/C of C_S2 and C_DAC2 on both sides, twice a cycle, on C_I2."""
+    charge = 2 * 2 * noise.BOLTZMANN * noise.kelvin(temp_c) * (caps["c_s2"] + caps["c_dac2"])
+    return math.sqrt(charge) / caps["c_i2"]
+
+
+# ----------------------------------------------------------------------------
+# Model
+# ----------------------------------------------------------------------------
+
+def parameters(caps, vdd, gain, c_other_one, noise_int1_v, noise_int2_v):
+    """Model parameters of this corner.
+
+    The bench measures the capacitors, the first integrator's gain, which
+    stands for the second's too, and the noise. Settling, offset, charge loss
+    and the reset slope only scale the charges or the loop coefficients, so
+    they are left ideal.
+    """
+    return Parameters.from_dict({
+        "c_v_a": caps["c_v_a"], "c_v_b": caps["c_v_b"],
+        "c_delta_a": caps["c_delta_a"], "c_delta_b": caps["c_delta_b"],
+        "c_i1": caps["c_i1"],
+        "c_sum_int1": c_other_one - 0.5 * (caps["c_v_a"] + caps["c_v_b"]),
+        "c_s2": caps["c_s2"], "c_i2": caps["c_i2"], "c_dac2": caps["c_dac2"], "c_sum_int2": 0.0,
+        "vdd": vdd,
+        "gain_int1": gain, "settling_int1": 0.0, "offset_int1_v": 0.0, "loss_int1_c": 0.0,
+        "reset_gain_int1": 0.0, "reset_offset_int1_v": 0.0,
+        "gain_int2": gain, "threshold_v": 0.0,
+        "noise_int1_v": noise_int1_v, "noise_int2_v": noise_int2_v,
+    })
+
+
+def conversions(params, inputs, count=CONVERSIONS, seed=SEED):
+    """Densities of count conversions that follow one dropped window."""
+    result = simulate(params, inputs, (count + 1) * WINDOW, seed=seed)
+    return sinc2(result.bits[WINDOW:]) / FULL_SCALE
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+
+def run(folder, header, netlist, root, temp_c, vdd):
+    from .typical import GAIN_C
+
+    link_shared_cells(folder, root)
+    text = Path(netlist).read_text()
+    caps = capacitors(text)
+    figures = {}
+
+    # devices
+    ngspice(folder, "noise_devices", fill(root / DEVICE_DECK, {"HEADER": header}))
+    figures.update(device_checks(folder, temp_c))
+
+    # front end
+    log = ngspice(folder, "noise_fe", fill(root / FRONT_END_DECK, {"HEADER": header, "NETLIST": netlist}))
+    found = values(log)
+    a8, b1 = need(found, "eight_one_a", "eight_one_b")
+    a1, b8 = need(found, "one_eight_a", "one_eight_b")
+    inputs = Inputs(vbe_a=a8, vbe_b=b8, dvbe_a=a8 - a1, dvbe_b=b8 - b1)
+
+    # first integrator
+    log = ngspice(folder, "noise_int1", fill(root / INTEGRATOR_DECK, {"HEADER": header, "NETLIST": netlist}))
+    (gain,) = need(values(log), "integrate_gain")
+
+    # kT/C
+    for name in ("c_v_a", "c_delta_a", "c_i1", "c_s2", "c_i2"):
+        figures[f"ktc_{name[2:]}_uv"] = noise.kt_over_c(caps[name], temp_c) * 1e6
+
+    # noise a cycle
+    mu = float(inputs.dvbe_a + inputs.dvbe_b) * caps["c_delta_a"] / (
+        caps["c_v_a"] * (inputs.vbe_a + inputs.vbe_b) + caps["c_delta_a"] * (inputs.dvbe_a + inputs.dvbe_b))
+    figures.update(cycle_noise(folder, caps, temp_c, mu))
+    figures["noise_int2_v"] = int2_noise(caps, temp_c)
+
+    # conversions
+    quiet = parameters(caps, vdd, gain, figures["c_other_one_ff"] * 1e-15, 0.0, 0.0)
+    noisy = parameters(caps, vdd, gain, figures["c_other_one_ff"] * 1e-15, figures["noise_int1_v"], figures["noise_int2_v"])
+    densities = conversions(noisy, inputs)
+    figures["resolution_c_rms"] = noise.resolution(densities, GAIN_C)
+    figures["quantisation_c_rms"] = noise.resolution(conversions(quiet, inputs), GAIN_C)
+    figures["density"] = float(np.mean(densities))
+    figures["vbe_v"], figures["dvbe_mv"] = inputs.vbe_a, inputs.dvbe_a * 1e3
+    figures["int1_gain_db"] = 20 * math.log10(gain)
+    figures["fom_j_k2"] = TOP_POWER_W * CONVERSION_S * figures["resolution_c_rms"] ** 2
+    return figures
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        temp_c, vdd = float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"])
+    except KeyError as missing:
+        print(f"Error: noise_bench: {missing} is not set; run it through signoff")
+        return 1
+    except ValueError as error:
+        print(f"Error: noise_bench: {error}")
+        return 1
+    try:
+        figures = run(folder, header, netlist, Path.cwd(), temp_c, vdd)
+    except (MeasureError, OSError, ImportError) as error:
+        print(f"Error: noise_bench: {error}")
+        return 1
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_s"] = used.ru_utime + used.ru_stime
+    print("Estimate from .noise and kT/C, not a transient noise run.")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
