@@ -11,6 +11,7 @@ import numpy as np
 
 from . import trim
 from .measure import MeasureError
+from .model import balance
 from .trim_bench import front_end_sweep, link_shared_cells
 
 ALPHAS = (6.0, 6.5, 7.0, 7.5, 8.0, 9.5)
@@ -21,7 +22,7 @@ BOLTZMANN_OVER_Q = 1.380649e-23 / 1.602176634e-19
 
 def residual(sweep, alpha, trim_temps):
     """Worst two-point error of the ideal charge balance, C_V = C_DELTA / alpha."""
-    mu = trim.density(sweep["vbe_a"] + sweep["vbe_b"], -alpha * (sweep["dvbe_a"] + sweep["dvbe_b"]))
+    mu = balance(sweep["vbe_a"] + sweep["vbe_b"], -alpha * (sweep["dvbe_a"] + sweep["dvbe_b"]))
     gain, offset = trim.two_point(sweep["temp"], mu, trim_temps)
     return trim.worst_error(sweep["temp"], mu, gain, offset)[0]
 

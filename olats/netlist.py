@@ -104,3 +104,32 @@ def integrating_capacitors(text, cell="olats_int1", outputs=("y1p", "y1n")):
         if output not in totals:
             raise MeasureError(f"{cell} has no integrating capacitor on {output}")
     return totals
+
+
+def second_stage_capacitors(text, cell="olats_int2"):
+    """C_S2, C_I2, C_DAC2 and the CMFB capacitance on one summing node of the second integrator, each the mean of both sides."""
+    parts = subcircuit(text, cell)
+    pairs = {"c_s2": (("y1p", "bsp"), ("y1n", "bsn")), "c_i2": (("y2p", "cip"), ("y2n", "cin")),
+             "c_dac2": (("ndp", "fdp"), ("ndn", "fdn"))}
+    found = {}
+    for name, sides in pairs.items():
+        total = 0.0
+        for side in sides:
+            matches = [drawn(values) for _, nodes, model, values in parts
+                       if model == "cap_cmim" and len(nodes) == 2 and set(nodes) == set(side)]
+            if len(matches) != 1:
+                raise MeasureError(f"{cell} has {len(matches)} capacitors between {side[0]} and {side[1]}; one is expected")
+            total += matches[0]
+        found[name] = 0.5 * total
+
+    # two CMFB capacitors of width cmw and one reference of width rfw a side
+    shifters = [values for _, _, model, values in parts if model == "olats_lsh"]
+    if len(shifters) != 1 or "cmw" not in shifters[0] or "rfw" not in shifters[0]:
+        raise MeasureError(f"{cell} has no single olats_lsh with cmw and rfw")
+    common, reference = (number(shifters[0][key]) * 1e6 for key in ("cmw", "rfw"))
+    found["c_cmfb2"] = 2 * cmim_farads(common, common) + cmim_farads(reference, reference)
+    return found
+
+
+def drawn(values):
+    return cmim_farads(number(values.get("w", "0")) * 1e6, number(values.get("l", "0")) * 1e6)

@@ -2,8 +2,11 @@
 # top_post.py    Figures of the whole-circuit transient
 # ----------------------------------------------------------------------------
 
+import dataclasses
+
 import numpy as np
 
+from . import model
 from .measure import MeasureError, bits, charge_balance, column, density, edges, mean_power, sample, wake_time, worst_low
 
 # Must agree with benches/top.sp
@@ -13,15 +16,12 @@ GUARD = 1e-9
 WAKE_TOLERANCE = 0.2e-3
 
 
-def figures(columns, capacitors):
+def counted(columns):
+    """Rising clk edges that bound the counted cycles, the falling edge inside each, and the decision of each."""
     time = column(columns, "time")
-    vdd = column(columns, "v(vdd)")
-    vddd = column(columns, "v(vddd)")
-    clock = column(columns, "v(clk)")
-    swing = float(np.median(vddd))
+    swing = float(np.median(column(columns, "v(vddd)")))
     level = 0.5 * swing
-
-    # Counted cycles
+    clock = column(columns, "v(clk)")
     rises = edges(time, clock, level, rising=True)
     rises = rises[rises >= COUNT_FROM]
     if rises.size < CYCLES + 1:
@@ -30,10 +30,14 @@ def figures(columns, capacitors):
     falls = edges(time, clock, level, rising=False)
     falls = np.array([falls[(falls > start) & (falls < stop)][0] for start, stop in zip(rises[:-1], rises[1:])])
 
-    # Decisions, taken mid-cycle
+    # decisions, taken mid-cycle
     decisions = bits(time, column(columns, "v(bs)"), falls, 0.3 * swing, 0.7 * swing)
+    return rises, falls, decisions
 
-    # Emitter nodes at the end of each phase
+
+def diodes(columns, rises, falls, decisions):
+    """VBE and dVBE of A and B, from the emitter nodes at the end of each phase."""
+    time = column(columns, "time")
     node_a, node_b = column(columns, "v(xmod.a)"), column(columns, "v(xmod.b)")
     end_one, end_two = falls - GUARD, rises[1:] - GUARD
     zero = decisions == 0
@@ -42,6 +46,17 @@ def figures(columns, capacitors):
     vbe_a, vbe_b = sample(time, node_a, end_two).mean(), sample(time, node_b, end_one).mean()
     dvbe_a = vbe_a - sample(time, node_a, end_one[zero]).mean()
     dvbe_b = vbe_b - sample(time, node_b, end_two[zero]).mean()
+    return float(vbe_a), float(vbe_b), float(dvbe_a), float(dvbe_b)
+
+
+def figures(columns, capacitors):
+    time = column(columns, "time")
+    vdd = column(columns, "v(vdd)")
+    vddd = column(columns, "v(vddd)")
+    level = 0.5 * float(np.median(vddd))
+    rises, falls, decisions = counted(columns)
+    end_one, end_two = falls - GUARD, rises[1:] - GUARD
+    vbe_a, vbe_b, dvbe_a, dvbe_b = diodes(columns, rises, falls, decisions)
     mu_ref = reference(capacitors, vbe_a, vbe_b, dvbe_a, dvbe_b)
     measured = density(decisions)
 
@@ -112,3 +127,56 @@ def reference(capacitors, vbe_a, vbe_b, dvbe_a, dvbe_b):
     c_v = 0.5 * (capacitors[("c_v", "a")] + capacitors[("c_v", "b")])
     c_delta = 0.5 * (capacitors[("c_delta", "a")] + capacitors[("c_delta", "b")])
     return charge_balance(c_v, c_delta, vbe_a + vbe_b, dvbe_a + dvbe_b)
+
+
+# ----------------------------------------------------------------------------
+# Model agreement
+# ----------------------------------------------------------------------------
+
+def integrator_states(columns, rises, falls):
+    """First-integrator output at the end of each phase 2 and second-integrator output at the end of each phase 1.
+
+    Entry 0 of each is the state before the first counted cycle, and entry
+    k + 1 the state after counted cycle k.
+    """
+    time = column(columns, "time")
+    first = column(columns, "v(xmod.y1p)") - column(columns, "v(xmod.y1n)")
+    second = column(columns, "v(xmod.y2p)") - column(columns, "v(xmod.y2n)")
+    swing = float(np.median(column(columns, "v(vddd)")))
+    before = edges(time, column(columns, "v(clk)"), 0.5 * swing, rising=False)
+    before = before[before < rises[0]]
+    if before.size == 0:
+        raise MeasureError("no falling clock edge before the counted cycles")
+    return sample(time, first, rises - GUARD), sample(time, second, np.concatenate([before[-1:], falls]) - GUARD)
+
+
+def model_figures(columns, parameters):
+    """The model from the transistors' state before the count, with their VBE and dVBE, against their bits.
+
+    Each counted cycle is also stepped alone, from the transistors' state
+    before it and with their decision, which gives the model's error a
+    cycle for each integrator apart from the bit pattern.
+    """
+    rises, falls, decisions = counted(columns)
+    inputs = model.Inputs(*diodes(columns, rises, falls, decisions))
+    first, second = integrator_states(columns, rises, falls)
+    start = model.State(float(first[0]), float(second[0]), int(decisions[0]))
+    free = model.simulate(parameters, inputs, CYCLES, start)
+    differ = np.flatnonzero(free.bits != decisions)
+
+    # one cycle at a time
+    steps = [model.simulate(parameters, inputs, 1, model.State(float(first[n]), float(second[n]), int(decisions[n])))
+             for n in range(CYCLES)]
+    step_one = np.array([step.int1_v[0] for step in steps]) - first[1:]
+    step_two = np.array([step.int2_v[0] for step in steps]) - second[1:]
+    values = {
+        "model_density": free.density,
+        "model_density_difference": abs(density(decisions) - free.density),
+        "model_mu": model.density(parameters, inputs),
+        "model_same_bits": int(differ[0]) if differ.size else CYCLES,
+        "model_int1_end_difference_mv": float(free.int1_v[-1] - first[-1]) * 1e3,
+        "model_step_int1_mv": float(np.max(np.abs(step_one))) * 1e3,
+        "model_step_int2_mv": float(np.max(np.abs(step_two))) * 1e3,
+    }
+    return values, {"inputs": dataclasses.asdict(inputs), "start": dataclasses.asdict(start),
+                    "bits": decisions.tolist(), "model_bits": free.bits.tolist()}

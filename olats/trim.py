@@ -106,15 +106,6 @@ def spread_errors(temps, at, errors):
     return np.interp(temps, at, np.asarray(errors, dtype=float))
 
 
-def density(q1, q0):
-    """Bitstream density at which mu q1 + (1 - mu) q0 = 0."""
-    q1 = np.asarray(q1, dtype=float)
-    q0 = np.asarray(q0, dtype=float)
-    if np.any(q1 <= 0) or np.any(q0 >= 0):
-        raise MeasureError("the decision-1 charge must be positive and the decision-0 charge negative")
-    return -q0 / (q1 - q0)
-
-
 # ----------------------------------------------------------------------------
 # Trim
 # ----------------------------------------------------------------------------

@@ -12,6 +12,7 @@ import numpy as np
 
 from . import trim
 from .measure import MeasureError, bits, column, read_wrdata, sample
+from .model import balance
 from .netlist import integrating_capacitors, sampling_capacitors
 from .spice import fill, link_shared_cells, simulate, transient
 
@@ -52,11 +53,11 @@ def decision(cycle):
     return 0 if cycle == 0 else PATTERN[(cycle - 1) % len(PATTERN)]
 
 
-def decision_wave(cycles, level="{vddd}"):
-    """PWL points of d: each change 1 ns after the rising clk edge that opens its cycle."""
+def decision_wave(decisions, level="{vddd}"):
+    """PWL points of d, one decision a cycle: each change 1 ns after the rising clk edge that opens its cycle."""
     points = ["0 0"]
-    for cycle in range(1, cycles):
-        before, after = decision(cycle - 1), decision(cycle)
+    for cycle in range(1, len(decisions)):
+        before, after = decisions[cycle - 1], decisions[cycle]
         if before != after:
             start = cycle * PERIOD + EDGE_DELAY
             points.append(f"{start:.6e} {'0' if before == 0 else level}")
@@ -72,8 +73,8 @@ def integrator_run(folder, name, values, root):
 # Integrator runs
 # ----------------------------------------------------------------------------
 
-def cycle_charges(columns, ratios, cycles):
-    """Decision, measured charge and ideal charge of each counted cycle."""
+def cycle_charges(columns, ratios, cycles, pattern=decision):
+    """Decision, measured charge and ideal charge of each counted cycle; pattern gives the decision of a cycle."""
     time = column(columns, "time")
     swing = float(np.max(column(columns, "v(clk)")))
     ends_one = np.array([(cycle + 0.5) * PERIOD - GUARD for cycle in cycles])
@@ -82,7 +83,7 @@ def cycle_charges(columns, ratios, cycles):
 
     # decisions as the register holds them
     held = bits(time, column(columns, "v(dq)"), middles, 0.3 * swing, 0.7 * swing)
-    wanted = np.array([decision(cycle) for cycle in cycles])
+    wanted = np.array([pattern(cycle) for cycle in cycles])
     if np.any(held != wanted):
         raise MeasureError(f"the register holds {list(held)}, not the decisions {list(wanted)}")
 
@@ -145,7 +146,7 @@ def run(folder, header, netlist, root):
         name = f"trim_int_{temp:+.0f}".replace("+", "p").replace("-", "m")
         repeats += integrator_run(folder, name, {
             "HEADER": header, "NETLIST": netlist, "TEMP": f"{temp:g}",
-            "DECISIONS": decision_wave(total), "TSTOP": f"{total * PERIOD - 1e-9:.6e}"}, root)
+            "DECISIONS": decision_wave([decision(cycle) for cycle in range(total)]), "TSTOP": f"{total * PERIOD - 1e-9:.6e}"}, root)
         (folder / "trim_int.dat").rename(folder / f"{name}.dat")
         wanted, measured, ideal, vbe_a = cycle_charges(read_wrdata(folder / f"{name}.dat"), ratios, cycles)
         found = trim.error_charges(wanted, measured, ideal)
@@ -161,7 +162,7 @@ def run(folder, header, netlist, root):
     ideal_one, ideal_zero = trim.ideal_charges(ratios, sweep)
     q1 = ideal_one + trim.spread_errors(sweep["temp"], RUN_TEMPS, errors[1])
     q0 = ideal_zero + trim.spread_errors(sweep["temp"], RUN_TEMPS, errors[0])
-    mu = trim.density(q1, q0)
+    mu = balance(q1, q0)
 
     # trims
     gain, offset = trim.two_point(sweep["temp"], mu, trim.TRIM_TWO_POINT)

@@ -7,6 +7,7 @@ import pytest
 
 from olats import trim, trim_bench
 from olats.measure import MeasureError
+from olats.model import balance
 
 TEMPS = np.arange(-40.0, 85.0 + 1e-9, 2.5)
 RATIOS = {("c_v", "a"): 0.1, ("c_v", "b"): 0.1, ("c_delta", "a"): 0.7, ("c_delta", "b"): 0.7}
@@ -99,20 +100,20 @@ def test_ideal_charges_and_density_known_answer():
     assert q0 == pytest.approx(-0.7 * (sweep["dvbe_a"] + sweep["dvbe_b"]))
     expected = 0.7 * (sweep["dvbe_a"] + sweep["dvbe_b"])
     expected = expected / (expected + 0.1 * (sweep["vbe_a"] + sweep["vbe_b"]))
-    assert trim.density(q1, q0) == pytest.approx(expected, rel=1e-12)
+    assert balance(q1, q0) == pytest.approx(expected, rel=1e-12)
 
 
 def test_density_of_simple_charges():
     # 0.14 against -0.06: mu = 0.06 / 0.2
-    assert trim.density(0.14, -0.06) == pytest.approx(0.3)
-    assert trim.density(0.14, -0.12) == pytest.approx(0.12 / 0.26)
-    assert trim.density(0.28, -0.06) == pytest.approx(0.06 / 0.34)
+    assert balance(0.14, -0.06) == pytest.approx(0.3)
+    assert balance(0.14, -0.12) == pytest.approx(0.12 / 0.26)
+    assert balance(0.28, -0.06) == pytest.approx(0.06 / 0.34)
 
 
 @pytest.mark.parametrize("q1, q0", [(-0.14, -0.06), (0.14, 0.06), (-0.14, 0.06)])
 def test_density_rejects_swapped_signs(q1, q0):
     with pytest.raises(MeasureError):
-        trim.density(q1, q0)
+        balance(q1, q0)
 
 
 def test_ideal_step_signs():

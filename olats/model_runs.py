@@ -1,0 +1,174 @@
+# ----------------------------------------------------------------------------
+# model_runs.py    Block runs that give the model its parameters
+# ----------------------------------------------------------------------------
+
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import minimize_scalar
+
+from .measure import MeasureError, column, read_wrdata, sample
+from .model import Parameters, sampled, transfer
+from .netlist import integrating_capacitors, sampling_capacitors, second_stage_capacitors
+from .spice import fill, simulate, transient
+from .trim_bench import GUARD, INTEGRATOR_DECK, PERIOD, cycle_charges, decision_wave, ratios_of
+
+GAIN_DECK = "benches/model_gain.sp"
+
+# First-integrator run
+# The wake is that of bench trim. The counted decisions hold each decision
+# after either one, and they spread the output over about 0.2 V, so that the
+# leak of the held state can be told from the charges. The output common mode
+# still rises through these cycles, and the reset level moves with it, so the
+# reset level is fitted over the last cycles alone.
+WAKE = (0, 1, 0, 0)
+COUNTED = (1, 1, 0, 0, 0, 1, 0, 1, 0, 0)
+RESET_FIT = 5
+
+# Settling is read from the output over the last two 100 ns of phase 2
+SETTLE_STEP = 100e-9
+
+# Fitted rest of the first summing node, in farads
+LARGEST_REST = 5e-12
+
+FIGURE = re.compile(r"(?m)^(gain_int[12]) = (\S+)\s*$")
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+def opamp_gains(folder, header, netlist, root):
+    """DC gain of the opamp half of each integrator, from an AC run at 10 Hz."""
+    log = simulate(folder, "model_gain", fill(root / GAIN_DECK, {"HEADER": header, "NETLIST": netlist}))
+    found = dict(FIGURE.findall(log))
+    gains = {}
+    for name in ("gain_int1", "gain_int2"):
+        try:
+            gains[name] = float(found[name])
+        except (KeyError, ValueError):
+            raise MeasureError(f"model_gain printed no number for {name}") from None
+        if not math.isfinite(gains[name]) or gains[name] <= 1:
+            raise MeasureError(f"model_gain gives {name} = {gains[name]}")
+    return gains
+
+
+def first_integrator_run(folder, header, netlist, root, temp):
+    """Transient of the first integrator with its front end; the columns and the repeats."""
+    pattern = WAKE + COUNTED
+    repeats = transient(folder, "model_int", root / INTEGRATOR_DECK, {
+        "HEADER": header, "NETLIST": netlist, "TEMP": f"{temp:g}",
+        "DECISIONS": decision_wave(pattern), "TSTOP": f"{len(pattern) * PERIOD - 1e-9:.6e}"})[1]
+    (folder / "trim_int.dat").rename(folder / "model_int.dat")
+    return read_wrdata(folder / "model_int.dat"), repeats
+
+
+def cycles_of(columns, ratios):
+    """Decision, measured and ideal step, held output before, reset level and settling of each counted cycle."""
+    pattern = WAKE + COUNTED
+    cycles = list(range(len(WAKE), len(pattern)))
+    decisions, measured, ideal, _ = cycle_charges(columns, ratios, cycles, pattern=lambda cycle: pattern[cycle])
+
+    time = column(columns, "time")
+    output = column(columns, "v(y1p)") - column(columns, "v(y1n)")
+    ends_two = np.array([(cycle + 1) * PERIOD - GUARD for cycle in cycles])
+    previous = sample(time, output, ends_two - PERIOD)
+    reset = sample(time, output, np.array([(cycle + 0.5) * PERIOD - GUARD for cycle in cycles]))
+
+    # last two increments of each phase 2, extrapolated as a geometric series
+    early, middle, late = (sample(time, output, ends_two - lag * SETTLE_STEP) for lag in (2, 1, 0))
+    settling = np.zeros(len(cycles))
+    for index, (first, second) in enumerate(zip(middle - early, late - middle)):
+        ratio = second / first if first != 0 else 0.0
+        if 0 < ratio < 1:
+            settling[index] = second * ratio / (1 - ratio) / (late[index] - previous[index])
+    return {"decisions": decisions, "measured": measured, "ideal": ideal, "previous": previous,
+            "reset": reset, "settling": settling}
+
+
+# ----------------------------------------------------------------------------
+# Fits
+# ----------------------------------------------------------------------------
+
+def first_stage_errors(capacitors, gain, settling, cycles, rest):
+    """Residual of each cycle against the model step, and the mean residual of each decision, with rest on the summing node."""
+    decisions = np.asarray(cycles["decisions"])
+    modelled = np.empty(decisions.size)
+    for index, decision in enumerate(decisions):
+        share, keep = transfer(gain, capacitors.c_i1, sampled(capacitors, decision), rest)
+        modelled[index] = share * (1 - settling) * cycles["ideal"][index] + (1 - keep) * cycles["previous"][index]
+    residual = np.asarray(cycles["measured"]) - modelled
+    means = {}
+    for decision in (1, 0):
+        chosen = decisions == decision
+        if not chosen.any():
+            raise MeasureError(f"the block run has no cycle with decision {decision}")
+        means[decision] = float(residual[chosen].mean())
+    return residual, means
+
+
+def fit_first_stage(capacitors, gain, settling, cycles):
+    """Rest of the summing node, offset and loss a reset that reproduce the measured steps.
+
+    The step of a cycle is modelled as the transferred ideal charge plus the
+    leak of the held output, and what remains of each decision is
+    -C_S(d) offset + loss, with C_S(d) the sampling capacitance of that
+    decision.
+    """
+    def spread(rest):
+        residual, means = first_stage_errors(capacitors, gain, settling, cycles, rest)
+        return float(np.sum((residual - np.where(np.asarray(cycles["decisions"]) == 1, means[1], means[0])) ** 2))
+
+    rest = float(minimize_scalar(spread, bounds=(0.0, LARGEST_REST), method="bounded", options={"xatol": 1e-17}).x)
+    _, means = first_stage_errors(capacitors, gain, settling, cycles, rest)
+    error_one, error_zero = (means[decision] * capacitors.c_i1 for decision in (1, 0))
+    c_one, c_zero = sampled(capacitors, 1), sampled(capacitors, 0)
+    offset = (error_zero - error_one) / (c_one - c_zero)
+    return {"c_sum_int1": rest, "offset_int1_v": offset, "loss_int1_c": error_one + c_one * offset}
+
+
+def fit_reset(previous, reset):
+    """Slope and offset of the reset level on the held output."""
+    previous, reset = np.asarray(previous, dtype=float), np.asarray(reset, dtype=float)
+    if previous.size < 3 or np.ptp(previous) < 0.02:
+        raise MeasureError("the reset fit needs three or more cycles spread over 20 mV or more")
+    slope, offset = np.polyfit(previous, reset, 1)
+    if not 0 <= slope < 1:
+        raise MeasureError(f"the reset level moves by {slope:.3f} of the held output; 0 to 1 is expected")
+    return float(slope), float(offset)
+
+
+# ----------------------------------------------------------------------------
+# Parameters
+# ----------------------------------------------------------------------------
+
+def parameters(folder, header, netlist, root, temp, vdd):
+    """Model parameters at the corner of header, and the repeats of the block transient."""
+    text = Path(netlist).read_text()
+    sampling = sampling_capacitors(text)
+    integrating = integrating_capacitors(text)
+    second = second_stage_capacitors(text)
+    gains = opamp_gains(folder, header, netlist, root)
+    columns, repeats = first_integrator_run(folder, header, netlist, root, temp)
+    cycles = cycles_of(columns, ratios_of(text))
+
+    values = {
+        "c_v_a": sampling[("c_v", "a")], "c_v_b": sampling[("c_v", "b")],
+        "c_delta_a": sampling[("c_delta", "a")], "c_delta_b": sampling[("c_delta", "b")],
+        "c_i1": 0.5 * (integrating["y1p"] + integrating["y1n"]), "c_sum_int1": 0.0,
+        "c_s2": second["c_s2"], "c_i2": second["c_i2"], "c_dac2": second["c_dac2"], "c_sum_int2": second["c_cmfb2"],
+        "vdd": vdd, "gain_int1": gains["gain_int1"], "gain_int2": gains["gain_int2"],
+        "settling_int1": float(np.mean(cycles["settling"])), "offset_int1_v": 0.0, "loss_int1_c": 0.0,
+        "reset_gain_int1": 0.0, "reset_offset_int1_v": 0.0, "threshold_v": 0.0,
+    }
+
+    # The second integrator and the comparator are schematics with mirrored
+    # sides, so the decision threshold is taken as zero and no block run is
+    # made of them.
+    capacitors = Parameters(**values)
+    values.update(fit_first_stage(capacitors, values["gain_int1"], values["settling_int1"], cycles))
+    values["reset_gain_int1"], values["reset_offset_int1_v"] = fit_reset(
+        cycles["previous"][-RESET_FIT:], cycles["reset"][-RESET_FIT:])
+    return Parameters(**values), repeats
