@@ -110,10 +110,6 @@ noise v(sum) va dec 20 1 10g
 setplot noise1
 wrdata int1_integrate_cv_sum.dat onoise_spectrum
 destroy all
-ac lin 1 10 10
-let gain = mag(v(y1p)/(v(xint1.sump)-v(xint1.hold)))
-echo "value integrate_gain = $&gain"
-destroy all
 
 * integrate, C_DELTA (d = 0)
 alterparam cfg = 1

@@ -198,7 +198,7 @@ def int1_cycle(c_sampled, c_i1, c_cmfb, temp_c, front_end, integrate_low, integr
     }
 
 
-def gain_ratio(frequency, across, summing, low=1e4, high=1e6):
+def gain_ratio(frequency, across, summing, low=3e5, high=3e6):
     """Median of (across C_I1) over (summing node) in the loop's band, which is C_other / C_I1."""
     frequency, across = spectrum(frequency, across, "the spectrum across C_I1")
     summing = spectrum(frequency, summing, "the summing-node spectrum")[1]

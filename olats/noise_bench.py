@@ -2,6 +2,7 @@
 # noise_bench.py    Resolution estimate from .noise, kT/C and the model
 # ----------------------------------------------------------------------------
 
+import dataclasses
 import math
 import os
 import re
@@ -14,8 +15,9 @@ import numpy as np
 from . import noise
 from .decimation import FULL_SCALE, WEIGHTS, sinc2
 from .measure import MeasureError, column, finite, read_wrdata
-from .model import Inputs, Parameters, simulate
-from .netlist import instance_capacitor, integrating_capacitors, node_capacitance, sampling_capacitors
+from .model import Inputs, simulate
+from .model_runs import parameters
+from .netlist import integrating_capacitors, node_capacitance, sampling_capacitors, second_stage_capacitors
 from .spice import fill, link_shared_cells
 from .spice import simulate as ngspice
 
@@ -98,15 +100,14 @@ def spectra(folder, names):
 def capacitors(text):
     sampling = sampling_capacitors(text)
     integrating = integrating_capacitors(text)
+    second = second_stage_capacitors(text)
     return {
         "c_v_a": sampling[("c_v", "a")], "c_v_b": sampling[("c_v", "b")],
         "c_delta_a": sampling[("c_delta", "a")], "c_delta_b": sampling[("c_delta", "b")],
         "c_i1": 0.5 * (integrating["y1p"] + integrating["y1n"]),
         "c_cmfb": 0.5 * (node_capacitance(text, "fp", leave_out=("sump", "sumn"))
                          + node_capacitance(text, "fn", leave_out=("sump", "sumn"))),
-        "c_s2": instance_capacitor(text, "olats_int2", "XCSP"),
-        "c_i2": instance_capacitor(text, "olats_int2", "XCIP"),
-        "c_dac2": instance_capacitor(text, "olats_int2", "XCDP"),
+        "c_s2": second["c_s2"], "c_i2": second["c_i2"], "c_dac2": second["c_dac2"],
     }
 
 
@@ -153,6 +154,7 @@ def cycle_noise(folder, caps, temp_c, mu):
     figures["noise_int1_v"] = math.sqrt(total)
     figures["c_other_one_ff"] = other[1] * 1e15
     figures["c_other_zero_ff"] = other[0] * 1e15
+    figures["c_rest_noise_ff"] = (other[1] - c_one) * 1e15
 
     # opamp input noise, differential, for the record
     frequency, density = found["int1_reset_sum"]
@@ -171,28 +173,6 @@ def int2_noise(caps, temp_c):
 # Model
 # ----------------------------------------------------------------------------
 
-def parameters(caps, vdd, gain, c_other_one, noise_int1_v, noise_int2_v):
-    """Model parameters of this corner.
-
-    The bench measures the capacitors, the first integrator's gain, which
-    stands for the second's too, and the noise. Settling, offset, charge loss
-    and the reset slope only scale the charges or the loop coefficients, so
-    they are left ideal.
-    """
-    return Parameters.from_dict({
-        "c_v_a": caps["c_v_a"], "c_v_b": caps["c_v_b"],
-        "c_delta_a": caps["c_delta_a"], "c_delta_b": caps["c_delta_b"],
-        "c_i1": caps["c_i1"],
-        "c_sum_int1": c_other_one - 0.5 * (caps["c_v_a"] + caps["c_v_b"]),
-        "c_s2": caps["c_s2"], "c_i2": caps["c_i2"], "c_dac2": caps["c_dac2"], "c_sum_int2": 0.0,
-        "vdd": vdd,
-        "gain_int1": gain, "settling_int1": 0.0, "offset_int1_v": 0.0, "loss_int1_c": 0.0,
-        "reset_gain_int1": 0.0, "reset_offset_int1_v": 0.0,
-        "gain_int2": gain, "threshold_v": 0.0,
-        "noise_int1_v": noise_int1_v, "noise_int2_v": noise_int2_v,
-    })
-
-
 def conversions(params, inputs, count=CONVERSIONS, seed=SEED):
     """Densities of count conversions that follow one dropped window."""
     result = simulate(params, inputs, (count + 1) * WINDOW, seed=seed)
@@ -207,8 +187,7 @@ def run(folder, header, netlist, root, temp_c, vdd):
     from .typical import GAIN_C
 
     link_shared_cells(folder, root)
-    text = Path(netlist).read_text()
-    caps = capacitors(text)
+    caps = capacitors(Path(netlist).read_text())
     figures = {}
 
     # devices
@@ -223,29 +202,32 @@ def run(folder, header, netlist, root, temp_c, vdd):
     inputs = Inputs(vbe_a=a8, vbe_b=b8, dvbe_a=a8 - a1, dvbe_b=b8 - b1)
 
     # first integrator
-    log = ngspice(folder, "noise_int1", fill(root / INTEGRATOR_DECK, {"HEADER": header, "NETLIST": netlist}))
-    (gain,) = need(values(log), "integrate_gain")
+    ngspice(folder, "noise_int1", fill(root / INTEGRATOR_DECK, {"HEADER": header, "NETLIST": netlist}))
 
     # kT/C
     for name in ("c_v_a", "c_delta_a", "c_i1", "c_s2", "c_i2"):
         figures[f"ktc_{name[2:]}_uv"] = noise.kt_over_c(caps[name], temp_c) * 1e6
 
     # noise a cycle
-    mu = float(inputs.dvbe_a + inputs.dvbe_b) * caps["c_delta_a"] / (
-        caps["c_v_a"] * (inputs.vbe_a + inputs.vbe_b) + caps["c_delta_a"] * (inputs.dvbe_a + inputs.dvbe_b))
+    mu = float((inputs.dvbe_a + inputs.dvbe_b) * caps["c_delta_a"] / (
+        caps["c_v_a"] * (inputs.vbe_a + inputs.vbe_b) + caps["c_delta_a"] * (inputs.dvbe_a + inputs.dvbe_b)))
     figures.update(cycle_noise(folder, caps, temp_c, mu))
     figures["noise_int2_v"] = int2_noise(caps, temp_c)
 
+    # model of this corner, from the block runs of the model
+    quiet, repeats = parameters(folder, header, netlist, root, temp_c, vdd)
+    noisy = dataclasses.replace(quiet, noise_int1_v=figures["noise_int1_v"], noise_int2_v=figures["noise_int2_v"])
+
     # conversions
-    quiet = parameters(caps, vdd, gain, figures["c_other_one_ff"] * 1e-15, 0.0, 0.0)
-    noisy = parameters(caps, vdd, gain, figures["c_other_one_ff"] * 1e-15, figures["noise_int1_v"], figures["noise_int2_v"])
     densities = conversions(noisy, inputs)
     figures["resolution_c_rms"] = noise.resolution(densities, GAIN_C)
     figures["quantisation_c_rms"] = noise.resolution(conversions(quiet, inputs), GAIN_C)
     figures["density"] = float(np.mean(densities))
     figures["vbe_v"], figures["dvbe_mv"] = inputs.vbe_a, inputs.dvbe_a * 1e3
-    figures["int1_gain_db"] = 20 * math.log10(gain)
+    figures["int1_gain_db"] = 20 * math.log10(quiet.gain_int1)
+    figures["c_rest_model_ff"] = quiet.c_sum_int1 * 1e15
     figures["fom_j_k2"] = TOP_POWER_W * CONVERSION_S * figures["resolution_c_rms"] ** 2
+    figures["repeats"] = repeats
     return figures
 
 

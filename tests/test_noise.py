@@ -9,7 +9,7 @@ import pytest
 
 from olats import noise
 from olats.measure import MeasureError
-from olats.netlist import instance_capacitor, node_capacitance
+from olats.netlist import node_capacitance
 
 KT = noise.BOLTZMANN * 300.15
 FREQUENCY = np.geomspace(1.0, 1e10, 201)
@@ -256,10 +256,6 @@ Cw1 fp vss 2e-14
 Cw2 sump fp 5e-15
 X4 fp p2 sump vss sg13_lv_nmos w=0.15u l=0.13u
 .ends
-.subckt olats_int2 vdd vss y1p y1n
-XCSP y1p bsp cap_cmim w=11.5u l=11.5u
-XGSP bsp p2 vss vss sg13_lv_nmos w=0.5u l=0.13u
-.ends
 """
 
 
@@ -272,11 +268,3 @@ def test_node_capacitance_known_answer():
 def test_node_capacitance_of_a_bare_node_fails():
     with pytest.raises(MeasureError):
         node_capacitance(FLAT, "fn")
-
-
-def test_instance_capacitor():
-    assert instance_capacitor(FLAT, "olats_int2", "XCSP") == pytest.approx(1.5e-15 * 11.5**2 + 40e-18 * 46, rel=1e-9)
-    with pytest.raises(MeasureError):
-        instance_capacitor(FLAT, "olats_int2", "XGSP")
-    with pytest.raises(MeasureError):
-        instance_capacitor(FLAT, "olats_int2", "XCIP")
