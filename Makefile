@@ -4,7 +4,7 @@
 
 CONFIG  := signoff/olats.toml
 CORNER  ?= tt
-BENCHES := top int1_ac int2_ac wake startup pd fe_tran cmp ctrl
+BENCHES := top int1_ac int2_ac wake startup pd fe_tran cmp ctrl noise
 
 .PHONY: deps layout plot sim test signoff bench corners logic flow alpha typical-gain crossings clean
 

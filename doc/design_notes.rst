@@ -1029,6 +1029,237 @@ than the P nets', so their wiring capacitance is larger (bn 190 fF against
 bp 124 fF, sumn 55 fF against sump 44 fF, cin 74 fF against cip 69 fF). Its
 share of the remaining step errors was not separated.
 
+10. Noise
+=========
+
+Bench noise (olats/noise_bench.py) estimates the resolution. ngspice has no
+periodic noise analysis and its devices are silent in transient, so the
+bench runs .noise at the operating points of each phase, adds kT/C from the
+netlist, forms the noise that a cycle adds to the first integrator, and lets
+the model run 64 conversions with it. Every noise figure that it prints is
+such an estimate. The bench simulates olats_bias, olats_fe, the extracted
+olats_int1 and, for the model's block runs, olats_int2, olats_cmp and
+olats_ctrl (schematics) through the netlist that signoff gives, with the
+default sparse solver.
+
+10.1 Noise a cycle
+------------------
+
+Three decks are run at each corner. benches/noise_devices.sp feeds one
+rppd, one NMOS and one PMOS unit diode and the npn13G2 diode from current
+sources and checks that each makes its textbook noise. benches/noise_fe.sp
+holds olats_bias and olats_fe, with the eight sampling units of olats_int1
+on each node, in three states (both nodes at eight units, A at one and B at
+eight, A at eight and B at one). benches/noise_int1.sp holds the first
+integrator at the operating points of bench int1_ac, with the loop closed at
+the opamp outputs and olats_int2 as load, in the integrate phase with C_V
+and with C_DELTA on the summing nodes and in the reset phase. Its 1 Gohm
+servo resistors are noiseless (noisy=0), because their current noise would
+integrate on C_I1. Noiseless probes give the differential voltage across
+both C_I1 and the differential summing node.
+
+Each figure is a differential voltage across C_I1, added to the first
+integrator's state once a cycle, which is the model's noise_int1_v. A
+spectrum becomes a variance a cycle by weighting it with the sinc² response
+of the conversion, scaled so that white noise a cycle counts once, up to
+half the clock. Above half the clock the spectrum folds onto the cycle
+sequence and counts in full. Flicker noise is integrated from 1 Hz. The
+parts are given in the table below, with C_s the sampling capacitor of the
+decision (C_V or C_DELTA).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 46 30
+
+   * - Part
+     - Spectrum or value
+     - Scale to C_I1
+   * - kT/C
+     - 2 kT C_s, the ground switches of both bottom plates opening at the
+       end of phase 1
+     - 1 / C_I1²
+   * - Front end
+     - decision 1: sum of both nodes at eight units, so that the bias noise
+       that both carry adds; decision 0: difference of the nodes in each
+       phase
+     - C_s / C_I1
+   * - Opamp, below 128 kHz
+     - summing node, integrate phase
+     - (C_s + C_CMFB) / C_I1
+   * - Integrate phase, above 128 kHz
+     - across C_I1 (opamp, switches, the C_I1 switch)
+     - 1
+   * - Reset phase, above 128 kHz
+     - summing node, reset phase
+     - (C_other - C_s - C_CMFB) / C_I1
+
+Below an eighth of the clock the summing node holds the same noise at the
+end of reset and at the end of the next integrate phase. Its charge on the
+summing node's own capacitance then returns, and only the capacitors that
+start each integrate phase from ground keep it: the sampling capacitor and
+the CMFB far node (fp, fn), which is grounded outside the integrate phase.
+C_CMFB is the capacitance on fp and fn in the extracted netlist (about
+0.35 pF). Above that frequency the end of each phase is taken as a new
+sample. C_other, all the capacitance on the summing node in phase 2 but
+C_I1, is the ratio of the spectrum across C_I1 to the summing-node spectrum
+from 300 kHz to 3 MHz, where the loop holds and the servo has no effect.
+Below about 30 kHz the servo shapes the spectrum across C_I1, so the low
+band is taken from the summing node alone. At ff_hot that spectrum also
+rises below 100 kHz with the shot noise of about 5 nA of leakage into the
+summing node. Its charge over a cycle is about 70 uV on C_I1, under 1 % of
+the variance, and only its part above 128 kHz is counted.
+
+The variances of both decisions are mixed at the charge-balance density of
+the corner. noise_int2_v is the kT/C of C_S2 and C_DAC2, twice a cycle on
+both sides. The second opamp and the comparator are not simulated, because
+the first integrator shapes their noise.
+
+The model takes its parameters from its own block runs at the corner
+(olats/model_runs.py), and VBE and ΔVBE from the operating points of the
+front-end deck. It runs 65 windows of 1024 cycles back to back from seed 1,
+drops the first, and decimates each with the sinc² weights of
+olats/decimation.py. The typical gain of olats/typical.py turns densities
+into temperatures, and the resolution is their standard deviation. The same run with no noise gives
+the quantisation figure. The figure of merit takes the 106.7 uW of bench
+top at tt (extracted first integrator) as its power, because the bench
+simulates no whole macro.
+
+10.2 Device checks
+------------------
+
+The single-device deck gave the ratios below at tt (`signoff sim
+signoff/olats.toml noise --corner tt`). The bench fails outside the bounds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Device, ratio
+     - tt
+     - Bound
+   * - rppd, current noise over 4kT/R
+     - 1.000
+     - 0.9 to 1.1
+   * - NMOS diode, channel noise over 4kT gm
+     - 0.76
+     - 0.3 to 3
+   * - PMOS diode, channel noise over 4kT gm
+     - 1.50
+     - 0.3 to 3
+   * - npn13G2 diode at 16 uA, current noise over 2qI
+     - 1.04
+     - 0.5 to 2
+
+10.3 Results
+------------
+
+Bench noise gave the figures below (`signoff sim signoff/olats.toml noise
+--corner CORNER`, one corner a run, extracted first integrator, schematic
+front end and bias). The parts are rms over both decisions.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - kT/C, C_V / C_DELTA / C_I1 (one capacitor)
+     - 261 / 99 / 83 uV
+     - 230 / 87 / 73 uV
+     - 285 / 108 / 91 uV
+   * - kT/C part a cycle
+     - 82 uV
+     - 76 uV
+     - 86 uV
+   * - Front-end part
+     - 147 uV
+     - 134 uV
+     - 157 uV
+   * - Opamp part below 128 kHz
+     - 1573 uV
+     - 1453 uV
+     - 1570 uV
+   * - Integrate phase above 128 kHz
+     - 293 uV
+     - 246 uV
+     - 339 uV
+   * - Reset phase above 128 kHz
+     - 169 uV
+     - 134 uV
+     - 221 uV
+   * - noise_int1_v
+     - 1.618 mV
+     - 1.488 mV
+     - 1.632 mV
+   * - noise_int2_v
+     - 0.152 mV
+     - 0.134 mV
+     - 0.166 mV
+   * - Resolution (row limit 0.1 C rms)
+     - 0.205 C
+     - 0.190 C
+     - 0.204 C
+   * - Quantisation alone
+     - 0.0023 C
+     - 0.0040 C
+     - 0.0025 C
+   * - Energy figure of merit
+     - 4.5 nJ·K²
+     - 3.8 nJ·K²
+     - 4.5 nJ·K²
+   * - CPU time of the ngspice runs
+     - 61 s
+     - 65 s
+     - 58 s
+
+The model's block runs take most of the CPU time. The rest of the summing
+node that the model fits to its block transient (c_sum_int1, 1026 fF at tt)
+is about twice what the .noise ratio gives (C_other less C_V, 539 fF). The
+bench scales the noise with its own figure and leaves the model's fit to
+the model.
+
+10.4 Resolution missed: first-integrator flicker noise
+-------------------------------------------------------
+
+The estimate misses the specification's 0.1 C rms at every corner. Almost
+all of the noise is the flicker noise of the first integrator's opamp
+halves. At 1 kHz each of the eight input-pair devices (four a half, split
+for the common centroid) adds 0.19 uV/√Hz to the differential summing node
+and each NMOS load 0.17 uV/√Hz (reset phase, tt). The opamp's
+input-referred noise is 640 nV/√Hz at 1 kHz and 61 nV/√Hz at 1 MHz,
+differential.
+
+The integrator has no offset cancellation. Every integrate phase starts the
+sampling capacitor and the CMFB far node from ground and ends them at the
+summing node, so the slow noise of the summing node is integrated each
+cycle with C_s + C_CMFB, like a signal. The sinc² conversion averages none of
+it below about 500 Hz. At tt it is 1573 uV of the 1618 uV a cycle.
+
+The figure depends on the lowest frequency counted. With flicker noise
+counted from 16 Hz, the span of the 64 conversions, the same spectra give
+about 0.157 C at tt, and without the CMFB far node's share about 0.123 C. Halving the flicker voltage, with four times the gate area
+of the pair and the loads, would leave about 0.11 C by scaling the parts of
+this run (not simulated). A fix must cancel the summing node's slow noise
+between the phases, for example by taking the bottom plates of C_V and
+C_DELTA and the CMFB far nodes to the summing node instead of ground while
+the opamp is in its reset loop. That changes the architecture and the drawn
+first integrator, needs a design review, and was not done. The row stays
+open.
+
+10.5 Planted fault
+------------------
+
+tests/faults/unit_sources_shrunk.patch draws every unit source of olats_fe
+at a tenth of its width and length, at the same W/L, as if shrunk to save
+area. The one-unit state then rests on a device of a hundredth of the gate
+area, and ΔVBE carries its flicker noise. On a copy of the project with the
+patch applied, bench noise at tt gave 0.254 C against 0.205 C, with the front-end part
+at 1191 uV against 147 uV a cycle. No [[fault]] entry holds it
+yet, because the clean design already misses the row, so signoff could not
+see the fault turn a passing row into a failing one.
+
 11. Decimator and flow
 ======================
 
