@@ -1199,7 +1199,7 @@ front end and bias). The parts are rms over both decisions.
      - 0.166 mV
    * - Resolution (row limit 0.1 C rms)
      - 0.205 C
-     - 0.190 C
+     - 0.191 C
      - 0.204 C
    * - Quantisation alone
      - 0.0023 C
@@ -1207,12 +1207,12 @@ front end and bias). The parts are rms over both decisions.
      - 0.0025 C
    * - Energy figure of merit
      - 4.5 nJ·K²
-     - 3.8 nJ·K²
-     - 4.5 nJ·K²
+     - 3.9 nJ·K²
+     - 4.4 nJ·K²
    * - CPU time of the ngspice runs
-     - 61 s
-     - 65 s
-     - 58 s
+     - 62 s
+     - 60 s
+     - 55 s
 
 The model's block runs take most of the CPU time. The rest of the summing
 node that the model fits to its block transient (c_sum_int1, 1026 fF at tt)

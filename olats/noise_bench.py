@@ -20,6 +20,7 @@ from .model_runs import parameters
 from .netlist import integrating_capacitors, node_capacitance, sampling_capacitors, second_stage_capacitors
 from .spice import fill, link_shared_cells
 from .spice import simulate as ngspice
+from .typical import GAIN_C
 
 DEVICE_DECK = "benches/noise_devices.sp"
 FRONT_END_DECK = "benches/noise_fe.sp"
@@ -184,8 +185,6 @@ def conversions(params, inputs, count=CONVERSIONS, seed=SEED):
 # ----------------------------------------------------------------------------
 
 def run(folder, header, netlist, root, temp_c, vdd):
-    from .typical import GAIN_C
-
     link_shared_cells(folder, root)
     caps = capacitors(Path(netlist).read_text())
     figures = {}
@@ -209,8 +208,9 @@ def run(folder, header, netlist, root, temp_c, vdd):
         figures[f"ktc_{name[2:]}_uv"] = noise.kt_over_c(caps[name], temp_c) * 1e6
 
     # noise a cycle
-    mu = float((inputs.dvbe_a + inputs.dvbe_b) * caps["c_delta_a"] / (
-        caps["c_v_a"] * (inputs.vbe_a + inputs.vbe_b) + caps["c_delta_a"] * (inputs.dvbe_a + inputs.dvbe_b)))
+    q_one = caps["c_v_a"] * inputs.vbe_a + caps["c_v_b"] * inputs.vbe_b
+    q_zero = caps["c_delta_a"] * inputs.dvbe_a + caps["c_delta_b"] * inputs.dvbe_b
+    mu = q_zero / (q_one + q_zero)
     figures.update(cycle_noise(folder, caps, temp_c, mu))
     figures["noise_int2_v"] = int2_noise(caps, temp_c)
 
