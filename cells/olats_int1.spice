@@ -14,7 +14,10 @@
 * Opamp halves and level shifter
 * ----------------------------------------------------------------------------
 * The opamp outputs o1p and o1n are ports of their own, joined to y1p and y1n
-* one level up, so that a bench can open the loop there.
+* one level up, so that a bench can open the loop there. The CMFB far nodes
+* start every integrate phase from ground and take the summing node's slow
+* noise with them, so their capacitors are kept small (design notes,
+* section 10.6).
 
 XOP    vdd vss sump hold o1p vbp tailp d1p xop zcp olats_ota_core
 XON    vdd vss sumn hold o1n vbp tailn d1n xon zcn olats_ota_core

@@ -17,7 +17,9 @@ XMT   tail vbp  vdd  vdd sg13_lv_pmos w=5u    l=4u
 * Pair in moderate inversion with its n-well on vdd, which raises |Vth| and
 * keeps it saturated into the NMOS loads while its gates sit at ground. The
 * non-inverting gate is tied to vss because every user references its
-* summing node to ground.
+* summing node to ground. The first integrator samples the pair's slow noise
+* every cycle, so the pair is wide for low flicker noise and a high gm, which
+* also divides the loads' noise (design notes, section 10.6).
 XM1   d1   sum  tail vdd sg13_lv_pmos w=64u   l=1u
 XM2   x    vss  tail vdd sg13_lv_pmos w=64u   l=1u
 
@@ -39,7 +41,7 @@ XM6   out  x    vss  vss sg13_lv_nmos w=16u   l=2u
 * ----------------------------------------------------------------------------
 
 XRZ   x    zc   vss  rppd     w=0.5u  l=40u
-XCC   zc   out       cap_cmim w=20u   l=20u
+XCC   zc   out       cap_cmim w=20u   l=20u  $ 0.6 pF, phase margin with the wide pair's drain capacitance
 
 * ----------------------------------------------------------------------------
 * Hold
