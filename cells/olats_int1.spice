@@ -17,7 +17,7 @@
 * one level up, so that a bench can open the loop there. The CMFB far nodes
 * start every integrate phase from ground and take the summing node's slow
 * noise with them, so their capacitors are kept small (design notes,
-* section 10.6).
+* section 10.5).
 
 XOP    vdd vss sump hold o1p vbp tailp d1p xop zcp olats_ota_core
 XON    vdd vss sumn hold o1n vbp tailn d1n xon zcn olats_ota_core

@@ -19,7 +19,7 @@ XMT   tail vbp  vdd  vdd sg13_lv_pmos w=5u    l=4u
 * non-inverting gate is tied to vss because every user references its
 * summing node to ground. The first integrator samples the pair's slow noise
 * every cycle, so the pair is wide for low flicker noise and a high gm, which
-* also divides the loads' noise (design notes, section 10.6).
+* also divides the loads' noise (design notes, section 10.5).
 XM1   d1   sum  tail vdd sg13_lv_pmos w=64u   l=1u
 XM2   x    vss  tail vdd sg13_lv_pmos w=64u   l=1u
 

@@ -1150,10 +1150,11 @@ signoff/olats.toml noise --corner tt`). The bench fails outside the bounds.
      - 1.04
      - 0.5 to 2
 
-10.3 Results
-------------
+10.3 Results of the first opamp
+-------------------------------
 
-Bench noise gave the figures below (`signoff sim signoff/olats.toml noise
+With the first opamp (8 um by 1 um input pairs, 16.3 um Miller capacitors
+and 8.1 um and 6.25 um CMFB capacitors) bench noise gave the figures below (`signoff sim signoff/olats.toml noise
 --corner CORNER`, one corner a run, extracted first integrator, schematic
 front end and bias). The parts are rms over both decisions.
 
@@ -1245,20 +1246,119 @@ this run (not simulated). A fix must cancel the summing node's slow noise
 between the phases, for example by taking the bottom plates of C_V and
 C_DELTA and the CMFB far nodes to the summing node instead of ground while
 the opamp is in its reset loop. That changes the architecture and the drawn
-first integrator, needs a design review, and was not done. The row stays
-open.
+first integrator, needs a design review, and was not done. Larger input
+pairs were taken instead (10.5).
 
-10.5 Planted fault
+10.5 Wider input pairs and smaller CMFB capacitors
+--------------------------------------------------
+
+The flicker voltage of a PMOS pair falls with its gate area, and the part of
+the NMOS loads' noise that reaches the input falls with the pair's gm. The
+CMFB far nodes add their capacitance to the sampling capacitor's in the
+charge that each cycle takes from the slow noise. The attempts below were
+run on the extracted olats_int1 with `signoff sim signoff/olats.toml noise
+--corner tt` and `signoff sim signoff/olats.toml int1_ac --corner ff_hot`,
+one run each, before the change was taken into the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Attempt
+     - Opamp noise at 1 kHz
+     - Resolution, tt
+     - Reset phase margin, ff_hot
+   * - First opamp, pair 8/1 um, loads 4/2 um
+     - 640 nV/√Hz
+     - 0.205 C
+     - 60.0 deg
+   * - 1. Pair 16/2 um
+     - 439 nV/√Hz
+     - 0.145 C
+     - not run
+   * - 2. Pair 32/4 um, loads 8/4 um
+     - 230 nV/√Hz
+     - 0.101 C
+     - 37.1 deg
+   * - 3. Pair 32/1 um
+     - 354 nV/√Hz
+     - 0.120 C
+     - 48.9 deg
+   * - 4. As 3, CMFB capacitors 5.7 um and 4.4 um, Miller capacitor 20 um
+     - 354 nV/√Hz
+     - 0.0999 C
+     - 66.2 deg
+   * - 5. As 4, pair 64/1 um
+     - 288 nV/√Hz
+     - 0.088 C
+     - 60.4 deg
+
+Larger loads (attempt 2) lower the mirror pole at d1 and cost the reset
+phase margin. A wider pair at 1 um costs less margin, and its higher gm
+divides the loads' noise as well. The larger Miller capacitor restores the
+margin, and the halved CMFB capacitors remove about a third of the slow
+noise's charge. Attempt 5 is the present design. Its 32 um devices broke
+the latch-up distance to the row's n-taps (LU.a), so each device of the pair
+is now four 16 um fingers in the order ABBAABBA. DRC and LVS pass
+(`signoff run signoff/olats_int1.toml --only drc,lvs,pex`), and the block
+measures 60,048 um². Bench noise then gave the figures below (one corner a
+run).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Opamp noise at 1 kHz, differential
+     - 281 nV/√Hz
+     - 256 nV/√Hz
+     - 293 nV/√Hz
+   * - kT/C, front-end and opamp-below-128-kHz parts
+     - 82, 147, 554 uV
+     - 76, 134, 526 uV
+     - 86, 157, 540 uV
+   * - Integrate and reset phase above 128 kHz
+     - 247, 226 uV
+     - 205, 178 uV
+     - 291, 295 uV
+   * - noise_int1_v
+     - 0.669 mV
+     - 0.611 mV
+     - 0.703 mV
+   * - Resolution (row limit 0.1 C rms)
+     - 0.086 C
+     - 0.078 C
+     - 0.089 C
+   * - Quantisation alone
+     - 0.0031 C
+     - 0.0055 C
+     - 0.0025 C
+
+int1_ac gave 62.9, 64.7 and 60.0 dB of DC gain and a reset phase margin of
+66.5, 69.3 and 60.5 degrees at tt, ss_cold and ff_hot, and int2_ac, whose
+opamp shares the core, 71.9 and 74.9 degrees (reset) at tt and ss_cold
+and 65.2 degrees at ff_hot. Bench pd gave 0.130 uA at ff_hot. The
+operating point of bench wake at ss_cold then failed with 'timestep too
+small' at a grounded npn13G2, and twice the operating-point iterations
+(itl1 2000) let it converge (1.34 us). The flicker noise below 500 Hz is
+still the largest part, so the resolution has about 10 % of margin at
+ff_hot. Offset cancellation in the first integrator would remove it, but
+that changes the architecture and was not done.
+
+10.6 Planted fault
 ------------------
 
 tests/faults/unit_sources_shrunk.patch draws every unit source of olats_fe
 at a tenth of its width and length, at the same W/L, as if shrunk to save
 area. The one-unit state then rests on a device of a hundredth of the gate
-area, and ΔVBE carries its flicker noise. On a copy of the project with the
-patch applied, bench noise at tt gave 0.254 C against 0.205 C, with the front-end part
-at 1191 uV against 147 uV a cycle. No [[fault]] entry holds it
-yet, because the clean design already misses the row, so signoff could not
-see the fault turn a passing row into a failing one.
+area, and ΔVBE carries its flicker noise. With the first opamp, bench noise
+at tt gave 0.254 C against 0.205 C on a patched copy. With the present
+opamp the patched copy gave 0.173 C against 0.086 C, with the front-end part
+at 1191 uV against 147 uV a cycle (`signoff sim signoff/olats.toml noise
+--corner tt`). The [[fault]] entry holds it against row resolution.
 
 11. Decimator and flow
 ======================
