@@ -748,6 +748,42 @@ bench keeps the 10 % bound and the row stays open. It is the next step,
 together with ss_cold sample 18, which stalls at a diode with every
 tolerance.
 
+7.4.8 Charge check and a stalled sample
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The charge check now takes a charge more than 50 % off its ideal as a broken
+run, which still catches a factor of 2 and a swapped sign, and leaves the
+offset error of a mismatch sample to the trim figure. With that bound the
+first opamp (section 10.3) gave a figure at every sample that had stopped
+before: all 20 samples at tt (worst two-point error 0.25 C, sample 13) and
+at ff_hot (1.21 C, sample 14), and 19 of 20 at ss_cold (0.16 C, sample 17),
+in `signoff sim signoff/olats.toml trim --corner CORNER`, one corner a run.
+The one-point error reached 3.25 C at tt, 3.42 C at ss_cold and 4.83 C at
+ff_hot, all at sample 11, against the stretch row's 3 C.
+
+ss_cold sample 18 still stopped at the npn13G2 of node B in its -40 C
+integrator run with every tolerance of the ladder. Its deck was rerun by
+hand with other options, as listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Options added to the deck
+     - Result
+   * - none, reltol 8e-5, trtol 10 (the ladder)
+     - stopped at 3.9 us, 5.9 us and 5.9 us
+   * - reltol 5e-5
+     - completed, 31 s
+   * - trtol 3, or method trap, or abstol 1e-13, or reltol 8e-5 with
+       trtol 10
+     - completed
+   * - gmin 1e-13
+     - stopped at 3.9 us
+
+reltol 5e-5 is the tightest of these and only makes the run more exact, so
+it was added to the ladder (olats/spice.py) as its last step.
+
 7.4.6 Self-heating
 ~~~~~~~~~~~~~~~~~~
 
