@@ -695,6 +695,17 @@ shows that the short wake of the present bench reads the error about 0.3 to
 0.5 C high at ff_hot (7.4.4). Five wake cycles take 92 to 98 s of CPU a
 sample, over the 90 s that a run may take in CI.
 
+7.4.6 Self-heating
+~~~~~~~~~~~~~~~~~~
+
+npn13G2 self-heating stays on in both decks. Each deck logs 'The
+temperature limiting function received NaN' once, in its operating point
+(the power-down state of the integrator runs, where a diode carries no
+current, and the start of the sweep). Every sweep and every integrator run
+then converged, and the sweep agrees with the transients within 10 uV of
+VBE and ΔVBE at -40, 27 and 85 C (tt, no mismatch). Nothing was changed for
+self-heating.
+
 7.4.7 Extracted first integrator
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -783,17 +794,6 @@ hand with other options, as listed below.
 
 reltol 5e-5 is the tightest of these and only makes the run more exact, so
 it was added to the ladder (olats/spice.py) as its last step.
-
-7.4.6 Self-heating
-~~~~~~~~~~~~~~~~~~
-
-npn13G2 self-heating stays on in both decks. Each deck logs 'The
-temperature limiting function received NaN' once, in its operating point
-(the power-down state of the integrator runs, where a diode carries no
-current, and the start of the sweep). Every sweep and every integrator run
-then converged, and the sweep agrees with the transients within 10 uV of
-VBE and ΔVBE at -40, 27 and 85 C (tt, no mismatch). Nothing was changed for
-self-heating.
 
 7.5 Alpha
 ---------
