@@ -6,7 +6,7 @@ CONFIG  := signoff/olats.toml
 CORNER  ?= tt
 BENCHES := top int1_ac int2_ac wake startup pd fe_tran cmp ctrl noise
 
-.PHONY: deps layout plot sim test signoff bench corners logic flow alpha typical-gain crossings clean
+.PHONY: deps layout plot plots datasheet sim test signoff bench corners logic flow alpha typical-gain crossings clean
 
 # Python packages of the measurement code
 deps:
@@ -70,3 +70,16 @@ clean:
 plot: layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
 	  klayout -zz -r layout/plot.py -rd gds=build/gds/olats_int1.gds -rd png=doc/olats_int1_layout.png
+
+# Datasheet plots and row table from a finished `signoff run`, named by RUN_NAME:
+# make datasheet RUN_NAME="clean-clone CI run of revision abc1234"
+RUN      ?= build/signoff/olats
+RUN_INT1 ?= build/signoff/olats_int1
+plots: deps
+	python3 -m olats.plot_trim $(RUN) --title "bench trim, $(RUN_NAME)" --out doc/trim_error.png
+	python3 -m olats.plot_noise $(RUN) --title "bench noise (estimate from .noise), $(RUN_NAME)" --out doc/resolution.png
+
+datasheet: plots
+	python3 -m olats.datasheet --run "$(RUN_NAME)" \
+	  signoff/olats.limits.toml=$(RUN)/spec/values.csv \
+	  signoff/olats_int1.limits.toml=$(RUN_INT1)/spec/values.csv

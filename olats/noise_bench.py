@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import dataclasses
+import json
 import math
 import os
 import re
@@ -37,7 +38,7 @@ SEED = 1
 # Energy per conversion
 # The bench simulates no whole macro, so the power is the typical figure of
 # bench top (extracted first integrator, tt), given as an input.
-TOP_POWER_W = 106.7e-6
+TOP_POWER_W = 107.7e-6
 CONVERSION_S = WINDOW / noise.CLOCK
 
 # Device checks, each a ratio to its textbook noise
@@ -228,6 +229,13 @@ def run(folder, header, netlist, root, temp_c, vdd):
     figures["c_rest_model_ff"] = quiet.c_sum_int1 * 1e15
     figures["fom_j_k2"] = TOP_POWER_W * CONVERSION_S * figures["resolution_c_rms"] ** 2
     figures["repeats"] = repeats
+
+    # record for the datasheet's plot
+    frequency, density = spectra(folder, ("int1_reset_sum",))["int1_reset_sum"]
+    record = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "gain_c": GAIN_C,
+              "readings_c": (GAIN_C * (densities - np.mean(densities))).tolist(),
+              "frequency_hz": frequency.tolist(), "opamp_noise_v_rthz": density.tolist()}
+    (folder / "noise.json").write_text(json.dumps(record) + "\n")
     return figures
 
 
