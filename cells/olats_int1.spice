@@ -14,16 +14,13 @@
 * Opamp halves and level shifter
 * ----------------------------------------------------------------------------
 * The opamp outputs o1p and o1n are ports of their own, joined to y1p and y1n
-* one level up, so that a bench can open the loop there. The CMFB far nodes
-* start every integrate phase from ground and take the summing node's slow
-* noise with them, so their capacitors are kept small (design notes,
-* section 10.5).
+* one level up, so that a bench can open the loop there.
 
 XOP    vdd vss sump hold o1p vbp tailp d1p xop zcp olats_ota_core
 XON    vdd vss sumn hold o1n vbp tailn d1n xon zcn olats_ota_core
 XLS    vdd vss sump sumn y1p y1n p1 p1_n p2 p2_n r1_n hold
 +      tp bp dp fp ep tn bn dn fn en hm olats_lsh_core
-+      lsw=32.6u bgw=32.6u rsw=4u cmw=5.7u rfw=4.4u
++      lsw=32.6u bgw=32.6u rsw=4u cmw=8.1u rfw=6.25u
 
 * ----------------------------------------------------------------------------
 * Sampling capacitors

@@ -17,11 +17,9 @@ XMT   tail vbp  vdd  vdd sg13_lv_pmos w=5u    l=4u
 * Pair in moderate inversion with its n-well on vdd, which raises |Vth| and
 * keeps it saturated into the NMOS loads while its gates sit at ground. The
 * non-inverting gate is tied to vss because every user references its
-* summing node to ground. The first integrator samples the pair's slow noise
-* every cycle, so the pair is wide for low flicker noise and a high gm, which
-* also divides the loads' noise (design notes, section 10.5).
-XM1   d1   sum  tail vdd sg13_lv_pmos w=64u   l=1u
-XM2   x    vss  tail vdd sg13_lv_pmos w=64u   l=1u
+* summing node to ground.
+XM1   d1   sum  tail vdd sg13_lv_pmos w=8u    l=1u
+XM2   x    vss  tail vdd sg13_lv_pmos w=8u    l=1u
 
 * loads, long for the lower threshold
 XM3   d1   d1   vss  vss sg13_lv_nmos w=4u    l=2u
@@ -41,7 +39,7 @@ XM6   out  x    vss  vss sg13_lv_nmos w=16u   l=2u
 * ----------------------------------------------------------------------------
 
 XRZ   x    zc   vss  rppd     w=0.5u  l=40u
-XCC   zc   out       cap_cmim w=20u   l=20u  $ 0.6 pF, phase margin with the wide pair's drain capacitance
+XCC   zc   out       cap_cmim w=16.3u l=16.3u
 
 * ----------------------------------------------------------------------------
 * Hold

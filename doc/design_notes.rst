@@ -1186,11 +1186,10 @@ signoff/olats.toml noise --corner tt`). The bench fails outside the bounds.
      - 1.04
      - 0.5 to 2
 
-10.3 Results of the first opamp
--------------------------------
+10.3 Results
+------------
 
-With the first opamp (8 um by 1 um input pairs, 16.3 um Miller capacitors
-and 8.1 um and 6.25 um CMFB capacitors) bench noise gave the figures below (`signoff sim signoff/olats.toml noise
+Bench noise gave the figures below (`signoff sim signoff/olats.toml noise
 --corner CORNER`, one corner a run, extracted first integrator, schematic
 front end and bias). The parts are rms over both decisions.
 
@@ -1282,19 +1281,19 @@ this run (not simulated). A fix must cancel the summing node's slow noise
 between the phases, for example by taking the bottom plates of C_V and
 C_DELTA and the CMFB far nodes to the summing node instead of ground while
 the opamp is in its reset loop. That changes the architecture and the drawn
-first integrator, needs a design review, and was not done. Larger input
-pairs were taken instead (10.5).
+first integrator, needs a design review, and was not done. Wider input
+pairs were tried (10.5).
 
-10.5 Wider input pairs and smaller CMFB capacitors
---------------------------------------------------
+10.5 Attempts with wider input pairs
+------------------------------------
 
 The flicker voltage of a PMOS pair falls with its gate area, and the part of
 the NMOS loads' noise that reaches the input falls with the pair's gm. The
 CMFB far nodes add their capacitance to the sampling capacitor's in the
 charge that each cycle takes from the slow noise. The attempts below were
-run on the extracted olats_int1 with `signoff sim signoff/olats.toml noise
---corner tt` and `signoff sim signoff/olats.toml int1_ac --corner ff_hot`,
-one run each, before the change was taken into the project.
+run on copies of the cells and the layout script with the extracted
+olats_int1 (`signoff sim signoff/olats.toml noise --corner tt` and
+`signoff sim signoff/olats.toml int1_ac --corner ff_hot`, one run each).
 
 .. list-table::
    :header-rows: 1
@@ -1304,7 +1303,7 @@ one run each, before the change was taken into the project.
      - Opamp noise at 1 kHz
      - Resolution, tt
      - Reset phase margin, ff_hot
-   * - First opamp, pair 8/1 um, loads 4/2 um
+   * - Present opamp, pair 8/1 um, loads 4/2 um
      - 640 nV/√Hz
      - 0.205 C
      - 60.0 deg
@@ -1324,65 +1323,69 @@ one run each, before the change was taken into the project.
      - 354 nV/√Hz
      - 0.0999 C
      - 66.2 deg
-   * - 5. As 4, pair 64/1 um
-     - 288 nV/√Hz
-     - 0.088 C
-     - 60.4 deg
+   * - 5. As 4, pair 64/1 um in four 16 um fingers a device
+     - 281 nV/√Hz
+     - 0.086 C
+     - 60.5 deg
+   * - 6. Pair 128/1 um, CMFB capacitors as present, Miller capacitor 20 um
+     - 237 nV/√Hz
+     - 0.090 C
+     - 52.6 deg
 
 Larger loads (attempt 2) lower the mirror pole at d1 and cost the reset
 phase margin. A wider pair at 1 um costs less margin, and its higher gm
-divides the loads' noise as well. The larger Miller capacitor restores the
-margin, and the halved CMFB capacitors remove about a third of the slow
-noise's charge. Attempt 5 is the present design. Its 32 um devices broke
-the latch-up distance to the row's n-taps (LU.a), so each device of the pair
-is now four 16 um fingers in the order ABBAABBA. DRC and LVS pass
-(`signoff run signoff/olats_int1.toml --only drc,lvs,pex`), and the block
-measures 60,048 um². Bench noise then gave the figures below (one corner a
-run).
+divides the loads' noise too. Attempt 5 met the row at every corner (0.086,
+0.078 and 0.089 C at tt, ss_cold and ff_hot), its block passed DRC and LVS,
+and bench top met every row at the three corners (density error 0.0043,
+0.0013 and 0.0032). Bench trim at ff_hot then missed the two-point row. The
+table below gives the two-point error of the first five samples (`signoff
+sim signoff/olats.toml trim --corner ff_hot`).
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 40 12 12 12 12 12
 
-   * - Figure
-     - tt
-     - ss_cold
-     - ff_hot
-   * - Opamp noise at 1 kHz, differential
-     - 281 nV/√Hz
-     - 256 nV/√Hz
-     - 293 nV/√Hz
-   * - kT/C, front-end and opamp-below-128-kHz parts
-     - 82, 147, 554 uV
-     - 76, 134, 526 uV
-     - 86, 157, 540 uV
-   * - Integrate and reset phase above 128 kHz
-     - 247, 226 uV
-     - 205, 178 uV
-     - 291, 295 uV
-   * - noise_int1_v
-     - 0.669 mV
-     - 0.611 mV
-     - 0.703 mV
-   * - Resolution (row limit 0.1 C rms)
-     - 0.086 C
-     - 0.078 C
-     - 0.089 C
-   * - Quantisation alone
-     - 0.0031 C
-     - 0.0055 C
-     - 0.0025 C
+   * - Opamp
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+   * - Present
+     - 0.32 C
+     - 0.14 C
+     - 0.35 C
+     - 0.19 C
+     - 0.24 C
+   * - Attempt 5 (of 20 samples, 17 gave 2.56 C)
+     - 0.52 C
+     - 0.79 C
+     - 0.98 C
+     - 1.71 C
+     - 2.37 C
+   * - Attempt 6
+     - 0.20 C
+     - 1.12 C
+     - 2.80 C
+     - 1.99 C
+     - not run
+   * - Attempt 6, twelve wake cycles
+     - 0.05 C
+     - 1.20 C
+     - 2.65 C
+     - 1.47 C
+     - 0.06 C
 
-int1_ac gave 62.9, 64.7 and 60.0 dB of DC gain and a reset phase margin of
-66.5, 69.3 and 60.5 degrees at tt, ss_cold and ff_hot, and int2_ac, whose
-opamp shares the core, 71.9 and 74.9 degrees (reset) at tt and ss_cold
-and 65.2 degrees at ff_hot. Bench pd gave 0.130 uA at ff_hot. The
-operating point of bench wake at ss_cold then failed with 'timestep too
-small' at a grounded npn13G2, and twice the operating-point iterations
-(itl1 2000) let it converge (1.34 us). The flicker noise below 500 Hz is
-still the largest part, so the resolution has about 10 % of margin at
-ff_hot. Offset cancellation in the first integrator would remove it, but
-that changes the architecture and was not done.
+With the wide pairs the charge error of each decision moves by one to
+three percent between -40 C and 85 C, against a fraction of a percent with
+the present opamp, and the moves differ between samples. Twelve wake cycles
+leave them in place, so the integrator's slow start is not their cause. A
+gate current of the pair is 0.22 nA at ff_hot for a 64 um device, against
+about 2 nA a side that the moves need, so gate leakage is not their cause
+either. Their cause was not found. A wider pair trades the resolution row
+against the two-point trim row, so the present opamp was kept. The
+resolution row stays open with 0.205 C as its worst figure (tt). Offset
+cancellation in the first integrator (10.4) is the next step.
 
 10.6 Planted fault
 ------------------
@@ -1390,11 +1393,12 @@ that changes the architecture and was not done.
 tests/faults/unit_sources_shrunk.patch draws every unit source of olats_fe
 at a tenth of its width and length, at the same W/L, as if shrunk to save
 area. The one-unit state then rests on a device of a hundredth of the gate
-area, and ΔVBE carries its flicker noise. With the first opamp, bench noise
-at tt gave 0.254 C against 0.205 C on a patched copy. With the present
-opamp the patched copy gave 0.173 C against 0.086 C, with the front-end part
-at 1191 uV against 147 uV a cycle (`signoff sim signoff/olats.toml noise
---corner tt`). The [[fault]] entry holds it against row resolution.
+area, and ΔVBE carries its flicker noise. On a patched copy bench noise at
+tt gave a resolution of 0.254 C against 0.205 C, with the front-end part at
+1191 uV against 147 uV a cycle (`signoff sim signoff/olats.toml noise
+--corner tt`). The resolution row misses on the clean design, so the fault
+is held against the own row frontend_noise (front-end part at most 300 uV a
+cycle, a seventh of the variance that 0.1 C allows at tt).
 
 11. Decimator and flow
 ======================

@@ -303,17 +303,15 @@ opamp_n = [
     (4.0, 2.0, "xon", "d1n", "vss"),     (16.0, 2.0, "o1n", "xon", "vss"),
 ]
 
-# opamp PMOS: output source, tail, input pairs as ABBAABBA, four 16 um
-# fingers a device so that every finger lies within the latch-up distance of
-# the row's n-taps
-half_p = [("d1p", "sump"), ("xop", "vss"), ("xop", "vss"), ("d1p", "sump")] * 2
-half_n = [("d1n", "sumn"), ("xon", "vss"), ("xon", "vss"), ("d1n", "sumn")] * 2
-opamp_p = (
-    [(10.0, 4.0, "o1p", "vbp", "vdd"), (5.0, 4.0, "tailp", "vbp", "vdd")]
-    + [(16.0, 1.0, drain, gate, "tailp") for drain, gate in half_p]
-    + [(16.0, 1.0, drain, gate, "tailn") for drain, gate in half_n]
-    + [(5.0, 4.0, "tailn", "vbp", "vdd"), (10.0, 4.0, "o1n", "vbp", "vdd")]
-)
+# opamp PMOS: output source, tail, input pairs in ABBA order
+opamp_p = [
+    (10.0, 4.0, "o1p", "vbp", "vdd"),    (5.0, 4.0, "tailp", "vbp", "vdd"),
+    (4.0, 1.0, "d1p", "sump", "tailp"),  (4.0, 1.0, "xop", "vss", "tailp"),
+    (4.0, 1.0, "xop", "vss", "tailp"),   (4.0, 1.0, "d1p", "sump", "tailp"),
+    (4.0, 1.0, "d1n", "sumn", "tailn"),  (4.0, 1.0, "xon", "vss", "tailn"),
+    (4.0, 1.0, "xon", "vss", "tailn"),   (4.0, 1.0, "d1n", "sumn", "tailn"),
+    (5.0, 4.0, "tailn", "vbp", "vdd"),   (10.0, 4.0, "o1n", "vbp", "vdd"),
+]
 
 # level-shifter PMOS: precharge, window, reset-shift pull-ups, hold NOR
 shifter_p = [
@@ -327,14 +325,14 @@ shifter_p = [
 compensation = [(0.5, 40.0, "xop", "zcp"), (0.5, 40.0, "xon", "zcn")]
 
 small_caps = [
-    (4.0, "bp", "dp"),     (5.7, "y1p", "fp"),    (5.7, "y1n", "fp"),
-    (4.4, "fp", "ep"),    (4.4, "fn", "en"),    (5.7, "y1n", "fn"),
-    (5.7, "y1p", "fn"),    (4.0, "bn", "dn"),
+    (4.0, "bp", "dp"),     (8.1, "y1p", "fp"),    (8.1, "y1n", "fp"),
+    (6.25, "fp", "ep"),    (6.25, "fn", "en"),    (8.1, "y1n", "fn"),
+    (8.1, "y1p", "fn"),    (4.0, "bn", "dn"),
 ]
 
 integrating_caps = [
-    (20.0, "zcp", "o1p"),  (20.0, "y1p", "cip"),  (20.0, "y1n", "cin"),
-    (20.0, "zcn", "o1n"),
+    (16.3, "zcp", "o1p"),  (20.0, "y1p", "cip"),  (20.0, "y1n", "cin"),
+    (16.3, "zcn", "o1n"),
 ]
 
 shift_caps = [

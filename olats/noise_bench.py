@@ -38,7 +38,7 @@ SEED = 1
 # Energy per conversion
 # The bench simulates no whole macro, so the power is the typical figure of
 # bench top (extracted first integrator, tt), given as an input.
-TOP_POWER_W = 107.7e-6
+TOP_POWER_W = 106.7e-6
 CONVERSION_S = WINDOW / noise.CLOCK
 
 # Device checks, each a ratio to its textbook noise

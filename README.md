@@ -33,7 +33,11 @@ sg13_lv PMOS at the supply.
 
 The cells are hand-written SPICE subcircuits in cells/, one block a file.
 olats_mod joins them into the macro with ports vdd, vddd, vss, clk, pd_n
-and bs.
+and bs. olats_decim is synthesisable SystemVerilog (rtl/olats_decim.sv,
+OLATS decimator description) and goes through the stock OpenROAD flow with
+sg13g2_stdcell. The Python model (olats/model.py) steps both integrators
+cycle by cycle with parameters from block simulations at each corner. The
+datasheet is doc/datasheet.rst.
 
 ## 2. Results
 
@@ -164,14 +168,17 @@ Two commands set up and check a fresh machine from the project's root:
 
 ```
 make sim     # the whole circuit (olats_mod, top bench) at the typical corner
-make test    # the tests of the measurement code
+make test    # the tests of the model and the measurement code
 ```
 
-Both install the Python packages of requirements.txt (numpy, scipy and
-pytest) with pip first. `make sim` also needs the `signoff` command, which
-this project does not contain, and ngspice with the IHP SG13G2 kit under
-$PDK_ROOT. `make sim` draws the first integrator first, since the top bench
-simulates its extracted netlist.
+Both install the Python packages of requirements.txt (numpy, scipy,
+pytest, cocotb and matplotlib) with pip first. `make sim` also needs the
+`signoff` command, which this project does not contain, and ngspice with the
+IHP SG13G2 kit under $PDK_ROOT. `make sim` draws the first integrator first,
+since the top bench simulates its extracted netlist. The decimator's benches
+also need Icarus Verilog, Yosys with read_slang and OpenROAD with the
+OpenROAD flow scripts under $FLOW_HOME. CI (.ci/run) runs `make test` and
+then `signoff run` of every configuration in signoff/.
 
 The other targets are given in the table below.
 
@@ -181,6 +188,9 @@ The other targets are given in the table below.
 | make bench BENCH=int1_ac CORNER=ss_cold | one bench at one corner |
 | make layout | draws the first integrator into build/gds/olats_int1.gds with KLayout |
 | make plot | renews doc/olats_int1_layout.png from the layout |
+| make logic | the decimator's cocotb bench in Icarus (bench logic) |
+| make flow | the decimator through the stock OpenROAD flow (bench flow) |
+| make datasheet RUN_NAME=... | the datasheet's row table and plots from a finished `signoff run` in build/signoff |
 | make alpha | front-end two-point residual against α at the three corners |
 | make typical-gain | makes olats/typical.py again from bench trim at tt |
 | make crossings | the benches at the crossed corners of verification/crossings.toml, outside CI, into doc/verification.rst |
@@ -196,9 +206,11 @@ which CI prints.
 |---|---|
 | cells/ | one SPICE subcircuit a block, olats_mod on top |
 | layout/ | KLayout scripts of the drawn first integrator and its picture |
+| rtl/ | olats_decim in SystemVerilog |
+| flow/ | configuration and constraints of the decimator's OpenROAD flow |
 | benches/ | ngspice decks, one a specification row group |
-| olats/ | measurement code of the benches (density, charge balance, power), trim fit and the typical trim gain |
+| olats/ | the model, decimation, measurement code of the benches, trim fit, noise estimate, plots and the datasheet table |
 | signoff/ | the locked limits, the project's benches and rows, the pending list |
 | verification/ | configuration of the crossed corners, run outside CI |
-| tests/ | pytest cases of the measurement and trim code, planted faults, test inputs |
-| doc/ | design review, design notes, verification at the crossed corners, decimator description, layout picture |
+| tests/ | pytest cases of the model and measurement code, the decimator's cocotb bench (tests/logic), planted faults, test inputs |
+| doc/ | datasheet, design review, design notes, verification at the crossed corners, decimator description, plots |
