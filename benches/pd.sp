@@ -50,8 +50,8 @@ CBSR  bsr 0 5f
 * As in bench top, the voltage tolerance is relaxed to 10 uV and 1 Tohm ties
 * every node to ground, without which the operating point fails at ss_cold.
 * Three macros also need more operating-point iterations and source steps
-* at ss, 1.32 V and -40 C.
-.options vntol=1e-5 rshunt=1e12 itl1=1000 itl6=200
+* at ss, 1.32 V and -40 C, where the extracted first integrator needs 2000.
+.options vntol=1e-5 rshunt=1e12 itl1=2000 itl6=200
 .control
 save i(vddl) i(vddh) i(vddr)
 tran 10n 14u 0 10n

@@ -40,7 +40,9 @@ CBSH  bsh 0 5f
 
 * As in bench top, the voltage tolerance is relaxed to 10 uV and 1 Tohm ties
 * every node to ground, without which the operating point fails at ss_cold.
-.options vntol=1e-5 rshunt=1e12
+* At ss, 1.32 V and -40 C the two macros also need the operating-point
+* iterations and source steps of bench pd.
+.options vntol=1e-5 rshunt=1e12 itl1=2000 itl6=200
 .control
 save v(pd_n) v(vddl) v(vddd) v(xlow.vbp) v(xlow.ibp) v(xlow.a) v(xlow.b) v(xlow.p1)
 + v(xhigh.vbp) v(xhigh.ibp) v(xhigh.a) v(xhigh.b) v(xhigh.p1)

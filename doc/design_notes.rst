@@ -442,7 +442,13 @@ npn13G2 of node A, the stop of section 5. Every other bench met every row of
 its block at each crossed corner. In the later run of `make crossings`, with
 bench top repeating a stopped run (5.9), top completed there after one
 repeat, and bench wake could not find its operating point at ss, 1.32 V and
--40 C, which is listed in signoff/pending too.
+-40 C.
+
+Both operating points converge with twice the iterations (itl1 2000, itl6
+200 in benches pd and wake). With the extracted first integrator `signoff
+sim signoff/olats.toml pd --corner ss_cold --at vdd=1.32 --at vddd=1.32`
+then gave 0.0005 uA and the same run of bench wake 0.98 us. Both cases are
+rows again (powerdown_current_ss_high_supply and wake_time_ss_high_supply).
 
 7. Trim
 =======
