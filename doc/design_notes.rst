@@ -799,7 +799,10 @@ hand with other options, as listed below.
      - stopped at 3.9 us
 
 reltol 5e-5 is the tightest of these and only makes the run more exact, so
-it was added to the ladder (olats/spice.py) as its last step.
+it was added to the ladder (olats/spice.py) as its last step. The next run
+of bench trim at ss_cold gave a figure at all 20 samples (sample 18 after
+three repeats, worst two-point error 0.16 C at sample 17), so the row
+trim_error_two_point is met at every sample of the three corners.
 
 7.5 Alpha
 ---------
