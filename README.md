@@ -101,7 +101,10 @@ corners of the specification's ranges and the top bench at ff and at ss,
 1.08 V and 85 C (schematic, doc/verification.rst). Every figure there meets
 its row. The top bench at ss, 1.08 V, 85 C completed after one repeated run
 (density error 0.0005). Bench wake could not find its operating point at
-ss, 1.32 V, -40 C, and that case is listed in signoff/pending.
+ss, 1.32 V, -40 C in that run, and bench pd not with the extracted first
+integrator. Both converge with twice the operating-point iterations, and
+both cases are rows (powerdown_current_ss_high_supply and
+wake_time_ss_high_supply, OLATS design notes, section 6.5).
 
 The drawn first integrator measures 184 by 324 um (59,388 um²) and passes
 DRC and LVS (`signoff run signoff/olats_int1.toml`, SIGNOFF PASS, with the
