@@ -7,7 +7,6 @@ import json
 import math
 import os
 import re
-import resource
 import sys
 from pathlib import Path
 
@@ -19,7 +18,7 @@ from .measure import MeasureError, column, finite, read_wrdata
 from .model import Inputs, simulate
 from .model_runs import parameters
 from .netlist import integrating_capacitors, node_capacitance, sampling_capacitors, second_stage_capacitors
-from .spice import fill, link_shared_cells
+from .spice import bench_main, fill, link_shared_cells
 from .spice import simulate as ngspice
 from .typical import GAIN_C
 
@@ -240,27 +239,7 @@ def run(folder, header, netlist, root, temp_c, vdd):
 
 
 def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        temp_c, vdd = float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"])
-    except KeyError as missing:
-        print(f"Error: noise_bench: {missing} is not set; run it through signoff")
-        return 1
-    except ValueError as error:
-        print(f"Error: noise_bench: {error}")
-        return 1
-    try:
-        figures = run(folder, header, netlist, Path.cwd(), temp_c, vdd)
-    except (MeasureError, OSError, ImportError) as error:
-        print(f"Error: noise_bench: {error}")
-        return 1
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["cpu_s"] = used.ru_utime + used.ru_stime
-    print("Estimate from .noise and kT/C, not a transient noise run.")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return bench_main("noise_bench", run, note="Estimate from .noise and kT/C, not a transient noise run.")
 
 
 if __name__ == "__main__":

@@ -2,7 +2,9 @@
 # spice.py    ngspice runs of the command benches
 # ----------------------------------------------------------------------------
 
+import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -74,3 +76,34 @@ def link_shared_cells(folder, root):
         link = folder / name
         if not link.exists():
             link.symlink_to(root / "cells" / name)
+
+
+def cpu_seconds():
+    """CPU time of every finished child process, ngspice runs included."""
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
+def bench_main(name, run, note=None):
+    """Entry of a command bench under signoff: run(folder, header, netlist, root, temp, vdd) gives the figures."""
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        temp, vdd = float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"])
+    except KeyError as missing:
+        print(f"Error: {name}: {missing} is not set; run it through signoff")
+        return 1
+    except ValueError as error:
+        print(f"Error: {name}: SIGNOFF_TEMP or SIGNOFF_VDD is not a number: {error}")
+        return 1
+    try:
+        figures = run(folder, header, netlist, Path.cwd(), temp, vdd)
+    except (MeasureError, OSError, ImportError) as error:
+        print(f"Error: {name}: {error}")
+        return 1
+    figures["cpu_s"] = cpu_seconds()
+    if note:
+        print(note)
+    for figure, value in figures.items():
+        print(f"{figure} = {value:.6g}")
+    return 0

@@ -4,7 +4,6 @@
 
 import json
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -14,7 +13,7 @@ from . import trim
 from .measure import MeasureError, bits, column, read_wrdata, sample
 from .model import balance
 from .netlist import integrating_capacitors, sampling_capacitors
-from .spice import fill, link_shared_cells, simulate, transient
+from .spice import bench_main, fill, link_shared_cells, simulate, transient
 
 SWEEP_DECK = "benches/trim_sweep.sp"
 INTEGRATOR_DECK = "benches/trim_int.sp"
@@ -131,7 +130,7 @@ def read_sweep(folder):
     return trim.front_end(scales[0], *states)
 
 
-def run(folder, header, netlist, root):
+def run(folder, header, netlist, root, *corner):
     link_shared_cells(folder, root)
     ratios = ratios_of(Path(netlist).read_text())
     sweep = front_end_sweep(folder, header, netlist, root)
@@ -198,22 +197,7 @@ def run(folder, header, netlist, root):
 
 
 def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    except KeyError as missing:
-        print(f"Error: trim_bench: {missing} is not set; run it through signoff")
-        return 1
-    try:
-        figures = run(folder, header, netlist, Path.cwd())
-    except (MeasureError, OSError, ImportError) as error:
-        print(f"Error: trim_bench: {error}")
-        return 1
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["cpu_s"] = used.ru_utime + used.ru_stime
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return bench_main("trim_bench", run)
 
 
 if __name__ == "__main__":

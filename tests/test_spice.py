@@ -97,3 +97,40 @@ def test_simulate_fails_on_error_line(tmp_path, monkeypatch):
     with pytest.raises(MeasureError) as caught:
         spice.simulate(tmp_path, "top", "title\n")
     assert not isinstance(caught.value, spice.Stalled)
+
+
+# ----------------------------------------------------------------------------
+# Command-bench entry
+# ----------------------------------------------------------------------------
+
+@pytest.fixture
+def corner(tmp_path, monkeypatch):
+    for name, value in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_HEADER", "header.spice"),
+                        ("SIGNOFF_NETLIST", "cells.spice"), ("SIGNOFF_TEMP", "-40"), ("SIGNOFF_VDD", "1.08")):
+        monkeypatch.setenv(name, value)
+
+
+def test_bench_main_prints_figures_of_its_corner(corner, capsys):
+    seen = []
+
+    def run(folder, header, netlist, root, temp, vdd):
+        seen.append((header, netlist, temp, vdd))
+        return {"density_error": 0.0043}
+
+    assert spice.bench_main("top_bench", run) == 0
+    assert seen == [("header.spice", "cells.spice", -40.0, 1.08)]
+    printed = capsys.readouterr().out
+    assert "density_error = 0.0043" in printed and "cpu_s = " in printed
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled", "failed"])
+def test_bench_main_fails(corner, monkeypatch, capsys, damage):
+    def run(*arguments):
+        raise MeasureError("no data")
+
+    if damage == "missing":
+        monkeypatch.delenv("SIGNOFF_NETLIST")
+    elif damage == "garbled":
+        monkeypatch.setenv("SIGNOFF_TEMP", "cold")
+    assert spice.bench_main("top_bench", run) == 1
+    assert capsys.readouterr().out.startswith("Error: top_bench:")
