@@ -169,6 +169,11 @@ def model_figures(columns, parameters):
              for n in range(CYCLES)]
     step_one = np.array([step.int1_v[0] for step in steps]) - first[1:]
     step_two = np.array([step.int2_v[0] for step in steps]) - second[1:]
+
+    # With the same start and the same charges, two bitstreams can differ in
+    # density only by the difference of their end states over 128 (q1 - q0).
+    q1, q0 = model.charges(parameters, inputs)
+    span = float(np.ptp(first)) * parameters.c_i1 / (CYCLES * (q1 - q0))
     values = {
         "model_density": free.density,
         "model_density_difference": abs(density(decisions) - free.density),
@@ -177,6 +182,7 @@ def model_figures(columns, parameters):
         "model_int1_end_difference_mv": float(free.int1_v[-1] - first[-1]) * 1e3,
         "model_step_int1_mv": float(np.max(np.abs(step_one))) * 1e3,
         "model_step_int2_mv": float(np.max(np.abs(step_two))) * 1e3,
+        "model_span_limit": span,
     }
     return values, {"inputs": dataclasses.asdict(inputs), "start": dataclasses.asdict(start),
                     "bits": decisions.tolist(), "model_bits": free.bits.tolist()}

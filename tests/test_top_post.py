@@ -8,7 +8,7 @@ import numpy as np
 
 import pytest
 
-from olats import measure, top_bench, top_post
+from olats import measure, model, top_bench, top_post
 from olats.measure import MeasureError
 
 PERIOD = 1 / 1.024e6
@@ -201,3 +201,72 @@ def test_macro_keeps_subcircuit_and_drops_includes():
 def test_macro_without_subcircuit_fails():
     with pytest.raises(MeasureError):
         top_bench.macro_only(".include olats_bias.spice\n.subckt olats_modx vdd\n.ends\n")
+
+
+# ----------------------------------------------------------------------------
+# Model agreement
+# ----------------------------------------------------------------------------
+
+PARAMETERS = {
+    "c_v_a": 60e-15, "c_v_b": 60e-15, "c_delta_a": 570e-15, "c_delta_b": 570e-15, "c_i1": 600e-15,
+    "c_sum_int1": 300e-15, "c_s2": 200e-15, "c_i2": 400e-15, "c_dac2": 24.6e-15, "c_sum_int2": 340e-15,
+    "vdd": 1.2, "gain_int1": 840.0, "settling_int1": 0.0, "offset_int1_v": -1e-3, "loss_int1_c": -0.4e-15,
+    "reset_gain_int1": 0.31, "reset_offset_int1_v": 2e-3, "gain_int2": 830.0, "threshold_v": 0.0,
+}
+
+
+def model_waveform(parameters, shift=0):
+    """The made-up waveform with the bits and integrator outputs of the model itself.
+
+    Cycle k of the waveform is model cycle k. The first integrator's output
+    takes the model's state after cycle k in the middle of its phase 2 and
+    the second's in the middle of its phase 1, so the end of each phase
+    reads them. shift moves both outputs by that many cycles.
+    """
+    inputs = model.Inputs(VBE8["a"], VBE8["b"], VBE8["a"] - VBE1["a"], VBE8["b"] - VBE1["b"])
+    run = model.simulate(parameters, inputs, 140)
+    columns = waveform(list(run.bits), cycles=140)
+    cycles = columns["time"] / PERIOD - shift
+    first = np.clip(np.floor(cycles - 0.75).astype(int), 0, 139)
+    second = np.clip(np.floor(cycles - 0.25).astype(int), 0, 139)
+    columns["v(xmod.y1p)"] = 0.6 + 0.5 * run.int1_v[first]
+    columns["v(xmod.y1n)"] = 0.6 - 0.5 * run.int1_v[first]
+    columns["v(xmod.y2p)"] = 0.6 + 0.5 * run.int2_v[second]
+    columns["v(xmod.y2n)"] = 0.6 - 0.5 * run.int2_v[second]
+    return columns, run
+
+
+def test_model_from_its_own_waveform_agrees():
+    parameters = model.Parameters(**PARAMETERS)
+    columns, run = model_waveform(parameters)
+    values, record = top_post.model_figures(columns, parameters)
+    assert values["model_density"] == pytest.approx(run.bits[9:9 + 128].mean())
+    assert values["model_density_difference"] == 0
+    assert values["model_same_bits"] == 128
+    assert values["model_step_int1_mv"] < 1e-6 and values["model_step_int2_mv"] < 1e-6
+    assert record["start"]["int1_v"] == pytest.approx(run.int1_v[8])
+    assert record["start"]["int2_v"] == pytest.approx(run.int2_v[8])
+    assert record["inputs"]["dvbe_b"] == pytest.approx(VBE8["b"] - VBE1["b"], abs=1e-6)
+
+
+def test_model_states_a_cycle_off_are_seen():
+    parameters = model.Parameters(**PARAMETERS)
+    values, _ = top_post.model_figures(model_waveform(parameters, shift=1)[0], parameters)
+    assert values["model_step_int1_mv"] > 50
+
+
+def test_model_with_other_charges_differs():
+    parameters = model.Parameters(**PARAMETERS)
+    columns, _ = model_waveform(parameters)
+    other = model.Parameters(**(PARAMETERS | {"c_delta_a": 500e-15, "c_delta_b": 500e-15}))
+    values, _ = top_post.model_figures(columns, other)
+    assert values["model_density_difference"] > 0.02
+    assert values["model_mu"] < 0.4
+
+
+def test_model_without_integrator_outputs_fails():
+    parameters = model.Parameters(**PARAMETERS)
+    columns, _ = model_waveform(parameters)
+    del columns["v(xmod.y2n)"]
+    with pytest.raises(MeasureError):
+        top_post.model_figures(columns, parameters)

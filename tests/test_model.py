@@ -1,0 +1,326 @@
+# ----------------------------------------------------------------------------
+# test_model.py    Known answers for the cycle model and its fits
+# ----------------------------------------------------------------------------
+
+import dataclasses
+import json
+import math
+
+import numpy as np
+import pytest
+
+from olats import model, model_runs
+from olats.measure import MeasureError
+
+UNIT = 60e-15
+IDEAL = {
+    "c_v_a": UNIT, "c_v_b": UNIT, "c_delta_a": 7 * UNIT, "c_delta_b": 7 * UNIT, "c_i1": 600e-15,
+    "c_sum_int1": 0.0, "c_s2": 200e-15, "c_i2": 400e-15, "c_dac2": 24.6e-15, "c_sum_int2": 0.0,
+    "vdd": 1.2, "gain_int1": 1e12, "settling_int1": 0.0, "offset_int1_v": 0.0, "loss_int1_c": 0.0,
+    "reset_gain_int1": 0.3, "reset_offset_int1_v": 0.0, "gain_int2": 1e12, "threshold_v": 0.0,
+}
+
+
+def ideal(**changes):
+    return model.Parameters(**(IDEAL | changes))
+
+
+def mu_of(inputs, c_v=UNIT, c_delta=7 * UNIT):
+    charge_one = c_v * (inputs.vbe_a + inputs.vbe_b)
+    charge_zero = c_delta * (inputs.dvbe_a + inputs.dvbe_b)
+    return charge_zero / (charge_one + charge_zero)
+
+
+# ----------------------------------------------------------------------------
+# Charge balance
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("inputs", [
+    model.Inputs(0.70, 0.70, 0.055, 0.055),
+    model.Inputs(0.78, 0.77, 0.042, 0.043),
+    model.Inputs(0.62, 0.61, 0.064, 0.063),
+])
+def test_ideal_loop_converges_to_the_balance(inputs):
+    result = model.simulate(ideal(), inputs, 8192)
+    assert result.density == pytest.approx(mu_of(inputs), abs=5e-4)
+    assert model.density(ideal(), inputs) == pytest.approx(mu_of(inputs), rel=1e-9)
+
+
+def test_unequal_diodes_in_both_orders():
+    # The charges add A and B, so swapping the diodes leaves the density,
+    # while a sign slip between A and B would move it by about 0.1.
+    first = model.Inputs(0.72, 0.66, 0.058, 0.050)
+    second = model.Inputs(0.66, 0.72, 0.050, 0.058)
+    expected = mu_of(first)
+    assert mu_of(second) == pytest.approx(expected, rel=1e-12)
+    for inputs in (first, second):
+        assert model.simulate(ideal(), inputs, 8192).density == pytest.approx(expected, abs=5e-4)
+
+
+def test_unequal_capacitors_in_both_orders():
+    inputs = model.Inputs(0.72, 0.66, 0.058, 0.050)
+    for c_v_a, c_v_b in ((UNIT, 1.2 * UNIT), (1.2 * UNIT, UNIT)):
+        parameters = ideal(c_v_a=c_v_a, c_v_b=c_v_b)
+        charge_one = c_v_a * 0.72 + c_v_b * 0.66
+        charge_zero = 7 * UNIT * (0.058 + 0.050)
+        expected = charge_zero / (charge_one + charge_zero)
+        assert model.simulate(parameters, inputs, 8192).density == pytest.approx(expected, abs=5e-4)
+
+
+def test_balance_known_answers():
+    assert model.balance(0.14, -0.06) == pytest.approx(0.3)
+    assert model.balance(np.array([0.14, 0.28]), np.array([-0.12, -0.06])) == pytest.approx([0.12 / 0.26, 0.06 / 0.34])
+
+
+@pytest.mark.parametrize("q1, q0", [(-0.14, -0.06), (0.14, 0.06), (0.0, -0.06)])
+def test_balance_rejects_swapped_signs(q1, q0):
+    with pytest.raises(MeasureError):
+        model.balance(q1, q0)
+
+
+# ----------------------------------------------------------------------------
+# Errors of the first integrator
+# ----------------------------------------------------------------------------
+
+def test_finite_gain_moves_the_balance_by_its_known_amount():
+    # With A = 50 and nothing else on the summing node, decision 1 keeps
+    # 1 / (1 + 1/50 + 0.1/50) of its charge and decision 0 keeps
+    # 1 / (1 + 1/50 + 0.7/50). At mu = 0.5 that moves the balance to 0.4971.
+    inputs = model.Inputs(0.70, 0.70, 0.10, 0.10)
+    assert mu_of(inputs) == pytest.approx(0.5)
+    share_one, share_zero = 1 / 1.022, 1 / 1.034
+    expected = share_zero / (share_one + share_zero)
+    assert expected == pytest.approx(0.4971, abs=1e-4)
+    assert model.density(ideal(gain_int1=50.0), inputs) == pytest.approx(expected, rel=1e-9)
+
+
+def test_finite_gain_step_and_leak_known_answers():
+    # One forced cycle from a held output of 0.1 V: the charge keeps its
+    # share, and the held output keeps (1 + 1/A) of the same loading.
+    parameters = ideal(gain_int1=50.0, c_sum_int1=300e-15)
+    inputs = model.Inputs(0.70, 0.70, 0.10, 0.10)
+    for decision, ratio, charge in ((1, 0.1, 0.1 * 1.4), (0, 0.7, -0.7 * 0.2)):
+        loading = 1 + 1 / 50 + (ratio + 0.5) / 50
+        result = model.simulate(parameters, inputs, 1, model.State(0.1, 0.0, decision), decisions=[decision])
+        assert result.int1_v[0] == pytest.approx((1 + 1 / 50) / loading * 0.1 - charge / loading, rel=1e-9)
+
+
+def test_loop_with_high_gain_follows_its_balance():
+    inputs = model.Inputs(0.70, 0.70, 0.055, 0.055)
+    parameters = ideal(gain_int1=1e4, c_sum_int1=500e-15)
+    assert model.simulate(parameters, inputs, 8192).density == pytest.approx(model.density(parameters, inputs), abs=5e-4)
+
+
+def test_offset_and_loss_move_each_charge_by_their_known_amount():
+    inputs = model.Inputs(0.70, 0.70, 0.055, 0.055)
+    plain = model.charges(ideal(), inputs)
+    moved = model.charges(ideal(offset_int1_v=2e-3, loss_int1_c=0.5e-15), inputs)
+    assert moved[0] - plain[0] == pytest.approx(-UNIT * 2e-3 + 0.5e-15, rel=1e-6)
+    assert moved[1] - plain[1] == pytest.approx(-7 * UNIT * 2e-3 + 0.5e-15, rel=1e-6)
+
+
+def test_settling_scales_both_charges():
+    inputs = model.Inputs(0.70, 0.70, 0.055, 0.055)
+    plain = model.charges(ideal(), inputs)
+    short = model.charges(ideal(settling_int1=0.01), inputs)
+    assert short == pytest.approx((0.99 * plain[0], 0.99 * plain[1]), rel=1e-9)
+
+
+def test_decision_timing():
+    # Decision n sets the first integrator's step and the second
+    # integrator's feedback of cycle n itself, and the comparator's decision
+    # on the second integrator after cycle n is decision n + 1.
+    parameters, inputs = ideal(), model.Inputs(0.70, 0.70, 0.055, 0.055)
+    result = model.simulate(parameters, inputs, 64, model.State(0.01, -0.02, 1))
+    q1, q0 = (charge / parameters.c_i1 for charge in model.charges(parameters, inputs))
+    first = np.concatenate([[0.01], result.int1_v])
+    assert np.diff(first) == pytest.approx(np.where(result.bits == 1, -q1, -q0), abs=1e-12)
+    assert result.bits[1:] == pytest.approx((result.int2_v[:-1] > 0).astype(int))
+    assert result.bits[0] == 1
+
+
+# ----------------------------------------------------------------------------
+# Noise
+# ----------------------------------------------------------------------------
+
+def test_same_seed_same_bits_other_seed_other_bits():
+    parameters = ideal(noise_int1_v=1e-3, noise_int2_v=1e-3, noise_comparator_v=1e-3)
+    inputs = model.Inputs(0.70, 0.70, 0.055, 0.055)
+    first = model.simulate(parameters, inputs, 1024, seed=1)
+    again = model.simulate(parameters, inputs, 1024, seed=1)
+    other = model.simulate(parameters, inputs, 1024, seed=2)
+    assert np.array_equal(first.bits, again.bits)
+    assert not np.array_equal(first.bits, other.bits)
+
+
+def test_noise_has_its_rms():
+    # Open loop, the first integrator's output walks with the given rms a cycle
+    parameters = ideal(noise_int1_v=2e-3)
+    inputs = model.Inputs(0.70, 0.70, 0.055, 0.055)
+    forced = np.zeros(4096, dtype=int)
+    quiet = model.simulate(ideal(), inputs, 4096, decisions=forced)
+    noisy = model.simulate(parameters, inputs, 4096, seed=3, decisions=forced)
+    walk = np.diff(np.concatenate([[0.0], noisy.int1_v - quiet.int1_v]))
+    assert np.std(walk) == pytest.approx(2e-3, rel=0.05)
+
+
+def test_no_noise_without_a_seed():
+    inputs = model.Inputs(0.70, 0.70, 0.055, 0.055)
+    assert np.array_equal(model.simulate(ideal(), inputs, 256, seed=1).bits, model.simulate(ideal(), inputs, 256).bits)
+
+
+# ----------------------------------------------------------------------------
+# Parameters and inputs
+# ----------------------------------------------------------------------------
+
+def test_from_dict_round_trip_and_noise_defaults():
+    parameters = model.Parameters.from_dict(dict(IDEAL))
+    assert parameters.noise_int1_v == 0.0
+    assert model.Parameters.from_dict(parameters.to_dict()) == parameters
+
+
+@pytest.mark.parametrize("damage", ["missing", "extra", "nan", "inf", "text", "bool", "negative", "list"])
+def test_missing_or_garbled_parameter_fails(damage):
+    values = dict(IDEAL)
+    if damage == "missing":
+        del values["c_i1"]
+    elif damage == "extra":
+        values["c_i3"] = 1e-12
+    elif damage == "nan":
+        values["gain_int1"] = math.nan
+    elif damage == "inf":
+        values["c_s2"] = math.inf
+    elif damage == "text":
+        values["vdd"] = "1.2"
+    elif damage == "bool":
+        values["threshold_v"] = True
+    elif damage == "negative":
+        values["c_delta_b"] = -UNIT
+    else:
+        values = list(values.items())
+    with pytest.raises(MeasureError):
+        model.Parameters.from_dict(values)
+
+
+def test_saved_parameters_read_back(tmp_path):
+    path = tmp_path / "model.json"
+    model.save(path, ideal(noise_int2_v=1e-4), corner="tt")
+    assert model.load(path) == ideal(noise_int2_v=1e-4)
+    assert json.loads(path.read_text())["corner"] == "tt"
+
+
+@pytest.mark.parametrize("text", ["", "{", "[1, 2]", '{"corner": "tt"}', '{"parameters": {"c_i1": 1e-12}}'])
+def test_garbled_parameter_file_fails(tmp_path, text):
+    path = tmp_path / "model.json"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        model.load(path)
+
+
+def test_missing_parameter_file_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        model.load(tmp_path / "model.json")
+
+
+@pytest.mark.parametrize("values", [(0.7, 0.7, 0.055, -0.055), (0.7, math.nan, 0.055, 0.055), (0.7, "0.7", 0.055, 0.055)])
+def test_garbled_inputs_fail(values):
+    with pytest.raises(MeasureError):
+        model.Inputs(*values)
+
+
+@pytest.mark.parametrize("cycles, state, decisions", [
+    (0, None, None), (2.5, None, None), (True, None, None), (4, (0.0, 0.0, 1), None),
+    (4, None, [1, 0, 1]), (4, None, [1, 0, 2, 0]),
+])
+def test_garbled_run_fails(cycles, state, decisions):
+    with pytest.raises(MeasureError):
+        model.simulate(ideal(), model.Inputs(0.7, 0.7, 0.055, 0.055), cycles, state, decisions=decisions)
+
+
+@pytest.mark.parametrize("values", [(math.nan, 0.0, 1), (0.0, "0", 1), (0.0, 0.0, 2), (0.0, 0.0, -1)])
+def test_garbled_state_fails(values):
+    with pytest.raises(MeasureError):
+        model.State(*values)
+
+
+# ----------------------------------------------------------------------------
+# Fits of the block runs
+# ----------------------------------------------------------------------------
+
+def block_cycles(parameters, decisions, previous_start=0.08):
+    """Cycles as the first-integrator run would show them, made from the model's own step."""
+    inputs = model.Inputs(0.70, 0.70, 0.055, 0.055)
+    ideal_one, ideal_zero = (charge / parameters.c_i1 for charge in model.ideal_charges(parameters, inputs))
+    q1, q0 = (charge / parameters.c_i1 for charge in model.charges(parameters, inputs))
+    previous, output = [], previous_start
+    measured, ideal_steps = [], []
+    for decision in decisions:
+        share, keep = model.transfer(parameters.gain_int1, parameters.c_i1, model.sampled(parameters, decision),
+                                     parameters.c_sum_int1)
+        after = keep * output - (q1 if decision else q0)
+        previous.append(output)
+        measured.append(output - after)
+        ideal_steps.append(ideal_one if decision else ideal_zero)
+        output = after
+    return {"decisions": np.array(decisions), "measured": np.array(measured), "ideal": np.array(ideal_steps),
+            "previous": np.array(previous)}
+
+
+def test_fit_first_stage_known_answer():
+    truth = ideal(gain_int1=840.0, c_sum_int1=0.8e-12, offset_int1_v=-0.9e-3, loss_int1_c=-0.45e-15,
+                  settling_int1=2e-5)
+    cycles = block_cycles(truth, model_runs.COUNTED)
+    found = model_runs.fit_first_stage(truth, truth.gain_int1, truth.settling_int1, cycles)
+    assert found["c_sum_int1"] == pytest.approx(0.8e-12, rel=0.01)
+    assert found["offset_int1_v"] == pytest.approx(-0.9e-3, rel=0.01)
+    assert found["loss_int1_c"] == pytest.approx(-0.45e-15, rel=0.01)
+
+
+def test_fit_first_stage_sign_of_offset_and_loss():
+    for offset, loss in ((1e-3, 0.2e-15), (-1e-3, -0.2e-15), (1e-3, -0.2e-15)):
+        truth = ideal(gain_int1=840.0, c_sum_int1=0.5e-12, offset_int1_v=offset, loss_int1_c=loss)
+        found = model_runs.fit_first_stage(truth, truth.gain_int1, 0.0, block_cycles(truth, model_runs.COUNTED))
+        assert found["offset_int1_v"] == pytest.approx(offset, rel=0.01)
+        assert found["loss_int1_c"] == pytest.approx(loss, rel=0.02)
+
+
+def test_fit_first_stage_needs_both_decisions():
+    truth = ideal(gain_int1=840.0)
+    with pytest.raises(MeasureError):
+        model_runs.fit_first_stage(truth, 840.0, 0.0, block_cycles(truth, [0, 0, 0, 0]))
+
+
+def test_fit_reset_known_answer():
+    previous = np.array([-0.20, -0.12, -0.04, 0.03, -0.10])
+    slope, offset = model_runs.fit_reset(previous, 0.31 * previous + 2e-3)
+    assert (slope, offset) == pytest.approx((0.31, 2e-3), abs=1e-9)
+
+
+@pytest.mark.parametrize("previous, reset", [
+    ([-0.1, 0.0, 0.1], [0.1, 0.0, -0.1]),          # slope below 0
+    ([-0.1, 0.0, 0.1], [-0.12, 0.0, 0.12]),        # slope above 1
+    ([-0.1, 0.1], [-0.03, 0.03]),                  # too few cycles
+    ([0.0, 0.001, 0.002], [0.0, 0.0003, 0.0006]),  # no spread
+])
+def test_fit_reset_rejects_broken_runs(previous, reset):
+    with pytest.raises(MeasureError):
+        model_runs.fit_reset(previous, reset)
+
+
+def test_opamp_gains_read_from_the_log(tmp_path, monkeypatch):
+    monkeypatch.setattr(model_runs, "simulate", lambda *args: "gain_int1 = 843.91\ngain_int2 = 834.399\n")
+    monkeypatch.setattr(model_runs, "fill", lambda *args: "")
+    assert model_runs.opamp_gains(tmp_path, "h", "n", tmp_path) == {"gain_int1": 843.91, "gain_int2": 834.399}
+
+
+@pytest.mark.parametrize("log", ["gain_int1 = 843.91\n", "gain_int1 = 843.91\ngain_int2 = failed\n",
+                                 "gain_int1 = 843.91\ngain_int2 = nan\n", "gain_int1 = 0.5\ngain_int2 = 834\n"])
+def test_opamp_gains_fail_on_a_missing_or_garbled_figure(tmp_path, monkeypatch, log):
+    monkeypatch.setattr(model_runs, "simulate", lambda *args: log)
+    monkeypatch.setattr(model_runs, "fill", lambda *args: "")
+    with pytest.raises(MeasureError):
+        model_runs.opamp_gains(tmp_path, "h", "n", tmp_path)
+
+
+def test_parameters_are_plain_dataclass():
+    assert {field.name for field in dataclasses.fields(model.Parameters)} >= set(IDEAL)
