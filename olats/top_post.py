@@ -185,4 +185,4 @@ def model_figures(columns, parameters):
         "model_span_limit": span,
     }
     return values, {"inputs": dataclasses.asdict(inputs), "start": dataclasses.asdict(start),
-                    "bits": decisions.tolist(), "model_bits": free.bits.tolist()}
+                    "bits": "".join(map(str, decisions)), "model_bits": "".join(map(str, free.bits))}
