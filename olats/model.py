@@ -48,7 +48,9 @@ class Parameters:
 
     # second integrator and comparator
     gain_int2: float                # opamp DC gain (V/V)
-    threshold_v: float              # second-integrator output at which the decision turns (V)
+    offset_int2_v: float            # step of the output a cycle that no input explains (V)
+    memory_int2_v: float            # output step after a decision of 0 in the cycle before, less after 1 (V)
+    threshold_v: float              # output at which the decision turns (V)
 
     # noise a cycle, rms (V), at the output it names
     noise_int1_v: float = 0.0
@@ -131,14 +133,17 @@ class State:
     int1_v: float = 0.0             # first-integrator output at the end of phase 2 (V)
     int2_v: float = 0.0             # second-integrator output at the end of phase 1 (V)
     decision: int | None = None     # decision that the register takes for the next cycle
+    previous: int | None = None     # decision of the cycle that ended
 
     def __post_init__(self):
         for name in ("int1_v", "int2_v"):
             value = getattr(self, name)
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
                 raise MeasureError(f"model state {name} is {value!r}, not a number")
-        if self.decision not in (None, 0, 1):
-            raise MeasureError(f"model state decision is {self.decision!r}, not 0 or 1")
+        for name in ("decision", "previous"):
+            value = getattr(self, name)
+            if isinstance(value, bool) or value not in (None, 0, 1):
+                raise MeasureError(f"model state {name} is {value!r}, not 0 or 1")
 
 
 @dataclass(frozen=True)
@@ -212,7 +217,8 @@ def density(parameters, inputs):
 #   phase 2  int1 integrates the front-end charge of d[n]; int2 resets, and
 #            the comparator's plates take V_R2 - y2 for the next strobe
 # So d reaches the second integrator one cycle after its strobe and the
-# front end two cycles after it.
+# front end two cycles after it. The second integrator also steps against
+# d[n-1] by memory_int2_v, which its block run shows.
 
 def simulate(parameters, inputs, cycles, state=None, seed=None, decisions=None):
     """Step the loop for a number of cycles. With decisions given, the loop is open and takes them in place of the comparator's."""
@@ -244,6 +250,7 @@ def simulate(parameters, inputs, cycles, state=None, seed=None, decisions=None):
 
     y1, y2 = float(state.int1_v), float(state.int2_v)
     decision = state.decision if state.decision is not None else int(y2 > p.threshold_v)
+    previous = state.previous
     bits = np.empty(cycles, dtype=int)
     trace1, trace2 = np.empty(cycles), np.empty(cycles)
     for n in range(cycles):
@@ -253,13 +260,16 @@ def simulate(parameters, inputs, cycles, state=None, seed=None, decisions=None):
 
         # phase 1
         reset_level = p.reset_gain_int1 * y1 + p.reset_offset_int1_v
-        y2 = keep2 * y2 - share2 * (p.c_s2 * (reset_level - y1) / p.c_i2 + dac * (2 * decision - 1)) + noise[n, 1]
+        memory = 0.0 if previous is None else p.memory_int2_v * (2 * previous - 1)
+        y2 = (keep2 * y2 - share2 * (p.c_s2 * (reset_level - y1) / p.c_i2 + dac * (2 * decision - 1))
+              + p.offset_int2_v - memory + noise[n, 1])
 
         # phase 2
         keep, charge = step[decision]
         y1 = keep * y1 - charge + noise[n, 0]
+        previous = decision
         decision = int(y2 + noise[n, 2] > p.threshold_v)
         trace1[n], trace2[n] = y1, y2
 
-    return Result(bits=bits, density=float(bits.mean()), state=State(y1, y2, decision),
+    return Result(bits=bits, density=float(bits.mean()), state=State(y1, y2, decision, previous),
                   int1_v=trace1, int2_v=trace2)

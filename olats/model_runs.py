@@ -9,29 +9,35 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import minimize_scalar
 
-from .measure import MeasureError, column, read_wrdata, sample
+from .measure import MeasureError, bits, column, read_wrdata, sample
 from .model import Parameters, sampled, transfer
 from .netlist import integrating_capacitors, sampling_capacitors, second_stage_capacitors
 from .spice import fill, simulate, transient
-from .trim_bench import GUARD, INTEGRATOR_DECK, PERIOD, cycle_charges, decision_wave, ratios_of
+from .trim_bench import GUARD, PERIOD, cycle_charges, decision_wave, ratios_of
 
 GAIN_DECK = "benches/model_gain.sp"
+BLOCK_DECK = "benches/model_int.sp"
 
-# First-integrator run
+# Block run
 # The wake is that of bench trim. The counted decisions hold each decision
-# after either one, and they spread the output over about 0.2 V, so that the
-# leak of the held state can be told from the charges. The output common mode
-# still rises through these cycles, and the reset level moves with it, so the
-# reset level is fitted over the last cycles alone.
+# after either one, and they spread the first integrator's output over about
+# 0.2 V, so that the leak of the held state can be told from the charges. The
+# output common modes still rise through these cycles, and the reset levels
+# and the second integrator move with them, so those are fitted over the
+# last cycles alone.
 WAKE = (0, 1, 0, 0)
 COUNTED = (1, 1, 0, 0, 0, 1, 0, 1, 0, 0)
-RESET_FIT = 5
+SETTLED = 6
 
 # Settling is read from the output over the last two 100 ns of phase 2
 SETTLE_STEP = 100e-9
 
 # Fitted rest of the first summing node, in farads
 LARGEST_REST = 5e-12
+
+# The comparator must follow the sign of the second integrator's output
+# wherever that lies further than this from the threshold.
+COMPARATOR_MARGIN = 2e-3
 
 FIGURE = re.compile(r"(?m)^(gain_int[12]) = (\S+)\s*$")
 
@@ -55,37 +61,52 @@ def opamp_gains(folder, header, netlist, root):
     return gains
 
 
-def first_integrator_run(folder, header, netlist, root, temp):
-    """Transient of the first integrator with its front end; the columns and the repeats."""
+def block_run(folder, header, netlist, root, temp):
+    """Transient of the modulator with the decisions forced; the columns and the repeats."""
     pattern = WAKE + COUNTED
-    repeats = transient(folder, "model_int", root / INTEGRATOR_DECK, {
+    repeats = transient(folder, "model_int", root / BLOCK_DECK, {
         "HEADER": header, "NETLIST": netlist, "TEMP": f"{temp:g}",
         "DECISIONS": decision_wave(pattern), "TSTOP": f"{len(pattern) * PERIOD - 1e-9:.6e}"})[1]
-    (folder / "trim_int.dat").rename(folder / "model_int.dat")
     return read_wrdata(folder / "model_int.dat"), repeats
 
 
 def cycles_of(columns, ratios):
-    """Decision, measured and ideal step, held output before, reset level and settling of each counted cycle."""
+    """Both integrators in each counted cycle of the block run.
+
+    For the first integrator: decision, measured and ideal step, held output
+    before, reset level and settling. For the second: its output before and
+    after, its reset level and the comparator's decision at the next strobe
+    (None after the last cycle).
+    """
     pattern = WAKE + COUNTED
     cycles = list(range(len(WAKE), len(pattern)))
     decisions, measured, ideal, _ = cycle_charges(columns, ratios, cycles, pattern=lambda cycle: pattern[cycle])
 
     time = column(columns, "time")
-    output = column(columns, "v(y1p)") - column(columns, "v(y1n)")
+    first = column(columns, "v(y1p)") - column(columns, "v(y1n)")
+    second = column(columns, "v(y2p)") - column(columns, "v(y2n)")
+    ends_one = np.array([(cycle + 0.5) * PERIOD - GUARD for cycle in cycles])
     ends_two = np.array([(cycle + 1) * PERIOD - GUARD for cycle in cycles])
-    previous = sample(time, output, ends_two - PERIOD)
-    reset = sample(time, output, np.array([(cycle + 0.5) * PERIOD - GUARD for cycle in cycles]))
+    previous = sample(time, first, ends_two - PERIOD)
 
     # last two increments of each phase 2, extrapolated as a geometric series
-    early, middle, late = (sample(time, output, ends_two - lag * SETTLE_STEP) for lag in (2, 1, 0))
+    early, middle, late = (sample(time, first, ends_two - lag * SETTLE_STEP) for lag in (2, 1, 0))
     settling = np.zeros(len(cycles))
-    for index, (first, second) in enumerate(zip(middle - early, late - middle)):
-        ratio = second / first if first != 0 else 0.0
+    for index, (before, after) in enumerate(zip(middle - early, late - middle)):
+        ratio = after / before if before != 0 else 0.0
         if 0 < ratio < 1:
-            settling[index] = second * ratio / (1 - ratio) / (late[index] - previous[index])
-    return {"decisions": decisions, "measured": measured, "ideal": ideal, "previous": previous,
-            "reset": reset, "settling": settling}
+            settling[index] = after * ratio / (1 - ratio) / (late[index] - previous[index])
+
+    # comparator, strobed while clk is high
+    swing = float(np.max(column(columns, "v(clk)")))
+    strobes = np.array([(cycle + 1.25) * PERIOD for cycle in cycles[:-1]])
+    decided = list(bits(time, column(columns, "v(dc)"), strobes, 0.3 * swing, 0.7 * swing)) + [None]
+
+    return {"decisions": decisions, "before": np.array([pattern[cycle - 1] for cycle in cycles]),
+            "measured": measured, "ideal": ideal, "previous": previous,
+            "reset": sample(time, first, ends_one), "settling": settling,
+            "second_before": sample(time, second, ends_one - PERIOD), "second": sample(time, second, ends_one),
+            "second_reset": sample(time, second, ends_two), "decided": decided}
 
 
 # ----------------------------------------------------------------------------
@@ -129,15 +150,45 @@ def fit_first_stage(capacitors, gain, settling, cycles):
     return {"c_sum_int1": rest, "offset_int1_v": offset, "loss_int1_c": error_one + c_one * offset}
 
 
-def fit_reset(previous, reset):
-    """Slope and offset of the reset level on the held output."""
-    previous, reset = np.asarray(previous, dtype=float), np.asarray(reset, dtype=float)
-    if previous.size < 3 or np.ptp(previous) < 0.02:
-        raise MeasureError("the reset fit needs three or more cycles spread over 20 mV or more")
-    slope, offset = np.polyfit(previous, reset, 1)
+def fit_reset(held, reset):
+    """Slope and offset of a reset level on the held output."""
+    held, reset = np.asarray(held, dtype=float), np.asarray(reset, dtype=float)
+    if held.size < 3 or np.ptp(held) < 0.02:
+        raise MeasureError("a reset fit needs three or more cycles spread over 20 mV or more")
+    slope, offset = np.polyfit(held, reset, 1)
     if not 0 <= slope < 1:
         raise MeasureError(f"the reset level moves by {slope:.3f} of the held output; 0 to 1 is expected")
     return float(slope), float(offset)
+
+
+def fit_second_stage(parameters, cycles):
+    """Offset and memory of the second integrator: what its steps keep after the modelled input and feedback.
+
+    The reset level of the first integrator is taken as the block run shows
+    it, so that only the second integrator is fitted.
+    """
+    p = parameters
+    share, keep = transfer(p.gain_int2, p.c_i2, p.c_s2 + p.c_dac2, p.c_sum_int2)
+    signs = 2 * np.asarray(cycles["decisions"]) - 1
+    modelled = keep * np.asarray(cycles["second_before"]) - share * (
+        p.c_s2 * (np.asarray(cycles["reset"]) - np.asarray(cycles["previous"])) / p.c_i2 + p.c_dac2 * p.vdd / p.c_i2 * signs)
+    residual = np.asarray(cycles["second"]) - modelled
+    before = 2 * np.asarray(cycles["before"]) - 1
+    if np.all(before == before[0]):
+        raise MeasureError("the second-integrator fit needs both decisions in the cycle before")
+    (offset, memory), *_ = np.linalg.lstsq(np.column_stack([np.ones_like(residual), -before]), residual, rcond=None)
+    return {"offset_int2_v": float(offset), "memory_int2_v": float(memory)}
+
+
+def check_comparator(second, decided, threshold):
+    """The comparator's decisions against the sign of the second integrator's output."""
+    checked = [(value, decision) for value, decision in zip(second, decided)
+               if decision is not None and abs(value - threshold) > COMPARATOR_MARGIN]
+    if {value > threshold for value, _ in checked} != {True, False}:
+        raise MeasureError("the block run does not drive the second integrator to both sides of the threshold")
+    wrong = sum(int(value > threshold) != decision for value, decision in checked)
+    if wrong:
+        raise MeasureError(f"the comparator takes {wrong} decisions against the sign of the second integrator")
 
 
 # ----------------------------------------------------------------------------
@@ -145,14 +196,15 @@ def fit_reset(previous, reset):
 # ----------------------------------------------------------------------------
 
 def parameters(folder, header, netlist, root, temp, vdd):
-    """Model parameters at the corner of header, and the repeats of the block transient."""
+    """Model parameters at the corner of header, and the repeats of the block run."""
     text = Path(netlist).read_text()
     sampling = sampling_capacitors(text)
     integrating = integrating_capacitors(text)
     second = second_stage_capacitors(text)
     gains = opamp_gains(folder, header, netlist, root)
-    columns, repeats = first_integrator_run(folder, header, netlist, root, temp)
+    columns, repeats = block_run(folder, header, netlist, root, temp)
     cycles = cycles_of(columns, ratios_of(text))
+    settled = {name: values[-SETTLED:] for name, values in cycles.items()}
 
     values = {
         "c_v_a": sampling[("c_v", "a")], "c_v_b": sampling[("c_v", "b")],
@@ -161,14 +213,17 @@ def parameters(folder, header, netlist, root, temp, vdd):
         "c_s2": second["c_s2"], "c_i2": second["c_i2"], "c_dac2": second["c_dac2"], "c_sum_int2": second["c_cmfb2"],
         "vdd": vdd, "gain_int1": gains["gain_int1"], "gain_int2": gains["gain_int2"],
         "settling_int1": float(np.mean(cycles["settling"])), "offset_int1_v": 0.0, "loss_int1_c": 0.0,
-        "reset_gain_int1": 0.0, "reset_offset_int1_v": 0.0, "threshold_v": 0.0,
+        "reset_gain_int1": 0.0, "reset_offset_int1_v": 0.0,
+        "offset_int2_v": 0.0, "memory_int2_v": 0.0, "threshold_v": 0.0,
     }
+    values.update(fit_first_stage(Parameters(**values), values["gain_int1"], values["settling_int1"], cycles))
+    values["reset_gain_int1"], values["reset_offset_int1_v"] = fit_reset(settled["previous"], settled["reset"])
+    values.update(fit_second_stage(Parameters(**values), settled))
 
-    # The second integrator and the comparator are schematics with mirrored
-    # sides, so the decision threshold is taken as zero and no block run is
-    # made of them.
-    capacitors = Parameters(**values)
-    values.update(fit_first_stage(capacitors, values["gain_int1"], values["settling_int1"], cycles))
-    values["reset_gain_int1"], values["reset_offset_int1_v"] = fit_reset(
-        cycles["previous"][-RESET_FIT:], cycles["reset"][-RESET_FIT:])
+    # The comparator decides on V_R2 - y2, so it turns where the second
+    # integrator's reset level equals its output. Its latch is taken as
+    # balanced.
+    slope, offset = fit_reset(settled["second"], settled["second_reset"])
+    values["threshold_v"] = offset / (1 - slope)
+    check_comparator(cycles["second"], cycles["decided"], values["threshold_v"])
     return Parameters(**values), repeats

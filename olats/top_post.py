@@ -134,10 +134,10 @@ def reference(capacitors, vbe_a, vbe_b, dvbe_a, dvbe_b):
 # ----------------------------------------------------------------------------
 
 def integrator_states(columns, rises, falls):
-    """First-integrator output at the end of each phase 2 and second-integrator output at the end of each phase 1.
+    """First-integrator output at the end of each phase 2, second-integrator output at the end of each phase 1, and the decision before the count.
 
-    Entry 0 of each is the state before the first counted cycle, and entry
-    k + 1 the state after counted cycle k.
+    Entry 0 of each output is the state before the first counted cycle, and
+    entry k + 1 the state after counted cycle k.
     """
     time = column(columns, "time")
     first = column(columns, "v(xmod.y1p)") - column(columns, "v(xmod.y1n)")
@@ -147,7 +147,9 @@ def integrator_states(columns, rises, falls):
     before = before[before < rises[0]]
     if before.size == 0:
         raise MeasureError("no falling clock edge before the counted cycles")
-    return sample(time, first, rises - GUARD), sample(time, second, np.concatenate([before[-1:], falls]) - GUARD)
+    previous = int(bits(time, column(columns, "v(bs)"), before[-1:], 0.3 * swing, 0.7 * swing)[0])
+    return (sample(time, first, rises - GUARD), sample(time, second, np.concatenate([before[-1:], falls]) - GUARD),
+            previous)
 
 
 def model_figures(columns, parameters):
@@ -159,13 +161,15 @@ def model_figures(columns, parameters):
     """
     rises, falls, decisions = counted(columns)
     inputs = model.Inputs(*diodes(columns, rises, falls, decisions))
-    first, second = integrator_states(columns, rises, falls)
-    start = model.State(float(first[0]), float(second[0]), int(decisions[0]))
+    first, second, previous = integrator_states(columns, rises, falls)
+    start = model.State(float(first[0]), float(second[0]), int(decisions[0]), previous)
     free = model.simulate(parameters, inputs, CYCLES, start)
     differ = np.flatnonzero(free.bits != decisions)
 
     # one cycle at a time
-    steps = [model.simulate(parameters, inputs, 1, model.State(float(first[n]), float(second[n]), int(decisions[n])))
+    before = np.concatenate([[previous], decisions[:-1]])
+    steps = [model.simulate(parameters, inputs, 1,
+                            model.State(float(first[n]), float(second[n]), int(decisions[n]), int(before[n])))
              for n in range(CYCLES)]
     step_one = np.array([step.int1_v[0] for step in steps]) - first[1:]
     step_two = np.array([step.int2_v[0] for step in steps]) - second[1:]

@@ -17,7 +17,8 @@ IDEAL = {
     "c_v_a": UNIT, "c_v_b": UNIT, "c_delta_a": 7 * UNIT, "c_delta_b": 7 * UNIT, "c_i1": 600e-15,
     "c_sum_int1": 0.0, "c_s2": 200e-15, "c_i2": 400e-15, "c_dac2": 24.6e-15, "c_sum_int2": 0.0,
     "vdd": 1.2, "gain_int1": 1e12, "settling_int1": 0.0, "offset_int1_v": 0.0, "loss_int1_c": 0.0,
-    "reset_gain_int1": 0.3, "reset_offset_int1_v": 0.0, "gain_int2": 1e12, "threshold_v": 0.0,
+    "reset_gain_int1": 0.3, "reset_offset_int1_v": 0.0, "gain_int2": 1e12, "offset_int2_v": 0.0,
+    "memory_int2_v": 0.0, "threshold_v": 0.0,
 }
 
 
@@ -139,6 +140,29 @@ def test_decision_timing():
     assert result.bits[0] == 1
 
 
+def test_second_integrator_step_known_answer():
+    # Phase 1 of a cycle with decision 1 after a decision of 0: C_S2 (V_R1 - y1)
+    # with V_R1 = 0.3 y1 + 2 mV, C_DAC2 vdd on the P side, the offset, and the
+    # memory of the 0 before.
+    parameters = ideal(reset_offset_int1_v=2e-3, offset_int2_v=0.1e-3, memory_int2_v=0.6e-3)
+    inputs = model.Inputs(0.70, 0.70, 0.055, 0.055)
+    for before, memory in ((0, 0.6e-3), (1, -0.6e-3), (None, 0.0)):
+        result = model.simulate(parameters, inputs, 1, model.State(0.1, 0.05, 1, before))
+        expected = 0.05 - 0.5 * (0.3 * 0.1 + 2e-3 - 0.1) - 24.6e-15 * 1.2 / 400e-15 + 0.1e-3 + memory
+        assert result.int2_v[0] == pytest.approx(expected, abs=1e-12)
+        assert result.state.previous == 1
+
+
+def test_threshold_moves_the_decision():
+    # A decision of 0 lifts the second integrator by C_DAC2 vdd / C_I2 to 1 mV
+    inputs = model.Inputs(0.70, 0.70, 0.055, 0.055)
+    start = model.State(0.0, 1e-3 - 24.6e-15 * 1.2 / 400e-15, 0)
+    below = model.simulate(ideal(threshold_v=0.5e-3), inputs, 1, start)
+    above = model.simulate(ideal(threshold_v=1.5e-3), inputs, 1, start)
+    assert below.int2_v[0] == pytest.approx(1e-3, abs=1e-12)
+    assert below.state.decision == 1 and above.state.decision == 0
+
+
 # ----------------------------------------------------------------------------
 # Noise
 # ----------------------------------------------------------------------------
@@ -237,7 +261,8 @@ def test_garbled_run_fails(cycles, state, decisions):
         model.simulate(ideal(), model.Inputs(0.7, 0.7, 0.055, 0.055), cycles, state, decisions=decisions)
 
 
-@pytest.mark.parametrize("values", [(math.nan, 0.0, 1), (0.0, "0", 1), (0.0, 0.0, 2), (0.0, 0.0, -1)])
+@pytest.mark.parametrize("values", [(math.nan, 0.0, 1), (0.0, "0", 1), (0.0, 0.0, 2), (0.0, 0.0, -1),
+                                    (0.0, 0.0, 1, 3), (0.0, 0.0, True)])
 def test_garbled_state_fails(values):
     with pytest.raises(MeasureError):
         model.State(*values)
@@ -324,3 +349,47 @@ def test_opamp_gains_fail_on_a_missing_or_garbled_figure(tmp_path, monkeypatch, 
 
 def test_parameters_are_plain_dataclass():
     assert {field.name for field in dataclasses.fields(model.Parameters)} >= set(IDEAL)
+
+
+def second_stage_cycles(parameters, before, seconds, resets, previous):
+    """Second-integrator cycles made from the model's own step."""
+    p = parameters
+    share, keep = model.transfer(p.gain_int2, p.c_i2, p.c_s2 + p.c_dac2, p.c_sum_int2)
+    decisions = np.array(model_runs.COUNTED[-len(before):])
+    before = np.array(before)
+    after = (keep * np.array(seconds) - share * (p.c_s2 * (np.array(resets) - np.array(previous)) / p.c_i2
+             + p.c_dac2 * p.vdd / p.c_i2 * (2 * decisions - 1)) + p.offset_int2_v - p.memory_int2_v * (2 * before - 1))
+    return {"decisions": decisions, "before": before, "second_before": np.array(seconds), "second": after,
+            "reset": np.array(resets), "previous": np.array(previous)}
+
+
+def test_fit_second_stage_known_answer():
+    truth = ideal(gain_int2=830.0, c_sum_int2=340e-15, offset_int2_v=-0.2e-3, memory_int2_v=0.63e-3)
+    cycles = second_stage_cycles(truth, [0, 0, 1, 0, 1, 0], [0.03, -0.02, 0.01, 0.05, -0.06, -0.01],
+                                 [-0.01, 0.02, -0.03, 0.0, -0.05, -0.02], [-0.04, 0.07, -0.1, 0.01, -0.17, -0.09])
+    found = model_runs.fit_second_stage(truth, cycles)
+    assert found["offset_int2_v"] == pytest.approx(-0.2e-3, abs=1e-9)
+    assert found["memory_int2_v"] == pytest.approx(0.63e-3, abs=1e-9)
+
+
+def test_fit_second_stage_needs_both_decisions_before():
+    truth = ideal(memory_int2_v=0.63e-3)
+    cycles = second_stage_cycles(truth, [0, 0, 0], [0.03, -0.02, 0.01], [-0.01, 0.02, -0.03], [-0.04, 0.07, -0.1])
+    with pytest.raises(MeasureError):
+        model_runs.fit_second_stage(truth, cycles)
+
+
+def test_comparator_check_passes_the_right_sign_in_both_orders():
+    model_runs.check_comparator([0.05, -0.04, 0.001, 0.03], [1, 0, 0, None], 0.0)
+    model_runs.check_comparator([-0.04, 0.05], [0, 1], 0.0)
+    model_runs.check_comparator([0.004, -0.001], [1, 0], 1.5e-3)
+
+
+@pytest.mark.parametrize("second, decided", [
+    ([0.05, -0.04], [0, 1]),          # swapped sign
+    ([0.05, -0.04], [1, 1]),          # one wrong
+    ([0.05, 0.04], [1, 1]),           # one side only
+])
+def test_comparator_check_fails(second, decided):
+    with pytest.raises(MeasureError):
+        model_runs.check_comparator(second, decided, 0.0)

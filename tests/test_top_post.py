@@ -211,7 +211,8 @@ PARAMETERS = {
     "c_v_a": 60e-15, "c_v_b": 60e-15, "c_delta_a": 570e-15, "c_delta_b": 570e-15, "c_i1": 600e-15,
     "c_sum_int1": 300e-15, "c_s2": 200e-15, "c_i2": 400e-15, "c_dac2": 24.6e-15, "c_sum_int2": 340e-15,
     "vdd": 1.2, "gain_int1": 840.0, "settling_int1": 0.0, "offset_int1_v": -1e-3, "loss_int1_c": -0.4e-15,
-    "reset_gain_int1": 0.31, "reset_offset_int1_v": 2e-3, "gain_int2": 830.0, "threshold_v": 0.0,
+    "reset_gain_int1": 0.31, "reset_offset_int1_v": 2e-3, "gain_int2": 830.0, "offset_int2_v": -0.1e-3,
+    "memory_int2_v": 0.6e-3, "threshold_v": 0.0,
 }
 
 
