@@ -15,6 +15,9 @@ CYCLES = 128
 GUARD = 1e-9
 WAKE_TOLERANCE = 0.2e-3
 
+# The model's long run ends within about 1e-4 of its converged density
+LONG = 16384
+
 
 def counted(columns):
     """Rising clk edges that bound the counted cycles, the falling edge inside each, and the decision of each."""
@@ -182,6 +185,7 @@ def model_figures(columns, parameters):
         "model_density": free.density,
         "model_density_difference": abs(density(decisions) - free.density),
         "model_mu": model.density(parameters, inputs),
+        "model_density_long": model.simulate(parameters, inputs, LONG, start).density,
         "model_same_bits": int(differ[0]) if differ.size else CYCLES,
         "model_int1_end_difference_mv": float(free.int1_v[-1] - first[-1]) * 1e3,
         "model_step_int1_mv": float(np.max(np.abs(step_one))) * 1e3,
