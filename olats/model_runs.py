@@ -2,6 +2,7 @@
 # model_runs.py    Block runs that give the model its parameters
 # ----------------------------------------------------------------------------
 
+import dataclasses
 import math
 import re
 from pathlib import Path
@@ -9,25 +10,34 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import minimize_scalar
 
+from . import model
 from .measure import MeasureError, bits, column, read_wrdata, sample
 from .model import Parameters, sampled, transfer
 from .netlist import integrating_capacitors, sampling_capacitors, second_stage_capacitors
 from .spice import fill, simulate, transient
-from .trim_bench import GUARD, PERIOD, cycle_charges, decision_wave, ratios_of
+from .trim_bench import GUARD, PERIOD, cycle_charges, decision_wave, front_end_sweep, ratios_of
 
 GAIN_DECK = "benches/model_gain.sp"
 BLOCK_DECK = "benches/model_int.sp"
 
 # Block run
-# The wake is that of bench trim. The counted decisions hold each decision
-# after either one, and they spread the first integrator's output over about
-# 0.2 V, so that the leak of the held state can be told from the charges. The
-# output common modes still rise through these cycles, and the reset levels
-# and the second integrator move with them, so those are fitted over the
-# last cycles alone.
+# The wake is that of bench trim. The counted decisions are those of an ideal
+# loop at the density that the front end gives at this corner, so that both
+# integrators stay near mid-range as in the whole macro, while the first
+# integrator's output spreads over about 0.2 V and its leak can be told from
+# the charges. The output common modes still rise through these cycles, and
+# the reset levels and the second integrator move with them, so those are
+# fitted over the last cycles alone.
 WAKE = (0, 1, 0, 0)
-COUNTED = (1, 1, 0, 0, 0, 1, 0, 1, 0, 0)
+COUNTED = 10
 SETTLED = 6
+
+# The forced decisions leave both integrators open, so any difference
+# between the ideal loop and the block run builds up in the second
+# integrator. The ideal loop therefore starts from the state in which a run
+# of the wake alone leaves both integrators, and it takes the reset gain that
+# bench top shows (0.28 to 0.31).
+IDEAL_RESET_GAIN = 0.3
 
 # Settling is read from the output over the last two 100 ns of phase 2
 SETTLE_STEP = 100e-9
@@ -61,16 +71,38 @@ def opamp_gains(folder, header, netlist, root):
     return gains
 
 
-def block_run(folder, header, netlist, root, temp):
-    """Transient of the modulator with the decisions forced; the columns and the repeats."""
-    pattern = WAKE + COUNTED
-    repeats = transient(folder, "model_int", root / BLOCK_DECK, {
+def counted_decisions(parameters, sweep, temp, start):
+    """Decisions of an ideal loop from start, with the capacitors of parameters and the front end of the sweep at temp."""
+    at = {name: float(np.interp(temp, sweep["temp"], sweep[name])) for name in ("vbe_a", "vbe_b", "dvbe_a", "dvbe_b")}
+    ideal = dataclasses.replace(parameters, gain_int1=1e9, gain_int2=1e9, c_sum_int1=0.0, settling_int1=0.0,
+                                offset_int1_v=0.0, loss_int1_c=0.0, reset_gain_int1=IDEAL_RESET_GAIN,
+                                reset_offset_int1_v=0.0, offset_int2_v=0.0, memory_int2_v=0.0, threshold_v=0.0)
+    return tuple(int(bit) for bit in model.simulate(ideal, model.Inputs(**at), COUNTED, start).bits)
+
+
+def block_run(folder, header, netlist, root, temp, pattern, name="model_int"):
+    """Transient of the modulator with the decisions of pattern forced; the columns and the repeats."""
+    repeats = transient(folder, name, root / BLOCK_DECK, {
         "HEADER": header, "NETLIST": netlist, "TEMP": f"{temp:g}",
         "DECISIONS": decision_wave(pattern), "TSTOP": f"{len(pattern) * PERIOD - 1e-9:.6e}"})[1]
-    return read_wrdata(folder / "model_int.dat"), repeats
+    if name != "model_int":
+        (folder / "model_int.dat").rename(folder / f"{name}.dat")
+    return read_wrdata(folder / f"{name}.dat"), repeats
 
 
-def cycles_of(columns, ratios):
+def wake_state(folder, header, netlist, root, temp):
+    """Both integrators where the wake leaves them, from a run of the wake alone; and the repeats of that run."""
+    columns, repeats = block_run(folder, header, netlist, root, temp, WAKE, name="model_wake")
+    time = column(columns, "time")
+    first = column(columns, "v(y1p)") - column(columns, "v(y1n)")
+    second = column(columns, "v(y2p)") - column(columns, "v(y2n)")
+    end = len(WAKE) * PERIOD - GUARD
+    state = model.State(float(sample(time, first, [end])[0]), float(sample(time, second, [end - 0.5 * PERIOD])[0]),
+                        None, WAKE[-1])
+    return state, repeats
+
+
+def cycles_of(columns, ratios, pattern):
     """Both integrators in each counted cycle of the block run.
 
     For the first integrator: decision, measured and ideal step, held output
@@ -78,7 +110,6 @@ def cycles_of(columns, ratios):
     after, its reset level and the comparator's decision at the next strobe
     (None after the last cycle).
     """
-    pattern = WAKE + COUNTED
     cycles = list(range(len(WAKE), len(pattern)))
     decisions, measured, ideal, _ = cycle_charges(columns, ratios, cycles, pattern=lambda cycle: pattern[cycle])
 
@@ -196,15 +227,12 @@ def check_comparator(second, decided, threshold):
 # ----------------------------------------------------------------------------
 
 def parameters(folder, header, netlist, root, temp, vdd):
-    """Model parameters at the corner of header, and the repeats of the block run."""
+    """Model parameters at the corner of header, and the repeats of the block runs."""
     text = Path(netlist).read_text()
     sampling = sampling_capacitors(text)
     integrating = integrating_capacitors(text)
     second = second_stage_capacitors(text)
     gains = opamp_gains(folder, header, netlist, root)
-    columns, repeats = block_run(folder, header, netlist, root, temp)
-    cycles = cycles_of(columns, ratios_of(text))
-    settled = {name: values[-SETTLED:] for name, values in cycles.items()}
 
     values = {
         "c_v_a": sampling[("c_v", "a")], "c_v_b": sampling[("c_v", "b")],
@@ -212,10 +240,16 @@ def parameters(folder, header, netlist, root, temp, vdd):
         "c_i1": 0.5 * (integrating["y1p"] + integrating["y1n"]), "c_sum_int1": 0.0,
         "c_s2": second["c_s2"], "c_i2": second["c_i2"], "c_dac2": second["c_dac2"], "c_sum_int2": second["c_cmfb2"],
         "vdd": vdd, "gain_int1": gains["gain_int1"], "gain_int2": gains["gain_int2"],
-        "settling_int1": float(np.mean(cycles["settling"])), "offset_int1_v": 0.0, "loss_int1_c": 0.0,
+        "settling_int1": 0.0, "offset_int1_v": 0.0, "loss_int1_c": 0.0,
         "reset_gain_int1": 0.0, "reset_offset_int1_v": 0.0,
         "offset_int2_v": 0.0, "memory_int2_v": 0.0, "threshold_v": 0.0,
     }
+    start, wake_repeats = wake_state(folder, header, netlist, root, temp)
+    pattern = WAKE + counted_decisions(Parameters(**values), front_end_sweep(folder, header, netlist, root), temp, start)
+    columns, repeats = block_run(folder, header, netlist, root, temp, pattern)
+    cycles = cycles_of(columns, ratios_of(text), pattern)
+    settled = {name: series[-SETTLED:] for name, series in cycles.items()}
+    values["settling_int1"] = float(np.mean(cycles["settling"]))
     values.update(fit_first_stage(Parameters(**values), values["gain_int1"], values["settling_int1"], cycles))
     values["reset_gain_int1"], values["reset_offset_int1_v"] = fit_reset(settled["previous"], settled["reset"])
     values.update(fit_second_stage(Parameters(**values), settled))
@@ -226,4 +260,4 @@ def parameters(folder, header, netlist, root, temp, vdd):
     slope, offset = fit_reset(settled["second"], settled["second_reset"])
     values["threshold_v"] = offset / (1 - slope)
     check_comparator(cycles["second"], cycles["decided"], values["threshold_v"])
-    return Parameters(**values), repeats
+    return Parameters(**values), wake_repeats + repeats

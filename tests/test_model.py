@@ -272,6 +272,9 @@ def test_garbled_state_fails(values):
 # Fits of the block runs
 # ----------------------------------------------------------------------------
 
+PATTERN = (1, 1, 0, 0, 0, 1, 0, 1, 0, 0)
+
+
 def block_cycles(parameters, decisions, previous_start=0.08):
     """Cycles as the first-integrator run would show them, made from the model's own step."""
     inputs = model.Inputs(0.70, 0.70, 0.055, 0.055)
@@ -294,7 +297,7 @@ def block_cycles(parameters, decisions, previous_start=0.08):
 def test_fit_first_stage_known_answer():
     truth = ideal(gain_int1=840.0, c_sum_int1=0.8e-12, offset_int1_v=-0.9e-3, loss_int1_c=-0.45e-15,
                   settling_int1=2e-5)
-    cycles = block_cycles(truth, model_runs.COUNTED)
+    cycles = block_cycles(truth, PATTERN)
     found = model_runs.fit_first_stage(truth, truth.gain_int1, truth.settling_int1, cycles)
     assert found["c_sum_int1"] == pytest.approx(0.8e-12, rel=0.01)
     assert found["offset_int1_v"] == pytest.approx(-0.9e-3, rel=0.01)
@@ -304,7 +307,7 @@ def test_fit_first_stage_known_answer():
 def test_fit_first_stage_sign_of_offset_and_loss():
     for offset, loss in ((1e-3, 0.2e-15), (-1e-3, -0.2e-15), (1e-3, -0.2e-15)):
         truth = ideal(gain_int1=840.0, c_sum_int1=0.5e-12, offset_int1_v=offset, loss_int1_c=loss)
-        found = model_runs.fit_first_stage(truth, truth.gain_int1, 0.0, block_cycles(truth, model_runs.COUNTED))
+        found = model_runs.fit_first_stage(truth, truth.gain_int1, 0.0, block_cycles(truth, PATTERN))
         assert found["offset_int1_v"] == pytest.approx(offset, rel=0.01)
         assert found["loss_int1_c"] == pytest.approx(loss, rel=0.02)
 
@@ -355,7 +358,7 @@ def second_stage_cycles(parameters, before, seconds, resets, previous):
     """Second-integrator cycles made from the model's own step."""
     p = parameters
     share, keep = model.transfer(p.gain_int2, p.c_i2, p.c_s2 + p.c_dac2, p.c_sum_int2)
-    decisions = np.array(model_runs.COUNTED[-len(before):])
+    decisions = np.array(PATTERN[-len(before):])
     before = np.array(before)
     after = (keep * np.array(seconds) - share * (p.c_s2 * (np.array(resets) - np.array(previous)) / p.c_i2
              + p.c_dac2 * p.vdd / p.c_i2 * (2 * decisions - 1)) + p.offset_int2_v - p.memory_int2_v * (2 * before - 1))
@@ -393,3 +396,112 @@ def test_comparator_check_passes_the_right_sign_in_both_orders():
 def test_comparator_check_fails(second, decided):
     with pytest.raises(MeasureError):
         model_runs.check_comparator(second, decided, 0.0)
+
+
+def front_end_sweep(vbe, dvbe):
+    temps = np.arange(-40.0, 86.0, 5.0)
+    return {"temp": temps, "vbe_a": np.full(temps.size, vbe), "vbe_b": np.full(temps.size, vbe),
+            "dvbe_a": np.full(temps.size, dvbe), "dvbe_b": np.full(temps.size, dvbe)}
+
+
+@pytest.mark.parametrize("vbe, dvbe", [(0.78, 0.042), (0.70, 0.055), (0.63, 0.066)])
+def test_counted_decisions_follow_the_balance(vbe, dvbe):
+    decisions = model_runs.counted_decisions(ideal(), front_end_sweep(vbe, dvbe), 27.0, model.State(0.0, 0.0))
+    mu = mu_of(model.Inputs(vbe, vbe, dvbe, dvbe))
+    assert len(decisions) == model_runs.COUNTED and set(decisions) == {0, 1}
+    assert abs(sum(decisions) - mu * model_runs.COUNTED) < 2
+
+
+def test_counted_decisions_bring_the_second_integrator_back():
+    sweep = front_end_sweep(0.70, 0.055)
+    high = model_runs.counted_decisions(ideal(), sweep, 27.0, model.State(0.0, 0.15, None, 0))
+    low = model_runs.counted_decisions(ideal(), sweep, 27.0, model.State(0.0, -0.15, None, 1))
+    assert high[:2] == (1, 1) and low[:2] == (0, 0)
+
+
+# ----------------------------------------------------------------------------
+# Block-run waveform
+# ----------------------------------------------------------------------------
+
+def block_waveform(pattern, settle=80e-9, points=4000):
+    """Made-up waveform of the block run: emitters by the front-end table, both integrators' outputs and the comparator.
+
+    The first integrator's output falls by 0.1 V a cycle with decision 1 and
+    rises by 0.05 V with 0, settling with the time constant settle in phase
+    2; in phase 1 it sits at 0.3 y + 2 mV. The second integrator's output is
+    (-1)^k 30 mV in phase 1 of cycle k and 0.3 y2 in phase 2. The
+    comparator shows y2 > 0 while clk is high.
+    """
+    period = model_runs.PERIOD
+    cycles = len(pattern)
+    time = np.linspace(0, cycles * period, cycles * points + 1)
+    cycle = np.minimum((time / period).astype(int), cycles - 1)
+    phase = time / period - cycle
+    decision = np.array(pattern)[cycle]
+    first_half = phase < 0.5
+
+    held = np.concatenate([[0.0], np.cumsum([-0.1 if bit else 0.05 for bit in pattern])])
+    before, after = held[cycle], held[cycle + 1]
+    since = (phase - 0.5) * period
+    output = np.where(first_half, 0.3 * before + 2e-3, after + (0.3 * before + 2e-3 - after) * np.exp(-since / settle))
+
+    second_levels = 0.03 * (-1.0) ** np.arange(cycles)
+    second = np.where(first_half, second_levels[cycle], 0.3 * second_levels[cycle])
+    strobed = np.concatenate([[0.0], second_levels[:-1] > 0])[cycle]
+    node_a = np.where(first_half, np.where(decision == 1, 0.0, 0.646), 0.700)
+    node_b = np.where(first_half, 0.690, np.where(decision == 1, 0.0, 0.637))
+    return {
+        "time": time, "v(clk)": np.where(first_half, 1.2, 0.0), "v(dq)": 1.2 * decision,
+        "v(dc)": np.where(first_half, 1.2 * strobed, 0.0), "v(a)": node_a, "v(b)": node_b,
+        "v(y1p)": 0.6 + 0.5 * output, "v(y1n)": 0.6 - 0.5 * output,
+        "v(y2p)": 0.6 + 0.5 * second, "v(y2n)": 0.6 - 0.5 * second,
+    }, held
+
+
+RATIOS = {("c_v", "a"): 0.1, ("c_v", "b"): 0.1, ("c_delta", "a"): 0.7, ("c_delta", "b"): 0.7}
+
+
+def test_block_cycles_known_answers():
+    pattern = model_runs.WAKE + PATTERN
+    columns, held = block_waveform(pattern)
+    cycles = model_runs.cycles_of(columns, RATIOS, pattern)
+    counted = np.arange(len(model_runs.WAKE), len(pattern))
+    assert list(cycles["decisions"]) == list(PATTERN)
+    assert list(cycles["before"]) == [pattern[index - 1] for index in counted]
+    assert cycles["reset"] == pytest.approx(0.3 * held[counted] + 2e-3, abs=1e-9)
+    assert cycles["ideal"] == pytest.approx([0.1 * (0.700 + 0.690) if bit else -0.7 * (0.054 + 0.053) for bit in PATTERN])
+
+    # Each phase 2 ends short of its final value by the share left of the
+    # exponential, and the settling is that shortfall over the step.
+    left = np.exp(-(0.5 * model_runs.PERIOD - model_runs.GUARD) / 80e-9)
+    ends = held[1:] + (0.3 * held[:-1] + 2e-3 - held[1:]) * left
+    assert cycles["previous"] == pytest.approx(ends[counted - 1], abs=1e-7)
+    assert cycles["measured"] == pytest.approx(ends[counted - 1] - ends[counted], abs=1e-7)
+    shortfall = (held[counted + 1] - ends[counted]) / (ends[counted] - ends[counted - 1])
+    assert cycles["settling"] == pytest.approx(shortfall, rel=1e-3)
+    assert np.all(np.abs(cycles["settling"]) > 5e-4)
+
+    # second integrator and comparator
+    levels = 0.03 * (-1.0) ** counted
+    assert cycles["second"] == pytest.approx(levels, abs=1e-9)
+    assert cycles["second_before"] == pytest.approx(-levels, abs=1e-9)
+    assert cycles["second_reset"] == pytest.approx(0.3 * levels, abs=1e-9)
+    assert cycles["decided"][:-1] == [int(level > 0) for level in levels[:-1]] and cycles["decided"][-1] is None
+
+
+def test_block_cycles_settled_output_reads_no_settling():
+    pattern = model_runs.WAKE + PATTERN
+    cycles = model_runs.cycles_of(block_waveform(pattern, settle=5e-9)[0], RATIOS, pattern)
+    assert np.max(np.abs(cycles["settling"])) < 1e-9
+
+
+@pytest.mark.parametrize("damage", ["register", "comparator"])
+def test_block_cycles_fail_on_a_broken_run(damage):
+    pattern = model_runs.WAKE + PATTERN
+    columns, _ = block_waveform(pattern)
+    if damage == "register":
+        columns["v(dq)"] = 1.2 - columns["v(dq)"]
+    else:
+        del columns["v(dc)"]
+    with pytest.raises(MeasureError):
+        model_runs.cycles_of(columns, RATIOS, pattern)
