@@ -42,14 +42,14 @@ class Parameters:
     gain_int1: float                # opamp DC gain (V/V)
     settling_int1: float            # share of a step still missing at the end of phase 2
     offset_int1_v: float            # summing-node offset, sampled onto the bottom plates (V)
-    loss_int1_c: float              # charge lost from C_I1 a reset (C)
+    loss_int1_c: float              # charge a cycle common to both decisions, lost in reset or injected (C)
     reset_gain_int1: float          # slope of the reset level on the held output
     reset_offset_int1_v: float      # reset level at zero held output (V)
 
     # second integrator and comparator
     gain_int2: float                # opamp DC gain (V/V)
     offset_int2_v: float            # step of the output a cycle that no input explains (V)
-    memory_int2_v: float            # output step after a decision of 0 in the cycle before, less after 1 (V)
+    memory_int2_v: float            # output step after a decision of 0 in the cycle before, its negative after 1 (V)
     threshold_v: float              # output at which the decision turns (V)
 
     # noise a cycle, rms (V), at the output it names

@@ -35,8 +35,8 @@ SETTLED = 6
 # The forced decisions leave both integrators open, so any difference
 # between the ideal loop and the block run builds up in the second
 # integrator. The ideal loop therefore starts from the state in which a run
-# of the wake alone leaves both integrators, and it takes the reset gain that
-# bench top shows (0.28 to 0.31).
+# of the wake alone leaves both integrators, and it takes the reset gain of
+# the top waveforms at the three corners (0.28 to 0.31).
 IDEAL_RESET_GAIN = 0.3
 
 # Settling is read from the output over the last two 100 ns of phase 2
