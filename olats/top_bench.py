@@ -4,14 +4,13 @@
 
 import math
 import os
-import resource
 import sys
 from pathlib import Path
 
 from . import model, model_runs
 from .measure import MeasureError, read_wrdata
 from .netlist import sampling_capacitors
-from .spice import link_shared_cells, transient
+from .spice import bench_main, cpu_seconds, link_shared_cells, transient
 from .top_post import figures, model_figures
 
 DECK = "benches/top.sp"
@@ -26,18 +25,13 @@ def macro_only(text):
     return "\n".join(lines) + "\n"
 
 
-def cpu():
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return used.ru_utime + used.ru_stime
-
-
 def run(folder, header, netlist, root, temp, vdd):
     link_shared_cells(folder, root)
 
     # model parameters from block runs at this corner
-    start = cpu()
+    start = cpu_seconds()
     parameters, model_repeats = model_runs.parameters(folder, header, netlist, root, temp, vdd)
-    model_cpu = cpu() - start
+    model_cpu = cpu_seconds() - start
 
     # whole macro
     (folder / "olats_mod.spice").write_text(macro_only((root / MACRO).read_text()))
@@ -71,25 +65,7 @@ def parameter_figures(parameters):
 
 
 def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        temp, vdd = float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"])
-    except KeyError as missing:
-        print(f"Error: top_bench: {missing} is not set; run it through signoff")
-        return 1
-    except ValueError as error:
-        print(f"Error: top_bench: SIGNOFF_TEMP or SIGNOFF_VDD is not a number: {error}")
-        return 1
-    try:
-        values = run(folder, header, netlist, Path.cwd(), temp, vdd)
-    except (MeasureError, OSError) as error:
-        print(f"Error: top_bench: {error}")
-        return 1
-    values["cpu_s"] = cpu()
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return bench_main("top_bench", run)
 
 
 if __name__ == "__main__":

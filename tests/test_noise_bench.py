@@ -156,7 +156,8 @@ def model(noise_int1_v):
     return Parameters(c_v_a=61e-15, c_v_b=61e-15, c_delta_a=427e-15, c_delta_b=427e-15, c_i1=606e-15,
                       c_sum_int1=540e-15, c_s2=200e-15, c_i2=400e-15, c_dac2=25e-15, c_sum_int2=0.0, vdd=1.2,
                       gain_int1=800.0, settling_int1=0.0, offset_int1_v=0.0, loss_int1_c=0.0,
-                      reset_gain_int1=0.0, reset_offset_int1_v=0.0, gain_int2=800.0, threshold_v=0.0,
+                      reset_gain_int1=0.0, reset_offset_int1_v=0.0, gain_int2=800.0, offset_int2_v=0.0,
+                      memory_int2_v=0.0, threshold_v=0.0,
                       noise_int1_v=noise_int1_v)
 
 
