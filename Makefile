@@ -76,8 +76,8 @@ plot: layout
 RUN      ?= build/signoff/olats
 RUN_INT1 ?= build/signoff/olats_int1
 plots: deps
-	python3 -m olats.plot_trim $(RUN) --title "bench trim, $(RUN_NAME)" --out doc/trim_error.png
-	python3 -m olats.plot_noise $(RUN) --title "bench noise (estimate from .noise), $(RUN_NAME)" --out doc/resolution.png
+	python3 -m olats.plots trim $(RUN) --title "bench trim, $(RUN_NAME)" --out doc/trim_error.png
+	python3 -m olats.plots noise $(RUN) --title "bench noise (estimate from .noise), $(RUN_NAME)" --out doc/resolution.png
 
 datasheet: plots
 	python3 -m olats.datasheet --run "$(RUN_NAME)" \

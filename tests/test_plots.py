@@ -7,7 +7,7 @@ import json
 import numpy as np
 import pytest
 
-from olats import plot_noise, plot_trim
+from olats import plots
 from olats.measure import MeasureError
 
 TEMPS = np.arange(-40.0, 85.0 + 1e-9, 5.0)
@@ -20,14 +20,14 @@ def write_trim(folder, mu):
 
 def test_two_point_error_of_a_straight_line_is_zero(tmp_path):
     write_trim(tmp_path / "s1", 0.3 + 0.001 * (TEMPS + 40))
-    record = plot_trim.load(tmp_path)[0]
-    assert np.max(np.abs(plot_trim.two_point_error(record))) == pytest.approx(0.0, abs=1e-9)
+    record = plots.load_trim(tmp_path)[0]
+    assert np.max(np.abs(plots.two_point_error(record))) == pytest.approx(0.0, abs=1e-9)
 
 
 def test_two_point_error_of_a_bow(tmp_path):
     bow = 1e-4 * (TEMPS + 40) * (85 - TEMPS) / (62.5 * 62.5)
     write_trim(tmp_path / "s1", 0.3 + 0.001 * (TEMPS + 40) + bow)
-    error = plot_trim.two_point_error(plot_trim.load(tmp_path)[0])
+    error = plots.two_point_error(plots.load_trim(tmp_path)[0])
     assert error[np.argmin(np.abs(TEMPS - 20))] == pytest.approx(0.1, rel=0.01)
 
 
@@ -35,21 +35,21 @@ def test_two_point_error_of_a_bow(tmp_path):
 def test_garbled_trim_record_fails(tmp_path, text):
     (tmp_path / "trim.json").write_text(text)
     with pytest.raises(MeasureError):
-        plot_trim.load(tmp_path)
+        plots.load_trim(tmp_path)
 
 
 def test_missing_records_fail(tmp_path):
     with pytest.raises(MeasureError):
-        plot_trim.load(tmp_path)
+        plots.load_trim(tmp_path)
     with pytest.raises(MeasureError):
-        plot_noise.load(tmp_path)
+        plots.load_noise(tmp_path)
 
 
 def test_noise_record_read_by_corner(tmp_path):
     record = {"corner": "ff_hot", "readings_c": [0.1, -0.1, 0.0], "frequency_hz": [1, 10],
               "opamp_noise_v_rthz": [1e-6, 3e-7]}
     (tmp_path / "noise.json").write_text(json.dumps(record))
-    found = plot_noise.load(tmp_path)
+    found = plots.load_noise(tmp_path)
     assert list(found) == ["ff_hot"]
     assert np.std(found["ff_hot"]["readings_c"]) == pytest.approx(np.sqrt(0.02 / 3))
 
@@ -58,4 +58,4 @@ def test_garbled_noise_record_fails(tmp_path):
     record = {"corner": "tt", "readings_c": [0.1, -0.1], "frequency_hz": [1, 10], "opamp_noise_v_rthz": [1e-6]}
     (tmp_path / "noise.json").write_text(json.dumps(record))
     with pytest.raises(MeasureError):
-        plot_noise.load(tmp_path)
+        plots.load_noise(tmp_path)
