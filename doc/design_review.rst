@@ -288,6 +288,7 @@ specification and the changed plan. The table below gives the cases found.
      - minor
      - The summing nodes are drawn symmetrically to a and b. The trim bench
        takes the charge of each decision from the extracted first
-       integrator, and the model will take its charges the same way.
-     - Bench trim (extracted olats_int1); row model_agreement, pending with
-       the model.
+       integrator. The model takes its capacitors from the extracted netlist
+       and fits its first-integrator parameters to a block run of the
+       extracted olats_int1 with its real front end and next stage.
+     - Bench trim (extracted olats_int1); row model_agreement (bench top).
