@@ -1028,3 +1028,273 @@ The P and N halves are not mirror images. The N nets' spines lie further out
 than the P nets', so their wiring capacitance is larger (bn 190 fF against
 bp 124 fF, sumn 55 fF against sump 44 fF, cin 74 fF against cip 69 fF). Its
 share of the remaining step errors was not separated.
+
+9. Model
+========
+
+olats/model.py steps both integrators once a clock cycle, in the timing of
+the circuit. Cycle n opens at a rising clk edge, where the comparator strobes
+the second integrator as phase 1 of the cycle before left it, and the
+register takes that decision d[n] at the rising p1 edge. In phase 1 the first
+integrator resets, and the second integrates C_S2 (V_R1 - y1) and C_DAC2 vdd
+on the side that d[n] selects. In phase 2 the first integrator integrates the
+front-end charge of d[n], and the second resets. A decision therefore reaches
+the second integrator one cycle after its strobe and the front end two
+cycles after it. The top waveforms at tt and ss_cold bear this out. The
+first-integrator step of every counted cycle belongs to the decision of that
+cycle, and every decision equals the sign of the second integrator's output
+at the end of the phase 1 before it (smallest output 0.39 mV at tt and
+1.3 mV at ss_cold).
+
+9.1 Equations
+-------------
+
+All voltages are differential. y1 is the first integrator's output at the
+end of phase 2 and y2 the second's at the end of phase 1. With a finite gain
+A, a summing node sits at -y/A, and charge conservation on it over one
+integrate phase gives the share of a sampled charge that reaches the
+integrating capacitor and the share of the held output that is kept::
+
+   share = 1 / (1 + 1/A + (C_S + C_rest) / (C_I A)),   keep = (1 + 1/A) share
+
+C_S is the capacitance sampled in that phase (C_V or C_DELTA for the first
+integrator, C_S2 + C_DAC2 for the second) and C_rest the rest of the summing
+node. Then::
+
+   q(d)   = share(d) (1 - s) q_ideal(d) - C_S(d) v_os + Q_loss
+   y1[n]  = keep(d) y1[n-1] - q(d) / C_I1
+   V_R1   = k y1[n-1] + c
+   y2[n]  = keep2 y2[n-1] - share2 (C_S2 (V_R1 - y1[n-1]) + C_DAC2 vdd (2d - 1)) / C_I2
+            + o2 - m (2 d[n-1] - 1)
+   d[n+1] = 1 if y2[n] > threshold
+
+where q_ideal(1) = C_V,A VBE_A + C_V,B VBE_B and q_ideal(0) =
+-(C_DELTA,A ΔVBE_A + C_DELTA,B ΔVBE_B). s, v_os, Q_loss, k, c, o2 and m are
+the fields settling_int1, offset_int1_v, loss_int1_c, reset_gain_int1,
+reset_offset_int1_v, offset_int2_v and memory_int2_v. Noise enters each cycle as a seeded
+Gaussian step of the rms that noise_int1_v, noise_int2_v and
+noise_comparator_v give, all zero in bench top. balance(q1, q0) is the
+density at which the two charges cancel. Bench trim and bench alpha take
+their density from it.
+
+9.2 Parameters
+--------------
+
+Bench top finds the parameters at its own corner before its transient, and
+writes them to model.json in its run folder with the start state, the
+inputs and both bitstreams. The table below gives their sources.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Parameter
+     - Meaning
+     - Source
+   * - c_v_a, c_v_b, c_delta_a, c_delta_b, c_i1
+     - sampling and integrating capacitors of the first integrator
+     - netlist, with the extracted couplings (section 8.7)
+   * - c_s2, c_i2, c_dac2, c_sum_int2
+     - second-integrator capacitors and its CMFB capacitance
+     - netlist
+   * - gain_int1, gain_int2
+     - opamp DC gain of each integrator
+     - benches/model_gain.sp, AC at 10 Hz in the configurations of
+       int1_ac and int2_ac
+   * - settling_int1
+     - share of the step still missing at the end of phase 2
+     - block run, geometric extrapolation of the last 200 ns of each phase 2
+   * - c_sum_int1, offset_int1_v, loss_int1_c
+     - rest of the first summing node (from the leak of the held output),
+       offset sampled onto the bottom plates, charge a cycle common to both
+       decisions
+     - block run, fitted to the measured steps of all counted cycles
+   * - reset_gain_int1, reset_offset_int1_v
+     - reset level of the first integrator against its held output
+     - block run, last six cycles
+   * - offset_int2_v, memory_int2_v
+     - step of the second integrator that its inputs do not explain, and
+       its step against the decision of the cycle before
+     - block run, last six cycles
+   * - threshold_v
+     - second-integrator output at which the decision turns
+     - block run, where the second integrator's reset level equals its
+       output; the latch is taken as balanced
+
+The block run (benches/model_int.sp) is the deck of bench trim with the real
+olats_int2 and olats_cmp as the load of the first integrator and the
+decisions forced. It runs the four wake cycles of bench trim and ten counted
+cycles. With the loop open, any difference between the forced decisions and
+the loop's own drives the second integrator off, so a run of the wake alone
+comes first, and the counted decisions are those of an ideal loop started
+from the state in which it leaves both integrators. The bench checks that
+the comparator's decisions follow the sign of the second integrator.
+
+9.3 Agreement
+-------------
+
+The model starts from the transistors' state before the first counted cycle
+(y1, y2, the decision held and the one before) and takes the VBE and ΔVBE
+of the same run. Bench top prints model_density_difference, the 128-cycle
+densities of both apart, and beside it model_density, model_mu (balance of
+the model's charges), model_density_long (16384 model cycles),
+model_same_bits (cycles until the first bit that differs),
+model_int1_end_difference_mv, model_step_int1_mv and model_step_int2_mv (the
+largest error of one model cycle started from the transistors' state with
+their decision), model_span_limit and the parameters.
+
+With the same start and the same charges, two bitstreams can differ in
+density only by the difference of their end states over 128 (q1 - q0).
+model_span_limit is the span of the first integrator's output over the
+count divided by that, which bounds the difference once the bits part.
+
+The figures of the present bench are given in the table below. They come
+from `signoff sim signoff/olats.toml top --corner CORNER`, one corner a
+run, with the extracted first integrator. The densities are from the
+transistors and from the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Density, transistors (density)
+     - 0.3594
+     - 0.2656
+     - 0.4297
+   * - Density, model (model_density)
+     - 0.3594
+     - 0.2734
+     - 0.4297
+   * - Difference (model_density_difference), at most 0.02
+     - 0
+     - 0.0078
+     - 0
+   * - Bits equal from the start (model_same_bits)
+     - 64
+     - 17
+     - 60
+   * - Balance of the model's charges (model_mu)
+     - 0.3564
+     - 0.2757
+     - 0.4268
+   * - Model density over 16384 cycles (model_density_long)
+     - 0.3572
+     - 0.2766
+     - 0.4274
+   * - Span limit (model_span_limit)
+     - 0.0135
+     - 0.0170
+     - 0.0126
+   * - One-cycle error, first integrator (model_step_int1_mv)
+     - 0.10 mV
+     - 0.15 mV
+     - 0.10 mV
+   * - One-cycle error, second integrator (model_step_int2_mv)
+     - 0.90 mV
+     - 5.87 mV
+     - 0.43 mV
+   * - Opamp DC gain, first and second integrator
+     - 58.5 dB, 58.4 dB
+     - 60.1 dB, 60.1 dB
+     - 56.0 dB, 55.8 dB
+   * - Rest of the first summing node (c_sum_int1)
+     - 1003 fF
+     - 1257 fF
+     - 845 fF
+   * - Settling (settling_int1)
+     - -1.7 ppm
+     - -1.5 ppm
+     - -34 ppm
+   * - Summing-node offset (offset_int1_v)
+     - -0.84 mV
+     - -1.24 mV
+     - -0.36 mV
+   * - Charge common to both decisions (loss_int1_c)
+     - -0.44 fC
+     - -0.55 fC
+     - -0.36 fC
+   * - Reset gain and offset, first integrator
+     - 0.302, 2.48 mV
+     - 0.235, 1.46 mV
+     - 0.311, 3.32 mV
+   * - Memory and threshold, second integrator
+     - 0.64 mV, -0.08 mV
+     - 0.41 mV, -1.24 mV
+     - 0.56 mV, -0.01 mV
+   * - CPU time of the block runs (model_cpu_s)
+     - 123 s
+     - 118 s
+     - 109 s
+   * - CPU time of the bench (cpu_s)
+     - 895 s
+     - 1338 s (one repeat)
+     - 932 s
+
+9.4 Failures and fixes
+----------------------
+
+9.4.1 Reset level taken with C_S2 to ground
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first cut took its block run from the deck of bench trim, where C_S2 to
+ground stands for the second integrator. There C_S2 loads the output in
+the window before reset, while in the macro its bottom plate floats. The
+reset offset came out 0.56 mV at tt against 2.13 mV in the top waveform, the
+one-cycle error of the second integrator reached 2.26 mV, and the bits agreed
+for 22 cycles. With the real olats_int2 and olats_cmp as the load the reset
+offset is 2.48 mV, the error 0.90 mV and the bits agree for 64 cycles (tt).
+The block run then took about 93 s of CPU in place of 56 s.
+
+9.4.2 Second integrator drifted in the open loop
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A fixed counted pattern of density 0.4 lies above the balance at ss_cold
+(0.27), so the first integrator's output fell through the block run and the
+open second integrator ran to -0.54 V. The reset offset was fitted as
+5.8 mV and the threshold as 5.8 mV, against 1.1 mV and 0 in the top
+waveform. Decisions of an ideal loop at the corner's balance, started from a
+fixed guess of the state after the wake, still left it at -0.09 to
+-0.22 V. Started from the state that a run of the wake alone measures, the
+loop keeps it within ±40 mV. That run adds 15 to 25 s of CPU, and the block
+runs of bench top now take 109 to 123 s at the three corners.
+
+9.4.3 Reset gain follows the output common mode
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The outputs of both integrators start near ground after the wake, and their
+common mode settles over about 20 cycles (time constant about 8 cycles). At
+ss_cold the first integrator's reset gain moves with it: the top waveform
+gives 0.244 over its first ten counted cycles (common mode 0.45 V) and 0.281
+once settled (0.518 V), and the block run, whose last cycles reach 0.45 to
+0.49 V, gives 0.235. The second integrator's one-cycle error at ss_cold
+(5.9 mV) comes mostly from this, and its threshold comes out -1.24 mV where
+the top waveform shows none. An initial condition at mid-supply on the
+outputs did not move the common mode (0.129 V at the end of the first cycle
+with and without it). A block run long enough for the common mode to settle
+would take about 20 more cycles, about 150 s of CPU at ss_cold, so it is not
+made. Once the bits part, the difference is bounded by model_span_limit in
+any case.
+
+9.4.4 Memory of the second integrator
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The second integrator's step carries a term against the decision of the
+cycle before, 0.64, 0.41 and 0.56 mV at tt, ss_cold and ff_hot (block run). The
+top waveforms show it too, 0.45 mV at tt and 0.53 mV at ff_hot. Its cause in
+olats_int2 was not found. The model fits it as memory_int2_v.
+
+9.4.5 Leak of the held output follows the decision
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A known answer of the tests took the closed-loop density with a finite gain
+as the balance of the transferred charges (0.4971 at A = 50). The model gave
+0.4985, because the held output before a decision of 1 is on average 68 mV
+above zero and before a 0 the same below, so the leak of the held output adds
+a charge of its own to each decision. The tests now take the balance and a
+single step as known answers. In the circuit the same effect puts the
+model's long-run density 0.0008 above the balance of its charges at tt
+(model_density_long against model_mu).
