@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from olats.measure import MeasureError, cmim_farads
-from olats.netlist import integrating_capacitors, sampling_capacitors
+from olats.netlist import integrating_capacitors, sampling_capacitors, second_stage_capacitors
 
 CASES = Path(__file__).parent / "cases"
 UNIT = cmim_farads(6.3, 6.3)
@@ -73,3 +73,34 @@ def test_integrating_capacitor_leaves_out_shared_plates():
 def test_integrating_capacitor_missing_on_one_output_fails():
     with pytest.raises(MeasureError):
         integrating_capacitors(FLAT.replace("X54 y1n cin", "X54 y1n fp"))
+
+
+def second_schematic():
+    return (Path(__file__).parent.parent / "cells" / "olats_int2.spice").read_text()
+
+
+def test_second_stage_known_answer():
+    found = second_stage_capacitors(second_schematic())
+    assert found["c_s2"] == pytest.approx(cmim_farads(11.5, 11.5), rel=1e-9)
+    assert found["c_i2"] == pytest.approx(cmim_farads(16.3, 16.3), rel=1e-9)
+    assert found["c_dac2"] == pytest.approx(cmim_farads(4, 4), rel=1e-9)
+    assert found["c_cmfb2"] == pytest.approx(2 * cmim_farads(10.3, 10.3) + cmim_farads(3.4, 3.4), rel=1e-9)
+
+
+def test_second_stage_sides_are_averaged():
+    text = second_schematic().replace("XCSN   y1n  bsn  cap_cmim w=11.5u l=11.5u", "XCSN   y1n  bsn  cap_cmim w=11.5u l=23u")
+    expected = 0.5 * (cmim_farads(11.5, 11.5) + cmim_farads(11.5, 23))
+    assert second_stage_capacitors(text)["c_s2"] == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("XCIP   y2p  cip  cap_cmim", "XCIP   y2p  cix  cap_cmim"),
+    ("XCDN   ndn  fdn  cap_cmim w=4u l=4u", "XCDN   ndn  fdn  cap_cmim w=4u l=four"),
+    ("cmw=10.3u rfw=3.4u", "rfw=3.4u"),
+    (".subckt olats_int2", ".subckt nokit_int2"),
+])
+def test_second_stage_garbled_input_fails(old, new):
+    text = second_schematic()
+    assert old in text
+    with pytest.raises(MeasureError):
+        second_stage_capacitors(text.replace(old, new))
