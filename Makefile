@@ -80,6 +80,6 @@ plots: deps
 	python3 -m olats.plots noise $(RUN) --title "bench noise (estimate from .noise), $(RUN_NAME)" --out doc/resolution.png
 
 datasheet: plots
-	python3 -m olats.datasheet --run "$(RUN_NAME)" \
+	python3 -m olats.datasheet --run "$(RUN_NAME)" --markdown build/readme_rows.md \
 	  signoff/olats.limits.toml=$(RUN)/spec/values.csv \
 	  signoff/olats_int1.limits.toml=$(RUN_INT1)/spec/values.csv

@@ -132,12 +132,33 @@ def table(rows, values, run):
     return "\n".join(lines) + "\n"
 
 
+def status(row, found):
+    if found is None:
+        return "not measured"
+    value = found[1]
+    met = (row["min"] is None or value >= row["min"]) and (row["max"] is None or value <= row["max"])
+    return "met" if met else "missed"
+
+
+def markdown(rows, values):
+    """The same rows as a Markdown table with each row's status, for the README."""
+    lines = ["| Row | Limit | Worst figure | Where | Source | Status |", "|---|---|---|---|---|---|"]
+    for row in rows:
+        found = worst(row, values.get(row["name"], []))
+        name = row["name"] + (" (stretch)" if row["stretch"] else "")
+        figure = "" if found is None else f"{found[1]:.4g} {row['unit']}".strip()
+        where = "" if found is None else found[0]
+        lines.append(f"| {name} | {row['limit']} | {figure} | {where} | {source(row)} | {status(row, found)} |")
+    return "\n".join(lines) + "\n"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="datasheet table from sign-off runs")
     parser.add_argument("--run", required=True, help="name of the run, printed in the table")
     parser.add_argument("pairs", nargs="+", metavar="LIMITS=VALUES",
                         help="a limits file and the values.csv of its configuration's run")
     parser.add_argument("--out", default=OUTPUT)
+    parser.add_argument("--markdown", help="also write the table with each row's status as Markdown here")
     arguments = parser.parse_args(argv)
     try:
         rows, values = [], {}
@@ -152,6 +173,8 @@ def main(argv=None):
         print(f"Error: datasheet: {error}")
         return 1
     Path(arguments.out).write_text(text)
+    if arguments.markdown:
+        Path(arguments.markdown).write_text(markdown(rows, values))
     return 0
 
 

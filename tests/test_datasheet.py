@@ -65,3 +65,12 @@ def test_unknown_bench_fails(tmp_path):
     limits, values = write(tmp_path, "", LIMITS.replace("top.power_uw", "other.power_uw"))
     with pytest.raises(MeasureError):
         datasheet.table(datasheet.read_rows(limits), {}, "run A")
+
+
+@pytest.mark.parametrize("value, expected", [("49.9", "missed"), ("50", "met"), ("63", "met")])
+def test_markdown_status_at_the_limit(tmp_path, value, expected):
+    limits, values = write(tmp_path, f"gain,tt,{value},dB,schematic\n")
+    text = datasheet.markdown(datasheet.read_rows(limits), datasheet.read_values(values))
+    gain = [line for line in text.splitlines() if line.startswith("| gain ")][0]
+    assert gain.endswith(f"| {expected} |")
+    assert "| power | at most 250 uW |" in text and "not measured" in text
