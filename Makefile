@@ -83,3 +83,5 @@ datasheet: plots
 	python3 -m olats.datasheet --run "$(RUN_NAME)" --markdown build/readme_rows.md \
 	  signoff/olats.limits.toml=$(RUN)/spec/values.csv \
 	  signoff/olats_int1.limits.toml=$(RUN_INT1)/spec/values.csv
+	python3 -m olats.datasheet --run "$(RUN_NAME)" --own --out doc/datasheet_own_rows.rst \
+	  --markdown build/readme_own_rows.md signoff/olats.toml=$(RUN)/spec/values.csv
