@@ -322,7 +322,7 @@ stays as in 5.2. The instance named by the stop is the one that failed
 ngspice's device convergence test of the VBIC model. That test compares the
 linearised and the evaluated value of each of eleven branch currents
 (junction, transfer, internal resistance and parasitic-substrate currents)
-against reltol·|I| + abstol, and a grounded diode leaves abstol alone as the
+against reltol times the magnitude of the current plus abstol, and a grounded diode leaves abstol alone as the
 tolerance. Which current fails was not found, since ngspice does not print
 it.
 
