@@ -322,9 +322,9 @@ stays as in 5.2. The instance named by the stop is the one that failed
 ngspice's device convergence test of the VBIC model. That test compares the
 linearised and the evaluated value of each of eleven branch currents
 (junction, transfer, internal resistance and parasitic-substrate currents)
-against reltol times the magnitude of the current plus abstol, and a grounded diode leaves abstol alone as the
-tolerance. Which current fails was not found, since ngspice does not print
-it.
+against reltol times the magnitude of the current plus abstol, and a
+grounded diode leaves abstol alone as the tolerance. Which current fails was
+not found, since ngspice does not print it.
 
 With the clock gating of section 6 the top deck completes at tt and ff_hot
 and stops at ss_cold at 1.97 us, at xqa, about 12 ns after the first gated
