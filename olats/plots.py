@@ -100,7 +100,7 @@ def plot_noise(records, title, out):
     for corner, record in records.items():
         colour = COLOURS.get(corner, "black")
         left.loglog(record["frequency_hz"], record["opamp_noise_v_rthz"] * 1e9, color=colour, label=corner)
-        spread = np.std(record["readings_c"])
+        spread = np.std(record["readings_c"], ddof=1)
         right.hist(record["readings_c"], bins=16, histtype="step", color=colour,
                    label=f"{corner}, {spread:.3f} °C rms")
     left.set_xlabel("frequency (Hz)")

@@ -41,60 +41,79 @@ datasheet is doc/datasheet.rst.
 
 ## 2. Results
 
-The table below gives each row of the specification with its worst figure
-over the corners that the row names, the source of that figure and the run
-that made it. The first integrator is drawn (layout/olats_int1.py), and
-every bench that instantiates it simulates its extracted netlist
-(capacitance only). The other blocks are schematics with estimated wire
-loads. Runs named `sim` are `signoff sim` of the row's bench at each corner,
-one corner a run, on the sources of this revision unless the row says
-otherwise. An open row is listed in signoff/pending with its reason.
+The first integrator is drawn (layout/olats_int1.py), and every bench that
+instantiates it simulates its extracted netlist (capacitance only). The
+other blocks are schematics with estimated wire loads. The table below gives
+each row of the specification with the figure closest to its limit over the
+corners and mismatch samples that the row names, its source and its status,
+from the clean-clone CI run of revision 493e83e (`.ci/run` with an empty HOME,
+`signoff run` of each configuration). It was made by `make datasheet`
+(olats/datasheet.py) from that run's figures, and the datasheet
+(doc/datasheet.rst) gives the same rows. In that run signoff/olats.toml
+ended in SIGNOFF OPEN (38 of 39 items passed in 2272 s, all three planted
+faults caught) and signoff/olats_int1.toml in SIGNOFF PASS. `signoff`
+labels every row of signoff/olats.toml "on the schematic", because the
+configuration is of kind models; the source column names what each bench
+simulates.
 
-| Row | Limit | Figure | Worst corner | Source and run | Status |
+| Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
-| function_typical (density error) | at most 0.02 | 0.0043 | tt | extracted, sim top | met |
-| function_corners (density error) | at most 0.02 | 0.0091 | ss_cold | extracted, sim top | met |
-| active_power | at most 250 uW | 106.7 uW | tt | extracted, sim top | met |
-| int1_dc_gain | at least 50 dB | 56.0 dB | ff_hot | extracted, sim int1_ac | met |
-| int1_phase_margin_integrate | at least 55 deg | 71.7 deg | ff_hot | extracted, sim int1_ac | met |
-| int1_phase_margin_reset | at least 55 deg | 60.0 deg | ff_hot | extracted, sim int1_ac | met |
-| int1_dc_gain_drawn | at least 50 dB | 56.0 dB | ff_hot | extracted, `signoff run signoff/olats_int1.toml` | met |
-| int2_phase_margin_integrate | at least 55 deg | 86.0 deg | ff_hot | schematic, CI run of the previous revision | met |
-| int2_phase_margin_reset | at least 55 deg | 68.1 deg | ff_hot | schematic, CI run of the previous revision | met |
-| wake_time | at most 5 us | 1.33 us | ss_cold | schematic first integrator, sim wake | met |
-| bias_startup | at most 5 us | 2.26 us | ss_cold | schematic, CI run of the previous revision | met |
-| powerdown_current | at most 1 uA | 0.124 uA | ff_hot | schematic first integrator, sim pd | met |
-| trim_error_two_point | at most 2 C | 1.21 C | ff_hot | extracted, clean-clone CI run, 52 of 60 samples (section 3) | open, 8 samples give no figure |
-| trim_error_one_point (stretch) | at most 3 C | 1.94 C | ss_cold | as above | met at the 52 samples that ran |
-| model_agreement | at most 0.02 | none | | | open, no Python model yet |
-| resolution, resolution_stretch | at most 0.1 C rms, 0.03 C rms | none | | | open, no noise estimate yet |
-| logic_bench, flow_route, flow_slack_slow, flow_slack_fast | as specified | none | | | open, no decimator yet |
+| trim_error_two_point | at most 2 C | 1.206 C | ff_hot sample 14 | model, fed with transistor sweeps (extracted olats_int1) | met |
+| resolution | at most 0.1 C | 0.2047 C | tt | model, estimate from .noise (extracted olats_int1) | open, on signoff/pending |
+| int1_dc_gain | at least 50 dB | 55.98 dB | ff_hot | extracted layout | met |
+| int1_phase_margin_integrate | at least 55 deg | 71.69 deg | ff_hot | extracted layout | met |
+| int1_phase_margin_reset | at least 55 deg | 60.02 deg | ff_hot | extracted layout | met |
+| wake_time | at most 5 us | 1.34 us | ss_cold | extracted olats_int1, other blocks schematic | met |
+| powerdown_current | at most 1 uA | 0.1235 uA | ff_hot | extracted olats_int1, other blocks schematic | met |
+| active_power | at most 250 uW | 106.7 uW | tt | extracted olats_int1, other blocks schematic | met |
+| trim_error_one_point (stretch) | at most 3 C | 4.827 C | ff_hot sample 11 | model, fed with transistor sweeps (extracted olats_int1) | missed |
+| resolution_stretch (stretch) | at most 0.03 C | 0.2047 C | tt | model, estimate from .noise (extracted olats_int1) | missed |
+| function_typical | at most 0.02 | 0.004268 | tt | extracted olats_int1, other blocks schematic | met |
+| function_corners | at most 0.02 | 0.009077 | ss_cold | extracted olats_int1, other blocks schematic | met |
+| model_agreement | at most 0.02 | 0.007812 | ss_cold | extracted olats_int1, other blocks schematic | met |
+| int2_phase_margin_integrate | at least 55 deg | 85.95 deg | ff_hot | schematic | met |
+| int2_phase_margin_reset | at least 55 deg | 68.09 deg | ff_hot | schematic | met |
+| bias_startup | at most 5 us | 2.258 us | ss_cold | schematic | met |
+| logic_bench | at most 0 | 0 | tt | RTL in Icarus | met |
+| flow_route | at most 0 | 0 | tt | routed layout, OpenROAD | met |
+| flow_slack_slow | at least 0 ns | 0.2891 ns | tt | routed layout, OpenROAD | met |
+| flow_slack_fast | at least 0 ns | 0.1222 ns | tt | routed layout, OpenROAD | met |
+| int1_dc_gain_drawn | at least 50 dB | 55.98 dB | ff_hot | extracted layout | met |
 
-The density error is the 128-cycle bitstream density against the charge
-balance μ_ref = C_DELTA·ΔVBE/(C_V·VBE + C_DELTA·ΔVBE), computed from the
-capacitor values of the simulated netlist and the VBE and ΔVBE that nodes A
-and B show in the same run. With the extracted first integrator the
-capacitor values include the coupling from each emitter node to the switched
-bottom plates (OLATS design notes, section 8.7). Bench top (extracted first
-integrator, sim top) gives these figures at each corner:
+The resolution row is open and stands in signoff/pending. Bench noise
+estimates 0.205 C rms at tt, because the first integrator samples the flicker
+noise of its opamp onto the sampling and CMFB capacitors every cycle and has
+no offset cancellation. Six recorded attempts with wider input pairs reached
+0.086 C but moved the two-point trim error at ff_hot above 2 C, so the
+present opamp was kept (OLATS design notes, sections 10.4 and 10.5). The
+stretch row of the one-point trim is missed at sample 11 of each corner
+(3.25, 3.42 and 4.83 C), and the resolution's stretch row is missed with
+the binding one.
 
-| Corner | Density | μ_ref | Density error | VBE | ΔVBE | Power | Wake, clock running | Repeats | CPU time |
+Bench top runs the model's block runs, then olats_mod for wake and 128
+counted cycles, then the model from the transistors' state before the count
+with the VBE and ΔVBE of the same run. The density error is the 128-cycle
+density against the charge balance μ_ref = C_DELTA·ΔVBE/(C_V·VBE +
+C_DELTA·ΔVBE) from the capacitors of the simulated netlist, which include
+the coupling of the extracted first integrator (OLATS design notes, section
+8.7). The table below gives its figures in the same run.
+
+| Corner | Density | μ_ref | Density error | Model density | Model difference | Equal bits | Power | Repeats | CPU time |
 |---|---|---|---|---|---|---|---|---|---|
-| tt, 1.2 V, 27 C | 0.3594 | 0.3551 | 0.0043 | 0.701 V | 55.1 mV | 106.7 uW | 0.96 us | 0 | 900 s |
-| ss_cold, 1.08 V, -40 C | 0.2656 | 0.2747 | 0.0091 | 0.782 V | 42.3 mV | 66.2 uW | 0.96 us | 1 | 1397 s |
-| ff_hot, 1.32 V, 85 C | 0.4297 | 0.4251 | 0.0046 | 0.629 V | 66.4 mV | 167.4 uW | 0.96 us | 0 | 869 s |
+| tt, 1.2 V, 27 C | 0.3594 | 0.3551 | 0.0043 | 0.3594 | 0 | 64 | 106.7 uW | 0 | 1001 s |
+| ss_cold, 1.08 V, -40 C | 0.2656 | 0.2747 | 0.0091 | 0.2734 | 0.0078 | 17 | 66.2 uW | 1 | 1425 s |
+| ff_hot, 1.32 V, 85 C | 0.4297 | 0.4251 | 0.0046 | 0.4297 | 0 | 60 | 167.4 uW | 0 | 954 s |
 
-The CPU time is that of the bench's ngspice runs (figure cpu_s), with four
-to six other simulations on the machine. At ss_cold the first run stopped at
-55.7 us with 'timestep too small' at the npn13G2 of node A, and the bench
-repeated it with reltol 8e-5 (OLATS design notes, section 5.9). That corner
-therefore took 1397 s, over the 15 minute aim for one corner, and the other
-two took about 15 minutes on the loaded machine.
+The CPU time is that of every ngspice run of the bench (figure cpu_s),
+including 112 to 118 s for the model's block runs. At ss_cold the first
+transient stopped with 'timestep too small' at an npn13G2 and was repeated
+with reltol 8e-5 (OLATS design notes, section 5.9), so that corner took
+over the 15 minute aim. Bench noise took 120 to 124 s of CPU a corner, bench
+trim 88 to 186 s a sample, the flow 112 s and the logic bench a few seconds.
 
-In power-down every clock state draws the same 0.124 uA at ff_hot (bench pd:
-clk stopped low, stopped high and running). Bench wake settles in 1.15 us at
-tt, 1.33 us at ss_cold and 1.07 us at ff_hot. These two benches ran with the
-schematic first integrator, before the layout was merged.
+The decimator passes its nine cocotb cases in Icarus, and the stock flow
+routes it with no violation and with 0.289 ns and 0.122 ns of hold slack at
+the slow and fast corners (OLATS decimator description, section 5).
 
 `make crossings` ran every block's shortest bench at the six crossed
 corners of the specification's ranges and the top bench at ff and at ss,
@@ -107,35 +126,36 @@ both cases are rows (powerdown_current_ss_high_supply and
 wake_time_ss_high_supply, OLATS design notes, section 6.5).
 
 The drawn first integrator measures 184 by 324 um (59,388 um²) and passes
-DRC and LVS (`signoff run signoff/olats_int1.toml`, SIGNOFF PASS, with the
-planted cross-wired input pair caught by LVS). Its picture is
-doc/olats_int1_layout.png.
+DRC and LVS, with the planted cross-wired input pair caught by LVS. Its
+picture is doc/olats_int1_layout.png.
 
 The project's own rows guard the fixes of the design review (OLATS design
-review, sections 1 to 4). The table below gives their worst figures.
+review, sections 1 to 4), the crossed corners and the front end's share of
+the noise. The table below gives them from the same run.
 
-| Row | Limit | Figure | Worst corner | Source and run |
-|---|---|---|---|---|
-| summing_node_int1 (lowest summing-node voltage) | at least -50 mV | -28.8 mV | ss_cold | extracted, sim top |
-| summing_node_int2 | at least -50 mV | -16.9 mV | ff_hot | extracted, sim top |
-| reset_shift_int1 (reset level below vdd, over vdd) | at least 0.06 | 0.180 | tt | extracted, sim top |
-| reset_shift_int2 | at least 0.06 | 0.178 | ff_hot | extracted, sim top |
-| wake_running (release to the last unsettled phase end) | at most 5 us | 0.96 us | every corner | extracted, sim top |
-| wake_clock_states (clk stopped low against high) | at most 0.2 mV | 0.7 nV | tt | schematic, sim wake |
-| wake_phases_held (p1 raised with clk stopped) | 0 | 0 | every corner | schematic, sim wake |
-| comparator_decision (1 mV, real level shifters) | at most 3 ns | 1.94 ns | ss_cold | schematic, CI run of the previous revision |
-| comparator_sign (wrong decisions) | 0 | 0 | every corner | schematic, CI run of the previous revision |
-| frontend_settling (node error at phase end) | at most 20 uV | 6.1 uV | ss_cold | schematic, CI run of the previous revision |
-| control_hold, control_hold_max (t_hold) | 3 to 8 ns | 3.79 to 7.29 ns | ff_hot, ss_cold | schematic, sim ctrl |
-| control_gap, control_gap_max | 3 to 8 ns | 3.48 to 7.32 ns | ff_hot, ss_cold | schematic, sim ctrl |
-| control_decode | at most 15 ns | 2.74 ns | ss_cold | schematic, CI run of the previous revision |
-| control_decode_table (errors) | 0 | 0 | every corner | schematic, sim ctrl |
-| frontend_phase_glitch | 0 ns | 0 ns | every corner | schematic, sim ctrl |
-
-'signoff sim' labels a row on a bench with the extracted first integrator
-"met on the schematic", because signoff/olats.toml is of kind models. The
-run folder's netlist (cells.spice) holds the extracted olats_int1, and the
-run's footer no longer names olats_int1 among the schematics.
+| Row | Limit | Worst figure | Where | Source | Status |
+|---|---|---|---|---|---|
+| summing_node_int1 | at least -50 mV | -28.82 mV | ss_cold | extracted olats_int1, other blocks schematic | met |
+| summing_node_int2 | at least -50 mV | -16.86 mV | ff_hot | extracted olats_int1, other blocks schematic | met |
+| comparator_decision | at most 3 ns | 1.937 ns | ss_cold | schematic | met |
+| comparator_sign | at most 0 | 0 | tt | schematic | met |
+| control_hold | at least 3 ns | 3.789 ns | ff_hot | schematic | met |
+| control_hold_max | at most 8 ns | 7.293 ns | ss_cold | schematic | met |
+| control_gap | at least 3 ns | 3.482 ns | ff_hot | schematic | met |
+| control_gap_max | at most 8 ns | 7.317 ns | ss_cold | schematic | met |
+| control_decode | at most 15 ns | 2.744 ns | ss_cold | schematic | met |
+| control_decode_table | at most 0 | 0 | tt | schematic | met |
+| frontend_phase_glitch | at most 0 ns | 0 ns | tt | schematic | met |
+| frontend_settling | at most 20 uV | 6.119 uV | ss_cold | schematic | met |
+| reset_shift_int1 | at least 0.06 | 0.1797 | tt | extracted olats_int1, other blocks schematic | met |
+| reset_shift_int2 | at least 0.06 | 0.1778 | ff_hot | extracted olats_int1, other blocks schematic | met |
+| wake_running | at most 5 us | 0.9588 us | ss_cold | extracted olats_int1, other blocks schematic | met |
+| wake_clock_states | at most 0.2 mV | 1.188e-06 mV | tt | extracted olats_int1, other blocks schematic | met |
+| wake_phases_held | at most 0 | 0 | tt | extracted olats_int1, other blocks schematic | met |
+| flow_electrical | at most 0 | 0 | tt | routed layout, OpenROAD | met |
+| powerdown_current_ss_high_supply | at most 1 uA | 0.000493 uA | ss_cold vdd=1.32 vddd=1.32 | extracted olats_int1, other blocks schematic | met |
+| wake_time_ss_high_supply | at most 5 us | 0.975 us | ss_cold vdd=1.32 vddd=1.32 | extracted olats_int1, other blocks schematic | met |
+| frontend_noise | at most 300 uV | 156.8 uV | ff_hot | model, estimate from .noise (extracted olats_int1) | met |
 
 ## 3. Trim
 
@@ -146,24 +166,23 @@ of a tester, with the typical gain G = 844.80 C (olats/typical.py, made by
 `make typical-gain` from bench trim at tt without mismatch).
 
 Bench trim finds μ(T) of one mismatch sample from a front-end temperature
-sweep and from olats_int1 runs at -40, 27 and 85 C (OLATS design notes,
-section 7). In the clean-clone run of .ci/run (extracted first integrator,
-four wake cycles, 20 samples a corner) it gave the figures below.
+sweep and from olats_int1 runs at -40, 27 and 85 C, and takes the density
+from the model's charge balance (OLATS design notes, section 7). In the
+clean-clone CI run of revision 493e83e (extracted first integrator, 20
+samples a corner) every sample gave its figures, as given below.
 
-| Corner | Samples with a figure | Two-point error | One-point error |
-|---|---|---|---|
-| tt | 17 of 20 | 0.25 C | 1.56 C |
-| ss_cold | 16 of 20 | 0.15 C | 1.94 C |
-| ff_hot | 16 of 20 | 1.21 C | 1.84 C |
+| Corner | Samples with a figure | Two-point error | One-point error | Samples repeated at a stall |
+|---|---|---|---|---|
+| tt | 20 of 20 | 0.25 C (sample 13) | 3.25 C (sample 11) | 3 |
+| ss_cold | 20 of 20 | 0.16 C (sample 17) | 3.42 C (sample 11) | 5 |
+| ff_hot | 20 of 20 | 1.21 C (sample 14) | 4.83 C (sample 11) | 0 |
 
-Samples 3, 11 and 17 at every corner, and ff_hot sample 16, integrate a
-decision-0 charge more than 10 % off its ideal in a counted cycle, and the
-bench's charge check stops them. That check takes a charge more than 10 %
-off its ideal as a broken run, which the offsets of these samples exceed.
-With a 50 % bound, ff_hot sample 3 gave 0.35 C, but that change has not been
-run over every sample. ss_cold sample 18 stalled at a diode with every
-tolerance. Row trim_error_two_point therefore stays open (design notes,
-section 7.4.7). A run took 84 to 143 s of CPU, over the 90 s aim.
+doc/trim_error.png shows the density and the two-point error of every
+sample. The bench's charge check now stops a run only at a charge 50 % off
+its ideal, a factor of 2 or a swapped sign, and a run that stalls at a diode
+with every other tolerance is repeated once more with reltol 5e-5 (OLATS
+design notes, section 7.4.8). A sample took 88 to 186 s of CPU, over the
+90 s aim.
 
 ## 4. Use
 
