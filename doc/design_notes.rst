@@ -1612,11 +1612,17 @@ olats_int1 (`signoff sim signoff/olats.toml noise --corner tt` and
      - 52.6 deg
 
 Larger loads (attempt 2) lower the mirror pole at d1 and cost the reset
-phase margin. A wider pair at 1 um costs less margin, and its higher gm
+phase margin. In attempt 5 the first drawing used 32 um fingers, which broke
+the latch-up distance to the row's n-taps (LU.a), so each device was drawn
+as four 16 um fingers in the order ABBAABBA, after which DRC and LVS passed
+(`signoff run signoff/olats_int1.toml --only drc,lvs,pex`). With that block
+the operating point of bench wake at ss_cold failed with 'timestep too
+small' at a grounded npn13G2 and converged with itl1 2000, the change that
+section 6.5 later took for the crossed corner. A wider pair at 1 um costs less margin, and its higher gm
 divides the loads' noise too. Attempt 5 met the row at every corner (0.086,
 0.078 and 0.089 C at tt, ss_cold and ff_hot), its block passed DRC and LVS,
-and bench top met every row at the three corners (density error 0.0043,
-0.0013 and 0.0032). Bench trim at ff_hot then missed the two-point row. The
+and bench top, before it ran the model, met every row that it printed at
+the three corners (density error 0.0043, 0.0013 and 0.0032). Bench trim at ff_hot then missed the two-point row. The
 table below gives the two-point error of the first five samples (`signoff
 sim signoff/olats.toml trim --corner ff_hot`).
 

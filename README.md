@@ -111,9 +111,10 @@ with reltol 8e-5 (OLATS design notes, section 5.9), so that corner took
 over the 15 minute aim. Bench noise took 120 to 124 s of CPU a corner, bench
 trim 88 to 186 s a sample, the flow 112 s and the logic bench a few seconds.
 
-The decimator passes its nine cocotb cases in Icarus, and the stock flow
-routes it with no violation and with 0.289 ns and 0.122 ns of hold slack at
-the slow and fast corners (OLATS decimator description, section 5).
+In the same run the decimator passed its nine cocotb cases in Icarus (RTL),
+and the stock flow routed it with no violation and with 0.289 ns and
+0.122 ns of hold slack at the slow and fast corners (routed layout, OLATS
+decimator description, section 5).
 
 `make crossings` ran every block's shortest bench at the six crossed
 corners of the specification's ranges and the top bench at ff and at ss,
@@ -125,8 +126,9 @@ integrator. Both converge with twice the operating-point iterations, and
 both cases are rows (powerdown_current_ss_high_supply and
 wake_time_ss_high_supply, OLATS design notes, section 6.5).
 
-The drawn first integrator measures 184 by 324 um (59,388 um²) and passes
-DRC and LVS, with the planted cross-wired input pair caught by LVS. Its
+The drawn first integrator measures 184 by 324 um (59,388 um², the area
+figure of `signoff run signoff/olats_int1.toml` in the same run) and passed
+DRC and LVS there, with the planted cross-wired input pair caught by LVS. Its
 picture is doc/olats_int1_layout.png.
 
 The project's own rows guard the fixes of the design review (OLATS design
