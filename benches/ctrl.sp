@@ -41,7 +41,7 @@ RD    d_s    d 500
 * The loads stand for the switch gates and wiring of the whole macro.
 
 XCTRL vddd 0 clk pd_n d p1 p1_n p2 p2_n r1_n r2_n s1d s1v g1d g1v dq dq_n strobe
-+     ua1_n ua7_n ga ub1_n ub7_n gb bs olats_ctrl
++     ua1_n ua7_n ga ub1_n ub7_n gb bs c1 c1_n olats_ctrl
 
 CP1   p1     0 100f
 CP2   p2     0 100f
@@ -53,6 +53,8 @@ CS1D  s1d    0 20f
 CS1V  s1v    0 20f
 CG1D  g1d    0 20f
 CG1V  g1v    0 20f
+CC1   c1     0 20f
+CC1N  c1_n   0 20f
 CDQ   dq     0 10f
 CDQN  dq_n   0 10f
 CSTB  strobe 0 10f

@@ -37,6 +37,8 @@ VP2   p2   0 {cfg*vdd}
 VP2N  p2_n 0 {(1-cfg)*vdd}
 VR1N  r1_n 0 {cfg*vdd}
 VS1V  s1v  0 {cfg*vdd}
+VC1   c1   0 {cfg*vdd}
+VC1N  c1_n 0 {(1-cfg)*vdd}
 VG1V  g1v  0 {(1-cfg)*vdd}
 
 * ----------------------------------------------------------------------------
@@ -50,7 +52,7 @@ VS1D  s1d  0 0
 VG1D  g1d  0 {vdd}
 
 XINT1 vdd  0 a b y1p y1n amp y1n vbp p1 p1_n p2 p2_n r1_n s1d s1v g1d g1v
-+     olats_int1
++     c1 c1_n olats_int1
 VX    amp  y1p dc 0 ac {acv}
 IX    0    y1p dc 0 ac {aci}
 

@@ -31,6 +31,8 @@ VP2N  p2_n 0 {(1-cfg)*vdd}
 VR1N  r1_n 0 {cfg*vdd}
 VR2N  r2_n 0 {(1-cfg)*vdd}
 VS1V  s1v  0 {cfg*vdd}
+VC1   c1   0 {cfg*vdd}
+VC1N  c1_n 0 {(1-cfg)*vdd}
 VG1V  g1v  0 {(1-cfg)*vdd}
 VS1D  s1d  0 0
 VG1D  g1d  0 {vdd}
@@ -44,7 +46,7 @@ VDQN  dq_n 0 0
 VA    a    0 0.7
 VB    b    0 0.7
 XINT1 vdd  0 a b y1p y1n amp1 y1n vbp p1 p1_n p2 p2_n r1_n s1d s1v g1d g1v
-+     olats_int1
++     c1 c1_n olats_int1
 VX1   amp1 y1p dc 0 ac 1
 
 XINT2 vdd  0 y1p y1n y2p y2n amp2 y2n vbp p1 p1_n p2 p2_n r2_n dq dq_n

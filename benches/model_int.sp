@@ -36,11 +36,12 @@ RD    d_src   d 200
 
 xbias vdd 0 pd_n ibp vbp olats_bias
 xfe   vdd 0 pd_n vbp a b ua1_n ua7_n ga ub1_n ub7_n gb olats_fe
-xint1 vdd 0 a b y1p y1n y1p y1n vbp p1 p1_n p2 p2_n r1_n s1d s1v g1d g1v olats_int1
+xint1 vdd 0 a b y1p y1n y1p y1n vbp p1 p1_n p2 p2_n r1_n s1d s1v g1d g1v c1 c1_n
++     olats_int1
 xint2 vdd 0 y1p y1n y2p y2n y2p y2n vbp p1 p1_n p2 p2_n r2_n dq dq_n olats_int2
 xcmp  vdd 0 y2p y2n strobe p1 p1_n p2 p2_n dc dc_n olats_cmp
 xctrl vddd 0 clk pd_n d p1 p1_n p2 p2_n r1_n r2_n s1d s1v g1d g1v dq dq_n strobe
-+     ua1_n ua7_n ga ub1_n ub7_n gb bs olats_ctrl
++     ua1_n ua7_n ga ub1_n ub7_n gb bs c1 c1_n olats_ctrl
 
 * loads of the comparator and the bitstream, one standard-cell input each
 cdc    dc     0 2f
@@ -65,6 +66,8 @@ xwr1n  r1_n   0 cparasitic c=3f
 xwr2n  r2_n   0 cparasitic c=3f
 xws1d  s1d    0 cparasitic c=3f
 xws1v  s1v    0 cparasitic c=3f
+xwc1   c1     0 cparasitic c=3f
+xwc1n  c1_n   0 cparasitic c=3f
 xwg1d  g1d    0 cparasitic c=3f
 xwg1v  g1v    0 cparasitic c=3f
 xwdq   dq     0 cparasitic c=3f

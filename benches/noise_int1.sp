@@ -36,6 +36,8 @@ VP2N  p2_n 0 {(1-cfg)*vdd}
 VR1N  r1_n 0 {cfg*vdd}
 VS1V  s1v  0 {cfg*sel*vdd}
 VS1D  s1d  0 {cfg*(1-sel)*vdd}
+VC1   c1   0 {cfg*vdd}
+VC1N  c1_n 0 {(1-cfg)*vdd}
 VG1V  g1v  0 {(1-cfg*sel)*vdd}
 VG1D  g1d  0 {(1-cfg*(1-sel))*vdd}
 
@@ -48,7 +50,7 @@ VG1D  g1d  0 {(1-cfg*(1-sel))*vdd}
 VA    a    0 dc 0.7 ac 1
 VB    b    0 0.7
 XINT1 vdd  0 a b y1p y1n y1p y1n vbp p1 p1_n p2 p2_n r1_n s1d s1v g1d g1v
-+     olats_int1
++     c1 c1_n olats_int1
 
 * ----------------------------------------------------------------------------
 * Next stage

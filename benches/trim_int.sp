@@ -39,9 +39,10 @@ RD    d_src   d 200
 
 xbias vdd 0 pd_n ibp vbp olats_bias
 xfe   vdd 0 pd_n vbp a b ua1_n ua7_n ga ub1_n ub7_n gb olats_fe
-xint1 vdd 0 a b y1p y1n y1p y1n vbp p1 p1_n p2 p2_n r1_n s1d s1v g1d g1v olats_int1
+xint1 vdd 0 a b y1p y1n y1p y1n vbp p1 p1_n p2 p2_n r1_n s1d s1v g1d g1v c1 c1_n
++     olats_int1
 xctrl vddd 0 clk pd_n d p1 p1_n p2 p2_n r1_n r2_n s1d s1v g1d g1v dq dq_n strobe
-+     ua1_n ua7_n ga ub1_n ub7_n gb bs olats_ctrl
++     ua1_n ua7_n ga ub1_n ub7_n gb bs c1 c1_n olats_ctrl
 
 * next stage and the loads of the control outputs that it drove
 xcs2p  y1p    0 cap_cmim w=11.5u l=11.5u
@@ -68,6 +69,8 @@ xwr1n  r1_n   0 cparasitic c=3f
 xwr2n  r2_n   0 cparasitic c=3f
 xws1d  s1d    0 cparasitic c=3f
 xws1v  s1v    0 cparasitic c=3f
+xwc1   c1     0 cparasitic c=3f
+xwc1n  c1_n   0 cparasitic c=3f
 xwg1d  g1d    0 cparasitic c=3f
 xwg1v  g1v    0 cparasitic c=3f
 xwdq   dq     0 cparasitic c=3f

@@ -10,7 +10,7 @@
 * register is held at dq = 0.
 
 .subckt olats_ctrl vddd vss clk pd_n d p1 p1_n p2 p2_n r1_n r2_n s1d s1v g1d
-+ g1v dq dq_n strobe ua1_n ua7_n ga ub1_n ub7_n gb bs
++ g1v dq dq_n strobe ua1_n ua7_n ga ub1_n ub7_n gb bs c1 c1_n
 
 * ----------------------------------------------------------------------------
 * Clock enable
@@ -91,13 +91,37 @@ XREG   dq     dq_n   p1     d      pd_n   vddd vss sg13g2_dfrbp_1
 XBS    bs     dq_n   vddd vss sg13g2_inv_1
 
 * ----------------------------------------------------------------------------
+* Compensation window
+* ----------------------------------------------------------------------------
+* The timing capacitor charges through the resistor while phase 1 is high
+* and is emptied by the NMOS while it is low, so every phase 1 starts the
+* delay from ground. A mid-supply crossing of a capacitor that only the
+* resistor discharges comes about 180 ns into phase 1 at this clock, before
+* the front end has settled. cw rises at the crossing and falls when a rises,
+* at the end of phase 2, and stays high through the gap between the phases.
+
+XCR    p1     ct     vss rppd w=0.5u l=440u    $ about 230 kohm with the capacitor below, c1 about 240 ns into phase 1
+XCC    ct     vss    cap_cmim w=32u l=32u      $ 1.5 pF, large beside the inverter input so the cell adds little
+XCD    ct     p1_n   vss    vss sg13_lv_nmos w=1u l=0.13u  $ empties the capacitor within a few ns of the end of phase 1
+XCT    ct_n   ct     vddd vss sg13g2_inv_1
+XCW    cw     ct_n   a      vddd vss sg13g2_nand2_1
+
+* c1 lies inside the wider window of cw and its delayed copy, so every plate
+* and far-node switch breaks before its complement makes at both edges
+XCY    cwd    cw     vddd vss sg13g2_dlygate4sd3_1
+XC1    c1     cw     cwd    vddd vss sg13g2_and2_2
+XC1N   c1_n   cw     cwd    vddd vss sg13g2_nor2_2
+
+* ----------------------------------------------------------------------------
 * First-integrator selects
 * ----------------------------------------------------------------------------
+* Each plate's ground switch is the complement of its summing-node switch over
+* the wide window, and the plate that is not selected stays grounded.
 
-XS1D   s1d    p2     dq_n   vddd vss sg13g2_and2_2
-XS1V   s1v    p2     dq     vddd vss sg13g2_and2_2
-XG1D   g1d    p1     s1v    vddd vss sg13g2_or2_2
-XG1V   g1v    p1     s1d    vddd vss sg13g2_or2_2
+XS1D   s1d    c1     dq_n   vddd vss sg13g2_and2_2
+XS1V   s1v    c1     dq     vddd vss sg13g2_and2_2
+XG1D   g1d    c1_n   dq     vddd vss sg13g2_or2_2
+XG1V   g1v    c1_n   dq_n   vddd vss sg13g2_or2_2
 
 * ----------------------------------------------------------------------------
 * Front-end decode
@@ -155,5 +179,11 @@ XW33   g1     vss cparasitic c=1.5f
 XW34   f0     vss cparasitic c=1.5f
 XW35   f1     vss cparasitic c=1.5f
 XW36   bph    vss cparasitic c=2.5f
+XW39   ct     vss cparasitic c=2f
+XW40   ct_n   vss cparasitic c=1.5f
+XW41   cw     vss cparasitic c=2.5f
+XW42   cwd    vss cparasitic c=2f
+XW43   c1     vss cparasitic c=4f
+XW44   c1_n   vss cparasitic c=4f
 
 .ends olats_ctrl

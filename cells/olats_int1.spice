@@ -8,17 +8,18 @@
 .include olats_lsh.spice
 
 .subckt olats_int1 vdd vss a b y1p y1n o1p o1n vbp p1 p1_n p2 p2_n r1_n
-+ s1d s1v g1d g1v
++ s1d s1v g1d g1v c1 c1_n
 
 * ----------------------------------------------------------------------------
 * Opamp halves and level shifter
 * ----------------------------------------------------------------------------
 * The opamp outputs o1p and o1n are ports of their own, joined to y1p and y1n
-* one level up, so that a bench can open the loop there.
+* one level up, so that a bench can open the loop there. The CMFB far nodes
+* follow the compensation window c1, like the sampling plates.
 
 XOP    vdd vss sump hold o1p vbp tailp d1p xop zcp olats_ota_core
 XON    vdd vss sumn hold o1n vbp tailn d1n xon zcn olats_ota_core
-XLS    vdd vss sump sumn y1p y1n p1 p1_n p2 p2_n r1_n hold
+XLS    vdd vss sump sumn y1p y1n p1 p1_n p2 p2_n r1_n hold c1 c1_n
 +      tp bp dp fp ep tn bn dn fn en hm olats_lsh_core
 +      lsw=32.6u bgw=32.6u rsw=4u cmw=8.1u rfw=6.25u
 
@@ -45,6 +46,12 @@ XCDB4  b    bdb  cap_cmim w=6.3u l=6.3u
 XCDB5  b    bdb  cap_cmim w=6.3u l=6.3u
 XCDB6  b    bdb  cap_cmim w=6.3u l=6.3u
 XCDB7  b    bdb  cap_cmim w=6.3u l=6.3u
+
+* Offset compensation. The selected plate leaves ground late in reset, once
+* the emitters have stepped, and meets the summing node at the opamp's own
+* offset and slow noise. It stays there to the end of the integrate phase, so
+* it delivers C (V2 - V1) less the change of the summing node, and the offset
+* cancels. olats_ctrl makes the selects break before make around c1.
 
 * bottom plates to ground
 XGVA   bva  g1v  vss  vss sg13_lv_nmos w=0.5u  l=0.13u

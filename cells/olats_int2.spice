@@ -14,12 +14,13 @@
 * ----------------------------------------------------------------------------
 * Larger CMFB capacitors and a small reference, because the input charge
 * C_S2 (V_R1 - y1) already pushes the output common mode down every cycle.
+* The CMFB far nodes follow the integrate phase, so this stage samples plainly.
 * The opamp outputs o2p and o2n are ports of their own, joined to y2p and y2n
 * one level up, so that a bench can open the loop there.
 
 XOP    vdd vss sump hold o2p vbp olats_ota
 XON    vdd vss sumn hold o2n vbp olats_ota
-XLS    vdd vss sump sumn y2p y2n p2 p2_n p1 p1_n r2_n hold olats_lsh
+XLS    vdd vss sump sumn y2p y2n p2 p2_n p1 p1_n r2_n hold p1 p1_n olats_lsh
 +      lsw=32.6u bgw=32.6u rsw=4u cmw=10.3u rfw=3.4u
 
 * ----------------------------------------------------------------------------

@@ -3,14 +3,15 @@
 * ----------------------------------------------------------------------------
 * olats_lsh_core holds the devices, with its inner nets as ports, so that the
 * drawn first integrator can use it bare. olats_lsh adds the estimated wire
-* loads, 1 fF plus 0.5 fF per device terminal on the net. Capacitor sides are parameters, since the two integrators use different
-* values (defaults are the first integrator's):
+* loads, 1 fF plus 0.5 fF per device terminal on the net. Capacitor sides are
+* parameters, since the two integrators use different values (defaults are
+* the first integrator's):
 *   lsw  C_LS                 bgw  C_LS bottom-plate load
 *   rsw  reset shift          cmw  CMFB, each of two per side
 *   rfw  CMFB reference
 
 .subckt olats_lsh_core vdd vss xp xn yp yn rst rst_n itg itg_n win_n hold
-+ tp bp dp fp ep tn bn dn fn en hm
++ fj fj_n tp bp dp fp ep tn bn dn fn en hm
 + lsw=32.6u bgw=32.6u rsw=4u cmw=8.1u rfw=6.25u
 
 * ----------------------------------------------------------------------------
@@ -59,18 +60,22 @@ XMDGN  dn   itg   vss  vss sg13_lv_nmos w=0.15u l=0.5u
 * ----------------------------------------------------------------------------
 * Common-mode feedback, P side
 * ----------------------------------------------------------------------------
-* Equal capacitors from both outputs are grounded outside the integrate phase
-* and so sample the reset level. On the summing node they cancel for the
-* differential signal and pull the output common mode toward the reset level.
-* The reference capacitor, whose driver rises in the integrate phase, moves
-* that target down to mid-supply. Its driver falls only in reset, after the
-* far node has been grounded, and a weak pull-down keeps that edge slow.
+* Equal capacitors from both outputs sample the reset level. On the summing
+* node they cancel for the differential signal and pull the output common
+* mode toward the reset level. The reference capacitor, whose driver rises in
+* the integrate phase, moves that target down to mid-supply. Its driver falls
+* only in reset, with the far node grounded, and a weak pull-down keeps that
+* edge slow.
+*
+* The far node has controls of its own (fj, fj_n), because the first
+* integrator joins it to the summing node late in reset, while the precharge
+* and the reference pull-up must still follow the integrate phase.
 
 XCCPP  yp   fp    cap_cmim w=cmw l=cmw
 XCCNP  yn   fp    cap_cmim w=cmw l=cmw
 XCRFP  fp   ep    cap_cmim w=rfw l=rfw
-XMFGP  fp   itg_n vss  vss sg13_lv_nmos w=0.5u  l=0.13u
-XMFXP  fp   itg   xp   vss sg13_lv_nmos w=0.15u l=0.13u
+XMFGP  fp   fj_n  vss  vss sg13_lv_nmos w=0.5u  l=0.13u
+XMFXP  fp   fj    xp   vss sg13_lv_nmos w=0.15u l=0.13u
 XMEVP  ep   itg_n vdd  vdd sg13_lv_pmos w=0.3u  l=0.13u
 XMEGP  ep   rst   vss  vss sg13_lv_nmos w=0.15u l=1u
 
@@ -81,8 +86,8 @@ XMEGP  ep   rst   vss  vss sg13_lv_nmos w=0.15u l=1u
 XCCNN  yn   fn    cap_cmim w=cmw l=cmw
 XCCPN  yp   fn    cap_cmim w=cmw l=cmw
 XCRFN  fn   en    cap_cmim w=rfw l=rfw
-XMFGN  fn   itg_n vss  vss sg13_lv_nmos w=0.5u  l=0.13u
-XMFXN  fn   itg   xn   vss sg13_lv_nmos w=0.15u l=0.13u
+XMFGN  fn   fj_n  vss  vss sg13_lv_nmos w=0.5u  l=0.13u
+XMFXN  fn   fj    xn   vss sg13_lv_nmos w=0.15u l=0.13u
 XMEVN  en   itg_n vdd  vdd sg13_lv_pmos w=0.3u  l=0.13u
 XMEGN  en   rst   vss  vss sg13_lv_nmos w=0.15u l=1u
 
@@ -103,10 +108,10 @@ XMHG2  hold rst   vss  vss sg13_lv_nmos w=2u    l=0.13u
 * Level shifter with wire loads
 * ----------------------------------------------------------------------------
 
-.subckt olats_lsh vdd vss xp xn yp yn rst rst_n itg itg_n win_n hold
+.subckt olats_lsh vdd vss xp xn yp yn rst rst_n itg itg_n win_n hold fj fj_n
 + lsw=32.6u bgw=32.6u rsw=4u cmw=8.1u rfw=6.25u
 
-XCORE  vdd  vss xp xn yp yn rst rst_n itg itg_n win_n hold
+XCORE  vdd  vss xp xn yp yn rst rst_n itg itg_n win_n hold fj fj_n
 +      tp bp dp fp ep tn bn dn fn en hm olats_lsh_core
 +      lsw={lsw} bgw={bgw} rsw={rsw} cmw={cmw} rfw={rfw}
 

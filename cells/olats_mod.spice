@@ -16,13 +16,14 @@ xbias vdd vss pd_n ibp vbp olats_bias
 xfe   vdd vss pd_n vbp a b ua1_n ua7_n ga ub1_n ub7_n gb olats_fe
 
 * integrators
-xint1 vdd vss a b y1p y1n y1p y1n vbp p1 p1_n p2 p2_n r1_n s1d s1v g1d g1v olats_int1
+xint1 vdd vss a b y1p y1n y1p y1n vbp p1 p1_n p2 p2_n r1_n s1d s1v g1d g1v c1 c1_n
++     olats_int1
 xint2 vdd vss y1p y1n y2p y2n y2p y2n vbp p1 p1_n p2 p2_n r2_n dq dq_n olats_int2
 
 * comparator and control
 xcmp  vdd vss y2p y2n strobe p1 p1_n p2 p2_n d d_n olats_cmp
 xctrl vddd vss clk pd_n d p1 p1_n p2 p2_n r1_n r2_n s1d s1v g1d g1v dq dq_n strobe
-+     ua1_n ua7_n ga ub1_n ub7_n gb bs olats_ctrl
++     ua1_n ua7_n ga ub1_n ub7_n gb bs c1 c1_n olats_ctrl
 
 * wire load between blocks, about 20 um of metal a net
 xwa    a     vss cparasitic c=4f
@@ -45,6 +46,8 @@ xws1d  s1d   vss cparasitic c=3f
 xws1v  s1v   vss cparasitic c=3f
 xwg1d  g1d   vss cparasitic c=3f
 xwg1v  g1v   vss cparasitic c=3f
+xwc1   c1    vss cparasitic c=3f
+xwc1n  c1_n  vss cparasitic c=3f
 xwdq   dq    vss cparasitic c=3f
 xwdqn  dq_n  vss cparasitic c=3f
 xwstb  strobe vss cparasitic c=3f

@@ -286,11 +286,11 @@ switches = [
     (0.5, 0.13, "bdb", "g1d", "vss"),    (0.15, 0.13, "bdb", "s1d", "sump"),
     (0.15, 0.13, "cip", "p2", "sump"),   (0.15, 0.13, "cin", "p2", "sumn"),
     (2.0, 0.13, "bp", "p1_n", "vss"),    (0.15, 0.13, "bp", "p1", "sump"),
-    (0.5, 0.13, "fp", "p2_n", "vss"),    (0.15, 0.13, "fp", "p2", "sump"),
+    (0.5, 0.13, "fp", "c1_n", "vss"),    (0.15, 0.13, "fp", "c1", "sump"),
     (0.15, 0.5, "dp", "p2", "vss"),      (0.15, 1.0, "ep", "p1", "vss"),
     (2.0, 0.13, "hold", "r1_n", "vss"),  (2.0, 0.13, "hold", "p1", "vss"),
     (0.15, 1.0, "en", "p1", "vss"),      (0.15, 0.5, "dn", "p2", "vss"),
-    (0.15, 0.13, "fn", "p2", "sumn"),    (0.5, 0.13, "fn", "p2_n", "vss"),
+    (0.15, 0.13, "fn", "c1", "sumn"),    (0.5, 0.13, "fn", "c1_n", "vss"),
     (0.15, 0.13, "bn", "p1", "sumn"),    (2.0, 0.13, "bn", "p1_n", "vss"),
 ]
 
@@ -383,7 +383,8 @@ for name, caps in (("small_caps", small_caps), ("integrating_caps", integrating_
 # the devices.
 
 PORTS = ["vdd", "vss", "y1p", "y1n", "o1p", "o1n", "vbp", "p1", "p1_n", "p2",
-         "p2_n", "r1_n", "s1d", "s1v", "g1d", "g1v", "sump", "sumn", "hold"]
+         "p2_n", "r1_n", "s1d", "s1v", "g1d", "g1v", "c1", "c1_n", "sump", "sumn",
+         "hold"]
 
 def via3(x, y):
     square("Metal3", x, y, PAD)
