@@ -117,26 +117,41 @@ def worst_low(values):
 
 
 def wake_time(time, release, ends, nodes, tolerance):
-    """Time from release to the last phase end at which a node differs by more than tolerance from its final value in the same state.
+    """Time from release to the first phase end from which every node stays within tolerance of its final value in the same state.
 
     nodes holds one (signal, states) pair a node, with one state a phase end.
-    The final value of a state is the node's sample at the last end in it.
-    Where no end differs, the nodes are settled at the first end, which is
-    then the figure.
+    The final value of a state is the node's sample at the last end in it,
+    so that end is within tolerance by definition. Each node must show one
+    more end within tolerance from the settled end on, or the run is too
+    short to tell.
     """
     ends = np.asarray(ends, dtype=float)
     if ends.size == 0 or np.any(np.diff(ends) <= 0) or ends[0] <= release:
         raise MeasureError("the phase ends must rise and follow the release")
-    last_away = 0
+    if not tolerance > 0:
+        raise MeasureError("the wake tolerance must be positive")
+    if not nodes:
+        raise MeasureError("no node to wait for")
+    settled = 0
+    references = []
     for signal, states in nodes:
         if len(states) != ends.size:
             raise MeasureError(f"{len(states)} states for {ends.size} phase ends")
         values = sample(time, signal, ends)
-        final = {state: values[index] for index, state in enumerate(states)}
-        away = np.flatnonzero(np.abs(values - np.array([final[state] for state in states])) > tolerance)
-        if away.size and away[-1] > last_away:
-            last_away = away[-1]
-    return float(ends[last_away] - release)
+        if not np.all(np.isfinite(values)):
+            raise MeasureError("a node is nan or inf at a phase end")
+        last = {state: index for index, state in enumerate(states)}
+        final = np.array([values[last[state]] for state in states])
+        away = np.flatnonzero(np.abs(values - final) > tolerance)
+        if away.size:
+            settled = max(settled, int(away[-1]) + 1)
+        references.append(set(last.values()))
+
+    # every node needs an end in the band that is not its own reference
+    for reference in references:
+        if all(index in reference for index in range(settled, ends.size)):
+            raise MeasureError("no phase end after the last one off the final value shows a node settled")
+    return float(ends[settled] - release)
 
 
 def cmim_farads(width, length, area=1.5e-15, perimeter=40e-18):

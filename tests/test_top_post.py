@@ -90,16 +90,16 @@ def phase_ends(cycles=140):
 
 
 def expected_wake(constant):
-    """Last phase end, counted from the release, at which the decaying step exceeds 0.2 mV."""
+    """First phase end, counted from the release, at which the decaying step lies within 0.2 mV."""
     crossing = RELEASE + constant * np.log(WAKE_STEP / 0.2e-3)
     ends = phase_ends()
-    return ends[ends < crossing][-1] - RELEASE
+    return ends[ends > crossing][0] - RELEASE
 
 
 def test_wake_known_answer():
     values = top_post.figures(waveform([1, 0, 0]), CAPACITORS)
     assert values["wake_running_us"] == pytest.approx(expected_wake(0.3e-6) * 1e6, abs=0.01)
-    assert 0.9 < values["wake_running_us"] < 1.0
+    assert 1.4 < values["wake_running_us"] < 1.5
 
 
 def test_wake_takes_the_later_node():
@@ -130,6 +130,74 @@ def test_wake_settled_at_the_first_end():
     time = np.linspace(0, ends[-1] + 1e-6, 10001)
     flat = np.full_like(time, 0.7)
     assert measure.wake_time(time, RELEASE, ends, [(flat, [0] * ends.size)], 0.2e-3) == pytest.approx(ends[0] - RELEASE)
+
+
+# Steps of a node at ends 0 to 5 of one state; its final value is 0.7 V
+STEPPED_ENDS = RELEASE + np.arange(1, 7) * 0.5e-6
+
+
+def stepped(offsets):
+    time = np.linspace(0, STEPPED_ENDS[-1] + 0.5e-6, 8001)
+    return time, np.interp(time, STEPPED_ENDS, 0.7 + np.asarray(offsets))
+
+
+def test_wake_is_the_first_settled_end():
+    # off at ends 0 to 2, within the band from end 3
+    time, signal = stepped([3e-3, 1e-3, 0.5e-3, 0.1e-3, -0.1e-3, 0.0])
+    found = measure.wake_time(time, RELEASE, STEPPED_ENDS, [(signal, [0] * 6)], 0.2e-3)
+    assert found == pytest.approx(STEPPED_ENDS[3] - RELEASE)
+
+
+def test_wake_counts_a_late_excursion():
+    # back inside at end 1, out again at end 3
+    time, signal = stepped([1e-3, 0.1e-3, 0.0, -0.4e-3, 0.1e-3, 0.0])
+    found = measure.wake_time(time, RELEASE, STEPPED_ENDS, [(signal, [0] * 6)], 0.2e-3)
+    assert found == pytest.approx(STEPPED_ENDS[4] - RELEASE)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_wake_takes_the_later_of_two_nodes(order):
+    time, early = stepped([1e-3, 0.0, 0.0, 0.0, 0.0, 0.0])
+    _, late = stepped([1e-3, 1e-3, 1e-3, 0.0, 0.0, 0.0])
+    nodes = [(early, [0] * 6), (late, [0] * 6)][::order]
+    assert measure.wake_time(time, RELEASE, STEPPED_ENDS, nodes, 0.2e-3) == pytest.approx(STEPPED_ENDS[3] - RELEASE)
+
+
+def test_wake_final_value_of_each_state():
+    # two alternating states, each settled on its own value from end 2
+    time, signal = stepped([2e-3, -0.06 + 2e-3, 0.0, -0.06, 0.0, -0.06])
+    found = measure.wake_time(time, RELEASE, STEPPED_ENDS, [(signal, [1, 2] * 3)], 0.2e-3)
+    assert found == pytest.approx(STEPPED_ENDS[2] - RELEASE)
+
+
+def test_wake_never_settled_fails():
+    # off until the last end of each state, which is its own final value
+    time, signal = stepped([1e-3, 1e-3, 1e-3, 1e-3, 1e-3, 0.0])
+    with pytest.raises(MeasureError):
+        measure.wake_time(time, RELEASE, STEPPED_ENDS, [(signal, [0] * 6)], 0.2e-3)
+    time, signal = stepped([1e-3, 1e-3, 1e-3, 1e-3, 0.0, -0.06])
+    with pytest.raises(MeasureError):
+        measure.wake_time(time, RELEASE, STEPPED_ENDS, [(signal, [1, 2] * 3)], 0.2e-3)
+
+
+@pytest.mark.parametrize("damage", ["nan", "no_nodes", "falling_ends", "before_release", "outside", "tolerance"])
+def test_wake_garbled_input_fails(damage):
+    time, signal = stepped([1e-3, 0.0, 0.0, 0.0, 0.0, 0.0])
+    ends, nodes, tolerance = STEPPED_ENDS, [(signal, [0] * 6)], 0.2e-3
+    if damage == "nan":
+        signal[len(signal) // 2:] = np.nan
+    elif damage == "no_nodes":
+        nodes = []
+    elif damage == "falling_ends":
+        ends = ends[::-1]
+    elif damage == "before_release":
+        ends = ends - 1.0e-6
+    elif damage == "outside":
+        ends = ends + 1e-6
+    else:
+        tolerance = 0.0
+    with pytest.raises(MeasureError):
+        measure.wake_time(time, RELEASE, ends, nodes, tolerance)
 
 
 def test_wake_rejects_mismatched_states():
