@@ -2,6 +2,7 @@
 # logic_bench.py    cocotb bench of olats_decim in Icarus
 # ----------------------------------------------------------------------------
 
+import ast
 import os
 import subprocess
 import sys
@@ -20,11 +21,38 @@ TIMESCALE = ("1ns", "1fs")
 
 
 # ----------------------------------------------------------------------------
-# Results
+# Cases and results
 # ----------------------------------------------------------------------------
 
-def read_results(path):
-    """Cases and failed cases of a cocotb results file; a skipped case counts as failed."""
+def is_case(decorator):
+    """True for cocotb.test and cocotb.test(...)."""
+    if isinstance(decorator, ast.Call):
+        decorator = decorator.func
+    return (isinstance(decorator, ast.Attribute) and decorator.attr == "test"
+            and isinstance(decorator.value, ast.Name) and decorator.value.id == "cocotb")
+
+
+def defined_cases(path):
+    """Names of the cocotb cases that a bench module defines."""
+    try:
+        tree = ast.parse(Path(path).read_text(), filename=str(path))
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    except SyntaxError as error:
+        raise MeasureError(f"{path} does not parse: {error}") from None
+    names = [node.name for node in ast.walk(tree)
+             if isinstance(node, (ast.AsyncFunctionDef, ast.FunctionDef)) and any(map(is_case, node.decorator_list))]
+    if not names:
+        raise MeasureError(f"{path} defines no cocotb case")
+    return names
+
+
+def read_results(path, expected=None):
+    """Cases and failed cases of a cocotb results file; a skipped case counts as failed.
+
+    Where expected names the bench's cases, each must be in the results
+    exactly once, and no other.
+    """
     try:
         root = ElementTree.parse(path).getroot()
     except OSError as error:
@@ -45,6 +73,18 @@ def read_results(path):
             raise MeasureError(f"{path} holds a test case without a name")
         if any(case.find(tag) is not None for tag in ("failure", "error", "skipped")):
             failed.append(name)
+
+    # every case of the bench ran
+    if expected is not None:
+        names = [case.get("name") for case in cases]
+        missing = sorted(set(expected) - set(names))
+        if missing:
+            raise MeasureError(f"{path} holds {len(cases)} of the bench's {len(expected)} cases; "
+                               f"missing: {', '.join(missing)}")
+        if extra := sorted(set(names) - set(expected)):
+            raise MeasureError(f"{path} holds cases that the bench does not define: {', '.join(extra)}")
+        if len(names) != len(set(names)):
+            raise MeasureError(f"{path} holds a case twice")
     return len(cases), failed
 
 
@@ -99,7 +139,8 @@ def main():
     root = Path.cwd()
     try:
         folder = run_folder(root)
-        cases, failed = read_results(simulate(root, folder))
+        expected = defined_cases(root / BENCH_FOLDER / f"{BENCH_MODULE}.py")
+        cases, failed = read_results(simulate(root, folder), expected)
     except (MeasureError, OSError) as error:
         print(f"Error: logic_bench: {error}")
         return 1
@@ -109,6 +150,7 @@ def main():
     for name in failed:
         print(f"failed case: {name}")
     print(f"cases = {cases}")
+    print(f"cases_defined = {len(expected)}")
     print(f"failures = {len(failed)}")
     return 0
 
