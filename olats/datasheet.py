@@ -5,6 +5,7 @@
 import argparse
 import csv
 import math
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -16,23 +17,26 @@ OUTPUT = "doc/datasheet_rows.rst"
 # Source of each bench's figures
 # signoff labels every row of a configuration of kind models "schematic",
 # also where the bench simulates the extracted first integrator, so the
-# source is taken from the bench.
-EXTRACTED = "extracted olats_int1, other blocks schematic"
-SOURCES = {
-    "top":     EXTRACTED,
-    "wake":    EXTRACTED,
-    "pd":      EXTRACTED,
-    "int1_ac": "extracted layout",
-    "int2_ac": "schematic",
-    "startup": "schematic",
-    "cmp":     "schematic",
-    "ctrl":    "schematic",
-    "fe_tran": "schematic",
-    "trim":    "model, fed with transistor sweeps (extracted olats_int1)",
-    "noise":   "model, estimate from .noise (extracted olats_int1)",
-    "logic":   "RTL in Icarus",
-    "flow":    "routed layout, OpenROAD",
+# source is read from the netlist that the run gave each bench. signoff
+# opens each cell of that netlist with a comment line, "* olats_int1,
+# extracted by Magic" for a layout.
+MODEL_BENCHES = {
+    "trim":  "model, fed with transistor sweeps ({circuit})",
+    "noise": "model, estimate from .noise ({circuit})",
 }
+NO_NETLIST = {
+    "logic": "RTL in Icarus",
+    "flow":  "routed layout, OpenROAD",
+}
+CELL_HEADER = re.compile(r"(?m)^\*\s+(olats_\w+)\s*(?:,\s*(extracted by \S.*?))?\s*$")
+NETLIST = "cells.spice"
+
+# Figure of merit
+# FOM = P t_conv sigma^2, from the active power and the resolution of one run
+# at one corner. A conversion is 1024 cycles of the 1.024 MHz clock.
+POWER_FIGURE = "top.power_uw"
+RESOLUTION_FIGURE = "noise.resolution_c_rms"
+CONVERSION_S = 1024 / 1.024e6
 
 
 # ----------------------------------------------------------------------------
@@ -97,11 +101,93 @@ def worst(row, found):
     return min(found, key=lambda item: item[1])
 
 
-def source(row):
-    bench = row["figure"].split(".")[0]
-    if bench not in SOURCES:
+def netlist_source(text, where="the netlist"):
+    """Circuit of a bench's netlist: schematic, extracted layout, or which blocks are extracted."""
+    cells = CELL_HEADER.findall(text)
+    if not cells:
+        raise MeasureError(f"{where} has no cell headers")
+    extracted = sorted({name for name, marked in cells if marked})
+    schematic = sorted({name for name, marked in cells if not marked} - set(extracted))
+    if not extracted:
+        return "schematic"
+    if not schematic:
+        return "extracted layout"
+    return f"extracted {', '.join(extracted)}, other blocks schematic"
+
+
+def run_sources(spec_folder, benches):
+    """Source of each bench from the netlists of its runs in spec_folder; every run of a bench must agree."""
+    sources = {}
+    for bench in sorted(set(benches)):
+        if bench in NO_NETLIST:
+            sources[bench] = NO_NETLIST[bench]
+            continue
+        paths = sorted((Path(spec_folder) / bench).glob(f"**/{NETLIST}"))
+        if not paths:
+            raise MeasureError(f"{spec_folder} holds no {NETLIST} of bench {bench}")
+        found = set()
+        for path in paths:
+            try:
+                found.add(netlist_source(path.read_text(errors="replace"), path))
+            except OSError as error:
+                raise MeasureError(f"cannot read {path}: {error}") from None
+        if len(found) != 1:
+            raise MeasureError(f"the runs of bench {bench} simulate different netlists: {'; '.join(sorted(found))}")
+        circuit = found.pop()
+        sources[bench] = MODEL_BENCHES[bench].format(circuit=circuit) if bench in MODEL_BENCHES else circuit
+    return sources
+
+
+def bench_of(row):
+    return row["figure"].split(".")[0]
+
+
+def source(row, sources):
+    bench = bench_of(row)
+    if bench not in sources:
         raise MeasureError(f"bench {bench} of row {row['name']} has no source")
-    return SOURCES[bench]
+    return sources[bench]
+
+
+def measured_sources(rows, values, spec_folder):
+    """Sources of the benches that gave a figure in this run; the others read 'not run'."""
+    benches = {bench_of(row) for row in rows if values.get(row["name"])}
+    sources = run_sources(spec_folder, benches)
+    return sources | {bench_of(row): "not run" for row in rows if bench_of(row) not in sources}
+
+
+# ----------------------------------------------------------------------------
+# Figure of merit
+# ----------------------------------------------------------------------------
+
+def figure_of_merit(power_uw, resolution_c):
+    """Energy of a conversion times the variance of a reading, in J K^2."""
+    if not (power_uw > 0 and resolution_c > 0):
+        raise MeasureError(f"power {power_uw} uW and resolution {resolution_c} C must be positive")
+    return power_uw * 1e-6 * CONVERSION_S * resolution_c ** 2
+
+
+def merit(rows, values):
+    """Figure of merit at each place where the run gives both the power and the resolution, as [(where, J K^2)]."""
+    def by_place(figure):
+        for row in rows:
+            if row["figure"] == figure and values.get(row["name"]):
+                return dict(values[row["name"]])
+        return {}
+    power, resolution = by_place(POWER_FIGURE), by_place(RESOLUTION_FIGURE)
+    return [(where, figure_of_merit(power[where], resolution[where])) for where in power if where in resolution]
+
+
+def merit_text(rows, values):
+    found = merit(rows, values)
+    if not found:
+        figure = ("is not measured, because the run gives no active power and resolution at the same "
+                  "corner")
+    else:
+        figure = "is " + ", ".join(f"{fom * 1e9:.3g} nJ·K² at {where}" for where, fom in found)
+    return wrap(f"The energy-resolution figure of merit FOM = P·t_conv·σ², with the active power "
+                f"({POWER_FIGURE}) and the resolution ({RESOLUTION_FIGURE}) of this run at the same corner and "
+                f"t_conv = {CONVERSION_S * 1e3:.3f} ms, {figure}.")
 
 
 SPECIFICATION = ("The table below gives every row of the specification with its limit, the figure closest to "
@@ -111,15 +197,20 @@ OWN = ("The table below gives the project's own rows, which guard the fixes of t
        "crossed corners, in the same way")
 
 
-def table(rows, values, run, intro=SPECIFICATION):
-    words, line, wrapped = f"{intro} ({run}).".split(), "", []
+def wrap(text, width=76):
+    words, line, wrapped = text.split(), "", []
     for word in words:
-        if len(line) + len(word) + 1 > 76:
+        if line and len(line) + len(word) + 1 > width:
             wrapped.append(line)
             line = word
         else:
             line = f"{line} {word}".strip()
     wrapped.append(line)
+    return wrapped
+
+
+def table(rows, values, run, sources, intro=SPECIFICATION, fom=False):
+    wrapped = wrap(f"{intro} ({run}).")
     lines = [
         ".. Generated by olats/datasheet.py from the figures of a sign-off run; do not edit.",
         "",
@@ -141,7 +232,9 @@ def table(rows, values, run, intro=SPECIFICATION):
         figure = "not measured" if found is None else f"{found[1]:.4g} {row['unit']}".strip()
         where = "" if found is None else found[0]
         lines += [f"   * - {name}", f"     - {row['limit']}", f"     - {figure}", f"     - {where}",
-                  f"     - {source(row)}"]
+                  f"     - {source(row, sources)}"]
+    if fom:
+        lines += ["", *merit_text(rows, values)]
     return "\n".join(lines) + "\n"
 
 
@@ -153,7 +246,7 @@ def status(row, found):
     return "met" if met else "missed"
 
 
-def markdown(rows, values):
+def markdown(rows, values, sources):
     """The same rows as a Markdown table with each row's status, for the README."""
     lines = ["| Row | Limit | Worst figure | Where | Source | Status |", "|---|---|---|---|---|---|"]
     for row in rows:
@@ -161,7 +254,7 @@ def markdown(rows, values):
         name = row["name"] + (" (stretch)" if row["stretch"] else "")
         figure = "" if found is None else f"{found[1]:.4g} {row['unit']}".strip()
         where = "" if found is None else found[0]
-        lines.append(f"| {name} | {row['limit']} | {figure} | {where} | {source(row)} | {status(row, found)} |")
+        lines.append(f"| {name} | {row['limit']} | {figure} | {where} | {source(row, sources)} | {status(row, found)} |")
     return "\n".join(lines) + "\n"
 
 
@@ -175,20 +268,27 @@ def main(argv=None):
     parser.add_argument("--own", action="store_true", help="the rows are the project's own, not the specification's")
     arguments = parser.parse_args(argv)
     try:
-        rows, values = [], {}
+        rows, values, sources = [], {}, {}
         for pair in arguments.pairs:
             limits, _, found = pair.partition("=")
             if not found:
                 raise MeasureError(f"{pair} is not LIMITS=VALUES")
-            rows += read_rows(limits)
-            values |= read_values(found)
-        text = table(rows, values, arguments.run, OWN if arguments.own else SPECIFICATION)
+            these_rows, these_values = read_rows(limits), read_values(found)
+            these = measured_sources(these_rows, these_values, Path(found).parent)
+            if clash := [bench for bench in these if bench in sources and sources[bench] != these[bench]
+                         and "not run" not in (sources[bench], these[bench])]:
+                raise MeasureError(f"bench {', '.join(clash)} ran on different netlists in the given runs")
+            sources |= {bench: label for bench, label in these.items() if label != "not run" or bench not in sources}
+            rows += these_rows
+            values |= these_values
+        intro = OWN if arguments.own else SPECIFICATION
+        text = table(rows, values, arguments.run, sources, intro, fom=not arguments.own)
     except MeasureError as error:
         print(f"Error: datasheet: {error}")
         return 1
     Path(arguments.out).write_text(text)
     if arguments.markdown:
-        Path(arguments.markdown).write_text(markdown(rows, values))
+        Path(arguments.markdown).write_text(markdown(rows, values, sources))
     return 0
 
 
