@@ -78,8 +78,7 @@ def ideal_step(ratios, decision, step_a, step_b):
     return -(ratios[("c_delta", "a")] * step_a - ratios[("c_delta", "b")] * step_b)
 
 
-def error_charges(decisions, measured, ideal):
-    """Mean measured less ideal charge of each decision, as {1: e1, 0: e0}."""
+def check_charges(decisions, measured, ideal):
     decisions = np.asarray(decisions)
     measured = np.asarray(measured, dtype=float)
     ideal = np.asarray(ideal, dtype=float)
@@ -87,7 +86,6 @@ def error_charges(decisions, measured, ideal):
         raise MeasureError("decisions and charges differ in length")
     if not (np.all(np.isfinite(measured)) and np.all(np.isfinite(ideal))):
         raise MeasureError("a charge is nan or inf")
-    errors = {}
     for decision in (1, 0):
         chosen = decisions == decision
         if not chosen.any():
@@ -95,7 +93,40 @@ def error_charges(decisions, measured, ideal):
         share = np.abs(measured[chosen] - ideal[chosen]) / np.abs(ideal[chosen])
         if np.any(share > LARGEST_ERROR_SHARE):
             raise MeasureError(f"a decision-{decision} charge is {share.max():.2f} of its ideal off, a broken run or sign")
-        errors[decision] = float(np.mean(measured[chosen] - ideal[chosen]))
+    return decisions, measured - ideal
+
+
+def zero_after(decisions, previous, measured, ideal):
+    """Mean error charge of decision 0 after a decision 0 and after a 1, as {0: e, 1: e}."""
+    decisions, error = check_charges(decisions, measured, ideal)
+    previous = np.asarray(previous)
+    if previous.shape != decisions.shape:
+        raise MeasureError("the decisions before the counted cycles differ in length")
+    if not np.all((previous == 0) | (previous == 1)):
+        raise MeasureError("decisions must be 0 or 1")
+    found = {}
+    for before in (0, 1):
+        chosen = (decisions == 0) & (previous == before)
+        if not chosen.any():
+            raise MeasureError(f"no decision 0 after a decision {before}")
+        found[before] = float(np.mean(error[chosen]))
+    return found
+
+
+def error_charges(decisions, measured, ideal, previous=None):
+    """Mean measured less ideal charge of each decision, as {1: e1, 0: e0}.
+
+    With previous, the decision of the cycle before each counted one, e0 is
+    the mean of the decision-0 errors after a 0 and after a 1, each case
+    weighed once.
+    """
+    decisions, error = check_charges(decisions, measured, ideal)
+    errors = {1: float(np.mean(error[decisions == 1]))}
+    if previous is None:
+        errors[0] = float(np.mean(error[decisions == 0]))
+    else:
+        after = zero_after(decisions, previous, measured, ideal)
+        errors[0] = 0.5 * (after[0] + after[1])
     return errors
 
 

@@ -19,21 +19,24 @@ SWEEP_DECK = "benches/trim_sweep.sp"
 INTEGRATOR_DECK = "benches/trim_int.sp"
 
 SWEEP_STEP = 5.0
-RUN_TEMPS = (-40.0, 27.0, 85.0)
 
 # Integrator runs
+# The charge lost per reset through the off summing-node switches grows
+# about exponentially toward 85 C, so straight lines through -40, 27 and
+# 85 C alone would understate the error near 55 C. The runs at 0 and 55 C
+# put a point into each half of the range.
+RUN_TEMPS = (-40.0, 0.0, 27.0, 55.0, 85.0)
+
 # Cycle 0 starts at the first rising clk edge, and pd_n is released 50 ns
 # later. Cycles 0 to 3 are the wake: the bias is still starting in cycle 1,
 # and the extracted first integrator needs the other two to lift its outputs
-# off the lower rail. The decisions repeat a pattern of density 3/8, near the middle of
-# the range, so that the first integrator stays in its working range, and
-# the counted cycles hold decision 0 after either decision. The integrator
-# outputs are still rising toward mid-supply in the counted cycles (design
-# notes, section 7.4.4).
+# off the lower rail. The counted cycles hold decision 0 after a 1 and after
+# a 0, because the front end leaves a grounded emitter or a one-unit one
+# behind, and then decision 1. The integrator outputs are still rising
+# toward mid-supply in the counted cycles (design notes, section 7.4.4).
 PERIOD = 976.5625e-9
-PATTERN = (1, 0, 0, 1, 0, 1, 0, 0)
+DECISIONS = (0, 1, 0, 1, 0, 0, 1)
 WAKE_CYCLES = 4
-COUNTED_CYCLES = 3
 EDGE_DELAY = 1e-9
 EDGE = 0.3e-9
 GUARD = 2e-9
@@ -49,7 +52,9 @@ SAME_DRAW_UV = 50.0
 # ----------------------------------------------------------------------------
 
 def decision(cycle):
-    return 0 if cycle == 0 else PATTERN[(cycle - 1) % len(PATTERN)]
+    if not 0 <= cycle < len(DECISIONS):
+        raise MeasureError(f"cycle {cycle} lies outside the integrator run")
+    return DECISIONS[cycle]
 
 
 def decision_wave(decisions, level="{vddd}"):
@@ -66,6 +71,10 @@ def decision_wave(decisions, level="{vddd}"):
 
 def integrator_run(folder, name, values, root):
     return transient(folder, name, root / INTEGRATOR_DECK, values)[1]
+
+
+def run_name(temp):
+    return f"trim_int_{temp:+.0f}".replace("+", "p").replace("-", "m")
 
 
 # ----------------------------------------------------------------------------
@@ -136,21 +145,24 @@ def run(folder, header, netlist, root, *corner):
     sweep = front_end_sweep(folder, header, netlist, root)
 
     # integrator runs
-    cycles = list(range(WAKE_CYCLES, WAKE_CYCLES + COUNTED_CYCLES))
-    total = WAKE_CYCLES + COUNTED_CYCLES
+    cycles = list(range(WAKE_CYCLES, len(DECISIONS)))
+    previous = [decision(cycle - 1) for cycle in cycles]
     errors = {1: [], 0: []}
+    after = {0: [], 1: []}
     same_draw = None
     repeats = 0
     for temp in RUN_TEMPS:
-        name = f"trim_int_{temp:+.0f}".replace("+", "p").replace("-", "m")
+        name = run_name(temp)
         repeats += integrator_run(folder, name, {
             "HEADER": header, "NETLIST": netlist, "TEMP": f"{temp:g}",
-            "DECISIONS": decision_wave([decision(cycle) for cycle in range(total)]), "TSTOP": f"{total * PERIOD - 1e-9:.6e}"}, root)
+            "DECISIONS": decision_wave(DECISIONS), "TSTOP": f"{len(DECISIONS) * PERIOD - 1e-9:.6e}"}, root)
         (folder / "trim_int.dat").rename(folder / f"{name}.dat")
         wanted, measured, ideal, vbe_a = cycle_charges(read_wrdata(folder / f"{name}.dat"), ratios, cycles)
-        found = trim.error_charges(wanted, measured, ideal)
+        found = trim.error_charges(wanted, measured, ideal, previous)
         for choice in (1, 0):
             errors[choice].append(found[choice])
+        for before, value in trim.zero_after(wanted, previous, measured, ideal).items():
+            after[before].append(value)
         if temp == 27.0:
             same_draw = abs(vbe_a - float(np.interp(27.0, sweep["temp"], sweep["vbe_a"]))) * 1e6
 
@@ -178,11 +190,14 @@ def run(folder, header, netlist, root, *corner):
         "same_draw_uv": same_draw,
         "repeats": repeats,
     }
+
+    # error charges over their ideal, and the decision-0 charge after a 1 less after a 0
     for index, temp in enumerate(RUN_TEMPS):
-        label = {-40.0: "cold", 27.0: "room", 85.0: "hot"}[temp]
+        label = run_name(temp).removeprefix("trim_int_")
         at = int(np.argmin(np.abs(sweep["temp"] - temp)))
         figures[f"error_one_{label}_ppm"] = errors[1][index] / ideal_one[at] * 1e6
         figures[f"error_zero_{label}_ppm"] = errors[0][index] / ideal_zero[at] * 1e6
+        figures[f"zero_history_{label}_ppm"] = (after[1][index] - after[0][index]) / abs(ideal_zero[at]) * 1e6
     record = {"temp": sweep["temp"].tolist(), "mu": mu.tolist(), "gain_c": gain,
               "corner": os.environ.get("SIGNOFF_CORNER", ""), "seed": os.environ.get("SIGNOFF_SEED", "")}
     (folder / "trim.json").write_text(json.dumps(record, indent=1) + "\n")
@@ -193,7 +208,18 @@ def run(folder, header, netlist, root, *corner):
     from .typical import GAIN_C
     one_gain, one_offset = trim.one_point(sweep["temp"], mu, trim.TRIM_ONE_POINT, GAIN_C)
     figures["error_one_point_c"], figures["worst_one_point_at_c"] = trim.worst_error(sweep["temp"], mu, one_gain, one_offset)
+
+    # committed typical gain against this run's, without mismatch only
+    if not record["seed"]:
+        figures["typical_gain_error_pct"] = typical_gain_error(GAIN_C, gain)
     return figures
+
+
+def typical_gain_error(committed, gain):
+    """Distance of the committed typical gain from a run's two-point gain, in percent of the latter."""
+    if not (np.isfinite(committed) and np.isfinite(gain)) or gain <= 0:
+        raise MeasureError(f"the gains {committed} and {gain} C are not positive numbers")
+    return abs(committed - gain) / gain * 100
 
 
 def main():

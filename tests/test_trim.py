@@ -151,9 +151,75 @@ def test_error_charges_keep_an_offset_error():
     assert errors[1] == pytest.approx(0.05 * 0.14)
 
 
+def test_zero_after_each_decision_known_answer():
+    decisions = [0, 0, 1, 0]
+    previous = [1, 0, 0, 0]
+    ideal = np.array([-0.077, -0.077, 0.14, -0.077])
+    measured = ideal + np.array([4e-4, 1e-4, -2e-4, 3e-4])
+    after = trim.zero_after(decisions, previous, measured, ideal)
+    assert after[1] == pytest.approx(4e-4)
+    assert after[0] == pytest.approx(2e-4)
+    # each case weighed once, not each cycle
+    errors = trim.error_charges(decisions, measured, ideal, previous)
+    assert errors[0] == pytest.approx(3e-4)
+    assert errors[1] == pytest.approx(-2e-4)
+    # swapped history swaps the cases
+    swapped = trim.zero_after(decisions, [0, 1, 1, 1], measured, ideal)
+    assert swapped[0] == pytest.approx(4e-4) and swapped[1] == pytest.approx(2e-4)
+
+
+@pytest.mark.parametrize("previous", [[1, 1, 0], [0, 0, 0], [1, 0], [1, 2, 0]], ids=["no_zero_after_zero", "no_zero_after_one", "length", "not_a_bit"])
+def test_zero_after_needs_both_cases(previous):
+    decisions = [0, 0, 1]
+    ideal = np.array([-0.077, -0.077, 0.14])
+    with pytest.raises(MeasureError):
+        trim.zero_after(decisions, previous, ideal, ideal)
+    with pytest.raises(MeasureError):
+        trim.error_charges(decisions, ideal, ideal, previous)
+
+
+def test_counted_cycles_hold_zero_after_both_decisions():
+    cycles = range(trim_bench.WAKE_CYCLES, len(trim_bench.DECISIONS))
+    pairs = [(trim_bench.decision(cycle - 1), trim_bench.decision(cycle)) for cycle in cycles]
+    assert (1, 0) in pairs and (0, 0) in pairs
+    assert any(after == 1 for _, after in pairs)
+    assert trim_bench.decision(0) == 0
+    with pytest.raises(MeasureError):
+        trim_bench.decision(len(trim_bench.DECISIONS))
+
+
+def test_decision_wave_moves_after_each_clk_edge():
+    points = trim_bench.decision_wave([0, 1, 1, 0], level="1.2").split()
+    times, levels = [float(value) for value in points[0::2]], points[1::2]
+    period = trim_bench.PERIOD
+    assert times == pytest.approx([0, period + 1e-9, period + 1.3e-9, 3 * period + 1e-9, 3 * period + 1.3e-9])
+    assert levels == ["0", "0", "1.2", "1.2", "0"]
+
+
 def test_error_charges_need_both_decisions():
     with pytest.raises(MeasureError):
         trim.error_charges([0, 0], [-0.077, -0.077], [-0.077, -0.077])
+
+
+def test_five_run_temperatures_follow_an_exponential_leak():
+    # A leak that doubles every 20 C, 1 at 85 C: straight lines through
+    # -40, 27 and 85 C miss it by 0.21 near 60 C, those through the five run
+    # temperatures by 0.08 near 72 C.
+    def leak(temps):
+        return 2.0 ** ((np.asarray(temps, dtype=float) - 85.0) / 20.0)
+    three = trim.spread_errors(TEMPS, (-40.0, 27.0, 85.0), leak([-40.0, 27.0, 85.0]))
+    five = trim.spread_errors(TEMPS, trim_bench.RUN_TEMPS, leak(trim_bench.RUN_TEMPS))
+    assert np.max(np.abs(three - leak(TEMPS))) == pytest.approx(0.206, abs=0.002)
+    assert np.max(np.abs(five - leak(TEMPS))) == pytest.approx(0.082, abs=0.002)
+    assert trim_bench.RUN_TEMPS == (-40.0, 0.0, 27.0, 55.0, 85.0)
+
+
+def test_typical_gain_error_known_answer():
+    assert trim_bench.typical_gain_error(844.8, 849.6) == pytest.approx(4.8 / 849.6 * 100)
+    assert trim_bench.typical_gain_error(851.3, 849.6) == pytest.approx(1.7 / 849.6 * 100)
+    for committed, gain in ((844.8, float("nan")), (844.8, 0.0), (float("inf"), 849.6)):
+        with pytest.raises(MeasureError):
+            trim_bench.typical_gain_error(committed, gain)
 
 
 def test_spread_errors_straight_lines():
