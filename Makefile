@@ -52,8 +52,10 @@ alpha: deps
 	signoff sim $(CONFIG) alpha --corner tt,ss_cold,ff_hot
 
 # Typical gain of the one-point trim (olats/typical.py) from bench trim at
-# tt without mismatch. The bench fails while olats/typical.py is missing, but
-# it writes trim.json first, so the generator can still read it.
+# tt without mismatch, on a committed circuit. The bench fails while
+# olats/typical.py is missing, and row trim_typical_gain fails while it is
+# stale, but the bench writes trim.json first, so the generator can still
+# read it.
 TRIM_TT := build/signoff/olats.sim.trim/spec/trim/tt
 typical-gain: deps
 	-signoff sim $(CONFIG) trim --corner tt --samples 0
