@@ -21,21 +21,22 @@ INTEGRATOR_DECK = "benches/trim_int.sp"
 SWEEP_STEP = 5.0
 
 # Integrator runs
-# The charge lost per reset through the off summing-node switches grows
-# about exponentially toward 85 C, so straight lines through -40, 27 and
-# 85 C alone would understate the error near 55 C. The runs at 0 and 55 C
-# put a point into each half of the range.
+# The error charge is measured at five temperatures and spread over the
+# sweep by straight lines between them. The charge lost per reset grows
+# about exponentially toward 85 C, and the decision-0 error bends near 0 C,
+# so three temperatures would miss both (design notes, section 7.9).
 RUN_TEMPS = (-40.0, 0.0, 27.0, 55.0, 85.0)
 
 # Cycle 0 starts at the first rising clk edge, and pd_n is released 50 ns
 # later. Cycles 0 to 3 are the wake: the bias is still starting in cycle 1,
 # and the extracted first integrator needs the other two to lift its outputs
-# off the lower rail. The counted cycles hold decision 0 after a 1 and after
-# a 0, because the front end leaves a grounded emitter or a one-unit one
-# behind, and then decision 1. The integrator outputs are still rising
-# toward mid-supply in the counted cycles (design notes, section 7.4.4).
+# off the lower rail. Cycle 3 must hold decision 0, because at -40 C a
+# decision 1 there drives y1p into the rail and spoils the next cycle's
+# charge (design notes, section 7.9.2). The counted cycles hold decision 0
+# after a 0, decision 1, and decision 0 after a 1. Each run needs all seven
+# cycles, since a shorter wake moves the figure by about 2 C.
 PERIOD = 976.5625e-9
-DECISIONS = (0, 1, 0, 1, 0, 0, 1)
+DECISIONS = (0, 1, 0, 0, 0, 1, 0)
 WAKE_CYCLES = 4
 EDGE_DELAY = 1e-9
 EDGE = 0.3e-9
