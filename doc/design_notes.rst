@@ -853,6 +853,162 @@ brackets, at 25 C and 85 C.
 alpha_eff = 6.99 without mismatch and 6.46 to 7.63 over the samples, where
 the opamp offsets enter as a change of the decision-0 charge.
 
+7.6 Trim bench on the compensated first integrator
+--------------------------------------------------
+
+With the offset-compensated first integrator (section 2.1 of the plan) the
+bench runs olats_int1 at five temperatures, -40, 0, 27, 55 and 85 C, and
+spreads the error charges over the sweep by straight lines between them.
+Each run is a transient of seven clock cycles. Cycles 0 to 3 are the wake,
+and the counted cycles 4, 5 and 6 hold decision 0 after a 0, decision 1,
+and decision 0 after a 1. The decisions of the whole run are given in the
+table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 10 10 10 10 10 10
+
+   * - Cycle
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+   * - Decision
+     - 0
+     - 1
+     - 0
+     - 0
+     - 0
+     - 1
+     - 0
+
+The decision-0 error charge of a run is the mean of its two cases, each
+weighed once. The bench prints their difference (after a 1 less after a 0,
+over the ideal decision-0 charge) as zero_history_TEMP_ppm, and the error
+charges as error_one_TEMP_ppm and error_zero_TEMP_ppm, where TEMP is m40,
+p0, p27, p55 or p85.
+
+7.7 Typical gain
+----------------
+
+The one-point trim holds the gain GAIN_C of olats/typical.py.
+`make typical-gain` ran bench trim at tt without mismatch on the extracted
+olats_int1 at revision 6908f0d and wrote 850.17 C. The generated file names
+that source. Row trim_typical_gain (the project's own) has no samples, so
+sign-off runs bench trim once more at tt without mismatch, and the bench
+prints typical_gain_error_pct, the distance of GAIN_C from that run's
+two-point gain. The row fails above 0.2 %. Before the run the committed gain
+(844.80 C, from the schematic) was 0.60 % off the gain of the compensated
+circuit on the first decision pattern of 7.9.2, and that gain (839.79 C) was
+1.22 % off the final one, so both times the row missed until the gain was
+made again.
+
+7.8 Results
+-----------
+
+Bench trim on the compensated circuit gave the figures below (`signoff
+sim`, extracted olats_int1, final decision pattern, seeds 1 to N of the
+row, at most two samples side by side). The one-point figures of the
+mismatch samples are computed with GAIN_C = 850.17 C from the μ(T) of
+each run (trim.json).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 20 20 14 18
+
+   * - Corner
+     - Samples
+     - Two-point error, worst
+     - One-point error, worst
+     - Gain G
+     - CPU time a run
+   * - tt, no mismatch
+     - 1
+     - 0.14 C
+     - 0.14 C
+     - 850.17 C
+     - 178 s
+   * - ff_hot
+     - 2
+     - 1.87 C (sample 1)
+     - 4.28 C (sample 1, stretch limit 3 C missed)
+     - 817.65 and 854.58 C
+     - 188 and 180 s
+
+No corner has been run with all 20 samples of the row on the compensated
+circuit, so row trim_error_two_point is not yet known to hold there. Every
+run above completed without a repeat unless the table says otherwise.
+
+7.9 Failures and fixes
+----------------------
+
+7.9.1 CPU time of five runs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A run of one sample took 84 to 169 s of CPU with three integrator runs. Five
+runs take 178 to 243 s (tt and ff_hot, with another bench of the machine
+running beside them), about 37 s an integrator run plus 10 to 47 s for each
+run repeated after a stall. Two ways to stay within the old time were
+tried on the runs of tt samples 1 and 2 (first decision pattern).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Attempt
+     - Sample 1
+     - Sample 2
+   * - Five runs of seven cycles (reference)
+     - 0.49 C
+     - 0.39 C
+   * - Five runs of six cycles, counting cycles 3 to 5
+     - 2.26 C
+     - 1.56 C
+   * - Three runs of seven cycles (-40, 27 and 85 C)
+     - 0.35 C
+     - 0.36 C
+   * - Three runs, error spread as a + bT + c 2^((T - 85)/θ), θ = 10 or 20 C
+     - off the measured 0 C and 55 C points by 1,400 to 2,300 ppm of the decision-0 charge
+     - off by 900 to 1,400 ppm
+
+A shorter wake leaves the outputs nearer the rail and moves the figure by
+about 2 C, and an exponential law does not follow the measured decision-0
+error between the three points, which bends near 0 C. A 40 ns time step
+took 26 s of analysis against 39 s (not under the same load) but moved the
+decision-0 charge by 330 ppm (tt sample 1, 27 C). The bench therefore keeps five runs of seven
+cycles, and a sample costs about 180 to 240 s of CPU, over the time of the
+three-run bench. This is still open.
+
+7.9.2 Decision 1 at the end of the wake
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first pattern with both decision-0 cases (0, 1, 0, 1, 0, 0, 1) put
+decision 1 in cycle 3, the last cycle of the wake. At -40 C both outputs
+are still within 10 to 30 mV of ground at the end of cycle 2, and that
+decision drove y1p to 20 to 30 mV, into the rail. The next cycle's charge,
+decision 0 after a 1, was then 1.5 % (tt, no mismatch) to 6.7 % (ff_hot
+sample 1) off the charge after a 0. The two-point error reached 0.70 C at
+tt without mismatch and 2.21 C and 1.94 C at ff_hot samples 1 and 2,
+against the 2 C row. Cycle 3 now holds decision 0, as it did before, and
+decision 0 after a 1 comes last. The difference between the two cases is
+then -0.44 % at -40 C to -0.17 % at 85 C (tt, no mismatch), smooth over
+temperature, and the figures of 7.8 are from this pattern.
+
+7.9.3 Charges near the lower rail
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The counted cycles still end with the output common mode at 0.15 to
+0.45 V, well below mid-supply (7.4.4), and the error charge of decision 1
+is -0.46 % to -0.52 % without mismatch, against -0.18 % to -0.20 % on the
+schematic of the uncompensated circuit. The figures therefore depend on
+which cycles are counted (7.9.1), and ff_hot sample 1 gives 1.87 C against
+the 2 C row. A longer wake would show how much of the error belongs to the
+bench rather than to the circuit, at about 37 s of CPU a cycle for the
+five runs.
+
 8. Drawn first integrator
 =========================
 
