@@ -931,6 +931,12 @@ each run (trim.json).
      - 0.14 C
      - 850.17 C
      - 178 s
+   * - ss_cold
+     - 1
+     - 0.17 C
+     - 0.21 C
+     - 850.80 C
+     - 176 s
    * - ff_hot
      - 2
      - 1.87 C (sample 1)
