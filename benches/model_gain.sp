@@ -18,7 +18,9 @@ OLATS opamp DC gain of both integrators for the model
 * ----------------------------------------------------------------------------
 * Supply, bias and phase levels
 * ----------------------------------------------------------------------------
-* cfg = 1 is phase 2 with dq = 1, cfg = 0 is phase 1 with dq = 1
+* cfg = 1 is phase 2 with dq = 1, cfg = 0 is phase 1 with dq = 1. The
+* compensation window c1 is high in both, as at the end of phase 1, so C_V
+* and the CMFB far nodes of the first integrator sit on its summing nodes.
 
 VDD   vdd  0 {vdd}
 VPD   pd_n 0 {vdd}
@@ -30,10 +32,10 @@ VP2   p2   0 {cfg*vdd}
 VP2N  p2_n 0 {(1-cfg)*vdd}
 VR1N  r1_n 0 {cfg*vdd}
 VR2N  r2_n 0 {(1-cfg)*vdd}
-VS1V  s1v  0 {cfg*vdd}
-VC1   c1   0 {cfg*vdd}
-VC1N  c1_n 0 {(1-cfg)*vdd}
-VG1V  g1v  0 {(1-cfg)*vdd}
+VS1V  s1v  0 {vdd}
+VC1   c1   0 {vdd}
+VC1N  c1_n 0 0
+VG1V  g1v  0 0
 VS1D  s1d  0 0
 VG1D  g1d  0 {vdd}
 VDQ   dq   0 {vdd}

@@ -2,10 +2,11 @@ OLATS first integrator, noise in its integrate and reset phases
 * ----------------------------------------------------------------------------
 * noise_int1.sp    First-integrator noise across C_I1 and at the summing nodes
 * ----------------------------------------------------------------------------
-* A template: olats.noise_bench fills in the header and the netlist. The
-* operating points are those of bench int1_ac, with the loop closed at the
-* opamp outputs and the next stage as load. Every spectrum is written to its
-* own file, frequency and onoise_spectrum.
+* A template: olats.noise_bench fills in the header, the netlist and the
+* capacitors of the joined-plate probe. The operating points are those of
+* bench int1_ac, with the loop closed at the opamp outputs and the next stage
+* as load. Every spectrum is written to its own file, frequency and
+* onoise_spectrum.
 
 .include "@HEADER@"
 .include "@NETLIST@"
@@ -26,20 +27,22 @@ XBIAS vdd  0 pd_n ibp vbp olats_bias
 * ----------------------------------------------------------------------------
 * Phase levels
 * ----------------------------------------------------------------------------
-* cfg = 1 integrate (phase 2), cfg = 0 reset (phase 1). sel = 1 puts C_V on
-* the summing nodes in phase 2 (d = 1), sel = 0 puts C_DELTA there (d = 0).
+* cfg = 1 integrate (phase 2), cfg = 0 the end of reset (phase 1, c1 high).
+* sel = 1 puts C_V on the summing nodes (d = 1), sel = 0 puts C_DELTA there
+* (d = 0). The compensation window c1 is high in both, so the selected plate
+* and the CMFB far nodes sit on the summing nodes at the end of each phase.
 
 VP1   p1   0 {(1-cfg)*vdd}
 VP1N  p1_n 0 {cfg*vdd}
 VP2   p2   0 {cfg*vdd}
 VP2N  p2_n 0 {(1-cfg)*vdd}
 VR1N  r1_n 0 {cfg*vdd}
-VS1V  s1v  0 {cfg*sel*vdd}
-VS1D  s1d  0 {cfg*(1-sel)*vdd}
-VC1   c1   0 {cfg*vdd}
-VC1N  c1_n 0 {(1-cfg)*vdd}
-VG1V  g1v  0 {(1-cfg*sel)*vdd}
-VG1D  g1d  0 {(1-cfg*(1-sel))*vdd}
+VS1V  s1v  0 {sel*vdd}
+VS1D  s1d  0 {(1-sel)*vdd}
+VC1   c1   0 {vdd}
+VC1N  c1_n 0 0
+VG1V  g1v  0 {(1-sel)*vdd}
+VG1D  g1d  0 {sel*vdd}
 
 * ----------------------------------------------------------------------------
 * First integrator
@@ -83,9 +86,16 @@ RSN2  sn2  xint2.sumn 1e9 noisy=0
 * ----------------------------------------------------------------------------
 * No load. q is the differential voltage across both C_I1, which is what the
 * integrator keeps when p2 falls; sum is the differential summing node.
+* joined is the charge of the selected plates and the CMFB far nodes over
+* C_I1, each behind its own switch, and both is sum plus joined. Their
+* spectra give the charge that the summing node keeps when p1 falls.
 
-BQ    q    0 v=v(y1p)-v(xint1.cip)-v(y1n)+v(xint1.cin)
-BSUM  sum  0 v=v(xint1.sump)-v(xint1.sumn)
+BQ    q      0 v=v(y1p)-v(xint1.cip)-v(y1n)+v(xint1.cin)
+BSUM  sum    0 v=v(xint1.sump)-v(xint1.sumn)
+BJ    joined 0 v=(sel*(@CVA@*v(xint1.bva)-@CVB@*v(xint1.bvb))
++     +(1-sel)*(@CDB@*v(xint1.bdb)-@CDA@*v(xint1.bda))
++     +@CCM@*(v(xint1.fp)-v(xint1.fn)))/@CINT@
+BBOTH both   0 v=v(sum)+v(joined)
 
 .option rshunt=1e15
 
@@ -129,16 +139,44 @@ setplot noise1
 wrdata int1_integrate_cdelta_sum.dat onoise_spectrum
 destroy all
 
-* reset
+* end of reset, C_V joined
 alterparam cfg = 0
 alterparam sel = 1
 reset
 op
-echo "value reset_y1p = $&v(y1p)"
-echo "value reset_sump = $&v(xint1.sump)"
+echo "value reset_cv_y1p = $&v(y1p)"
+echo "value reset_cv_sump = $&v(xint1.sump)"
 noise v(sum) va dec 20 1 10g
 setplot noise1
-wrdata int1_reset_sum.dat onoise_spectrum
+wrdata int1_reset_cv_sum.dat onoise_spectrum
+destroy all
+noise v(joined) va dec 20 1 10g
+setplot noise1
+wrdata int1_reset_cv_joined.dat onoise_spectrum
+destroy all
+noise v(both) va dec 20 1 10g
+setplot noise1
+wrdata int1_reset_cv_both.dat onoise_spectrum
+destroy all
+
+* end of reset, C_DELTA joined
+alterparam cfg = 0
+alterparam sel = 0
+reset
+op
+echo "value reset_cdelta_y1p = $&v(y1p)"
+echo "value reset_cdelta_sump = $&v(xint1.sump)"
+noise v(sum) va dec 20 1 10g
+setplot noise1
+wrdata int1_reset_cdelta_sum.dat onoise_spectrum
+destroy all
+noise v(joined) va dec 20 1 10g
+setplot noise1
+wrdata int1_reset_cdelta_joined.dat onoise_spectrum
+destroy all
+noise v(both) va dec 20 1 10g
+setplot noise1
+wrdata int1_reset_cdelta_both.dat onoise_spectrum
 destroy all
 rusage time
 .endc

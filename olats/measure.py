@@ -139,11 +139,37 @@ def wake_time(time, release, ends, nodes, tolerance):
     return float(ends[last_away] - release)
 
 
-def cmim_farads(width, length, area=1.5e-15, perimeter=40e-18):
-    """cap_cmim value from drawn size in um, at the kit's typical area and perimeter capacitance."""
+# cap_cmim at the kit's typical corner, area (F/um^2) and perimeter (F/um)
+CMIM_TYPICAL = (1.5e-15, 40e-18)
+
+# Squares of the capacitor run, side in um
+CMIM_SIDES = (10.0, 40.0)
+
+
+def cmim_farads(width, length, law=CMIM_TYPICAL):
+    """cap_cmim value from drawn size in um, with the area and perimeter capacitance of law."""
     if width <= 0 or length <= 0:
         raise MeasureError("a capacitor needs a positive size")
+    area, perimeter = law
     return area * width * length + perimeter * 2 * (width + length)
+
+
+def cmim_law(small, large, sides=CMIM_SIDES):
+    """Area and perimeter capacitance from two measured squares of the given sides.
+
+    A corner of the kit moves both by tens of percent at most, so a law
+    outside half to twice the typical one is a broken run.
+    """
+    values = (small, large)
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) and value > 0 for value in values):
+        raise MeasureError(f"measured capacitors {small!r} and {large!r} must be positive numbers")
+    (first, second) = sides
+    matrix = np.array([[first**2, 4 * first], [second**2, 4 * second]])
+    area, perimeter = np.linalg.solve(matrix, np.array(values, dtype=float))
+    for found, typical, name in ((area, CMIM_TYPICAL[0], "area"), (perimeter, CMIM_TYPICAL[1], "perimeter")):
+        if not 0.5 * typical <= found <= 2 * typical:
+            raise MeasureError(f"the measured cap_cmim {name} capacitance is {found:.4g}, not near {typical:.4g}")
+    return float(area), float(perimeter)
 
 
 def finite(value, what):

@@ -41,7 +41,7 @@ class Parameters:
     # first integrator
     gain_int1: float                # opamp DC gain (V/V)
     settling_int1: float            # share of a step still missing at the end of phase 2
-    offset_int1_v: float            # summing-node offset, sampled onto the bottom plates (V)
+    offset_int1_v: float            # summing-node step from the end of reset to the end of phase 2 that the gain leaves (V)
     loss_int1_c: float              # charge a cycle common to both decisions, lost in reset or injected (C)
     reset_gain_int1: float          # slope of the reset level on the held output
     reset_offset_int1_v: float      # reset level at zero held output (V)
@@ -191,13 +191,33 @@ def transfer(gain, c_integrate, c_sampled, c_rest):
     return 1 / loading, (1 + 1 / gain) / loading
 
 
+def reset_share(parameters, decision):
+    """Share of the reset level, over C_I1, that the summing node returns in the next integrate phase.
+
+    The sampling capacitor and the rest of the summing node sit on that node
+    at the end of reset, at -V_R1/A, and at the end of phase 2, at -y1/A, so
+    they deliver (C_S + C_rest)(V_R1 - y1)/A. The y1 part is in transfer.
+    """
+    p = parameters
+    share, _ = transfer(p.gain_int1, p.c_i1, sampled(p, decision), p.c_sum_int1)
+    return share * (sampled(p, decision) + p.c_sum_int1) / (p.gain_int1 * p.c_i1)
+
+
 def charges(parameters, inputs):
-    """(q1, q0) in coulombs as the first integrator takes them, every error but the held-state leak included."""
+    """(q1, q0) in coulombs as the first integrator takes them, every error but the held-state leak included.
+
+    The compensated sampling capacitor delivers C_S [(V2 - V_S2) - (V1 - V_S1)],
+    with V1, V2 its top plate and V_S1, V_S2 the summing node at the ends of
+    reset and of phase 2, so the opamp's offset cancels. offset_int1_v is
+    what is left of V_S2 - V_S1 beside the finite-gain terms, and the reset
+    level at zero held output enters through reset_share.
+    """
     p = parameters
     found = []
     for decision, ideal in zip((1, 0), ideal_charges(p, inputs)):
         share, _ = transfer(p.gain_int1, p.c_i1, sampled(p, decision), p.c_sum_int1)
-        found.append(share * (1 - p.settling_int1) * ideal - sampled(p, decision) * p.offset_int1_v + p.loss_int1_c)
+        found.append(share * (1 - p.settling_int1) * ideal - sampled(p, decision) * p.offset_int1_v + p.loss_int1_c
+                     - reset_share(p, decision) * p.c_i1 * p.reset_offset_int1_v)
     return tuple(found)
 
 
@@ -235,10 +255,10 @@ def simulate(parameters, inputs, cycles, state=None, seed=None, decisions=None):
         if decisions.shape != (cycles,) or not np.all((decisions == 0) | (decisions == 1)):
             raise MeasureError(f"forced decisions must be {cycles} values of 0 or 1")
 
-    # first integrator
+    # first integrator, with the held output's share of the reset level
     q1, q0 = charges(p, inputs)
-    keep_one = transfer(p.gain_int1, p.c_i1, sampled(p, 1), p.c_sum_int1)[1]
-    keep_zero = transfer(p.gain_int1, p.c_i1, sampled(p, 0), p.c_sum_int1)[1]
+    keep_one = transfer(p.gain_int1, p.c_i1, sampled(p, 1), p.c_sum_int1)[1] + reset_share(p, 1) * p.reset_gain_int1
+    keep_zero = transfer(p.gain_int1, p.c_i1, sampled(p, 0), p.c_sum_int1)[1] + reset_share(p, 0) * p.reset_gain_int1
     step = {1: (keep_one, q1 / p.c_i1), 0: (keep_zero, q0 / p.c_i1)}
 
     # second integrator

@@ -11,14 +11,15 @@ import numpy as np
 from scipy.optimize import minimize_scalar
 
 from . import model
-from .measure import MeasureError, bits, column, read_wrdata, sample
-from .model import Parameters, sampled, transfer
+from .measure import CMIM_SIDES, MeasureError, bits, cmim_law, column, read_wrdata, sample
+from .model import Parameters, reset_share, sampled, transfer
 from .netlist import integrating_capacitors, sampling_capacitors, second_stage_capacitors
 from .spice import fill, simulate, transient
-from .trim_bench import GUARD, PERIOD, cycle_charges, decision_wave, front_end_sweep, ratios_of
+from .trim_bench import GUARD, PERIOD, cycle_charges, decision_wave, front_end_sweep
 
 GAIN_DECK = "benches/model_gain.sp"
 BLOCK_DECK = "benches/model_int.sp"
+CAPACITOR_DECK = "benches/model_cap.sp"
 
 # Block run
 # The wake is that of bench trim. The counted decisions are those of an ideal
@@ -39,8 +40,11 @@ SETTLED = 6
 # the top waveforms at the three corners (0.28 to 0.31).
 IDEAL_RESET_GAIN = 0.3
 
-# Settling is read from the output over the last two 100 ns of phase 2
+# Settling is read from the output over the last two 100 ns of phase 2. The
+# last increment of a settled step is a few ppm of it, and one of a percent
+# leaves no tail to extrapolate.
 SETTLE_STEP = 100e-9
+SETTLE_LARGEST = 1e-2
 
 # Fitted rest of the first summing node, in farads
 LARGEST_REST = 5e-12
@@ -50,6 +54,7 @@ LARGEST_REST = 5e-12
 COMPARATOR_MARGIN = 2e-3
 
 FIGURE = re.compile(r"(?m)^(gain_int[12]) = (\S+)\s*$")
+CAPACITOR = re.compile(r"(?m)^cmim_(small|large) = (\S+)\s*$")
 
 
 # ----------------------------------------------------------------------------
@@ -69,6 +74,21 @@ def opamp_gains(folder, header, netlist, root):
         if not math.isfinite(gains[name]) or gains[name] <= 1:
             raise MeasureError(f"model_gain gives {name} = {gains[name]}")
     return gains
+
+
+def capacitor_law(folder, header, root):
+    """Area and perimeter capacitance of cap_cmim at the corner of header, from two squares."""
+    small, large = CMIM_SIDES
+    log = simulate(folder, "model_cap", fill(root / CAPACITOR_DECK, {"HEADER": header, "SMALL": f"{small:g}",
+                                                                       "LARGE": f"{large:g}"}))
+    found = dict(CAPACITOR.findall(log))
+    values = {}
+    for name in ("small", "large"):
+        try:
+            values[name] = float(found[name])
+        except (KeyError, ValueError):
+            raise MeasureError(f"model_cap printed no number for cmim_{name}") from None
+    return cmim_law(values["small"], values["large"])
 
 
 def counted_decisions(parameters, sweep, temp, start):
@@ -102,6 +122,30 @@ def wake_state(folder, header, netlist, root, temp):
     return state, repeats
 
 
+def settling_of(before, early, middle, late):
+    """Share of a phase-2 step still missing at its end, from three samples SETTLE_STEP apart.
+
+    The last two increments are taken as terms of a geometric series. A
+    last increment that is not small against the step (slewing or an
+    unsettled edge) or a ratio outside 0 to 1 (ringing, or a step that
+    turns) has no such tail and fails.
+    """
+    step = late - before
+    if not all(math.isfinite(value) for value in (before, early, middle, late)) or step == 0:
+        raise MeasureError("a phase-2 step is zero or not a number")
+    first, last = middle - early, late - middle
+    if abs(last) > SETTLE_LARGEST * abs(step):
+        raise MeasureError(f"the last {SETTLE_STEP * 1e9:.0f} ns of a phase 2 move the output by "
+                           f"{abs(last / step):.2g} of its step; it has not settled")
+    if last == 0:
+        return 0.0
+    ratio = last / first if first != 0 else math.inf
+    if not 0 < ratio < 1:
+        raise MeasureError(f"the last increments of a phase 2 are in the ratio {ratio:.3g}, outside 0 to 1; "
+                           "the output rings or turns")
+    return last * ratio / (1 - ratio) / step
+
+
 def cycles_of(columns, ratios, pattern):
     """Both integrators in each counted cycle of the block run.
 
@@ -122,11 +166,7 @@ def cycles_of(columns, ratios, pattern):
 
     # last two increments of each phase 2, extrapolated as a geometric series
     early, middle, late = (sample(time, first, ends_two - lag * SETTLE_STEP) for lag in (2, 1, 0))
-    settling = np.zeros(len(cycles))
-    for index, (before, after) in enumerate(zip(middle - early, late - middle)):
-        ratio = after / before if before != 0 else 0.0
-        if 0 < ratio < 1:
-            settling[index] = after * ratio / (1 - ratio) / (late[index] - previous[index])
+    settling = np.array([settling_of(*values) for values in zip(previous, early, middle, late)])
 
     # comparator, strobed while clk is high
     swing = float(np.max(column(columns, "v(clk)")))
@@ -148,9 +188,11 @@ def first_stage_errors(capacitors, gain, settling, cycles, rest):
     """Residual of each cycle against the model step, and the mean residual of each decision, with rest on the summing node."""
     decisions = np.asarray(cycles["decisions"])
     modelled = np.empty(decisions.size)
+    trial = dataclasses.replace(capacitors, gain_int1=gain, c_sum_int1=rest)
     for index, decision in enumerate(decisions):
         share, keep = transfer(gain, capacitors.c_i1, sampled(capacitors, decision), rest)
-        modelled[index] = share * (1 - settling) * cycles["ideal"][index] + (1 - keep) * cycles["previous"][index]
+        modelled[index] = (share * (1 - settling) * cycles["ideal"][index] + (1 - keep) * cycles["previous"][index]
+                           - reset_share(trial, decision) * cycles["reset"][index])
     residual = np.asarray(cycles["measured"]) - modelled
     means = {}
     for decision in (1, 0):
@@ -226,12 +268,17 @@ def check_comparator(second, decided, threshold):
 # Parameters
 # ----------------------------------------------------------------------------
 
-def parameters(folder, header, netlist, root, temp, vdd):
-    """Model parameters at the corner of header, and the repeats of the block runs."""
+def parameters(folder, header, netlist, root, temp, vdd, sweep=None, law=None):
+    """Model parameters at the corner of header, and the repeats of the block runs.
+
+    sweep and law, where given, are the corner's front-end sweep and
+    cap_cmim law, so that a bench that has them runs neither again.
+    """
     text = Path(netlist).read_text()
-    sampling = sampling_capacitors(text)
-    integrating = integrating_capacitors(text)
-    second = second_stage_capacitors(text)
+    law = capacitor_law(folder, header, root) if law is None else law
+    sampling = sampling_capacitors(text, law=law)
+    integrating = integrating_capacitors(text, law=law)
+    second = second_stage_capacitors(text, law=law)
     gains = opamp_gains(folder, header, netlist, root)
 
     values = {
@@ -245,9 +292,11 @@ def parameters(folder, header, netlist, root, temp, vdd):
         "offset_int2_v": 0.0, "memory_int2_v": 0.0, "threshold_v": 0.0,
     }
     start, wake_repeats = wake_state(folder, header, netlist, root, temp)
-    pattern = WAKE + counted_decisions(Parameters(**values), front_end_sweep(folder, header, netlist, root), temp, start)
+    sweep = front_end_sweep(folder, header, netlist, root) if sweep is None else sweep
+    pattern = WAKE + counted_decisions(Parameters(**values), sweep, temp, start)
     columns, repeats = block_run(folder, header, netlist, root, temp, pattern)
-    cycles = cycles_of(columns, ratios_of(text), pattern)
+    ratios = {key: value / values["c_i1"] for key, value in sampling.items()}
+    cycles = cycles_of(columns, ratios, pattern)
     settled = {name: series[-SETTLED:] for name, series in cycles.items()}
     values["settling_int1"] = float(np.mean(cycles["settling"]))
     values.update(fit_first_stage(Parameters(**values), values["gain_int1"], values["settling_int1"], cycles))

@@ -4,7 +4,7 @@
 
 import re
 
-from .measure import MeasureError, cmim_farads
+from .measure import CMIM_TYPICAL, MeasureError, cmim_farads
 
 SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
@@ -34,7 +34,7 @@ def subcircuit(text, name):
     return found
 
 
-def sampling_capacitors(text, cell="olats_int1"):
+def sampling_capacitors(text, cell="olats_int1", law=CMIM_TYPICAL):
     """Total C_V and C_DELTA on each emitter node, classed by the select of the switch on their bottom plates.
 
     An extracted coupling capacitor between an emitter node and a switched
@@ -60,7 +60,7 @@ def sampling_capacitors(text, cell="olats_int1"):
         kind, side = plates[nodes[1]]
         if sides.setdefault((kind, nodes[0]), side) != side:
             raise MeasureError(f"{instance} in {cell} reaches {side}, unlike the rest of its class")
-        value = cmim_farads(number(values.get("w", "0")) * 1e6, number(values.get("l", "0")) * 1e6)
+        value = drawn(values, law)
         totals[(kind, nodes[0])] = totals.get((kind, nodes[0]), 0.0) + value
     for kind in ("c_v", "c_delta"):
         for node in ("a", "b"):
@@ -81,7 +81,7 @@ def sampling_capacitors(text, cell="olats_int1"):
     return totals
 
 
-def integrating_capacitors(text, cell="olats_int1", outputs=("y1p", "y1n")):
+def integrating_capacitors(text, cell="olats_int1", outputs=("y1p", "y1n"), law=CMIM_TYPICAL):
     """Integrating capacitor on each output of the first integrator.
 
     In a flat extracted netlist the CMFB capacitors of the level shifter also
@@ -92,7 +92,7 @@ def integrating_capacitors(text, cell="olats_int1", outputs=("y1p", "y1n")):
     plates = {}
     for _, nodes, model, values in subcircuit(text, cell):
         if model == "cap_cmim" and nodes[0] in outputs:
-            value = cmim_farads(number(values.get("w", "0")) * 1e6, number(values.get("l", "0")) * 1e6)
+            value = drawn(values, law)
             plates.setdefault(nodes[1], []).append((nodes[0], value))
     totals = {}
     for plate, found in plates.items():
@@ -106,7 +106,7 @@ def integrating_capacitors(text, cell="olats_int1", outputs=("y1p", "y1n")):
     return totals
 
 
-def second_stage_capacitors(text, cell="olats_int2"):
+def second_stage_capacitors(text, cell="olats_int2", law=CMIM_TYPICAL):
     """C_S2, C_I2, C_DAC2 and the CMFB capacitance on one summing node of the second integrator, each the mean of both sides."""
     parts = subcircuit(text, cell)
     pairs = {"c_s2": (("y1p", "bsp"), ("y1n", "bsn")), "c_i2": (("y2p", "cip"), ("y2n", "cin")),
@@ -115,7 +115,7 @@ def second_stage_capacitors(text, cell="olats_int2"):
     for name, sides in pairs.items():
         total = 0.0
         for side in sides:
-            matches = [drawn(values) for _, nodes, model, values in parts
+            matches = [drawn(values, law) for _, nodes, model, values in parts
                        if model == "cap_cmim" and len(nodes) == 2 and set(nodes) == set(side)]
             if len(matches) != 1:
                 raise MeasureError(f"{cell} has {len(matches)} capacitors between {side[0]} and {side[1]}; one is expected")
@@ -127,20 +127,20 @@ def second_stage_capacitors(text, cell="olats_int2"):
     if len(shifters) != 1 or "cmw" not in shifters[0] or "rfw" not in shifters[0]:
         raise MeasureError(f"{cell} has no single olats_lsh with cmw and rfw")
     common, reference = (number(shifters[0][key]) * 1e6 for key in ("cmw", "rfw"))
-    found["c_cmfb2"] = 2 * cmim_farads(common, common) + cmim_farads(reference, reference)
+    found["c_cmfb2"] = 2 * cmim_farads(common, common, law) + cmim_farads(reference, reference, law)
     return found
 
 
-def drawn(values):
-    return cmim_farads(number(values.get("w", "0")) * 1e6, number(values.get("l", "0")) * 1e6)
+def drawn(values, law=CMIM_TYPICAL):
+    return cmim_farads(number(values.get("w", "0")) * 1e6, number(values.get("l", "0")) * 1e6, law)
 
 
-def node_capacitance(text, node, cell="olats_int1", leave_out=()):
+def node_capacitance(text, node, cell="olats_int1", leave_out=(), law=CMIM_TYPICAL):
     """Every cap_cmim and extracted capacitor on one node of a flat netlist, less those to the nodes left out."""
     total, found = 0.0, False
     for instance, nodes, model, values in subcircuit(text, cell):
         if model == "cap_cmim":
-            value = drawn(values)
+            value = drawn(values, law)
         elif instance.lower().startswith("c") and len(nodes) == 2:
             value = number(model)
         else:

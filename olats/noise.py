@@ -14,9 +14,10 @@ CLOCK = 1.024e6
 
 # Band edges
 # Flicker noise is integrated from 1 Hz, a second of readings. Below SPLIT
-# the summing node is taken to hold the same noise at the end of reset and
-# at the end of the next integrate phase, a quarter of a period or less
-# apart at that frequency. Above it each sample is taken as new.
+# both loops of the first integrator hold the summing node at the opamp's
+# own input noise, so its values at the ends of reset and of the next
+# integrate phase, half a period apart, are taken as one process. Above it
+# each end is taken as a new sample.
 LOWEST = 1.0
 SPLIT = CLOCK / 8
 LEAST_POINTS = 20
@@ -95,12 +96,16 @@ def weighting(weights, frequency, clock=CLOCK):
     return np.abs(phase @ weights) ** 2 / np.sum(weights**2)
 
 
-def cycle_variance(frequency, density, weights, clock=CLOCK, lowest=LOWEST, split=None):
-    """White noise a cycle that leaves the same variance in a conversion as this spectrum.
+def double_sampling(frequency, clock=CLOCK):
+    """|1 - exp(-j 2 pi f T/2)|^2, the transfer of a node's noise into the difference of its values half a period apart."""
+    return 4 * np.sin(np.pi * np.asarray(frequency, dtype=float) / (2 * clock)) ** 2
 
-    Up to split (half the clock unless given) the spectrum is weighted by the
-    decimation filter, whose zeros lie every clock / 512. Above it the
-    spectrum folds onto the cycle sequence as white noise and counts in full.
+
+def weighted_band(frequency, density, weights, clock=CLOCK, lowest=LOWEST, split=None, compensated=False):
+    """Variance a cycle of a spectrum up to split, weighted by the decimation filter.
+
+    compensated weights it also by double_sampling, for a node whose
+    difference between the ends of both phases is what the integrator takes.
     """
     frequency, density = spectrum(frequency, density)
     split = clock / 2 if split is None else split
@@ -112,8 +117,43 @@ def cycle_variance(frequency, density, weights, clock=CLOCK, lowest=LOWEST, spli
     grid = np.unique(np.concatenate((np.geomspace(lowest, split, 400), np.arange(step, split, step), [split])))
     grid = grid[(grid >= lowest) & (grid <= split)]
     power = resample(frequency, density, grid) ** 2 * weighting(weights, grid, clock)
-    weighted = float(np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(grid)))
+    if compensated:
+        power = power * double_sampling(grid, clock)
+    return float(np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(grid)))
+
+
+def cycle_variance(frequency, density, weights, clock=CLOCK, lowest=LOWEST, split=None):
+    """White noise a cycle that leaves the same variance in a conversion as this spectrum.
+
+    Up to split (half the clock unless given) the spectrum is weighted by the
+    decimation filter, whose zeros lie every clock / 512. Above it the
+    spectrum folds onto the cycle sequence as white noise and counts in full.
+    """
+    split = clock / 2 if split is None else split
+    weighted = weighted_band(frequency, density, weights, clock, lowest, split)
     return weighted + band(frequency, density, split, frequency[-1])
+
+
+def kept_charge(frequency, summing, joined, both, ratio):
+    """Spectrum of ratio * summing + joined from the spectra of summing, joined and their sum.
+
+    The three are outputs of one network, so the cross term comes from the
+    spectrum of the sum. The result is the charge over C_I1 that the
+    summing node keeps when the reset loop opens, with ratio the capacitance
+    directly on the node over C_I1 and joined the plates behind switches.
+    """
+    frequency, summing = spectrum(frequency, summing, "the summing-node spectrum")
+    joined = spectrum(frequency, joined, "the joined-plate spectrum")[1]
+    both = spectrum(frequency, both, "the spectrum of both")[1]
+    if not ratio >= 0:
+        raise MeasureError(f"a capacitance ratio of {ratio} on the summing node is negative")
+    cross = 0.5 * (both**2 - summing**2 - joined**2)
+    if np.any(np.abs(cross) > summing * joined * (1 + 1e-3)):
+        raise MeasureError("the spectra of the summing node, the joined plates and their sum are not of one network")
+    power = ratio**2 * summing**2 + joined**2 + 2 * ratio * cross
+    if np.any(power <= 0):
+        raise MeasureError("the kept charge has a spectrum of zero or less")
+    return frequency, np.sqrt(power)
 
 
 def white_floor(frequency, density):
@@ -166,35 +206,34 @@ def within(name, value, low, high):
 # Every figure is differential, in volts across C_I1, as the model adds it to
 # the first integrator's state each cycle.
 
-def int1_cycle(c_sampled, c_i1, c_cmfb, temp_c, front_end, integrate_low, integrate_high, reset_high,
-               c_other):
+def int1_cycle(c_sampled, c_i1, c_other, front_end, summing_low, integrate_high, reset_high):
     """Variance a cycle of one decision, by source.
 
-    c_sampled   sampling capacitor on each summing node in phase 2
-    c_cmfb      CMFB far node, grounded in reset and joined to the summing
-                node in phase 2, so it samples the summing node too
-    front_end   variance a cycle of the emitter-node noise that reaches the
-                sampling capacitors, both samples of the cycle
-    integrate_low   summing-node variance a cycle below the split
-    integrate_high  variance across C_I1 above the split, integrate phase
-    reset_high      summing-node variance above the split, reset phase
-    c_other     every capacitance on the summing node in phase 2 but C_I1
+    The selected plate and the CMFB far node join the summing node late in
+    reset, so the whole summing node (c_other, every capacitance on it in
+    phase 2 but C_I1) takes the difference of its voltages at the ends of
+    reset and of the integrate phase.
+
+    front_end       variance a cycle of the emitter-node noise that reaches
+                    the sampling capacitors, both samples of the cycle
+    summing_low     summing-node variance a cycle below the split, weighted
+                    by double_sampling
+    integrate_high  variance across C_I1 above the split, end of phase 2
+    reset_high      variance of the kept charge over C_I1 above the split,
+                    end of phase 1
     """
-    if min(c_sampled, c_i1, c_other) <= 0 or c_cmfb < 0:
+    if min(c_sampled, c_i1, c_other) <= 0:
         raise MeasureError("capacitances must be positive")
-    kept = c_other - c_sampled - c_cmfb
-    if kept < 0:
+    if c_other < c_sampled:
         raise MeasureError(f"the summing node holds {c_other:.4g} F in phase 2, less than its sampling "
-                           f"and CMFB capacitors ({c_sampled + c_cmfb:.4g} F)")
-    if min(front_end, integrate_low, integrate_high, reset_high) < 0:
+                           f"capacitor ({c_sampled:.4g} F)")
+    if min(front_end, summing_low, integrate_high, reset_high) < 0:
         raise MeasureError("a variance is negative")
-    ktc = 2 * BOLTZMANN * kelvin(temp_c) * c_sampled / c_i1**2
     return {
-        "ktc": ktc,
         "front_end": (c_sampled / c_i1) ** 2 * front_end,
-        "opamp_low": ((c_sampled + c_cmfb) / c_i1) ** 2 * integrate_low,
+        "opamp_low": (c_other / c_i1) ** 2 * summing_low,
         "integrate_high": integrate_high,
-        "reset_high": (kept / c_i1) ** 2 * reset_high,
+        "reset_high": reset_high,
     }
 
 

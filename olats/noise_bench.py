@@ -12,15 +12,15 @@ from pathlib import Path
 
 import numpy as np
 
-from . import noise
+from . import noise, trim
 from .decimation import FULL_SCALE, WEIGHTS, sinc2
 from .measure import MeasureError, column, finite, read_wrdata
-from .model import Inputs, simulate
-from .model_runs import parameters
+from .model import Inputs, balance, simulate
+from .model_runs import capacitor_law, parameters
 from .netlist import integrating_capacitors, node_capacitance, sampling_capacitors, second_stage_capacitors
 from .spice import bench_main, fill, link_shared_cells
 from .spice import simulate as ngspice
-from .typical import GAIN_C
+from .trim_bench import front_end_sweep
 
 DEVICE_DECK = "benches/noise_devices.sp"
 FRONT_END_DECK = "benches/noise_fe.sp"
@@ -33,12 +33,6 @@ INTEGRATOR_DECK = "benches/noise_int1.sp"
 CONVERSIONS = 64
 WINDOW = len(WEIGHTS)
 SEED = 1
-
-# Energy per conversion
-# The bench simulates no whole macro, so the power is the typical figure of
-# bench top (extracted first integrator, tt), given as an input.
-TOP_POWER_W = 106.7e-6
-CONVERSION_S = WINDOW / noise.CLOCK
 
 # Device checks, each a ratio to its textbook noise
 DEVICE_BOUNDS = {
@@ -98,18 +92,32 @@ def spectra(folder, names):
 # Capacitors
 # ----------------------------------------------------------------------------
 
-def capacitors(text):
-    sampling = sampling_capacitors(text)
-    integrating = integrating_capacitors(text)
-    second = second_stage_capacitors(text)
+def capacitors(text, law):
+    """Capacitors of both integrators, each the mean of both sides, with the cap_cmim law of the corner."""
+    sampling = sampling_capacitors(text, law=law)
+    integrating = integrating_capacitors(text, law=law)
+    second = second_stage_capacitors(text, law=law)
     return {
         "c_v_a": sampling[("c_v", "a")], "c_v_b": sampling[("c_v", "b")],
         "c_delta_a": sampling[("c_delta", "a")], "c_delta_b": sampling[("c_delta", "b")],
         "c_i1": 0.5 * (integrating["y1p"] + integrating["y1n"]),
-        "c_cmfb": 0.5 * (node_capacitance(text, "fp", leave_out=("sump", "sumn"))
-                         + node_capacitance(text, "fn", leave_out=("sump", "sumn"))),
+        "c_cmfb": 0.5 * (node_capacitance(text, "fp", leave_out=("sump", "sumn"), law=law)
+                         + node_capacitance(text, "fn", leave_out=("sump", "sumn"), law=law)),
         "c_s2": second["c_s2"], "c_i2": second["c_i2"], "c_dac2": second["c_dac2"],
     }
+
+
+def probe_values(caps):
+    """Capacitors of the joined-plate probe of the integrator deck."""
+    names = {"CVA": "c_v_a", "CVB": "c_v_b", "CDA": "c_delta_a", "CDB": "c_delta_b", "CCM": "c_cmfb", "CINT": "c_i1"}
+    return {marker: f"{caps[name]:.6e}" for marker, name in names.items()}
+
+
+def trim_gain(caps, sweep):
+    """Gain of the two-point trim of the corner's own front-end sweep, with ideal charges."""
+    ratios = {(kind, node): caps[f"{kind}_{node}"] / caps["c_i1"] for kind in ("c_v", "c_delta") for node in ("a", "b")}
+    mu = balance(*trim.ideal_charges(ratios, sweep))
+    return trim.two_point(sweep["temp"], mu, trim.TRIM_TWO_POINT)[0]
 
 
 # ----------------------------------------------------------------------------
@@ -118,36 +126,40 @@ def capacitors(text):
 
 def cycle_noise(folder, caps, temp_c, mu):
     """noise_int1_v and its parts, from the spectra of both decks."""
-    found = spectra(folder, ("fe_eight_eight_sum", "fe_one_eight_dif", "fe_eight_one_dif",
-                             "int1_integrate_cv_q", "int1_integrate_cv_sum",
-                             "int1_integrate_cdelta_q", "int1_integrate_cdelta_sum", "int1_reset_sum"))
+    labels = {1: "cv", 0: "cdelta"}
+    names = ["fe_eight_eight_sum", "fe_one_eight_dif", "fe_eight_one_dif"]
+    for label in labels.values():
+        names += [f"int1_integrate_{label}_q", f"int1_integrate_{label}_sum",
+                  f"int1_reset_{label}_sum", f"int1_reset_{label}_joined", f"int1_reset_{label}_both"]
+    found = spectra(folder, names)
 
     def cycle(name):
         return noise.cycle_variance(*found[name], WEIGHTS)
 
-    def low(name):
-        frequency, density = found[name]
-        return (noise.cycle_variance(frequency, density, WEIGHTS, split=noise.SPLIT)
-                - noise.band(frequency, density, noise.SPLIT, frequency[-1]))
-
-    def high(name):
-        frequency, density = found[name]
+    def high(frequency, density):
         return noise.band(frequency, density, noise.SPLIT, frequency[-1])
 
-    c_one = 0.5 * (caps["c_v_a"] + caps["c_v_b"])
-    c_zero = 0.5 * (caps["c_delta_a"] + caps["c_delta_b"])
-    other = {
-        decision: noise.gain_ratio(*found[f"int1_integrate_{label}_q"], found[f"int1_integrate_{label}_sum"][1]) * caps["c_i1"]
-        for decision, label in ((1, "cv"), (0, "cdelta"))
-    }
-    parts = {
-        1: noise.int1_cycle(c_one, caps["c_i1"], caps["c_cmfb"], temp_c, cycle("fe_eight_eight_sum"),
-                            low("int1_integrate_cv_sum"), high("int1_integrate_cv_q"), high("int1_reset_sum"), other[1]),
-        0: noise.int1_cycle(c_zero, caps["c_i1"], caps["c_cmfb"], temp_c,
-                            cycle("fe_one_eight_dif") + cycle("fe_eight_one_dif"),
-                            low("int1_integrate_cdelta_sum"), high("int1_integrate_cdelta_q"), high("int1_reset_sum"),
-                            other[0]),
-    }
+    sampled = {1: 0.5 * (caps["c_v_a"] + caps["c_v_b"]), 0: 0.5 * (caps["c_delta_a"] + caps["c_delta_b"])}
+    front_end = {1: cycle("fe_eight_eight_sum"), 0: cycle("fe_one_eight_dif") + cycle("fe_eight_one_dif")}
+    parts, other, direct, full_band = {}, {}, {}, {}
+    for decision, label in labels.items():
+        frequency, across = found[f"int1_integrate_{label}_q"]
+        summing = found[f"int1_integrate_{label}_sum"][1]
+        other[decision] = noise.gain_ratio(frequency, across, summing) * caps["c_i1"]
+
+        # summing node at the end of reset, with the part behind the switches
+        direct[decision] = other[decision] - sampled[decision] - caps["c_cmfb"]
+        if direct[decision] < 0:
+            raise MeasureError(f"the summing node holds {other[decision] * 1e15:.0f} fF in phase 2, less than its "
+                               f"joined plates ({(sampled[decision] + caps['c_cmfb']) * 1e15:.0f} fF)")
+        reset = [found[f"int1_reset_{label}_{probe}"][1] for probe in ("sum", "joined", "both")]
+        kept = noise.kept_charge(frequency, *reset, direct[decision] / caps["c_i1"])
+        full_band[decision] = high(frequency, reset[0] * other[decision] / caps["c_i1"])
+
+        low = noise.weighted_band(frequency, summing, WEIGHTS, split=noise.SPLIT, compensated=True)
+        parts[decision] = noise.int1_cycle(sampled[decision], caps["c_i1"], other[decision], front_end[decision],
+                                           low, high(frequency, across), high(*kept))
+
     figures = {}
     for part in parts[1]:
         figures[f"int1_{part}_uv"] = math.sqrt(noise.decision_mix(mu, parts[1][part], parts[0][part])) * 1e6
@@ -155,10 +167,14 @@ def cycle_noise(folder, caps, temp_c, mu):
     figures["noise_int1_v"] = math.sqrt(total)
     figures["c_other_one_ff"] = other[1] * 1e15
     figures["c_other_zero_ff"] = other[0] * 1e15
-    figures["c_rest_noise_ff"] = (other[1] - c_one) * 1e15
+    figures["c_rest_noise_ff"] = (other[1] - sampled[1]) * 1e15
+    figures["c_direct_one_ff"] = direct[1] * 1e15
+
+    # reset end with the whole band scaled by the joined capacitance, for the record
+    figures["int1_reset_full_band_uv"] = math.sqrt(noise.decision_mix(mu, full_band[1], full_band[0])) * 1e6
 
     # opamp input noise, differential, for the record
-    frequency, density = found["int1_reset_sum"]
+    frequency, density = found["int1_reset_cv_sum"]
     figures["opamp_noise_1khz_nv"] = float(noise.resample(frequency, density, np.array([1e3]))[0]) * 1e9
     figures["opamp_noise_1mhz_nv"] = float(noise.resample(frequency, density, np.array([1e6]))[0]) * 1e9
     return figures
@@ -186,7 +202,8 @@ def conversions(params, inputs, count=CONVERSIONS, seed=SEED):
 
 def run(folder, header, netlist, root, temp_c, vdd):
     link_shared_cells(folder, root)
-    caps = capacitors(Path(netlist).read_text())
+    law = capacitor_law(folder, header, root)
+    caps = capacitors(Path(netlist).read_text(), law)
     figures = {}
 
     # devices
@@ -201,9 +218,11 @@ def run(folder, header, netlist, root, temp_c, vdd):
     inputs = Inputs(vbe_a=a8, vbe_b=b8, dvbe_a=a8 - a1, dvbe_b=b8 - b1)
 
     # first integrator
-    ngspice(folder, "noise_int1", fill(root / INTEGRATOR_DECK, {"HEADER": header, "NETLIST": netlist}))
+    ngspice(folder, "noise_int1", fill(root / INTEGRATOR_DECK,
+                                       {"HEADER": header, "NETLIST": netlist} | probe_values(caps)))
 
     # kT/C
+    figures["cmim_area_ff_um2"], figures["cmim_perimeter_af_um"] = law[0] * 1e15, law[1] * 1e18
     for name in ("c_v_a", "c_delta_a", "c_i1", "c_s2", "c_i2"):
         figures[f"ktc_{name[2:]}_uv"] = noise.kt_over_c(caps[name], temp_c) * 1e6
 
@@ -214,25 +233,29 @@ def run(folder, header, netlist, root, temp_c, vdd):
     figures.update(cycle_noise(folder, caps, temp_c, mu))
     figures["noise_int2_v"] = int2_noise(caps, temp_c)
 
+    # gain of the reading, from the corner's own front-end sweep
+    sweep = front_end_sweep(folder, header, netlist, root)
+    gain = trim_gain(caps, sweep)
+    figures["gain_c"] = gain
+
     # model of this corner, from the block runs of the model
-    quiet, repeats = parameters(folder, header, netlist, root, temp_c, vdd)
+    quiet, repeats = parameters(folder, header, netlist, root, temp_c, vdd, sweep=sweep, law=law)
     noisy = dataclasses.replace(quiet, noise_int1_v=figures["noise_int1_v"], noise_int2_v=figures["noise_int2_v"])
 
     # conversions
     densities = conversions(noisy, inputs)
-    figures["resolution_c_rms"] = noise.resolution(densities, GAIN_C)
-    figures["quantisation_c_rms"] = noise.resolution(conversions(quiet, inputs), GAIN_C)
+    figures["resolution_c_rms"] = noise.resolution(densities, gain)
+    figures["quantisation_c_rms"] = noise.resolution(conversions(quiet, inputs), gain)
     figures["density"] = float(np.mean(densities))
     figures["vbe_v"], figures["dvbe_mv"] = inputs.vbe_a, inputs.dvbe_a * 1e3
     figures["int1_gain_db"] = 20 * math.log10(quiet.gain_int1)
     figures["c_rest_model_ff"] = quiet.c_sum_int1 * 1e15
-    figures["fom_j_k2"] = TOP_POWER_W * CONVERSION_S * figures["resolution_c_rms"] ** 2
     figures["repeats"] = repeats
 
     # record for the datasheet's plot
-    frequency, density = spectra(folder, ("int1_reset_sum",))["int1_reset_sum"]
-    record = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "gain_c": GAIN_C,
-              "readings_c": (GAIN_C * (densities - np.mean(densities))).tolist(),
+    frequency, density = spectra(folder, ("int1_reset_cv_sum",))["int1_reset_cv_sum"]
+    record = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "gain_c": gain,
+              "readings_c": (gain * (densities - np.mean(densities))).tolist(),
               "frequency_hz": frequency.tolist(), "opamp_noise_v_rthz": density.tolist()}
     (folder / "noise.json").write_text(json.dumps(record) + "\n")
     return figures

@@ -2,6 +2,8 @@
 # test_measure.py    Known answers for the bench measurements
 # ----------------------------------------------------------------------------
 
+import math
+
 import numpy as np
 import pytest
 
@@ -77,6 +79,28 @@ def test_worst_low_in_both_orders():
 def test_cmim_value():
     # 10 um x 10 um: 150 fF area plus 1.6 fF edge
     assert measure.cmim_farads(10, 10) == pytest.approx(151.6e-15)
+    # at a corner with 1.1 times the area capacitance
+    assert measure.cmim_farads(10, 10, (1.65e-15, 40e-18)) == pytest.approx(166.6e-15)
+
+
+def test_cmim_law_known_answers():
+    # the kit's typical squares, and a corner with its area and perimeter apart
+    assert measure.cmim_law(151.6e-15, 2406.4e-15) == pytest.approx((1.5e-15, 40e-18), rel=1e-9)
+    area, perimeter = 1.65e-15, 44e-18
+    small, large = (area * side**2 + perimeter * 4 * side for side in measure.CMIM_SIDES)
+    assert measure.cmim_law(small, large) == pytest.approx((area, perimeter), rel=1e-9)
+
+
+@pytest.mark.parametrize("small, large", [
+    (2406.4e-15, 151.6e-15),     # swapped: negative perimeter
+    (151.6e-15, 0.0),            # no second capacitor
+    (math.nan, 2406.4e-15),      # failed measurement
+    (15.16e-15, 240.64e-15),     # a tenth of the kit's value
+    (None, 2406.4e-15),
+])
+def test_cmim_law_refuses_broken_runs(small, large):
+    with pytest.raises(MeasureError):
+        measure.cmim_law(small, large)
 
 
 # ----------------------------------------------------------------------------

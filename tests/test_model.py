@@ -97,13 +97,25 @@ def test_finite_gain_moves_the_balance_by_its_known_amount():
 
 def test_finite_gain_step_and_leak_known_answers():
     # One forced cycle from a held output of 0.1 V: the charge keeps its
-    # share, and the held output keeps (1 + 1/A) of the same loading.
-    parameters = ideal(gain_int1=50.0, c_sum_int1=300e-15)
+    # share, and the held output keeps (1 + 1/A) of the same loading. The
+    # summing node ends reset at -V_R/A with V_R = 0.3 * 0.1 + 2 mV, which
+    # the whole node returns in phase 2.
+    parameters = ideal(gain_int1=50.0, c_sum_int1=300e-15, reset_offset_int1_v=2e-3)
     inputs = model.Inputs(0.70, 0.70, 0.10, 0.10)
     for decision, ratio, charge in ((1, 0.1, 0.1 * 1.4), (0, 0.7, -0.7 * 0.2)):
         loading = 1 + 1 / 50 + (ratio + 0.5) / 50
+        returned = (ratio + 0.5) / 50 * (0.3 * 0.1 + 2e-3) / loading
         result = model.simulate(parameters, inputs, 1, model.State(0.1, 0.0, decision), decisions=[decision])
-        assert result.int1_v[0] == pytest.approx((1 + 1 / 50) / loading * 0.1 - charge / loading, rel=1e-9)
+        assert result.int1_v[0] == pytest.approx((1 + 1 / 50) / loading * 0.1 - charge / loading + returned, rel=1e-9)
+
+
+def test_reset_level_returns_with_its_sign():
+    # a higher reset level raises the next output, by the whole summing node over A C_I1
+    inputs = model.Inputs(0.70, 0.70, 0.10, 0.10)
+    low, high = (model.simulate(ideal(gain_int1=50.0, c_sum_int1=300e-15, reset_offset_int1_v=offset), inputs, 1,
+                                model.State(0.0, 0.0, 1), decisions=[1]).int1_v[0] for offset in (0.0, 10e-3))
+    loading = 1 + 1 / 50 + 0.6 / 50
+    assert high - low == pytest.approx(0.6 / 50 * 10e-3 / loading, rel=1e-9)
 
 
 def test_loop_with_high_gain_follows_its_balance():
@@ -279,24 +291,22 @@ def block_cycles(parameters, decisions, previous_start=0.08):
     """Cycles as the first-integrator run would show them, made from the model's own step."""
     inputs = model.Inputs(0.70, 0.70, 0.055, 0.055)
     ideal_one, ideal_zero = (charge / parameters.c_i1 for charge in model.ideal_charges(parameters, inputs))
-    q1, q0 = (charge / parameters.c_i1 for charge in model.charges(parameters, inputs))
     previous, output = [], previous_start
-    measured, ideal_steps = [], []
+    measured, ideal_steps, reset = [], [], []
     for decision in decisions:
-        share, keep = model.transfer(parameters.gain_int1, parameters.c_i1, model.sampled(parameters, decision),
-                                     parameters.c_sum_int1)
-        after = keep * output - (q1 if decision else q0)
+        after = model.simulate(parameters, inputs, 1, model.State(output, 0.0, decision), decisions=[decision]).int1_v[0]
         previous.append(output)
+        reset.append(parameters.reset_gain_int1 * output + parameters.reset_offset_int1_v)
         measured.append(output - after)
         ideal_steps.append(ideal_one if decision else ideal_zero)
         output = after
     return {"decisions": np.array(decisions), "measured": np.array(measured), "ideal": np.array(ideal_steps),
-            "previous": np.array(previous)}
+            "previous": np.array(previous), "reset": np.array(reset)}
 
 
 def test_fit_first_stage_known_answer():
     truth = ideal(gain_int1=840.0, c_sum_int1=0.8e-12, offset_int1_v=-0.9e-3, loss_int1_c=-0.45e-15,
-                  settling_int1=2e-5)
+                  settling_int1=2e-5, reset_offset_int1_v=2.5e-3)
     cycles = block_cycles(truth, PATTERN)
     found = model_runs.fit_first_stage(truth, truth.gain_int1, truth.settling_int1, cycles)
     assert found["c_sum_int1"] == pytest.approx(0.8e-12, rel=0.01)
@@ -348,6 +358,23 @@ def test_opamp_gains_fail_on_a_missing_or_garbled_figure(tmp_path, monkeypatch, 
     monkeypatch.setattr(model_runs, "fill", lambda *args: "")
     with pytest.raises(MeasureError):
         model_runs.opamp_gains(tmp_path, "h", "n", tmp_path)
+
+
+def test_capacitor_law_read_from_the_log(tmp_path, monkeypatch):
+    monkeypatch.setattr(model_runs, "simulate", lambda *args: "cmim_small = 1.66561E-13\ncmim_large = 2.64579E-12\n")
+    monkeypatch.setattr(model_runs, "fill", lambda *args: "")
+    area, perimeter = model_runs.capacitor_law(tmp_path, "h", tmp_path)
+    assert area == pytest.approx(1.1 * 1.5e-15, rel=2e-3)
+    assert perimeter == pytest.approx(40e-18, rel=0.05)
+
+
+@pytest.mark.parametrize("log", ["cmim_small = 1.516E-13\n", "cmim_small = 1.516E-13\ncmim_large = x\n",
+                                 "cmim_small = 2.4064E-12\ncmim_large = 1.516E-13\n"])
+def test_capacitor_law_fails_on_a_missing_or_garbled_figure(tmp_path, monkeypatch, log):
+    monkeypatch.setattr(model_runs, "simulate", lambda *args: log)
+    monkeypatch.setattr(model_runs, "fill", lambda *args: "")
+    with pytest.raises(MeasureError):
+        model_runs.capacitor_law(tmp_path, "h", tmp_path)
 
 
 def test_parameters_are_plain_dataclass():
@@ -487,6 +514,48 @@ def test_block_cycles_known_answers():
     assert cycles["second_before"] == pytest.approx(-levels, abs=1e-9)
     assert cycles["second_reset"] == pytest.approx(0.3 * levels, abs=1e-9)
     assert cycles["decided"][:-1] == [int(level > 0) for level in levels[:-1]] and cycles["decided"][-1] is None
+
+
+# ----------------------------------------------------------------------------
+# Settling of one phase 2
+# ----------------------------------------------------------------------------
+# Three samples 100 ns apart at the end of a 0.1 V step that starts 480 ns
+# before the last one.
+
+
+def phase_two(shape):
+    step = model_runs.SETTLE_STEP
+    start = 480e-9
+    return [0.0] + [shape(start - lag * step) for lag in (2, 1, 0)]
+
+
+def test_settling_of_a_clean_exponential():
+    tau = 60e-9
+    found = model_runs.settling_of(*phase_two(lambda t: 0.1 * (1 - math.exp(-t / tau))))
+    left = math.exp(-480e-9 / tau)
+    assert found == pytest.approx(left / (1 - left), rel=1e-6)
+    # the same step downward keeps its sign of shortfall
+    assert model_runs.settling_of(*phase_two(lambda t: -0.1 * (1 - math.exp(-t / tau)))) == pytest.approx(found, rel=1e-6)
+
+
+def test_settling_of_a_ringing_step_fails():
+    shape = lambda t: 0.1 * (1 - math.exp(-t / 150e-9) * math.cos(2 * math.pi * t / 160e-9))
+    with pytest.raises(MeasureError):
+        model_runs.settling_of(*phase_two(shape))
+
+
+def test_settling_of_a_slewing_step_fails():
+    # still on its ramp at 0.2 V/us, and a ramp that has just ended
+    with pytest.raises(MeasureError):
+        model_runs.settling_of(*phase_two(lambda t: 0.2e6 * t))
+    with pytest.raises(MeasureError):
+        model_runs.settling_of(*phase_two(lambda t: 0.1 * min(t / 420e-9, 1.0) + 1e-6 * t / 480e-9))
+
+
+@pytest.mark.parametrize("samples", [(0.0, 0.1, 0.1, 0.0), (0.0, 0.05, math.nan, 0.1)])
+def test_settling_of_a_broken_step_fails(samples):
+    with pytest.raises(MeasureError):
+        model_runs.settling_of(*samples)
 
 
 def test_block_cycles_settled_output_reads_no_settling():

@@ -32,6 +32,17 @@ def test_schematic_known_answer():
     assert found[("c_delta", "b")] == pytest.approx(7 * UNIT, rel=1e-9)
 
 
+def test_capacitors_follow_the_corner_law():
+    # drawn capacitors take the corner's law, extracted couplings keep their value
+    law = (1.65e-15, 40e-18)
+    unit = cmim_farads(6.3, 6.3, law)
+    found = sampling_capacitors(extracted(), law=law)
+    assert found[("c_v", "a")] == pytest.approx(unit + 0.6e-15, rel=1e-9)
+    assert found[("c_delta", "b")] == pytest.approx(unit, rel=1e-9)
+    schematic = (Path(__file__).parent.parent / "cells" / "olats_int1.spice").read_text()
+    assert integrating_capacitors(schematic, law=law)["y1p"] == pytest.approx(cmim_farads(20, 20, law))
+
+
 def test_coupling_to_the_other_side_subtracts():
     text = extracted().replace("Cw2 bdb a 1e-15", "Cw2 bdb a 2e-15")
     assert sampling_capacitors(text)[("c_delta", "a")] == pytest.approx(UNIT + 2e-15, rel=1e-9)

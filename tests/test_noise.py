@@ -193,24 +193,86 @@ def test_within_refuses_nan():
 # Noise a cycle
 # ----------------------------------------------------------------------------
 
-PARTS = dict(c_sampled=400e-15, c_i1=600e-15, c_cmfb=300e-15, temp_c=27.0, front_end=1e-8,
-             integrate_low=4e-8, integrate_high=9e-8, reset_high=16e-8, c_other=1e-12)
+PARTS = dict(c_sampled=400e-15, c_i1=600e-15, c_other=1e-12, front_end=1e-8,
+             summing_low=4e-8, integrate_high=9e-8, reset_high=16e-8)
 
 
 def test_int1_cycle_known_answer():
     parts = noise.int1_cycle(**PARTS)
-    assert parts["ktc"] == pytest.approx(2 * KT * 400e-15 / 600e-15**2, rel=1e-9)
+    assert set(parts) == {"front_end", "opamp_low", "integrate_high", "reset_high"}
     assert parts["front_end"] == pytest.approx((4 / 6) ** 2 * 1e-8, rel=1e-9)
-    assert parts["opamp_low"] == pytest.approx((7 / 6) ** 2 * 4e-8, rel=1e-9)
+    assert parts["opamp_low"] == pytest.approx((10 / 6) ** 2 * 4e-8, rel=1e-9)
     assert parts["integrate_high"] == pytest.approx(9e-8, rel=1e-9)
-    assert parts["reset_high"] == pytest.approx((3 / 6) ** 2 * 16e-8, rel=1e-9)
+    assert parts["reset_high"] == pytest.approx(16e-8, rel=1e-9)
 
 
 def test_int1_cycle_refuses_a_summing_node_smaller_than_its_parts():
     with pytest.raises(MeasureError):
-        noise.int1_cycle(**(PARTS | {"c_other": 600e-15}))
+        noise.int1_cycle(**(PARTS | {"c_other": 300e-15}))
     with pytest.raises(MeasureError):
         noise.int1_cycle(**(PARTS | {"reset_high": -1e-9}))
+
+
+# ----------------------------------------------------------------------------
+# Double sampling
+# ----------------------------------------------------------------------------
+
+
+def test_double_sampling_known_answers():
+    # zero at DC and every clock, 4 at odd multiples of the clock, 2 at half
+    found = noise.double_sampling([0.0, noise.CLOCK / 2, noise.CLOCK, 2 * noise.CLOCK])
+    assert found == pytest.approx([0.0, 2.0, 4.0, 0.0], abs=1e-12)
+    low = 1e3
+    assert noise.double_sampling([low])[0] == pytest.approx((np.pi * low / noise.CLOCK) ** 2, rel=1e-5)
+
+
+def test_double_sampling_suppresses_flicker_noise():
+    # 1/f noise below an eighth of the clock: the weighted band grows as the
+    # square of the band edge, about (pi/(2 clock))^2 * A * split^2 * 2
+    frequency = np.geomspace(1.0, 1e10, 2001)
+    density = np.sqrt(1e-12 / frequency)
+    split = noise.CLOCK / 8
+    plain = noise.weighted_band(frequency, density, TRIANGLE, split=split)
+    found = noise.weighted_band(frequency, density, TRIANGLE, split=split, compensated=True)
+    expected = 1e-12 * (np.pi / (2 * noise.CLOCK)) ** 2 * 4 * split**2 / 2
+    assert found == pytest.approx(expected, rel=0.05)
+    assert found < plain / 1000
+
+
+@pytest.mark.parametrize("centre", [14.0, 3e5])
+def test_double_sampling_of_a_narrow_band(centre):
+    # a narrow band is weighted by the transfer at its centre; the transfer
+    # of a full period, T in place of T/2, would be four times this at 14 Hz
+    frequency = np.geomspace(1.0, 1e10, 4001)
+    density = 1e-6 * np.exp(-2000 * np.log10(frequency / centre) ** 2) + 1e-18
+    plain = noise.weighted_band(frequency, density, TRIANGLE)
+    found = noise.weighted_band(frequency, density, TRIANGLE, compensated=True)
+    expected = 4 * np.sin(np.pi * centre / (2 * noise.CLOCK)) ** 2
+    assert found / plain == pytest.approx(expected, rel=0.03)
+
+
+def test_kept_charge_of_correlated_and_independent_parts():
+    # joined equal to summing: fully correlated, amplitudes add
+    summing = flat(3e-9)
+    frequency, found = noise.kept_charge(FREQUENCY, summing, summing, 2 * summing, 0.5)
+    assert found == pytest.approx(np.full(FREQUENCY.shape, 1.5 * 3e-9), rel=1e-9)
+    # independent: powers add
+    joined = flat(4e-9)
+    both = np.sqrt(summing**2 + joined**2)
+    frequency, found = noise.kept_charge(FREQUENCY, summing, joined, both, 0.5)
+    assert found == pytest.approx(np.sqrt((0.5 * 3e-9) ** 2 + (4e-9) ** 2), rel=1e-9)
+    # ratio 1 is the spectrum of both, whatever the correlation
+    both = flat(2e-9)
+    frequency, found = noise.kept_charge(FREQUENCY, summing, joined, both, 1.0)
+    assert found == pytest.approx(both, rel=1e-9)
+
+
+def test_kept_charge_refuses_spectra_of_no_one_network():
+    summing = flat(3e-9)
+    with pytest.raises(MeasureError):
+        noise.kept_charge(FREQUENCY, summing, summing, 3 * summing, 0.5)
+    with pytest.raises(MeasureError):
+        noise.kept_charge(FREQUENCY, summing, summing, 2 * summing, -0.1)
 
 
 def test_gain_ratio_in_the_loop_band():

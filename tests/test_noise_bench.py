@@ -3,6 +3,8 @@
 # ----------------------------------------------------------------------------
 
 import math
+import re
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -91,7 +93,9 @@ def test_missing_device_run_fails(tmp_path):
 # ----------------------------------------------------------------------------
 
 LEVELS = {"fe_eight_eight_sum": 1e-9, "fe_one_eight_dif": 2e-9, "fe_eight_one_dif": 3e-9,
-          "int1_integrate_cv_sum": 4e-9, "int1_integrate_cdelta_sum": 5e-9, "int1_reset_sum": 6e-9}
+          "int1_integrate_cv_sum": 4e-9, "int1_integrate_cdelta_sum": 5e-9,
+          "int1_reset_cv_sum": 6e-9, "int1_reset_cdelta_sum": 7e-9,
+          "int1_reset_cv_joined": 2e-9, "int1_reset_cdelta_joined": 8e-9}
 GAINS = {"cv": 1.0, "cdelta": 1.7}
 
 
@@ -101,22 +105,27 @@ def spectra(folder, levels=LEVELS):
     for label, ratio in GAINS.items():
         write(folder / f"int1_integrate_{label}_q.dat",
               {"frequency": FREQUENCY, "onoise_spectrum": ratio * np.full(FREQUENCY.shape, levels[f"int1_integrate_{label}_sum"])})
+        # the joined plates independent of the summing node
+        both = math.hypot(levels[f"int1_reset_{label}_sum"], levels[f"int1_reset_{label}_joined"])
+        write(folder / f"int1_reset_{label}_both.dat", {"frequency": FREQUENCY, "onoise_spectrum": np.full(FREQUENCY.shape, both)})
 
 
 def expected(mu, levels=LEVELS):
-    """Hand sum: every spectrum is white to 10 GHz, so its variance a cycle is level^2 * 10 GHz."""
+    """Hand sum: every spectrum is white to 10 GHz, so above the split its variance is level^2 times the band."""
     top = FREQUENCY[-1]
-    split = top - noise.SPLIT
+    high = top - noise.SPLIT
     c_i1, cmfb = CAPS["c_i1"], CAPS["c_cmfb"]
     total = {}
     for decision, c_s, front, label in ((1, 61e-15, levels["fe_eight_eight_sum"] ** 2, "cv"),
                                         (0, 427e-15, levels["fe_one_eight_dif"] ** 2 + levels["fe_eight_one_dif"] ** 2, "cdelta")):
-        summing = levels[f"int1_integrate_{label}_sum"] ** 2
+        summing = levels[f"int1_integrate_{label}_sum"]
         other = GAINS[label] * c_i1
-        total[decision] = (2 * KT * c_s / c_i1**2 + (c_s / c_i1) ** 2 * front * top
-                           + ((c_s + cmfb) / c_i1) ** 2 * summing * (noise.CLOCK / 2)
-                           + GAINS[label] ** 2 * summing * split
-                           + ((other - c_s - cmfb) / c_i1) ** 2 * levels["int1_reset_sum"] ** 2 * split)
+        direct = (other - c_s - cmfb) / c_i1
+        low = noise.weighted_band(FREQUENCY, np.full(FREQUENCY.shape, summing), noise_bench.WEIGHTS,
+                                  split=noise.SPLIT, compensated=True)
+        kept = (direct * levels[f"int1_reset_{label}_sum"]) ** 2 + levels[f"int1_reset_{label}_joined"] ** 2
+        total[decision] = ((c_s / c_i1) ** 2 * front * top + GAINS[label] ** 2 * low
+                           + GAINS[label] ** 2 * summing**2 * high + kept * high)
     return math.sqrt(mu * total[1] + (1 - mu) * total[0])
 
 
@@ -125,6 +134,7 @@ def test_cycle_noise_known_answer(tmp_path):
     found = noise_bench.cycle_noise(tmp_path, CAPS, 27.0, 0.35)
     assert found["noise_int1_v"] == pytest.approx(expected(0.35), rel=0.01)
     assert found["c_other_zero_ff"] == pytest.approx(1.7 * 606, rel=1e-6)
+    assert found["c_direct_one_ff"] == pytest.approx(606 - 61 - 350, rel=1e-6)
 
 
 def test_cycle_noise_keeps_each_decision_apart(tmp_path):
@@ -133,14 +143,56 @@ def test_cycle_noise_keeps_each_decision_apart(tmp_path):
     spectra(tmp_path, swapped)
     assert noise_bench.cycle_noise(tmp_path, CAPS, 27.0, 0.35)["noise_int1_v"] == pytest.approx(expected(0.35, swapped), rel=0.01)
     spectra(tmp_path, LEVELS | {"fe_one_eight_dif": 30e-9})
-    assert noise_bench.cycle_noise(tmp_path, CAPS, 27.0, 0.35)["noise_int1_v"] > 2 * expected(0.35, swapped)
+    assert noise_bench.cycle_noise(tmp_path, CAPS, 27.0, 0.35)["noise_int1_v"] > 1.5 * expected(0.35, swapped)
+
+
+def test_cycle_noise_flicker_noise_is_cancelled(tmp_path):
+    # strong 1/f noise at the summing node in both loops leaves the figure
+    # near that of its white floor
+    spectra(tmp_path)
+    base = noise_bench.cycle_noise(tmp_path, CAPS, 27.0, 0.35)["noise_int1_v"]
+    flicker = np.sqrt(LEVELS["int1_integrate_cv_sum"] ** 2 + (640e-9) ** 2 * 1e3 / FREQUENCY)
+    for label, ratio in GAINS.items():
+        write(tmp_path / f"int1_integrate_{label}_sum.dat", {"frequency": FREQUENCY, "onoise_spectrum": flicker})
+        write(tmp_path / f"int1_integrate_{label}_q.dat", {"frequency": FREQUENCY, "onoise_spectrum": ratio * flicker})
+    found = noise_bench.cycle_noise(tmp_path, CAPS, 27.0, 0.35)
+    assert found["int1_opamp_low_uv"] < 20
+    assert found["noise_int1_v"] < 2 * base
+
+
+def test_cycle_noise_with_too_small_a_summing_node_fails(tmp_path):
+    spectra(tmp_path)
+    with pytest.raises(MeasureError):
+        noise_bench.cycle_noise(tmp_path, CAPS | {"c_cmfb": 700e-15}, 27.0, 0.35)
 
 
 def test_cycle_noise_with_a_missing_spectrum_fails(tmp_path):
     spectra(tmp_path)
-    (tmp_path / "int1_reset_sum.dat").unlink()
+    (tmp_path / "int1_reset_cdelta_joined.dat").unlink()
     with pytest.raises(MeasureError):
         noise_bench.cycle_noise(tmp_path, CAPS, 27.0, 0.35)
+
+
+def test_probe_values_name_every_capacitor_of_the_deck():
+    deck = (Path(__file__).parent.parent / "benches" / "noise_int1.sp").read_text()
+    found = noise_bench.probe_values(CAPS)
+    assert found["CDA"] == "4.270000e-13" and found["CINT"] == "6.060000e-13"
+    assert set(re.findall(r"@([A-Z]+)@", deck)) == set(found) | {"HEADER", "NETLIST"}
+
+
+def test_trim_gain_of_a_linear_front_end():
+    # dVBE proportional to absolute temperature and VBE falling 2 mV/K, so the
+    # two-point gain is the span over the density span
+    temps = np.arange(-40.0, 85.1, 5.0)
+    kelvin = temps + 273.15
+    sweep = {"temp": temps, "vbe_a": 0.70 - 2e-3 * (temps - 27), "vbe_b": 0.70 - 2e-3 * (temps - 27),
+             "dvbe_a": 0.055 * kelvin / 300.15, "dvbe_b": 0.055 * kelvin / 300.15}
+    q1 = 61e-15 * 2 * sweep["vbe_a"]
+    q0 = 427e-15 * 2 * sweep["dvbe_a"]
+    mu = q0 / (q1 + q0)
+    expected = 125.0 / (mu[-1] - mu[0])
+    assert noise_bench.trim_gain(CAPS, sweep) == pytest.approx(expected, rel=1e-9)
+    assert 700 < expected < 1000
 
 
 def test_int2_noise_known_answer():
