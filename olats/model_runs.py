@@ -45,6 +45,7 @@ IDEAL_RESET_GAIN = 0.3
 # leaves no tail to extrapolate.
 SETTLE_STEP = 100e-9
 SETTLE_LARGEST = 1e-2
+SETTLE_FLOOR = 1e-5
 
 # Fitted rest of the first summing node, in farads
 LARGEST_REST = 5e-12
@@ -128,7 +129,7 @@ def settling_of(before, early, middle, late):
     The last two increments are taken as terms of a geometric series. A
     last increment that is not small against the step (slewing or an
     unsettled edge) or a ratio outside 0 to 1 (ringing, or a step that
-    turns) has no such tail and fails.
+    turns) above SETTLE_FLOOR of the step has no such tail and fails.
     """
     step = late - before
     if not all(math.isfinite(value) for value in (before, early, middle, late)) or step == 0:
@@ -137,13 +138,17 @@ def settling_of(before, early, middle, late):
     if abs(last) > SETTLE_LARGEST * abs(step):
         raise MeasureError(f"the last {SETTLE_STEP * 1e9:.0f} ns of a phase 2 move the output by "
                            f"{abs(last / step):.2g} of its step; it has not settled")
-    if last == 0:
-        return 0.0
     ratio = last / first if first != 0 else math.inf
-    if not 0 < ratio < 1:
-        raise MeasureError(f"the last increments of a phase 2 are in the ratio {ratio:.3g}, outside 0 to 1; "
-                           "the output rings or turns")
-    return last * ratio / (1 - ratio) / step
+    if 0 < ratio < 1:
+        return last * ratio / (1 - ratio) / step
+
+    # A settled step still drifts with the leak of the summing node, a few
+    # tenths of a microvolt in 100 ns, which can turn the last increments.
+    # Below SETTLE_FLOOR of the step the last increment bounds the shortfall.
+    if max(abs(first), abs(last)) <= SETTLE_FLOOR * abs(step):
+        return last / step
+    raise MeasureError(f"the last increments of a phase 2 are in the ratio {ratio:.3g}, outside 0 to 1, and "
+                       f"{max(abs(first), abs(last)) / abs(step):.2g} of its step; the output rings or turns")
 
 
 def cycles_of(columns, ratios, pattern):

@@ -544,6 +544,16 @@ def test_settling_of_a_ringing_step_fails():
         model_runs.settling_of(*phase_two(shape))
 
 
+def test_settling_of_a_settled_step_that_drifts():
+    # settled within a ppm, then drifting back at 0.2 uV per 100 ns: the
+    # increments turn, and the last one over the step is the figure
+    shape = lambda t: 0.1 * (1 - math.exp(-t / 20e-9)) - 2e-6 * t / 1e-6
+    samples = phase_two(shape)
+    found = model_runs.settling_of(*samples)
+    assert found == pytest.approx((samples[3] - samples[2]) / (samples[3] - samples[0]), rel=1e-9)
+    assert -3e-6 < found < 0
+
+
 def test_settling_of_a_slewing_step_fails():
     # still on its ramp at 0.2 V/us, and a ramp that has just ended
     with pytest.raises(MeasureError):
