@@ -3,9 +3,9 @@ OLATS first integrator, noise in its integrate and reset phases
 * noise_int1.sp    First-integrator noise across C_I1 and at the summing nodes
 * ----------------------------------------------------------------------------
 * A template: olats.noise_bench fills in the header, the netlist and the
-* capacitors of the joined-plate probe. The operating points are those of
-* bench int1_ac, with the loop closed at the opamp outputs and the next stage
-* as load. Every spectrum is written to its own file, frequency and
+* capacitors of the kept-charge and joined-plate probes. The operating
+* points are those of bench int1_ac, with the loop closed at the opamp
+* outputs and the next stage as load. Every spectrum is written to its own file, frequency and
 * onoise_spectrum.
 
 .include "@HEADER@"
@@ -86,9 +86,12 @@ RSN2  sn2  xint2.sumn 1e9 noisy=0
 * ----------------------------------------------------------------------------
 * No load. q is the differential voltage across both C_I1, which is what the
 * integrator keeps when p2 falls; sum is the differential summing node.
-* joined is the charge of the selected plates and the CMFB far nodes over
-* C_I1, each behind its own switch, and both is sum plus joined. Their
-* spectra give the charge that the summing node keeps when p1 falls.
+* kept is the charge that the summing nodes keep when p1 falls, over C_I1:
+* the negative of the charge on the C_LS plates that leave them, since the
+* two have no other way out. joined is the charge of the selected plates
+* and the CMFB far nodes over C_I1, each behind its own switch, and both is
+* sum plus joined; they give the same charge from the summing-node
+* capacitance of the loop band, as a check.
 
 BQ    q      0 v=v(y1p)-v(xint1.cip)-v(y1n)+v(xint1.cin)
 BSUM  sum    0 v=v(xint1.sump)-v(xint1.sumn)
@@ -96,6 +99,7 @@ BJ    joined 0 v=(sel*(@CVA@*v(xint1.bva)-@CVB@*v(xint1.bvb))
 +     +(1-sel)*(@CDB@*v(xint1.bdb)-@CDA@*v(xint1.bda))
 +     +@CCM@*(v(xint1.fp)-v(xint1.fn)))/@CINT@
 BBOTH both   0 v=v(sum)+v(joined)
+BKEPT kept   0 v=@KEPT@
 
 .option rshunt=1e15
 
@@ -146,6 +150,10 @@ reset
 op
 echo "value reset_cv_y1p = $&v(y1p)"
 echo "value reset_cv_sump = $&v(xint1.sump)"
+noise v(kept) va dec 20 1 10g
+setplot noise1
+wrdata int1_reset_cv_kept.dat onoise_spectrum
+destroy all
 noise v(sum) va dec 20 1 10g
 setplot noise1
 wrdata int1_reset_cv_sum.dat onoise_spectrum
@@ -166,6 +174,10 @@ reset
 op
 echo "value reset_cdelta_y1p = $&v(y1p)"
 echo "value reset_cdelta_sump = $&v(xint1.sump)"
+noise v(kept) va dec 20 1 10g
+setplot noise1
+wrdata int1_reset_cdelta_kept.dat onoise_spectrum
+destroy all
 noise v(sum) va dec 20 1 10g
 setplot noise1
 wrdata int1_reset_cdelta_sum.dat onoise_spectrum

@@ -153,3 +153,48 @@ def node_capacitance(text, node, cell="olats_int1", leave_out=(), law=CMIM_TYPIC
     if not found:
         raise MeasureError(f"{cell} has no capacitor on node {node}; the flat extracted netlist is needed")
     return total
+
+
+def ports(text, cell="olats_int1"):
+    """Port names of one .subckt, in order."""
+    match = re.search(rf"(?im)^\.subckt\s+{re.escape(cell)}\s+([^\n]*)", re.sub(r"\n\+", " ", text))
+    if not match:
+        raise MeasureError(f"the netlist has no .subckt {cell}")
+    return [word.lower() for word in match[1].split() if "=" not in word]
+
+
+def leaving_capacitors(text, plate, island, cell="olats_int1", law=CMIM_TYPICAL):
+    """(capacitance, far node) of every capacitor on plate whose far node lies outside island.
+
+    When a switch between plate and island opens, the island keeps its
+    charge less that on these capacitors, because the charge of both
+    together has no other way out.
+    """
+    found = []
+    for instance, nodes, model, values in subcircuit(text, cell):
+        if model == "cap_cmim":
+            value = drawn(values, law)
+        elif instance.lower().startswith("c") and len(nodes) == 2:
+            value = number(model)
+        else:
+            continue
+        if plate in nodes[:2]:
+            other = nodes[1] if nodes[0] == plate else nodes[0]
+            if other != plate and other not in island:
+                found.append((value, other))
+    if not found:
+        raise MeasureError(f"{cell} has no capacitor on node {plate}; the flat extracted netlist is needed")
+    return found
+
+
+def switched_plates(text, gate, cell="olats_int1", sides=("sump", "sumn")):
+    """{plate: summing node} of the NMOS switches with gate gate that reach a summing node."""
+    found = {}
+    for _, nodes, model, _ in subcircuit(text, cell):
+        if model.startswith("sg13_lv_nmos") and len(nodes) == 4 and nodes[1] == gate:
+            for plate, side in ((nodes[0], nodes[2]), (nodes[2], nodes[0])):
+                if side in sides and plate not in sides:
+                    found[plate] = side
+    if set(found.values()) != set(sides):
+        raise MeasureError(f"{cell} has no {gate} switch to each of {', '.join(sides)}")
+    return found

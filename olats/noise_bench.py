@@ -17,7 +17,8 @@ from .decimation import FULL_SCALE, WEIGHTS, sinc2
 from .measure import MeasureError, column, finite, read_wrdata
 from .model import Inputs, balance, simulate
 from .model_runs import capacitor_law, parameters
-from .netlist import integrating_capacitors, node_capacitance, sampling_capacitors, second_stage_capacitors
+from .netlist import (integrating_capacitors, leaving_capacitors, node_capacitance, ports, sampling_capacitors,
+                      second_stage_capacitors, switched_plates)
 from .spice import bench_main, fill, link_shared_cells
 from .spice import simulate as ngspice
 from .trim_bench import front_end_sweep
@@ -113,6 +114,62 @@ def probe_values(caps):
     return {marker: f"{caps[name]:.6e}" for marker, name in names.items()}
 
 
+def instance_nodes(deck, cell="olats_int1"):
+    """Nodes of the one instance of cell in a deck, continuation lines joined."""
+    found = re.findall(rf"(?im)^x\w+\s+(.*?)\s{re.escape(cell)}\s*$", re.sub(r"\n\+", " ", deck))
+    if len(found) != 1:
+        raise MeasureError(f"the deck has {len(found)} instances of {cell}; one is expected")
+    return found[0].split()
+
+
+def kept_charge_probe(text, deck, c_i1, law):
+    """Expression of the charge that the summing nodes keep when p1 falls, over C_I1, for the deck's sel.
+
+    The C_LS plate leaves the summing node when p1 falls, and with it the
+    charge on every capacitor from that plate to a node outside the summing
+    node, its joined plates and its CMFB far node. The rest has no other way
+    out, so the summing node keeps the negative of it.
+    """
+    nets = dict(zip(ports(text), instance_nodes(deck)))
+    if len(nets) != len(ports(text)):
+        raise MeasureError("the deck's olats_int1 instance and the netlist differ in ports")
+
+    def voltage(node):
+        net = nets.get(node, f"xint1.{node}")
+        return None if net == "0" else f"v({net})"
+
+    reset = switched_plates(text, "p1")
+    far = switched_plates(text, "c1")
+    decisions = []
+    for select in ("s1v", "s1d"):
+        joined = switched_plates(text, select)
+        sides = []
+        for side in ("sump", "sumn"):
+            island = {side} | {plate for plate, node in far.items() if node == side} | \
+                     {plate for plate, node in joined.items() if node == side}
+            (plate,) = [plate for plate, node in reset.items() if node == side]
+            terms = []
+            for value, other in leaving_capacitors(text, plate, island, law=law):
+                far_voltage = voltage(other)
+                terms.append(f"{value:.6e}*({voltage(plate)}-{far_voltage})" if far_voltage
+                             else f"{value:.6e}*{voltage(plate)}")
+            sides.append("+".join(terms))
+        decisions.append(f"(({sides[1]})-({sides[0]}))/{c_i1:.6e}")
+    return wrap(f"sel*{decisions[0]}+(1-sel)*{decisions[1]}")
+
+
+def wrap(expression, width=100):
+    """A long B-source expression on continuation lines, broken before a plus sign."""
+    lines, line = [], ""
+    for part in re.split(r"(?<![eE])(?=\+)", expression):
+        if line and len(line) + len(part) > width:
+            lines.append(line)
+            line = ""
+        line += part
+    lines.append(line)
+    return "\n+ ".join(lines)
+
+
 def trim_gain(caps, sweep):
     """Gain of the two-point trim of the corner's own front-end sweep, with ideal charges."""
     ratios = {(kind, node): caps[f"{kind}_{node}"] / caps["c_i1"] for kind in ("c_v", "c_delta") for node in ("a", "b")}
@@ -130,7 +187,8 @@ def cycle_noise(folder, caps, temp_c, mu):
     names = ["fe_eight_eight_sum", "fe_one_eight_dif", "fe_eight_one_dif"]
     for label in labels.values():
         names += [f"int1_integrate_{label}_q", f"int1_integrate_{label}_sum",
-                  f"int1_reset_{label}_sum", f"int1_reset_{label}_joined", f"int1_reset_{label}_both"]
+                  f"int1_reset_{label}_kept", f"int1_reset_{label}_sum", f"int1_reset_{label}_joined",
+                  f"int1_reset_{label}_both"]
     found = spectra(folder, names)
 
     def cycle(name):
@@ -141,7 +199,7 @@ def cycle_noise(folder, caps, temp_c, mu):
 
     sampled = {1: 0.5 * (caps["c_v_a"] + caps["c_v_b"]), 0: 0.5 * (caps["c_delta_a"] + caps["c_delta_b"])}
     front_end = {1: cycle("fe_eight_eight_sum"), 0: cycle("fe_one_eight_dif") + cycle("fe_eight_one_dif")}
-    parts, other, direct, full_band = {}, {}, {}, {}
+    parts, other, direct, plates, full_band = {}, {}, {}, {}, {}
     for decision, label in labels.items():
         frequency, across = found[f"int1_integrate_{label}_q"]
         summing = found[f"int1_integrate_{label}_sum"][1]
@@ -153,12 +211,12 @@ def cycle_noise(folder, caps, temp_c, mu):
             raise MeasureError(f"the summing node holds {other[decision] * 1e15:.0f} fF in phase 2, less than its "
                                f"joined plates ({(sampled[decision] + caps['c_cmfb']) * 1e15:.0f} fF)")
         reset = [found[f"int1_reset_{label}_{probe}"][1] for probe in ("sum", "joined", "both")]
-        kept = noise.kept_charge(frequency, *reset, direct[decision] / caps["c_i1"])
+        plates[decision] = high(*noise.kept_charge(frequency, *reset, direct[decision] / caps["c_i1"]))
         full_band[decision] = high(frequency, reset[0] * other[decision] / caps["c_i1"])
 
         low = noise.weighted_band(frequency, summing, WEIGHTS, split=noise.SPLIT, compensated=True)
         parts[decision] = noise.int1_cycle(sampled[decision], caps["c_i1"], other[decision], front_end[decision],
-                                           low, high(frequency, across), high(*kept))
+                                           low, high(frequency, across), high(*found[f"int1_reset_{label}_kept"]))
 
     figures = {}
     for part in parts[1]:
@@ -170,7 +228,10 @@ def cycle_noise(folder, caps, temp_c, mu):
     figures["c_rest_noise_ff"] = (other[1] - sampled[1]) * 1e15
     figures["c_direct_one_ff"] = direct[1] * 1e15
 
-    # reset end with the whole band scaled by the joined capacitance, for the record
+    # reset end from the loop band's summing-node capacitance, with the
+    # joined plates behind their switches and with the whole band scaled,
+    # for the record
+    figures["int1_reset_plates_uv"] = math.sqrt(noise.decision_mix(mu, plates[1], plates[0])) * 1e6
     figures["int1_reset_full_band_uv"] = math.sqrt(noise.decision_mix(mu, full_band[1], full_band[0])) * 1e6
 
     # opamp input noise, differential, for the record
@@ -218,8 +279,10 @@ def run(folder, header, netlist, root, temp_c, vdd):
     inputs = Inputs(vbe_a=a8, vbe_b=b8, dvbe_a=a8 - a1, dvbe_b=b8 - b1)
 
     # first integrator
+    template = (root / INTEGRATOR_DECK).read_text()
+    kept = kept_charge_probe(Path(netlist).read_text(), template, caps["c_i1"], law)
     ngspice(folder, "noise_int1", fill(root / INTEGRATOR_DECK,
-                                       {"HEADER": header, "NETLIST": netlist} | probe_values(caps)))
+                                       {"HEADER": header, "NETLIST": netlist, "KEPT": kept} | probe_values(caps)))
 
     # kT/C
     figures["cmim_area_ff_um2"], figures["cmim_perimeter_af_um"] = law[0] * 1e15, law[1] * 1e18

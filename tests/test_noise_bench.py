@@ -95,7 +95,8 @@ def test_missing_device_run_fails(tmp_path):
 LEVELS = {"fe_eight_eight_sum": 1e-9, "fe_one_eight_dif": 2e-9, "fe_eight_one_dif": 3e-9,
           "int1_integrate_cv_sum": 4e-9, "int1_integrate_cdelta_sum": 5e-9,
           "int1_reset_cv_sum": 6e-9, "int1_reset_cdelta_sum": 7e-9,
-          "int1_reset_cv_joined": 2e-9, "int1_reset_cdelta_joined": 8e-9}
+          "int1_reset_cv_joined": 2e-9, "int1_reset_cdelta_joined": 8e-9,
+          "int1_reset_cv_kept": 5e-9, "int1_reset_cdelta_kept": 9e-9}
 GAINS = {"cv": 1.0, "cdelta": 1.7}
 
 
@@ -120,10 +121,9 @@ def expected(mu, levels=LEVELS):
                                         (0, 427e-15, levels["fe_one_eight_dif"] ** 2 + levels["fe_eight_one_dif"] ** 2, "cdelta")):
         summing = levels[f"int1_integrate_{label}_sum"]
         other = GAINS[label] * c_i1
-        direct = (other - c_s - cmfb) / c_i1
         low = noise.weighted_band(FREQUENCY, np.full(FREQUENCY.shape, summing), noise_bench.WEIGHTS,
                                   split=noise.SPLIT, compensated=True)
-        kept = (direct * levels[f"int1_reset_{label}_sum"]) ** 2 + levels[f"int1_reset_{label}_joined"] ** 2
+        kept = levels[f"int1_reset_{label}_kept"] ** 2
         total[decision] = ((c_s / c_i1) ** 2 * front * top + GAINS[label] ** 2 * low
                            + GAINS[label] ** 2 * summing**2 * high + kept * high)
     return math.sqrt(mu * total[1] + (1 - mu) * total[0])
@@ -135,6 +135,12 @@ def test_cycle_noise_known_answer(tmp_path):
     assert found["noise_int1_v"] == pytest.approx(expected(0.35), rel=0.01)
     assert found["c_other_zero_ff"] == pytest.approx(1.7 * 606, rel=1e-6)
     assert found["c_direct_one_ff"] == pytest.approx(606 - 61 - 350, rel=1e-6)
+    # the check from the loop band's capacitance: joined plates independent of the summing node
+    direct = {1: (606 - 61 - 350) / 606, 0: (1.7 * 606 - 427 - 350) / 606}
+    check = {decision: ((direct[decision] * LEVELS[f"int1_reset_{label}_sum"]) ** 2
+                        + LEVELS[f"int1_reset_{label}_joined"] ** 2) * (FREQUENCY[-1] - noise.SPLIT)
+             for decision, label in ((1, "cv"), (0, "cdelta"))}
+    assert found["int1_reset_plates_uv"] == pytest.approx(math.sqrt(0.35 * check[1] + 0.65 * check[0]) * 1e6, rel=0.01)
 
 
 def test_cycle_noise_keeps_each_decision_apart(tmp_path):
@@ -177,7 +183,51 @@ def test_probe_values_name_every_capacitor_of_the_deck():
     deck = (Path(__file__).parent.parent / "benches" / "noise_int1.sp").read_text()
     found = noise_bench.probe_values(CAPS)
     assert found["CDA"] == "4.270000e-13" and found["CINT"] == "6.060000e-13"
-    assert set(re.findall(r"@([A-Z]+)@", deck)) == set(found) | {"HEADER", "NETLIST"}
+    assert set(re.findall(r"@([A-Z]+)@", deck)) == set(found) | {"HEADER", "NETLIST", "KEPT"}
+
+
+KEPT_NETLIST = """.subckt olats_int1 vdd vss a b y1p y1n o1p o1n p1 s1v s1d c1
+XBX sump p1 bp vss sg13_lv_nmos w=0.15u l=0.13u
+XBY sumn p1 bn vss sg13_lv_nmos w=0.15u l=0.13u
+XFP sump c1 fp vss sg13_lv_nmos w=0.15u l=0.13u
+XFN sumn c1 fn vss sg13_lv_nmos w=0.15u l=0.13u
+XVA bva s1v sump vss sg13_lv_nmos w=0.15u l=0.13u
+XVB bvb s1v sumn vss sg13_lv_nmos w=0.15u l=0.13u
+XDA bda s1d sumn vss sg13_lv_nmos w=0.15u l=0.13u
+XDB bdb s1d sump vss sg13_lv_nmos w=0.15u l=0.13u
+XLP tp bp cap_cmim w=10u l=10u
+XBG bp vss cap_cmim w=10u l=10u
+XLN tn bn cap_cmim w=10u l=10u
+C1 bp sump 1e-15
+C2 bp fp 2e-15
+C3 bp o1p 3e-15
+C4 bn bda 4e-15
+.ends
+"""
+KEPT_DECK = "XINT1 vdd 0 a b y1p y1n y1p y1n p1\n+ s1v s1d c1 olats_int1\n"
+
+
+def test_kept_charge_probe_takes_the_leaving_capacitors():
+    unit = "1.516000e-13"
+    found = noise_bench.kept_charge_probe(KEPT_NETLIST, KEPT_DECK, 600e-15, (1.5e-15, 40e-18)).replace("\n+ ", "")
+    one, zero = found.split("+(1-sel)*")
+    # decision 1: bp keeps C_LS to tp, its load to ground, the coupling to
+    # the output port (net y1p); the couplings to sump and fp stay inside
+    assert f"{unit}*(v(xint1.bp)-v(xint1.tp))" in one and f"{unit}*v(xint1.bp)" in one
+    assert "3.000000e-15*(v(xint1.bp)-v(y1p))" in one
+    assert "v(xint1.sump)" not in one and "v(xint1.fp)" not in one
+    # bda joins sumn with decision 0 only
+    assert "4.000000e-15*(v(xint1.bn)-v(xint1.bda))" in one and "bda" not in zero
+    assert one.startswith("sel*((") and one.endswith("/6.000000e-13")
+
+
+def test_kept_charge_probe_without_a_reset_switch_fails():
+    with pytest.raises(MeasureError):
+        noise_bench.kept_charge_probe(KEPT_NETLIST.replace("XBY sumn p1 bn", "XBY sumn p2 bn"), KEPT_DECK, 600e-15,
+                                      (1.5e-15, 40e-18))
+    with pytest.raises(MeasureError):
+        noise_bench.kept_charge_probe(KEPT_NETLIST, KEPT_DECK + KEPT_DECK.replace("XINT1", "XINT2"), 600e-15,
+                                      (1.5e-15, 40e-18))
 
 
 def test_trim_gain_of_a_linear_front_end():
