@@ -1344,6 +1344,87 @@ single step as known answers. In the circuit the same effect puts the
 model's long-run density 0.0008 above the balance of its charges at tt
 (model_density_long against model_mu).
 
+9.5 Offset-compensated first integrator
+---------------------------------------
+
+The selected sampling plate and the CMFB far nodes of the first integrator
+join its summing nodes late in reset (compensation window c1). The charge
+that the sampling capacitor delivers in phase 2 is then::
+
+   C_S [(V_2 - V_S2) - (V_1 - V_S1)]
+
+with V_1 and V_2 its top plate and V_S1 and V_S2 the summing node at the
+ends of reset and of phase 2. The rest of the summing node takes the same
+difference. With a finite gain A the summing node ends reset at -V_R1/A and
+phase 2 at -y1/A, so the model now adds to each step the return of the reset
+level::
+
+   y1[n] = keep(d) y1[n-1] - q(d) / C_I1 + r(d) V_R1,   r(d) = share(d) (C_S(d) + C_rest) / (A C_I1)
+
+The term in y1[n-1] joins keep, and the term in reset_offset_int1_v joins
+q(d). The opamp's offset cancels, so offset_int1_v is now the step of the
+summing node from the end of reset to the end of phase 2 that the gain does
+not explain. The fit of the block run takes the measured reset level of each
+cycle in the same way.
+
+The block run (benches/model_int.sp) holds the real olats_ctrl and so its
+c1. benches/model_gain.sp holds fixed phases, and it now holds c1 high in
+both of its configurations, as at the end of reset, with C_V and the CMFB
+far nodes on the first summing nodes.
+
+9.6 Capacitors at the corner
+----------------------------
+
+The model read every cap_cmim at the kit's typical area and perimeter
+capacitance, while ss_cold and ff_hot simulate the kit's capacitor corners.
+benches/model_cap.sp now measures a 10 um and a 40 um square under the
+corner's own header, at 1 MHz, and the two give the area and perimeter
+capacitance. The model's capacitors and those of bench noise take them. The
+extracted couplings keep their values. The table below gives the law that
+bench noise read (`signoff sim signoff/olats.toml noise --corner CORNER`).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Area capacitance (cmim_area_ff_um2)
+     - 1.500 fF/um²
+     - 1.650 fF/um²
+     - 1.350 fF/um²
+   * - Perimeter capacitance (cmim_perimeter_af_um)
+     - 40.0 aF/um
+     - 40.0 aF/um
+     - 40.0 aF/um
+   * - C_I1 of the model
+     - 603 fF
+     - 663 fF
+     - 543 fF
+
+The perimeter term and the extracted couplings do not scale with the
+corner, so the ratio C_V/C_I1 moves by about -0.7 % at ss_cold against the
+typical law.
+
+9.7 Settling fit
+----------------
+
+settling_int1 extrapolates the last two 100 ns increments of each phase 2 as
+a geometric series. It returned exactly zero when the increments turned
+(a ringing output) and zero or about 4e12 for a slewing one, whose ratio
+lies at or near 1. It now fails when the last increment exceeds 1 % of the
+step and when the ratio lies outside 0 to 1.
+
+The first cut of that check failed bench noise at ss_cold ('the last
+increments of a phase 2 are in the ratio -0.231'). In that block run the
+step of decision 1 (-157 mV) settles within a microvolt and then drifts back
+at about 0.1 uV in 50 ns, so the last two increments were -0.61 uV and
++0.14 uV. A tail that turns below 10 ppm of the step is now taken as settled,
+and its last increment over the step is the figure (-0.4 to -8.6 ppm in that
+run). A tail that turns above it still fails.
+
 10. Noise
 =========
 
@@ -1684,6 +1765,155 @@ tt gave a resolution of 0.254 C against 0.205 C, with the front-end part at
 --corner tt`). The resolution row misses on the clean design, so the fault
 is held against the own row frontend_noise (front-end part at most 300 uV a
 cycle, a seventh of the variance that 0.1 C allows at tt).
+
+10.7 Noise of the compensated first integrator
+----------------------------------------------
+
+With the plates joined late in reset, the whole summing node (C_other, every
+capacitance on it in phase 2 but C_I1) takes the difference of its voltages
+at the ends of reset and of phase 2. Below 128 kHz both loops hold the
+summing node at the opamp's input noise, so the summing-node spectrum of the
+integrate phase is weighted by 4 sin²(πf·T/2), the transfer into a
+difference of two values half a period apart, as well as by the sinc²
+conversion, and scaled by (C_other/C_I1)². Above 128 kHz each end counts in
+full as a sample of its own, which counts white noise twice. The kT/C of
+the ground switches is no longer a part of its own, because the reset loop
+takes its charge onto C_LS, which leaves the summing node when p1 falls, and
+the thermal noise of the switches that are on at each end
+is in the .noise spectra.
+
+benches/noise_int1.sp now holds c1 high in both configurations, so the
+reset configuration is that of the end of reset, with the selected plate and
+the far nodes on the summing nodes. The parts are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 46 30
+
+   * - Part
+     - Spectrum
+     - Scale to C_I1
+   * - Front end
+     - as in section 10.1
+     - C_s / C_I1
+   * - Opamp, below 128 kHz
+     - summing node, integrate phase, weighted by 4 sin²(πf·T/2)
+     - C_other / C_I1
+   * - Integrate end, above 128 kHz
+     - across C_I1 (probe q)
+     - 1
+   * - Reset end, above 128 kHz
+     - charge that the summing nodes keep when p1 falls (probe kept)
+     - 1 (a charge over C_I1)
+
+The joined plates sit behind switches whose poles lie near 100 MHz, so the
+charge that the summing node keeps at the end of reset is not C_other times
+its voltage over the whole band. The probe kept takes it from the C_LS
+plates instead. When p1 falls, the C_LS plate (bp, bn) leaves the summing
+node, and the two together have no other way for charge to leave, so the
+summing node keeps the negative of the charge on every capacitor from that
+plate to a node outside the summing node, its joined plate and its far node.
+olats/noise_bench.py writes that sum from the extracted netlist into the
+deck, with the corner's cap_cmim law. The probes joined and both, the
+selected plate and far-node charges behind their own switches, give the
+same charge from the summing-node capacitance of the loop band and are
+printed as a check (int1_reset_plates_uv).
+
+10.8 Results with the compensation
+----------------------------------
+
+Bench noise gave the figures below (`signoff sim signoff/olats.toml noise
+--corner CORNER`, one corner a run, extracted first integrator, schematic
+front end, bias, second integrator, comparator and control). Every noise
+figure is an estimate from .noise, and the parts are rms over both
+decisions.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Front-end part (int1_front_end_uv)
+     - 147 uV
+     - 134 uV
+     - 157 uV
+   * - Opamp part below 128 kHz (int1_opamp_low_uv)
+     - 1.4 uV
+     - 1.2 uV
+     - 1.5 uV
+   * - Integrate end above 128 kHz
+     - 293 uV
+     - 246 uV
+     - 339 uV
+   * - Reset end above 128 kHz
+     - 268 uV
+     - 231 uV
+     - 319 uV
+   * - Reset end, check from the loop band (int1_reset_plates_uv)
+     - 311 uV
+     - 266 uV
+     - 374 uV
+   * - noise_int1_v, goal 500 uV
+     - 423 uV
+     - 363 uV
+     - 492 uV
+   * - noise_int2_v
+     - 152 uV
+     - 128 uV
+     - 175 uV
+   * - Gain of the reading (gain_c)
+     - 840.8 C
+     - 845.8 C
+     - 838.4 C
+   * - Resolution (row limit 0.1 C rms)
+     - 0.053 C
+     - 0.047 C
+     - 0.061 C
+   * - Quantisation alone
+     - 0.0027 C
+     - 0.0034 C
+     - 0.0023 C
+   * - CPU time of the bench (cpu_s)
+     - 143 s
+     - 135 s
+     - 128 s
+
+The integrate and reset ends are the opamp's white noise within its loop
+bandwidth, counted at both ends. At tt most of each lies from 1 to 100 MHz
+(for C_DELTA, 244 and 172 uV of the integrate end in the decades from 1 MHz
+and from 10 MHz). The flicker noise that gave 1573 uV a cycle in section
+10.3 is now 1.4 uV. ff_hot keeps 8 uV to the 500 uV goal. The figure of
+merit is no longer printed by bench noise, which simulates no whole macro.
+
+10.9 Gain of the reading
+------------------------
+
+Bench noise converted densities to temperature with the typical gain of
+olats/typical.py at every corner. It now runs the corner's own front-end
+sweep without mismatch (benches/trim_sweep.sp, which the model's block runs
+also need), takes the charge balance of the ideal charges with the corner's
+capacitors, and uses the gain G of T = G μ + T0 through -40 C and 85 C. It
+prints it as gain_c (840.8, 845.8 and 838.4 C at tt, ss_cold and ff_hot).
+
+10.10 Reset end scaled by the loop-band capacitance
+---------------------------------------------------
+
+The first estimate of the compensated circuit took the reset end from the
+summing-node capacitance of the loop band, with the joined plates behind
+their switches (now int1_reset_plates_uv). It gave 452, 386 and 529 uV a
+cycle at tt, ss_cold and ff_hot, which missed the 500 uV goal at ff_hot.
+Scaling the whole band by C_other would have given 594, 537 and 672 uV
+(int1_reset_full_band_uv). The spectra showed the cause. Of the 345 uV of
+the reset end for C_DELTA at tt, 114 uV lay from 1 to 10 GHz, where the
+summing node still carries about 5 nV/√Hz. That band was scaled by the
+capacitance that the summing node shows in the loop band (239 fF beside the
+joined plates, mostly the input pair's gate), which at those frequencies is
+no longer all on the node. The charge taken from the leaving C_LS plates
+needs no such capacitance and puts 30 uV in that band, and the estimate is
+423, 363 and 492 uV.
 
 11. Decimator and flow
 ======================

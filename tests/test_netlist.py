@@ -7,7 +7,8 @@ from pathlib import Path
 import pytest
 
 from olats.measure import MeasureError, cmim_farads
-from olats.netlist import integrating_capacitors, sampling_capacitors, second_stage_capacitors
+from olats.netlist import (integrating_capacitors, leaving_capacitors, ports, sampling_capacitors,
+                           second_stage_capacitors, switched_plates)
 
 CASES = Path(__file__).parent / "cases"
 UNIT = cmim_farads(6.3, 6.3)
@@ -115,3 +116,41 @@ def test_second_stage_garbled_input_fails(old, new):
     assert old in text
     with pytest.raises(MeasureError):
         second_stage_capacitors(text.replace(old, new))
+
+
+# ----------------------------------------------------------------------------
+# Switched plates and the charge that leaves with them
+# ----------------------------------------------------------------------------
+
+PLATES = """.subckt olats_int1 vdd vss sump sumn y1p p1 c1
+XBX sump p1 bp vss sg13_lv_nmos w=0.15u l=0.13u
+XBY bn p1 sumn vss sg13_lv_nmos w=0.15u l=0.13u
+XFP sump c1 fp vss sg13_lv_nmos w=0.15u l=0.13u
+XG bp p1_n vss vss sg13_lv_nmos w=2u l=0.13u
+XL tp bp cap_cmim w=10u l=10u
+C1 bp sump 1e-15
+C2 bp y1p 3e-15
+C3 fp bp 2e-15
+.ends
+"""
+
+
+def test_switched_plates_known_answer():
+    assert switched_plates(PLATES, "p1") == {"bp": "sump", "bn": "sumn"}
+    with pytest.raises(MeasureError):
+        switched_plates(PLATES, "c1")
+
+
+def test_ports_in_order():
+    assert ports(PLATES) == ["vdd", "vss", "sump", "sumn", "y1p", "p1", "c1"]
+    with pytest.raises(MeasureError):
+        ports(PLATES, cell="olats_int2")
+
+
+def test_leaving_capacitors_leave_out_the_island():
+    found = sorted(leaving_capacitors(PLATES, "bp", {"sump", "fp"}), key=lambda pair: pair[1])
+    assert found == [(pytest.approx(cmim_farads(10, 10)), "tp"), (pytest.approx(3e-15), "y1p")]
+    everything = leaving_capacitors(PLATES, "bp", {"sump"})
+    assert sorted(node for _, node in everything) == ["fp", "tp", "y1p"]
+    with pytest.raises(MeasureError):
+        leaving_capacitors(PLATES, "bn", {"sumn"})
