@@ -1425,6 +1425,55 @@ at about 0.1 uV in 50 ns, so the last two increments were -0.61 uV and
 and its last increment over the step is the figure (-0.4 to -8.6 ppm in that
 run). A tail that turns above it still fails.
 
+9.8 Agreement with the compensation
+-----------------------------------
+
+Bench top at tt (`signoff sim signoff/olats.toml top --corner tt`, extracted
+first integrator) gave the figures below with the compensated circuit and
+the model of sections 9.5 to 9.7. ss_cold and ff_hot were not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Figure
+     - tt
+   * - Density, transistors and model
+     - 0.3594, 0.3594
+   * - Difference (model_density_difference), at most 0.02
+     - 0
+   * - Bits equal from the start (model_same_bits)
+     - 48
+   * - Balance of the model's charges, model density over 16384 cycles
+     - 0.3558, 0.3564
+   * - Span limit (model_span_limit)
+     - 0.0127
+   * - One-cycle error, first and second integrator
+     - 0.144 mV, 0.728 mV
+   * - Rest of the first summing node (c_sum_int1)
+     - 1159 fF
+   * - Settling (settling_int1)
+     - -1.7 ppm
+   * - Summing-node step (offset_int1_v)
+     - -0.68 mV
+   * - Charge common to both decisions (loss_int1_c)
+     - -0.31 fC
+   * - Reset gain and offset, first integrator
+     - 0.306, 2.68 mV
+   * - CPU time of the block runs and of the bench
+     - 146 s, 1169 s
+
+c_sum_int1 is fitted to the leak of the held output. Once the return of the
+reset level takes its part of that leak, the same leak needs a summing node
+1/(1 - k) larger (k the reset gain), so the fit now reads 1159 fF against
+779 fF from the same compensated circuit before these model changes (bench
+noise at tt). Both lie well above the 539 fF beside C_V that .noise gives
+(section 10.3), so the held output leaks by more than its finite gain
+explains. The cause was not looked for. The fit reproduces the measured
+steps whatever it is. The bench's CPU time rose from 895 s (section 9.3) to
+1169 s, of which 23 s are the block runs and the rest the transient of the
+compensated macro.
+
 10. Noise
 =========
 
@@ -1884,9 +1933,10 @@ decisions.
 The integrate and reset ends are the opamp's white noise within its loop
 bandwidth, counted at both ends. At tt most of each lies from 1 to 100 MHz
 (for C_DELTA, 244 and 172 uV of the integrate end in the decades from 1 MHz
-and from 10 MHz). The flicker noise that gave 1573 uV a cycle in section
-10.3 is now 1.4 uV. ff_hot keeps 8 uV to the 500 uV goal. The figure of
-merit is no longer printed by bench noise, which simulates no whole macro.
+and from 10 MHz). The flicker noise that gave 1573 uV a cycle at tt in
+section 10.3 is now 1.4 uV. ff_hot keeps 8 uV to the 500 uV goal. The
+figure of merit is no longer printed by bench noise, which simulates no
+whole macro.
 
 10.9 Gain of the reading
 ------------------------
