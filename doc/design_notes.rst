@@ -1965,6 +1965,39 @@ no longer all on the node. The charge taken from the leaving C_LS plates
 needs no such capacitance and puts 30 uV in that band, and the estimate is
 423, 363 and 492 uV.
 
+10.11 Planted fault against the resolution
+------------------------------------------
+
+With the resolution row met at every corner, the planted fault
+tests/faults/unit_sources_shrunk.patch (section 10.6) is held against that
+row. The emitter nodes change
+state between the two samples of each cycle, so the compensation of the
+first integrator does not cancel their flicker noise. On a patched copy of
+the project bench noise gave the figures below (`signoff sim
+signoff/olats.toml noise --corner CORNER`, extracted first integrator).
+frontend_noise stays an own row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure, patched copy
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Front-end part (clean design)
+     - 1191 uV (147 uV)
+     - 1228 uV (134 uV)
+     - 1156 uV (157 uV)
+   * - noise_int1_v
+     - 1256 uV
+     - 1274 uV
+     - 1247 uV
+   * - Resolution (clean design)
+     - 0.159 C (0.053 C)
+     - 0.165 C (0.047 C)
+     - 0.156 C (0.061 C)
+
 11. Decimator and flow
 ======================
 
