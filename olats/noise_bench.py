@@ -147,7 +147,10 @@ def kept_charge_probe(text, deck, c_i1, law):
         for side in ("sump", "sumn"):
             island = {side} | {plate for plate, node in far.items() if node == side} | \
                      {plate for plate, node in joined.items() if node == side}
-            (plate,) = [plate for plate, node in reset.items() if node == side]
+            leaving = [plate for plate, node in reset.items() if node == side]
+            if len(leaving) != 1:
+                raise MeasureError(f"{side} has {len(leaving)} p1 switches to a C_LS plate; one is expected")
+            plate = leaving[0]
             terms = []
             for value, other in leaving_capacitors(text, plate, island, law=law):
                 far_voltage = voltage(other)

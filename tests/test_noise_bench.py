@@ -228,6 +228,9 @@ def test_kept_charge_probe_without_a_reset_switch_fails():
     with pytest.raises(MeasureError):
         noise_bench.kept_charge_probe(KEPT_NETLIST, KEPT_DECK + KEPT_DECK.replace("XINT1", "XINT2"), 600e-15,
                                       (1.5e-15, 40e-18))
+    with pytest.raises(MeasureError):
+        noise_bench.kept_charge_probe(KEPT_NETLIST.replace("XFP sump", "XBZ sump p1 bz vss sg13_lv_nmos w=0.15u l=0.13u\nXFP sump"),
+                                      KEPT_DECK, 600e-15, (1.5e-15, 40e-18))
 
 
 def test_trim_gain_of_a_linear_front_end():
