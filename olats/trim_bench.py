@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from . import trim
-from .measure import MeasureError, bits, column, read_wrdata, sample
+from .measure import CMIM_TYPICAL, MeasureError, bits, column, read_wrdata, sample
 from .model import balance
 from .netlist import integrating_capacitors, sampling_capacitors
 from .spice import bench_main, fill, link_shared_cells, simulate, transient
@@ -112,10 +112,10 @@ def cycle_charges(columns, ratios, cycles, pattern=decision):
     return wanted, measured, ideal, vbe_a
 
 
-def ratios_of(text):
-    """Each sampling capacitor over the integrating capacitor, from nominal sizes."""
-    sampling = sampling_capacitors(text)
-    integrating = integrating_capacitors(text)
+def ratios_of(text, law=CMIM_TYPICAL):
+    """Each sampling capacitor over the integrating capacitor, with the cap_cmim law of the corner."""
+    sampling = sampling_capacitors(text, law=law)
+    integrating = integrating_capacitors(text, law=law)
     c_i1 = 0.5 * (integrating["y1p"] + integrating["y1n"])
     return {key: value / c_i1 for key, value in sampling.items()}
 
@@ -141,8 +141,10 @@ def read_sweep(folder):
 
 
 def run(folder, header, netlist, root, *corner):
+    from .model_runs import capacitor_law
+
     link_shared_cells(folder, root)
-    ratios = ratios_of(Path(netlist).read_text())
+    ratios = ratios_of(Path(netlist).read_text(), capacitor_law(folder, header, root))
     sweep = front_end_sweep(folder, header, netlist, root)
 
     # integrator runs

@@ -2,6 +2,8 @@
 # test_trim.py    Known answers for the charge balance and trim
 # ----------------------------------------------------------------------------
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -286,3 +288,14 @@ def test_trim_temperature_outside_or_too_close_fails():
         trim.two_point(TEMPS, mu, (26.0, 85.0))
     with pytest.raises(MeasureError):
         trim.one_point(TEMPS, mu, -50.0, 850.0)
+
+
+def test_ratios_follow_the_corner_law():
+    text = (Path(__file__).parent.parent / "cells" / "olats_int1.spice").read_text()
+    area = trim_bench.ratios_of(text, (1e-15, 0.0))
+    assert area[("c_v", "a")] == pytest.approx(6.3 ** 2 / 20 ** 2)
+    assert area[("c_delta", "b")] == pytest.approx(7 * 6.3 ** 2 / 20 ** 2)
+
+    # the perimeter weighs more on the small unit than on C_I1
+    edge = trim_bench.ratios_of(text, (1e-15, 1e-16))
+    assert edge[("c_v", "a")] > area[("c_v", "a")]
