@@ -292,3 +292,164 @@ specification and the changed plan. The table below gives the cases found.
        and fits its first-integrator parameters to a block run of the
        extracted olats_int1 with its real front end and next stage.
      - Bench trim (extracted olats_int1); row model_agreement (bench top).
+
+5. Review of the offset-compensated first integrator
+====================================================
+
+The first integrator samples with correlated double sampling. The selected
+sampling plate and the CMFB far nodes leave ground about 250 ns into the
+reset phase and stay on the summing node until the integrate phase ends, so
+the offset and slow noise of each opamp half cancel. One reviewer who had no
+part in the change received the specification, the changed plan, this
+review and the landed cells, worked by hand calculation and ran two
+small-signal decks on a copy of the extracted first integrator. The table
+below gives its cases and the row or run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 37 8 28 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The CMFB far nodes must follow c1, but their switches shared the
+       integrate-phase signals with the C_LS precharge, the reference
+       pull-up and the reset-shift pull-down. Driving those from c1 ties the
+       output to vdd through the precharge switches, so the reset loop
+       opens, and lifts the reference inside reset (about 70 fC into the
+       reset loop, 44 mV on V_R).
+     - major
+     - olats_lsh has far-node controls of its own (fj, fj_n) that drive only
+       the far-node switches. olats_int1 drives them from c1 and c1_n,
+       olats_int2 from its integrate phase.
+     - Rows summing_node_int1, summing_node_int2, reset_shift_int1 and
+       reset_shift_int2 (bench top, every corner), and the figures
+       top.output_cm_int1_min_v and top.output_cm_int1_max_v of the same runs (first
+       integrator's output common mode at the end of phase 2).
+   * - C2
+     - One RC delay of 300 ns driven by phase 1 never empties at this clock.
+       It swings between 0.25 and 0.75 vddd and crosses mid-supply about
+       180 ns into phase 1 (150 ns at ff_hot), inside the front end's
+       settling time. No RC gives more than a quarter period with a
+       mid-supply threshold.
+     - minor
+     - An NMOS empties the timing capacitor while phase 1 is low, so every
+       phase 1 starts the delay from ground. c1 rises after the CMFB
+       reference edge and the front-end step, and at least 150 ns before
+       phase 1 ends. c1_n is the complement of a wider window, so every
+       plate and far-node switch breaks before its complement makes.
+     - Rows c1_delay, c1_margin and c1_break_before_make (bench ctrl,
+       every corner).
+   * - C3
+     - Joining C_DELTA and the CMFB capacitors in reset changes the reset
+       loop. The common-mode loop feeds back C_LS and both CMFB capacitors,
+       about 6 % more loop gain, and was estimated at 57 to 58 deg, while
+       the bench broke only one output.
+     - minor
+     - Bench int1_ac measures the reset configuration unjoined and with the
+       sampling plate and far nodes joined, both outputs broken, for the
+       differential and the common-mode loop. Its reset phase margin is the
+       worst of the three.
+     - Rows int1_phase_margin_reset and int1_dc_gain (bench int1_ac,
+       extracted olats_int1, every corner).
+
+The reviewer found the ordinary cycle's charges unchanged (42.6 fC a side
+for decision 1 and 22.9 fC for decision 0), the charge moved by the join
+under 2 fC, and the reset level and its headroom unchanged.
+
+6. Review of the model, trim, noise and logic benches
+=====================================================
+
+The landed model, trim, noise and logic benches were read against the
+specification. The table below gives each case and the test or row that now
+covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 37 8 28 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The typical gain of the one-point trim was made before the extracted
+       first integrator and the model's charge balance existed, was labelled
+       schematic, and scaled the resolution of every corner.
+     - major
+     - Bench noise converts densities to temperature with the gain of the
+       corner's own front-end sweep (figure noise.gain_c). The typical gain
+       was made again by its generator (bench trim at tt without mismatch,
+       extracted first integrator), and the generated file names its
+       source.
+     - Row trim_typical_gain (bench trim at tt without mismatch, at most
+       0.2 % between the committed gain and the present design's).
+   * - M2
+     - Bench noise took the macro's power as a constant typed in from
+       bench top.
+     - minor
+     - Bench noise prints no figure of merit. The datasheet generator
+       computes it from the power and the resolution of one corner of the
+       same sign-off run.
+     - tests/test_datasheet.py (known answer).
+   * - M3
+     - The settling fit of the model's block runs returned exactly zero
+       settling for a ringing phase-2 waveform, and zero or about 4e12 for
+       a slewing one.
+     - major
+     - The fit fails when the last increment is not small against the step
+       or when the ratio lies outside 0 to 1. A tail below 10 ppm of the
+       step counts as settled.
+     - tests/test_model.py (clean exponential with a known answer, ringing,
+       slewing, a settled step that drifts, broken input).
+   * - M4
+     - The trim bench ran the first integrator at three temperatures, and
+       straight lines through three points misstate the leak between them.
+       Decision 0 was measured only after a 1.
+     - minor
+     - The first integrator runs at -40, 0, 27, 55 and 85 C. Decision 0 is
+       counted after a 0 and after a 1, and the difference is printed.
+     - Row trim_error_two_point (bench trim, 20 samples a corner) and
+       tests/test_trim.py.
+   * - M5
+     - The wake figure returned the last phase end at which a node was
+       still off, one phase before the first settled end, and its known
+       answer carried the same slip.
+     - minor
+     - The figure is the first phase end after which every node stays
+       settled, and it fails when there is none.
+     - tests/test_top_post.py (corrected known answer, late excursion, both
+       node orders); row wake_running.
+   * - M6
+     - The model's capacitors took typical cap_cmim values at every corner,
+       while ss_cold and ff_hot simulate the kit's capacitor corners.
+     - minor
+     - A small deck measures two cap_cmim squares under the corner's own
+       header. The model, bench noise and bench trim use that law.
+     - tests/test_measure.py, tests/test_model.py and tests/test_trim.py (known answers).
+   * - M7
+     - The planted fault unit_sources_shrunk was aimed at an own row, a
+       model input, and its patch promised a worse resolution that the
+       failing row could not show.
+     - major
+     - The fault fails row resolution, and the patch's words say what it
+       does. frontend_noise stays an own row.
+     - Fault tests/faults/unit_sources_shrunk.patch (fails spec:resolution).
+   * - M8
+     - The datasheet generator labelled each row's source by bench name, so
+       a run on schematics would still print "extracted".
+     - minor
+     - The label is taken from the netlist that each bench's own run
+       simulated.
+     - tests/test_datasheet.py (schematic and extracted cases).
+   * - M9
+     - The logic bench counted failures but never checked that every
+       cocotb case ran, so a case that dropped out read as zero failures.
+     - minor
+     - The bench fails when its results lack, repeat or add a case that the
+       cocotb bench defines.
+     - tests/test_logic_bench.py (cut results fail); row logic_bench.
