@@ -82,6 +82,12 @@ def figures(columns, capacitors):
         supply = sample(time, vdd, ends)
         headroom[stage] = float(np.min((supply - levels) / supply))
 
+    # First-integrator output common mode at the end of each phase 2
+    common = 0.5 * (sample(time, column(columns, "v(xmod.y1p)"), end_two)
+                    + sample(time, column(columns, "v(xmod.y1n)"), end_two))
+    common_low = worst_low(common)
+    common_high = -worst_low(-common)
+
     return {
         "wake_running_us": wake(columns, level) * 1e6,
         "density": measured,
@@ -94,6 +100,8 @@ def figures(columns, capacitors):
         "sum_min_int2_mv": lows["int2"] * 1e3,
         "reset_headroom_int1": headroom["int1"],
         "reset_headroom_int2": headroom["int2"],
+        "output_cm_int1_min_v": common_low,
+        "output_cm_int1_max_v": common_high,
     }
 
 

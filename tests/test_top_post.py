@@ -147,6 +147,51 @@ def test_reset_headroom_takes_the_higher_side():
     assert values["reset_headroom_int2"] == pytest.approx((1.2 - 1.11) / 1.2)
 
 
+def common_mode_waveform(high_first):
+    """The made-up waveform with one counted phase-2 end of the first integrator at each of 0.55 and 0.70 V common mode."""
+    columns = waveform([1, 0])
+    time = columns["time"]
+    cycle = np.floor(time / PERIOD).astype(int)
+    phase = time / PERIOD - cycle
+    # each phase 2 lasts a little past the clock edge that ends it
+    second = (phase > 0.52) | (phase < 0.01)
+    owner = np.where(phase < 0.01, cycle - 1, cycle)
+    low, high = (40, 90) if high_first else (90, 40)
+    y1p = np.where(second, 0.75, columns["v(xmod.y1p)"])
+    y1n = np.where(second, 0.45, columns["v(xmod.y1n)"])
+    y1p = np.where(second & (owner == low), 0.65, y1p)
+    y1p = np.where(second & (owner == high), 0.95, y1p)
+    columns["v(xmod.y1p)"], columns["v(xmod.y1n)"] = y1p, y1n
+    return columns
+
+
+@pytest.mark.parametrize("high_first", [True, False])
+def test_output_common_mode_known_answer(high_first):
+    values = top_post.figures(common_mode_waveform(high_first), CAPACITORS)
+    assert values["output_cm_int1_min_v"] == pytest.approx(0.55)
+    assert values["output_cm_int1_max_v"] == pytest.approx(0.70)
+
+
+def test_output_common_mode_is_taken_at_the_end_of_phase_two():
+    values = top_post.figures(waveform([1, 0]), CAPACITORS)
+    assert values["output_cm_int1_min_v"] == pytest.approx(0.6)
+    assert values["output_cm_int1_max_v"] == pytest.approx(0.6)
+
+
+def test_output_common_mode_garbled_fails():
+    columns = common_mode_waveform(True)
+    columns["v(xmod.y1n)"] = np.where(columns["time"] > 50e-6, np.nan, columns["v(xmod.y1n)"])
+    with pytest.raises(MeasureError):
+        top_post.figures(columns, CAPACITORS)
+
+
+def test_output_common_mode_missing_fails():
+    columns = common_mode_waveform(True)
+    del columns["v(xmod.y1n)"]
+    with pytest.raises(MeasureError):
+        top_post.figures(columns, CAPACITORS)
+
+
 def test_missing_reset_level_fails():
     columns = waveform([1, 0])
     del columns["v(xmod.y2n)"]
