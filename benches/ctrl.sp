@@ -78,7 +78,7 @@ BOVL  overlap 0 v=min(v(p1), v(p2))
 
 .control
 save vddd clk strobe d pd_n p1 p1_n p2 p2_n r1_n r2_n s1d s1v g1d g1v dq dq_n
-+ ua1_n ua7_n ga ub1_n ub7_n gb bs overlap i(VDDD)
++ ua1_n ua7_n ga ub1_n ub7_n gb bs c1 c1_n overlap i(VDDD)
 tran 0.5n 10.9u
 
 let supply = vddd[length(vddd) - 1]
@@ -172,33 +172,137 @@ foreach sig ua1_n ga ub1_n gb ua7_n ub7_n
   end
 end
 
-* decode table, mid phase 1 and mid phase 2 of every cycle
-* Each net reads a + b * bit in each phase.
-*                  p1 p2 p1_n p2_n r1_n r2_n s1d s1v g1d g1v dq dq_n ua1_n ua7_n ga ub1_n ub7_n gb bs strobe
+* compensation window
+* c1 rises one RC delay after the rising p1 edge and falls when phase 2
+* ends, just before the next rising p1 edge. Break before make: at the c1
+* rise the ground switch of the selected plate (g1v for dq = 1, g1d for
+* dq = 0) and c1_n fall before s1v or s1d and c1 rise, and at the c1 fall
+* the order is reversed. Each edge is counted from its mid-supply crossing.
+* A measurement that fails leaves its sentinel of -1 s, which counts as lost.
+let delay_min = 1
+let delay_max = 0
+let margin_min = 1
+let bbm_min = 1
+let lost = 0
+let k = 2
+while k le 11
+  let tk = tdelay + (k - 1) * period - 10n
+  let tp1r = -1
+  let tp1f = -1
+  let tc1r = -1
+  let tc1f = -1
+  let tc1nf = -1
+  let tc1nr = -1
+  let tsr = -1
+  let tsf = -1
+  let tgf = -1
+  let tgr = -1
+  meas tran tc1f when v(c1)=$&vh fall=1 td=$&tk
+  meas tran tc1nr when v(c1_n)=$&vh rise=1 td=$&tk
+  meas tran tp1r when v(p1)=$&vh rise=1 td=$&tk
+  meas tran tp1f when v(p1)=$&vh fall=1 td=$&tk
+  meas tran tc1r when v(c1)=$&vh rise=1 td=$&tk
+  meas tran tc1nf when v(c1_n)=$&vh fall=1 td=$&tk
+  * the plate selected in this cycle (k - 1), and the one of the cycle before
+  let bit = bits[k - 1]
+  let before = bits[k - 2]
+  if bit gt 0.5
+    meas tran tsr when v(s1v)=$&vh rise=1 td=$&tk
+    meas tran tgf when v(g1v)=$&vh fall=1 td=$&tk
+  else
+    meas tran tsr when v(s1d)=$&vh rise=1 td=$&tk
+    meas tran tgf when v(g1d)=$&vh fall=1 td=$&tk
+  end
+  if before gt 0.5
+    meas tran tsf when v(s1v)=$&vh fall=1 td=$&tk
+    meas tran tgr when v(g1v)=$&vh rise=1 td=$&tk
+  else
+    meas tran tsf when v(s1d)=$&vh fall=1 td=$&tk
+    meas tran tgr when v(g1d)=$&vh rise=1 td=$&tk
+  end
+  foreach x tp1r tp1f tc1r tc1f tc1nf tc1nr tsr tsf tgf tgr
+    if $x lt 0
+      let lost = lost + 1
+    end
+  end
+
+  * c1 must fall before this cycle's phase 1 and rise inside it, and every
+  * switch edge must come with the c1 edge that it belongs to
+  if (tc1f gt tp1r) | (tc1r lt tp1r) | (tc1r gt tp1f)
+    let lost = lost + 1
+  end
+  foreach x tc1nf tsr tgf
+    if abs($x - tc1r) gt 10n
+      let lost = lost + 1
+    end
+  end
+  foreach x tc1nr tsf tgr
+    if abs($x - tc1f) gt 10n
+      let lost = lost + 1
+    end
+  end
+  let delay = tc1r - tp1r
+  let margin = tp1f - tc1r
+  if delay lt delay_min
+    let delay_min = delay
+  end
+  if delay gt delay_max
+    let delay_max = delay
+  end
+  if margin lt margin_min
+    let margin_min = margin
+  end
+  foreach x tc1r-tc1nf tsr-tgf tc1nr-tc1f tgr-tsf
+    let bbm = $x
+    if bbm lt bbm_min
+      let bbm_min = bbm
+    end
+  end
+  let k = k + 1
+end
+if lost gt 0
+  echo "compensation window: $&lost edges lost or out of order"
+  let delay_min = -1n
+  let delay_max = -1n
+  let margin_min = -1n
+  let bbm_min = -1n
+end
+
+* decode table, early and late in phase 1 and mid phase 2 of every cycle
+* Each net reads a + b * bit at each point. Early phase 1 (60 ns in) lies
+* before c1 rises and late phase 1 (60 ns before its end) after it.
+*                  p1 p2 p1_n p2_n r1_n r2_n s1d s1v g1d g1v dq dq_n ua1_n ua7_n ga ub1_n ub7_n gb bs strobe c1 c1_n
 * b is stored plus one, because compose reads '1 -1' as a subtraction.
-compose a1 values  1  0  0    1    0    1    0   0   1   1   0  1    0     1     0  0     0     0  0  1
-compose b1 values  1  1  1    1    1    1    1   1   1   1   2  0    2     1     2  1     1     1  2  1
-compose a2 values  0  1  1    0    1    0    1   0   0   1   0  1    0     0     0  0     1     0  0  0
-compose b2 values  1  1  1    1    1    1    0   2   2   0   2  0    1     1     1  2     1     2  2  1
+compose a0 values  1  0  0    1    0    1    0   0   1   1   0  1    0     1     0  0     0     0  0  1      0  1
+compose b0 values  1  1  1    1    1    1    1   1   1   1   2  0    2     1     2  1     1     1  2  1      1  1
+compose a1 values  1  0  0    1    0    1    1   0   0   1   0  1    0     1     0  0     0     0  0  1      1  0
+compose b1 values  1  1  1    1    1    1    0   2   2   0   2  0    2     1     2  1     1     1  2  1      1  1
+compose a2 values  0  1  1    0    1    0    1   0   0   1   0  1    0     0     0  0     1     0  0  0      1  0
+compose b2 values  1  1  1    1    1    1    0   2   2   0   2  0    1     1     1  2     1     2  2  1      1  1
 let errors = 0
 let k = 1
 while k le 10
   let bit = bits[k]
-  let t1 = tdelay + k * period + thigh / 2
-  let t2 = t1 + thigh
+  let t0 = tdelay + k * period + 60n
+  let t1 = tdelay + k * period + thigh - 60n
+  let t2 = tdelay + k * period + thigh * 3 / 2
   let j = 0
-  foreach sig p1 p2 p1_n p2_n r1_n r2_n s1d s1v g1d g1v dq dq_n ua1_n ua7_n ga ub1_n ub7_n gb bs strobe
+  foreach sig p1 p2 p1_n p2_n r1_n r2_n s1d s1v g1d g1v dq dq_n ua1_n ua7_n ga ub1_n ub7_n gb bs strobe c1 c1_n
+    let v0 = -1
     let v1 = -1
     let v2 = -1
+    meas tran v0 find v($sig) at=$&t0
     meas tran v1 find v($sig) at=$&t1
     meas tran v2 find v($sig) at=$&t2
+    let e0 = a0[j] + (b0[j] - 1) * bit
     let e1 = a1[j] + (b1[j] - 1) * bit
     let e2 = a2[j] + (b2[j] - 1) * bit
+    let miss0 = abs(v0 - supply * e0) gt 0.1 * supply
     let miss1 = abs(v1 - supply * e1) gt 0.1 * supply
     let miss2 = abs(v2 - supply * e2) gt 0.1 * supply
-    if miss1 | miss2
+    if miss0 | miss1 | miss2
       let errors = errors + 1
-      echo "decode error: cycle $&k net $sig reads $&v1 and $&v2 V"
+      echo "decode error: cycle $&k net $sig reads $&v0, $&v1 and $&v2 V"
     end
     let j = j + 1
   end
@@ -232,6 +336,10 @@ let decode_ns = decode_max * 1e9
 let fe_glitch_ns = glitch_max * 1e9
 let decode_errors = errors
 let idd_uA = -ivddd * 1e6
+let c1_delay_ns = delay_max * 1e9
+let c1_delay_min_ns = delay_min * 1e9
+let c1_margin_ns = margin_min * 1e9
+let c1_bbm_ns = bbm_min * 1e9
 echo "t_hold_ns = $&t_hold_ns"
 echo "t_hold_max_ns = $&t_hold_max_ns"
 echo "gap_ns = $&gap_ns"
@@ -241,6 +349,10 @@ echo "decode_ns = $&decode_ns"
 echo "fe_glitch_ns = $&fe_glitch_ns"
 echo "decode_errors = $&decode_errors"
 echo "idd_uA = $&idd_uA"
+echo "c1_delay_ns = $&c1_delay_ns"
+echo "c1_delay_min_ns = $&c1_delay_min_ns"
+echo "c1_margin_ns = $&c1_margin_ns"
+echo "c1_bbm_ns = $&c1_bbm_ns"
 .endc
 
 .end
