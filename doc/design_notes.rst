@@ -1704,3 +1704,283 @@ the final report of the flow in `signoff sim signoff/olats.toml flow
 more than 8 loads. The own row flow_electrical (slew, capacitance and
 fanout violations of the routed block, at most 0) now guards this. The hold
 slack at the fast corner went from 0.123 ns to 0.122 ns.
+
+12. Offset compensation
+=======================
+
+The first integrator cancels the offset and slow noise of its opamp halves
+by correlated double sampling. The selected sampling plate (C_V or C_DELTA
+of each emitter) and the CMFB far nodes of olats_lsh are joined to the
+summing nodes late in reset, once the emitter nodes have stepped, and stay
+there to the end of the integrate phase. Each plate then delivers its charge
+against the summing-node voltage at the ends of both phases, so the offset
+drops out. The second integrator samples plainly.
+
+12.1 Compensation window
+------------------------
+
+olats_ctrl makes the window c1 and its complement c1_n. A timing capacitor
+(1.5 pF cap_cmim, 32 um square) is charged from p1 through a 440 um rppd of
+0.5 um width, about 230 kohm, and an NMOS empties it while p1 is low, so
+every phase 1 starts the delay from ground. An inverter and a NAND with the
+hold-delayed clock a give cw, which rises at the crossing and falls when
+phase 2 ends. c1 is cw and its delayed copy, and c1_n is the complement of
+their OR, so c1 lies inside the wider window of c1_n. The nets are given in
+the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Net
+     - Logic
+     - Drives
+   * - c1, c1_n
+     - cw AND cwd, NOR of cw and cwd
+     - fj, fj_n of the first integrator's olats_lsh (CMFB far nodes)
+   * - s1v, s1d
+     - dq AND c1, dq_n AND c1
+     - summing-node switches of C_V and C_DELTA
+   * - g1v, g1d
+     - dq_n OR c1_n, dq OR c1_n
+     - ground switches of C_V and C_DELTA
+
+While c1 is low every plate and far node is grounded, so the emitter step
+at the start of reset and the CMFB reference edge reach ground and not the
+reset loop. The plate that is not selected stays grounded all cycle. c1 is
+high in power-down, because the phases rest in phase 2 there.
+
+12.2 Timing
+-----------
+
+c1 must rise after the emitter step and the CMFB reference edge, and early
+enough that the reset loop settles the join before phase 1 ends. Bench ctrl
+(schematic olats_ctrl, ten counted cycles) measures the window from the
+mid-supply crossings of the nets. Break before make is the shortest time
+between a ground switch's gate falling and its summing-node switch's gate
+rising at the c1 rise, or the reverse at the c1 fall, for the selected
+plate and for c1_n against c1. The figures are given in the table below
+(`signoff sim signoff/olats.toml ctrl --corner C`).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - c1 delay after the rising p1 edge, shortest (c1_delay_min_ns)
+     - 250.0 ns
+     - 301.4 ns
+     - 202.6 ns
+   * - c1 delay, longest (c1_delay_ns)
+     - 250.0 ns
+     - 301.4 ns
+     - 202.6 ns
+   * - c1 rise to the end of phase 1, shortest (c1_margin_ns)
+     - 234.1 ns
+     - 180.7 ns
+     - 282.3 ns
+   * - Break before make, shortest (c1_bbm_ns)
+     - 0.41 ns
+     - 0.54 ns
+     - 0.35 ns
+
+The lower bound of the delay was taken from 20 us runs of the top deck at
+ss_cold and ff_hot (benches/top.sp with the stop time cut to 20 us and c1,
+ep, en and fp saved, on the header, cells and extraction of the bench top
+run at that corner). The table below gives the latest time after the rising
+p1 edge, over the eleven phases 1 from 8 us, at which each node still
+differed from its value 1 ns before the c1 rise by more than the tolerance.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Node
+     - ss_cold, 1 mV
+     - ss_cold, 0.1 mV
+     - ff_hot, 1 mV
+     - ff_hot, 0.1 mV
+   * - Emitter nodes a and b (steps of 42 to 784 mV)
+     - 78 ns
+     - 205 ns
+     - 34 ns
+     - 136 ns
+   * - CMFB reference nodes ep and en (a 1.09 V edge at ss_cold)
+     - 25 ns
+     - 300 ns
+     - 25 ns
+     - 30 ns
+   * - c1 rise
+     - 301 ns
+     - 301 ns
+     - 203 ns
+     - 203 ns
+
+At ss_cold the reference nodes stay within 0.1 mV of ground from 82 ns on,
+and move again in the last 1.5 ns before c1 as the far-node ground switches
+open. The emitters' settling below 1 mV is their normal settling, sampled
+at the end of phase 1 whether the plate is joined or not. The join itself
+moves each emitter node by 1.2 to 2.1 mV through its plate, so settling is
+measured against the value before the join. The own row
+c1_delay (at least 100 ns) keeps c1 behind both edges, c1_margin (at least
+150 ns) keeps the settling time of the join, and c1_break_before_make (at
+least 0.1 ns) keeps every plate from seeing ground and summing node at once.
+The first-cut RC met all three rows at every corner and was kept.
+
+12.3 Reset loop with the capacitors joined
+------------------------------------------
+
+For the last part of each reset the joined far nodes feed both outputs back
+into each summing node, which couples the two halves. Bench int1_ac
+therefore measures the reset configuration three ways: unjoined (c1 low,
+far nodes and plates grounded, P half opened at o1p), and joined with both
+outputs opened at once by Tian's method, with opposite injections for the
+differential loop and equal ones for the common-mode loop. Each joined loop
+is run with C_V and with C_DELTA selected. pm_reset_deg is the worst of the
+five, and the integrate configuration is measured as before (c1 high, C_V
+selected, P half opened). The figures below are from the extracted
+olats_int1 with the schematic olats_int2 as its load
+(`signoff sim signoff/olats.toml int1_ac --corner C`).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - DC gain (dc_gain_db)
+     - 58.53 dB
+     - 60.15 dB
+     - 55.98 dB
+   * - Phase margin, integrate (pm_integrate_deg)
+     - 75.6 deg
+     - 78.9 deg
+     - 71.8 deg
+   * - Unity-gain frequency, integrate
+     - 8.29 MHz
+     - 7.20 MHz
+     - 9.84 MHz
+   * - Phase margin, reset unjoined
+     - 65.3 deg
+     - 66.7 deg
+     - 60.1 deg
+   * - Phase margin, reset joined, differential (C_V, C_DELTA)
+     - 63.7, 64.1 deg
+     - 64.7, 64.8 deg
+     - 58.6, 59.1 deg
+   * - Phase margin, reset joined, common mode (C_V, C_DELTA)
+     - 65.7, 65.5 deg
+     - 67.3, 66.7 deg
+     - 60.4, 60.2 deg
+   * - pm_reset_deg (worst) and its unity-gain frequency
+     - 63.7 deg, 4.84 MHz
+     - 64.7 deg, 4.30 MHz
+     - 58.6 deg, 6.03 MHz
+
+The worst reset loop is the differential one with C_V joined, at ff_hot,
+3.6 deg above the 55 deg row. The common-mode loop has the higher loop gain
+(6.86 MHz against 6.03 MHz at ff_hot, C_V joined), but its margin lies
+1.7 to 2.0 deg above the differential one at every corner. In the
+differential loop the far-node capacitors add load at the summing node
+while their feedback from the two outputs cancels. A one-half break at ff_hot with the
+capacitors joined, run once on a copy of the deck, gave 60.9 deg (C_V) and
+61.1 deg (C_DELTA), between the two loops, so a one-half break does not
+show the worst case. The same bench in the olats_int1 configuration
+(`signoff sim signoff/olats_int1.toml int1_ac --corner ff_hot`) gave the
+same figures, and its row int1_dc_gain_drawn (55.98 dB) is met.
+
+Before the change of the bench, its one-half break on the present
+extraction gave 55.98 dB, 71.8 deg integrate and 60.1 deg reset at ff_hot,
+against 71.69 deg and 60.02 deg in the clean-clone CI run of revision
+493e83e, before the new nets were drawn (OLATS datasheet, row table). The
+integrate figures are unchanged by the new bench.
+
+12.4 Whole circuit
+------------------
+
+Bench top ran on the compensated circuit at ss_cold and ff_hot
+(`signoff sim signoff/olats.toml top --corner C`, extracted olats_int1, the
+other cells as schematics). Every row of the bench was met, with the figures
+in the table below. The model difference is printed as measured.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - ss_cold
+     - ff_hot
+   * - Density error (function rows, at most 0.02)
+     - 0.0091
+     - 0.0046
+   * - Density, reference density
+     - 0.2656, 0.2747
+     - 0.4297, 0.4251
+   * - Lowest summing node, first and second integrator (at least -50 mV)
+     - -26.8 mV, -13.3 mV
+     - -21.2 mV, -16.6 mV
+   * - Reset headroom, first and second integrator (at least 0.06)
+     - 0.181, 0.191
+     - 0.181, 0.176
+   * - First-integrator output common mode at the end of phase 2, lowest
+       and highest
+     - 0.402 V, 0.526 V
+     - 0.485 V, 0.667 V
+   * - Wake with the clock running (at most 5 us)
+     - 0.96 us
+     - 0.96 us
+   * - Active power (at most 250 uW)
+     - 67.7 uW
+     - 178.8 uW
+   * - Model density difference (at most 0.02)
+     - 0
+     - 0
+   * - CPU time, whole bench and model block runs
+     - 1130 s, 137 s
+     - 1085 s, 133 s
+   * - Repeated runs, macro and model
+     - 0, 0
+     - 0, 0
+
+The output common mode is lowest in the first counted cycles. At ff_hot it
+rises from 0.485 V at the first counted phase-2 end to 0.667 V
+(vdd/2 is 0.66 V), where it stays for the second half of the count, and the
+outputs lie between 0.40 and 0.76 V. The plan gives the common mode as
+vdd/2 and the swing per side, but no tolerance on the common mode, so no
+row holds it. Bench wake and bench pd were run once at each of the two
+corners and met their rows: wake 1.34 us at ss_cold (0.98 us at 1.32 V)
+and 1.08 us at ff_hot, power-down current 0.00026 uA at ss_cold
+(0.00049 uA at 1.32 V) and 0.123 uA at ff_hot.
+
+12.5 Failures and fixes
+-----------------------
+
+12.5.1 Decode table read at the c1 edge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Bench ctrl checked its decode table mid phase 1, 244 ns after the clock
+edge. The selects now follow c1, which rises 203 ns after the rising p1
+edge at ff_hot and 250 ns at tt. That point lies after c1 at ff_hot and
+about 15 ns before it at tt, and no single table is right there at every
+corner. The table is now checked 60 ns into phase 1 (before c1), 60 ns
+before the end of phase 1 (after c1) and mid phase 2, with c1 and c1_n
+among its nets. On a copy of the deck at tt, cut to two checked
+cycles, with s1v and s1d swapped at the block, the table gave four errors
+and the window figures failed.
+
+12.5.2 Reset margin taken on one half with nothing joined
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Bench int1_ac opened only the P half and held c1 low in its reset
+configuration, so the figure missed the joined capacitors and the coupling
+of the two halves through the far nodes (design review, offset
+compensation, C3). It gave 60.1 deg at ff_hot. The bench now takes the
+worst of the unjoined loop and the joined differential and common-mode
+loops with either plate selected (12.3). The joined differential loop is
+the worst, 58.6 deg at ff_hot, and the row int1_phase_margin_reset (at
+least 55 deg) is met at every corner, so the circuit was not changed.
