@@ -106,7 +106,7 @@ def figures(columns, capacitors):
 
 
 def wake(columns, level):
-    """Wake with the clock running: release of pd_n to the last phase end at which A or B is off its settled value.
+    """Wake with the clock running: release of pd_n to the first phase end from which A and B stay at their settled values.
 
     A's state is its phase and, in phase 1, the decision; B's is its phase
     and, in phase 2, the decision. The decision of a phase is the one that bs
