@@ -62,16 +62,23 @@ CAPACITOR = re.compile(r"(?m)^cmim_(small|large) = (\S+)\s*$")
 # Runs
 # ----------------------------------------------------------------------------
 
+def printed(log, pattern, names, deck):
+    """Named numbers that a deck printed, failing on any that is missing or garbled."""
+    found = dict(pattern.findall(log))
+    values = {}
+    for name in names:
+        try:
+            values[name] = float(found[name])
+        except (KeyError, ValueError):
+            raise MeasureError(f"{deck} printed no number for {name}") from None
+    return values
+
+
 def opamp_gains(folder, header, netlist, root):
     """DC gain of the opamp half of each integrator, from an AC run at 10 Hz."""
     log = simulate(folder, "model_gain", fill(root / GAIN_DECK, {"HEADER": header, "NETLIST": netlist}))
-    found = dict(FIGURE.findall(log))
-    gains = {}
-    for name in ("gain_int1", "gain_int2"):
-        try:
-            gains[name] = float(found[name])
-        except (KeyError, ValueError):
-            raise MeasureError(f"model_gain printed no number for {name}") from None
+    gains = printed(log, FIGURE, ("gain_int1", "gain_int2"), "model_gain")
+    for name in gains:
         if not math.isfinite(gains[name]) or gains[name] <= 1:
             raise MeasureError(f"model_gain gives {name} = {gains[name]}")
     return gains
@@ -82,13 +89,7 @@ def capacitor_law(folder, header, root):
     small, large = CMIM_SIDES
     log = simulate(folder, "model_cap", fill(root / CAPACITOR_DECK, {"HEADER": header, "SMALL": f"{small:g}",
                                                                        "LARGE": f"{large:g}"}))
-    found = dict(CAPACITOR.findall(log))
-    values = {}
-    for name in ("small", "large"):
-        try:
-            values[name] = float(found[name])
-        except (KeyError, ValueError):
-            raise MeasureError(f"model_cap printed no number for cmim_{name}") from None
+    values = printed(log, CAPACITOR, ("small", "large"), "model_cap")
     return cmim_law(values["small"], values["large"])
 
 

@@ -137,22 +137,7 @@ def drawn(values, law=CMIM_TYPICAL):
 
 def node_capacitance(text, node, cell="olats_int1", leave_out=(), law=CMIM_TYPICAL):
     """Every cap_cmim and extracted capacitor on one node of a flat netlist, less those to the nodes left out."""
-    total, found = 0.0, False
-    for instance, nodes, model, values in subcircuit(text, cell):
-        if model == "cap_cmim":
-            value = drawn(values, law)
-        elif instance.lower().startswith("c") and len(nodes) == 2:
-            value = number(model)
-        else:
-            continue
-        if node in nodes[:2]:
-            other = nodes[1] if nodes[0] == node else nodes[0]
-            if other not in leave_out and other != node:
-                total += value
-                found = True
-    if not found:
-        raise MeasureError(f"{cell} has no capacitor on node {node}; the flat extracted netlist is needed")
-    return total
+    return sum(value for value, _ in leaving_capacitors(text, node, leave_out, cell, law))
 
 
 def ports(text, cell="olats_int1"):
