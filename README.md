@@ -12,6 +12,14 @@ the bipolar currents for ΔVBE and grounds an emitter for VBE, so every
 switch is a single sg13_lv NMOS at ground or at a summing node, or a single
 sg13_lv PMOS at the supply.
 
+The first integrator samples with correlated double sampling. Late in each
+reset phase, once the emitters have stepped, the selected sampling plate and
+the CMFB far nodes leave ground and join the summing node, which rests at
+the opamp's own offset and slow noise. They stay there until the integrate
+phase ends, so the offset and the flicker noise of each opamp half cancel.
+olats_ctrl times the join with its compensation window c1, about 250 ns
+into phase 1 at tt.
+
 ## 1. Block diagram
 
 ```
@@ -26,7 +34,7 @@ sg13_lv PMOS at the supply.
                  |                                                                              | y2p, y2n
                  |             olats_cmp (level-shift and CM-shift caps, latch, grounded reset) <-+
                  |                                | d
-  clk -----> olats_ctrl (clock enable, RC-timed phases, strobe, decision register, decode) --> bs
+  clk -----> olats_ctrl (clock enable, RC-timed phases, compensation window, strobe, register, decode) --> bs
                                                   |
                                       olats_decim (sinc², holdoff) --> result, valid
 ```
@@ -164,11 +172,11 @@ the noise. The table below gives them from the same run.
 A reading is T = G·μ + T0. The two-point trim sets G and T0 at -40 C and
 85 C, the ends of the range, so that no temperature is read by
 extrapolation. The one-point trim sets T0 alone at 25 C, the room insertion
-of a tester, with the typical gain G = 844.80 C (olats/typical.py, made by
+of a tester, with the typical gain G = 850.17 C (olats/typical.py, made by
 `make typical-gain` from bench trim at tt without mismatch).
 
 Bench trim finds μ(T) of one mismatch sample from a front-end temperature
-sweep and from olats_int1 runs at -40, 27 and 85 C, and takes the density
+sweep and from olats_int1 runs at -40, 0, 27, 55 and 85 C, and takes the density
 from the model's charge balance (OLATS design notes, section 7). In the
 clean-clone CI run of revision 493e83e (extracted first integrator, 20
 samples a corner) every sample gave its figures, as given below.
