@@ -946,9 +946,18 @@ each run (trim.json).
      - 817.65 and 854.58 C
      - 188 and 180 s
 
-No corner has been run with all 20 samples of the row on the compensated
-circuit, so row trim_error_two_point is not yet known to hold there. Every
-run above completed without a repeat unless the table says otherwise.
+Every run above completed without a repeat unless the table says otherwise.
+In the clean-clone CI run of revision b6ce627, with all 20 samples a
+corner, the worst two-point errors were 0.35 C (tt sample 1), 0.23 C
+(ss_cold sample 7) and 1.87 C (ff_hot sample 1), so row trim_error_two_point
+is met at every sample with 0.13 C to spare at ff_hot. The one-point errors
+were at most 0.88, 0.85 and 4.28 C, and only ff_hot sample 1 misses the
+3 C stretch row. That sample's decision-1 error charge grows from -0.69 % at
+-40 C to -1.51 % at 85 C, while that of sample 4 stays between -1.02 % and
+-1.07 %. The growth follows the rise of a leak with temperature. The most
+likely one is that of the off summing-node switches (design review, R6), but
+it was not traced to a device. The doubled capacitors of the recorded
+fallback were not tried.
 
 7.9 Failures and fixes
 ----------------------
@@ -2461,3 +2470,35 @@ worst of the unjoined loop and the joined differential and common-mode
 loops with either plate selected (12.3). The joined differential loop is
 the worst, 58.6 deg at ff_hot, and the row int1_phase_margin_reset (at
 least 55 deg) is met at every corner, so the circuit was not changed.
+
+12.6 CPU time of bench top
+--------------------------
+
+The compensated circuit made bench top slower at tt and ff_hot. The table
+below gives its CPU time in the clean-clone CI runs of revisions 387befb
+(before the compensation) and b6ce627 (with it), extracted first
+integrator in both.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Run
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Revision 387befb
+     - 910 s
+     - 1331 s (one repeated run)
+     - 903 s
+   * - Revision b6ce627
+     - 1092 s
+     - 1066 s (no repeated run)
+     - 1024 s
+
+The model's block runs took 121 to 141 s in both, so the growth lies in the
+transient of the macro. c1 adds two edges a cycle, and the sampling plates
+and far nodes now switch at those edges instead of at the phase edges, so
+each cycle has more events at which the time step is cut. This cause is
+inferred and was not measured. Every corner is still over the 15 minute
+aim, and the time is not mended here.

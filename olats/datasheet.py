@@ -29,7 +29,9 @@ NO_NETLIST = {
     "flow":  "routed layout, OpenROAD",
 }
 CELL_HEADER = re.compile(r"(?m)^\*\s+(olats_\w+)\s*(?:,\s*(extracted by \S.*?))?\s*$")
+DECK_CELL = re.compile(r"(?im)^\.subckt\s+(olats_\w+)")
 NETLIST = "cells.spice"
+DECK = "run.sp"
 
 # Figure of merit
 # FOM = P t_conv sigma^2, from the active power and the resolution of one run
@@ -101,13 +103,18 @@ def worst(row, found):
     return min(found, key=lambda item: item[1])
 
 
-def netlist_source(text, where="the netlist"):
-    """Circuit of a bench's netlist: schematic, extracted layout, or which blocks are extracted."""
+def netlist_source(text, where="the netlist", deck=""):
+    """Circuit of a bench's netlist: schematic, extracted layout, or which blocks are extracted.
+
+    A deck that includes cells of its own has them written into it, so
+    their subcircuits count as schematic too.
+    """
     cells = CELL_HEADER.findall(text)
     if not cells:
         raise MeasureError(f"{where} has no cell headers")
     extracted = sorted({name for name, marked in cells if marked})
-    schematic = sorted({name for name, marked in cells if not marked} - set(extracted))
+    inlined = set(DECK_CELL.findall(deck))
+    schematic = sorted(({name for name, marked in cells if not marked} | inlined) - set(extracted))
     if not extracted:
         return "schematic"
     if not schematic:
@@ -127,8 +134,10 @@ def run_sources(spec_folder, benches):
             raise MeasureError(f"{spec_folder} holds no {NETLIST} of bench {bench}")
         found = set()
         for path in paths:
+            deck = path.parent / DECK
             try:
-                found.add(netlist_source(path.read_text(errors="replace"), path))
+                found.add(netlist_source(path.read_text(errors="replace"), path,
+                                         deck.read_text(errors="replace") if deck.exists() else ""))
             except OSError as error:
                 raise MeasureError(f"cannot read {path}: {error}") from None
         if len(found) != 1:

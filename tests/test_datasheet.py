@@ -114,6 +114,18 @@ def test_netlist_source_schematic_and_extracted():
     assert datasheet.netlist_source(EXTRACTED_ALONE) == "extracted layout"
 
 
+def test_cells_written_into_the_deck_count_as_schematic():
+    deck = "* run at tt\n.subckt olats_bias vdd vss pd_n ibp vbp\n.ends olats_bias\n"
+    assert datasheet.netlist_source(EXTRACTED_ALONE, deck=deck) == "extracted olats_int1, other blocks schematic"
+    assert datasheet.netlist_source(EXTRACTED_ALONE, deck="* run at tt\n") == "extracted layout"
+
+
+def test_drawn_and_macro_runs_of_one_bench_agree(tmp_path):
+    folder = spec_folder(tmp_path, {("int1_ac", "tt"): EXTRACTED, ("int1_ac", "ff_hot"): EXTRACTED_ALONE})
+    (folder / "int1_ac" / "ff_hot" / "run.sp").write_text(".subckt olats_int2 vdd vss\n.ends\n")
+    assert datasheet.run_sources(folder, ["int1_ac"])["int1_ac"] == "extracted olats_int1, other blocks schematic"
+
+
 def test_netlist_without_cell_headers_fails():
     with pytest.raises(MeasureError):
         datasheet.netlist_source(".subckt olats_int1 vdd vss\n.ends\n")

@@ -54,30 +54,30 @@ instantiates it simulates its extracted netlist (capacitance only). The
 other blocks are schematics with estimated wire loads. The table below gives
 each row of the specification with the figure closest to its limit over the
 corners and mismatch samples that the row names, its source and its status,
-from the clean-clone CI run of revision 493e83e (`.ci/run` with an empty HOME,
-`signoff run` of each configuration). It was made by `make datasheet`
-(olats/datasheet.py) from that run's figures, and the datasheet
-(doc/datasheet.rst) gives the same rows. In that run signoff/olats.toml
-ended in SIGNOFF OPEN (38 of 39 items passed in 2272 s, all three planted
-faults caught) and signoff/olats_int1.toml in SIGNOFF PASS. `signoff`
-labels every row of signoff/olats.toml "on the schematic", because the
-configuration is of kind models; the source column names what each bench
-simulates.
+from the clean-clone CI run of revision b6ce627 (`.ci/run` with an empty
+HOME, `signoff run` of each configuration, 47 minutes on 8 cores). It was
+made by `make datasheet` (olats/datasheet.py) from that run's figures, and
+the datasheet (doc/datasheet.rst) gives the same rows. In that run
+signoff/olats.toml ended in SIGNOFF PASS (43 of 43 items in 2486 s, all
+three planted faults caught in 304 s) and signoff/olats_int1.toml in SIGNOFF
+PASS. `signoff` labels every row of signoff/olats.toml "on the schematic",
+because the configuration is of kind models. The source column is taken
+from the netlist that each bench simulated in that run.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
-| trim_error_two_point | at most 2 C | 1.206 C | ff_hot sample 14 | model, fed with transistor sweeps (extracted olats_int1) | met |
-| resolution | at most 0.1 C | 0.2047 C | tt | model, estimate from .noise (extracted olats_int1) | open, on signoff/pending |
-| int1_dc_gain | at least 50 dB | 55.98 dB | ff_hot | extracted layout | met |
-| int1_phase_margin_integrate | at least 55 deg | 71.69 deg | ff_hot | extracted layout | met |
-| int1_phase_margin_reset | at least 55 deg | 60.02 deg | ff_hot | extracted layout | met |
+| trim_error_two_point | at most 2 C | 1.865 C | ff_hot sample 1 | model, fed with transistor sweeps (extracted olats_int1, other blocks schematic) | met |
+| resolution | at most 0.1 C | 0.06125 C | ff_hot | model, estimate from .noise (extracted olats_int1, other blocks schematic) | met |
+| int1_dc_gain | at least 50 dB | 55.98 dB | ff_hot | extracted olats_int1, other blocks schematic | met |
+| int1_phase_margin_integrate | at least 55 deg | 71.81 deg | ff_hot | extracted olats_int1, other blocks schematic | met |
+| int1_phase_margin_reset | at least 55 deg | 58.57 deg | ff_hot | extracted olats_int1, other blocks schematic | met |
 | wake_time | at most 5 us | 1.34 us | ss_cold | extracted olats_int1, other blocks schematic | met |
 | powerdown_current | at most 1 uA | 0.1235 uA | ff_hot | extracted olats_int1, other blocks schematic | met |
-| active_power | at most 250 uW | 106.7 uW | tt | extracted olats_int1, other blocks schematic | met |
-| trim_error_one_point (stretch) | at most 3 C | 4.827 C | ff_hot sample 11 | model, fed with transistor sweeps (extracted olats_int1) | missed |
-| resolution_stretch (stretch) | at most 0.03 C | 0.2047 C | tt | model, estimate from .noise (extracted olats_int1) | missed |
-| function_typical | at most 0.02 | 0.004268 | tt | extracted olats_int1, other blocks schematic | met |
-| function_corners | at most 0.02 | 0.009077 | ss_cold | extracted olats_int1, other blocks schematic | met |
+| active_power | at most 250 uW | 110.6 uW | tt | extracted olats_int1, other blocks schematic | met |
+| trim_error_one_point (stretch) | at most 3 C | 4.282 C | ff_hot sample 1 | model, fed with transistor sweeps (extracted olats_int1, other blocks schematic) | missed |
+| resolution_stretch (stretch) | at most 0.03 C | 0.06125 C | ff_hot | model, estimate from .noise (extracted olats_int1, other blocks schematic) | missed |
+| function_typical | at most 0.02 | 0.004269 | tt | extracted olats_int1, other blocks schematic | met |
+| function_corners | at most 0.02 | 0.009071 | ss_cold | extracted olats_int1, other blocks schematic | met |
 | model_agreement | at most 0.02 | 0.007812 | ss_cold | extracted olats_int1, other blocks schematic | met |
 | int2_phase_margin_integrate | at least 55 deg | 85.95 deg | ff_hot | schematic | met |
 | int2_phase_margin_reset | at least 55 deg | 68.09 deg | ff_hot | schematic | met |
@@ -86,17 +86,16 @@ simulates.
 | flow_route | at most 0 | 0 | tt | routed layout, OpenROAD | met |
 | flow_slack_slow | at least 0 ns | 0.2891 ns | tt | routed layout, OpenROAD | met |
 | flow_slack_fast | at least 0 ns | 0.1222 ns | tt | routed layout, OpenROAD | met |
-| int1_dc_gain_drawn | at least 50 dB | 55.98 dB | ff_hot | extracted layout | met |
+| int1_dc_gain_drawn | at least 50 dB | 55.98 dB | ff_hot | extracted olats_int1, other blocks schematic | met |
 
-The resolution row is open and stands in signoff/pending. Bench noise
-estimates 0.205 C rms at tt, because the first integrator samples the flicker
-noise of its opamp onto the sampling and CMFB capacitors every cycle and has
-no offset cancellation. Six recorded attempts with wider input pairs reached
-0.086 C but moved the two-point trim error at ff_hot above 2 C, so the
-present opamp was kept (OLATS design notes, sections 10.4 and 10.5). The
-stretch row of the one-point trim is missed at sample 11 of each corner
-(3.25, 3.42 and 4.83 C), and the resolution's stretch row is missed with
-the binding one.
+Every binding row is met, and the pending list is empty. The resolution is
+an estimate from .noise: 0.053, 0.047 and 0.061 C rms at tt, ss_cold and
+ff_hot, against 0.205 C before the first integrator was offset-compensated
+(OLATS design notes, sections 10.7 and 10.8). The two-point trim error is
+largest at ff_hot sample 1 (1.87 C against 2 C), where the decision-1 error
+charge grows from -0.69 % at -40 C to -1.51 % at 85 C. Both stretch rows are
+missed. The one-point trim misses only at that sample (4.28 C), and the
+resolution's stretch row is missed at every corner.
 
 Bench top runs the model's block runs, then olats_mod for wake and 128
 counted cycles, then the model from the transistors' state before the count
@@ -108,16 +107,17 @@ the coupling of the extracted first integrator (OLATS design notes, section
 
 | Corner | Density | μ_ref | Density error | Model density | Model difference | Equal bits | Power | Repeats | CPU time |
 |---|---|---|---|---|---|---|---|---|---|
-| tt, 1.2 V, 27 C | 0.3594 | 0.3551 | 0.0043 | 0.3594 | 0 | 64 | 106.7 uW | 0 | 1001 s |
-| ss_cold, 1.08 V, -40 C | 0.2656 | 0.2747 | 0.0091 | 0.2734 | 0.0078 | 17 | 66.2 uW | 1 | 1425 s |
-| ff_hot, 1.32 V, 85 C | 0.4297 | 0.4251 | 0.0046 | 0.4297 | 0 | 60 | 167.4 uW | 0 | 954 s |
+| tt, 1.2 V, 27 C | 0.3594 | 0.3551 | 0.0043 | 0.3594 | 0 | 48 | 110.6 uW | 0 | 1092 s |
+| ss_cold, 1.08 V, -40 C | 0.2656 | 0.2747 | 0.0091 | 0.2734 | 0.0078 | 22 | 67.7 uW | 0 | 1066 s |
+| ff_hot, 1.32 V, 85 C | 0.4297 | 0.4251 | 0.0046 | 0.4297 | 0 | 39 | 178.8 uW | 0 | 1024 s |
 
 The CPU time is that of every ngspice run of the bench (figure cpu_s),
-including 112 to 118 s for the model's block runs. At ss_cold the first
-transient stopped with 'timestep too small' at an npn13G2 and was repeated
-with reltol 8e-5 (OLATS design notes, section 5.9), so that corner took
-over the 15 minute aim. Bench noise took 120 to 124 s of CPU a corner, bench
-trim 88 to 186 s a sample, the flow 112 s and the logic bench a few seconds.
+including 121 to 141 s for the model's block runs. The macro's transient
+needed no repeated run at any corner. The CPU time at tt and ff_hot is 20 %
+and 13 % above that of the uncompensated circuit (910 and 903 s), and over
+the 15 minute aim (OLATS design notes, section 12.6). Bench noise took 124 to
+140 s of CPU a corner, bench trim 162 to 206 s a sample, the flow 98 s and
+the logic bench a few seconds.
 
 In the same run the decimator passed its nine cocotb cases in Icarus (RTL),
 and the stock flow routed it with no violation and with 0.289 ns and
@@ -126,46 +126,49 @@ decimator description, section 5).
 
 `make crossings` ran every block's shortest bench at the six crossed
 corners of the specification's ranges and the top bench at ff and at ss,
-1.08 V and 85 C (schematic, doc/verification.rst). Every figure there meets
-its row. The top bench at ss, 1.08 V, 85 C completed after one repeated run
-(density error 0.0005). Bench wake could not find its operating point at
-ss, 1.32 V, -40 C in that run, and bench pd not with the extracted first
-integrator. Both converge with twice the operating-point iterations, and
-both cases are rows (powerdown_current_ss_high_supply and
+1.08 V and 85 C, on the circuit before the offset compensation (schematic,
+doc/verification.rst). Every figure there meets its row. The crossings have
+not been run again on the compensated circuit. The two crossings at ss,
+1.32 V, -40 C are rows of every CI run (powerdown_current_ss_high_supply and
 wake_time_ss_high_supply, OLATS design notes, section 6.5).
 
-The drawn first integrator measures 184 by 324 um (59,388 um², the area
+The drawn first integrator measures 184 by 324 um (59,218 um², the area
 figure of `signoff run signoff/olats_int1.toml` in the same run) and passed
 DRC and LVS there, with the planted cross-wired input pair caught by LVS. Its
 picture is doc/olats_int1_layout.png.
 
-The project's own rows guard the fixes of the design review (OLATS design
-review, sections 1 to 4), the crossed corners and the front end's share of
-the noise. The table below gives them from the same run.
+The project's own rows guard the fixes of the design reviews (OLATS design
+review, sections 1 to 6), the crossed corners, the compensation window and
+the front end's share of the noise. The table below gives them from the same
+run.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
-| summing_node_int1 | at least -50 mV | -28.82 mV | ss_cold | extracted olats_int1, other blocks schematic | met |
-| summing_node_int2 | at least -50 mV | -16.86 mV | ff_hot | extracted olats_int1, other blocks schematic | met |
+| summing_node_int1 | at least -50 mV | -26.81 mV | ss_cold | extracted olats_int1, other blocks schematic | met |
+| summing_node_int2 | at least -50 mV | -16.58 mV | ff_hot | extracted olats_int1, other blocks schematic | met |
 | comparator_decision | at most 3 ns | 1.937 ns | ss_cold | schematic | met |
 | comparator_sign | at most 0 | 0 | tt | schematic | met |
-| control_hold | at least 3 ns | 3.789 ns | ff_hot | schematic | met |
-| control_hold_max | at most 8 ns | 7.293 ns | ss_cold | schematic | met |
-| control_gap | at least 3 ns | 3.482 ns | ff_hot | schematic | met |
-| control_gap_max | at most 8 ns | 7.317 ns | ss_cold | schematic | met |
-| control_decode | at most 15 ns | 2.744 ns | ss_cold | schematic | met |
+| control_hold | at least 3 ns | 3.817 ns | ff_hot | schematic | met |
+| control_hold_max | at most 8 ns | 7.408 ns | ss_cold | schematic | met |
+| control_gap | at least 3 ns | 3.5 ns | ff_hot | schematic | met |
+| control_gap_max | at most 8 ns | 7.28 ns | ss_cold | schematic | met |
+| control_decode | at most 15 ns | 2.707 ns | ss_cold | schematic | met |
 | control_decode_table | at most 0 | 0 | tt | schematic | met |
 | frontend_phase_glitch | at most 0 ns | 0 ns | tt | schematic | met |
+| c1_margin | at least 150 ns | 180.7 ns | ss_cold | schematic | met |
+| c1_delay | at least 100 ns | 202.6 ns | ff_hot | schematic | met |
+| c1_break_before_make | at least 0.1 ns | 0.345 ns | ff_hot | schematic | met |
 | frontend_settling | at most 20 uV | 6.119 uV | ss_cold | schematic | met |
-| reset_shift_int1 | at least 0.06 | 0.1797 | tt | extracted olats_int1, other blocks schematic | met |
-| reset_shift_int2 | at least 0.06 | 0.1778 | ff_hot | extracted olats_int1, other blocks schematic | met |
-| wake_running | at most 5 us | 0.9588 us | ss_cold | extracted olats_int1, other blocks schematic | met |
-| wake_clock_states | at most 0.2 mV | 1.188e-06 mV | tt | extracted olats_int1, other blocks schematic | met |
+| reset_shift_int1 | at least 0.06 | 0.1807 | ff_hot | extracted olats_int1, other blocks schematic | met |
+| reset_shift_int2 | at least 0.06 | 0.1756 | ff_hot | extracted olats_int1, other blocks schematic | met |
+| wake_running | at most 5 us | 1.448 us | ss_cold | extracted olats_int1, other blocks schematic | met |
+| wake_clock_states | at most 0.2 mV | 1.055e-06 mV | ff_hot | extracted olats_int1, other blocks schematic | met |
 | wake_phases_held | at most 0 | 0 | tt | extracted olats_int1, other blocks schematic | met |
 | flow_electrical | at most 0 | 0 | tt | routed layout, OpenROAD | met |
 | powerdown_current_ss_high_supply | at most 1 uA | 0.000493 uA | ss_cold vdd=1.32 vddd=1.32 | extracted olats_int1, other blocks schematic | met |
 | wake_time_ss_high_supply | at most 5 us | 0.975 us | ss_cold vdd=1.32 vddd=1.32 | extracted olats_int1, other blocks schematic | met |
-| frontend_noise | at most 300 uV | 156.8 uV | ff_hot | model, estimate from .noise (extracted olats_int1) | met |
+| frontend_noise | at most 300 uV | 157.1 uV | ff_hot | model, estimate from .noise (extracted olats_int1, other blocks schematic) | met |
+| trim_typical_gain | at most 0.2 % | 3.836e-06 % | tt | model, fed with transistor sweeps (extracted olats_int1, other blocks schematic) | met |
 
 ## 3. Trim
 
@@ -173,26 +176,26 @@ A reading is T = G·μ + T0. The two-point trim sets G and T0 at -40 C and
 85 C, the ends of the range, so that no temperature is read by
 extrapolation. The one-point trim sets T0 alone at 25 C, the room insertion
 of a tester, with the typical gain G = 850.17 C (olats/typical.py, made by
-`make typical-gain` from bench trim at tt without mismatch).
+`make typical-gain` from bench trim at tt without mismatch on the extracted
+first integrator). Row trim_typical_gain holds that constant within 0.2 % of
+the present design's gain.
 
 Bench trim finds μ(T) of one mismatch sample from a front-end temperature
-sweep and from olats_int1 runs at -40, 0, 27, 55 and 85 C, and takes the density
-from the model's charge balance (OLATS design notes, section 7). In the
-clean-clone CI run of revision 493e83e (extracted first integrator, 20
-samples a corner) every sample gave its figures, as given below.
+sweep and from olats_int1 runs at -40, 0, 27, 55 and 85 C, and takes the
+density from the model's charge balance (OLATS design notes, sections 7.1
+and 7.6). In the clean-clone CI run of revision b6ce627 (extracted first
+integrator, 20 samples a corner) every sample gave its figures, as given
+below.
 
 | Corner | Samples with a figure | Two-point error | One-point error | Samples repeated at a stall |
 |---|---|---|---|---|
-| tt | 20 of 20 | 0.25 C (sample 13) | 3.25 C (sample 11) | 3 |
-| ss_cold | 20 of 20 | 0.16 C (sample 17) | 3.42 C (sample 11) | 5 |
-| ff_hot | 20 of 20 | 1.21 C (sample 14) | 4.83 C (sample 11) | 0 |
+| tt | 20 of 20 | 0.35 C (sample 1) | 0.88 C (sample 1) | 11 |
+| ss_cold | 20 of 20 | 0.23 C (sample 7) | 0.85 C (sample 7) | 11 |
+| ff_hot | 20 of 20 | 1.87 C (sample 1) | 4.28 C (sample 1) | 5 |
 
 doc/trim_error.png shows the density and the two-point error of every
-sample. The bench's charge check now stops a run only at a charge 50 % off
-its ideal, a factor of 2 or a swapped sign, and a run that stalls at a diode
-with every other tolerance is repeated once more with reltol 5e-5 (OLATS
-design notes, section 7.4.8). A sample took 88 to 186 s of CPU, over the
-90 s aim.
+sample. A sample took 162 to 206 s of CPU, over the 84 to 169 s of the
+three-temperature bench (OLATS design notes, section 7.9.1).
 
 ## 4. Use
 
