@@ -327,8 +327,9 @@ below gives its cases and the row or run that covers each.
        olats_int2 from its integrate phase.
      - Rows summing_node_int1, summing_node_int2, reset_shift_int1 and
        reset_shift_int2 (bench top, every corner), and the figures
-       top.output_cm_int1_min_v and top.output_cm_int1_max_v of the same runs (first
-       integrator's output common mode at the end of phase 2).
+       top.output_cm_int1_min_v and top.output_cm_int1_max_v of the same
+       runs (first integrator's output common mode at the end of phase 2,
+       0.40 to 0.67 V in the clean-clone CI run of revision b6ce627).
    * - C2
      - One RC delay of 300 ns driven by phase 1 never empties at this clock.
        It swings between 0.25 and 0.75 vddd and crosses mid-supply about
@@ -342,7 +343,9 @@ below gives its cases and the row or run that covers each.
        phase 1 ends. c1_n is the complement of a wider window, so every
        plate and far-node switch breaks before its complement makes.
      - Rows c1_delay, c1_margin and c1_break_before_make (bench ctrl,
-       every corner).
+       every corner). In the clean-clone CI run of revision b6ce627 c1 rose
+       203 to 301 ns into phase 1, at least 181 ns before its end, and every
+       switch broke at least 0.35 ns before its complement made.
    * - C3
      - Joining C_DELTA and the CMFB capacitors in reset changes the reset
        loop. The common-mode loop feeds back C_LS and both CMFB capacitors,
@@ -354,7 +357,10 @@ below gives its cases and the row or run that covers each.
        differential and the common-mode loop. Its reset phase margin is the
        worst of the three.
      - Rows int1_phase_margin_reset and int1_dc_gain (bench int1_ac,
-       extracted olats_int1, every corner).
+       extracted olats_int1, every corner). In the clean-clone CI run of
+       revision b6ce627 the joined differential loop was the worst, 58.6 deg
+       at ff_hot, against 60.2 deg for the joined common-mode loop and
+       60.1 deg unjoined.
 
 The reviewer found the ordinary cycle's charges unchanged (42.6 fC a side
 for decision 1 and 22.9 fC for decision 0), the charge moved by the join
@@ -430,7 +436,8 @@ covers it.
      - minor
      - A small deck measures two cap_cmim squares under the corner's own
        header. The model, bench noise and bench trim use that law.
-     - tests/test_measure.py, tests/test_model.py and tests/test_trim.py (known answers).
+     - tests/test_measure.py, tests/test_model.py and tests/test_trim.py
+       (known answers).
    * - M7
      - The planted fault unit_sources_shrunk was aimed at an own row, a
        model input, and its patch promised a worse resolution that the
