@@ -100,7 +100,7 @@ XBS    bs     dq_n   vddd vss sg13g2_inv_1
 * the front end has settled. cw rises at the crossing and falls when a rises,
 * at the end of phase 2, and stays high through the gap between the phases.
 
-XCR    p1     ct     vss rppd w=0.5u l=440u    $ about 230 kohm with the capacitor below, c1 about 240 ns into phase 1
+XCR    p1     ct     vss rppd w=0.5u l=440u    $ about 230 kohm with the capacitor below, c1 about 250 ns into phase 1 at tt
 XCC    ct     vss    cap_cmim w=32u l=32u      $ 1.5 pF, large beside the inverter input so the cell adds little
 XCD    ct     p1_n   vss    vss sg13_lv_nmos w=1u l=0.13u  $ empties the capacitor within a few ns of the end of phase 1
 XCT    ct_n   ct     vddd vss sg13g2_inv_1
