@@ -1579,7 +1579,11 @@ bench noise read (`signoff sim signoff/olats.toml noise --corner CORNER`).
 
 The perimeter term and the extracted couplings do not scale with the
 corner, so the ratio C_V/C_I1 moves by about -0.7 % at ss_cold against the
-typical law.
+typical law. Bench trim took its capacitor ratios from the typical law until
+it was found to miss the same corner shift. It now measures the law under
+its own header too, and its gain at tt without mismatch stayed at 850.17 C
+(typical_gain_error_pct 4e-6 % in the clean-clone CI run of revision
+b6ce627).
 
 9.7 Settling fit
 ----------------
@@ -2470,6 +2474,20 @@ worst of the unjoined loop and the joined differential and common-mode
 loops with either plate selected (12.3). The joined differential loop is
 the worst, 58.6 deg at ff_hot, and the row int1_phase_margin_reset (at
 least 55 deg) is met at every corner, so the circuit was not changed.
+
+12.5.3 Datasheet source of a bench in both configurations
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The datasheet generator takes each row's source from the netlist that its
+bench simulated, and fails when two runs of one bench disagree. Bench
+int1_ac runs in signoff/olats.toml and in signoff/olats_int1.toml, and the
+netlist of the drawn configuration holds only the extracted olats_int1,
+because the deck writes olats_bias and olats_int2 into itself. The generator
+read that run as "extracted layout" and the other as "extracted olats_int1,
+other blocks schematic", and stopped on the clean-clone CI run of revision
+b6ce627. It now counts the subcircuits written into the deck as schematic,
+so both runs read "extracted olats_int1, other blocks schematic", which is
+what they simulate.
 
 12.6 CPU time of bench top
 --------------------------

@@ -90,8 +90,9 @@ from the netlist that each bench simulated in that run.
 
 Every binding row is met, and the pending list is empty. The resolution is
 an estimate from .noise: 0.053, 0.047 and 0.061 C rms at tt, ss_cold and
-ff_hot, against 0.205 C before the first integrator was offset-compensated
-(OLATS design notes, sections 10.7 and 10.8). The two-point trim error is
+ff_hot, against 0.205 C at tt in the clean-clone CI run of revision 493e83e,
+before the first integrator was offset-compensated (OLATS design notes,
+sections 10.7 and 10.8). The two-point trim error is
 largest at ff_hot sample 1 (1.87 C against 2 C), where the decision-1 error
 charge grows from -0.69 % at -40 C to -1.51 % at 85 C. Both stretch rows are
 missed. The one-point trim misses only at that sample (4.28 C), and the
@@ -177,8 +178,9 @@ A reading is T = G·μ + T0. The two-point trim sets G and T0 at -40 C and
 extrapolation. The one-point trim sets T0 alone at 25 C, the room insertion
 of a tester, with the typical gain G = 850.17 C (olats/typical.py, made by
 `make typical-gain` from bench trim at tt without mismatch on the extracted
-first integrator). Row trim_typical_gain holds that constant within 0.2 % of
-the present design's gain.
+first integrator at revision 6908f0d, model fed with transistor runs).
+Row trim_typical_gain holds that constant within 0.2 % of the present
+design's gain.
 
 Bench trim finds μ(T) of one mismatch sample from a front-end temperature
 sweep and from olats_int1 runs at -40, 0, 27, 55 and 85 C, and takes the
