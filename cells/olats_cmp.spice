@@ -18,13 +18,13 @@
 
 XCLP  inp  lp   cap_cmim w=5.7u l=5.7u
 XCLN  inn  ln   cap_cmim w=5.7u l=5.7u
-XMGP  lp   p1   vss  vss sg13_lv_nmos w=0.3u l=0.13u
+XMGP  lp   p1   vss  vss sg13_lv_nmos w=0.3u l=0.13u         $ grounds lp early in phase 1
 XMGN  ln   p1   vss  vss sg13_lv_nmos w=0.3u l=0.13u
 
 XCCP  cm   lp   cap_cmim w=2.6u l=2.6u
 XCCN  cm   ln   cap_cmim w=2.6u l=2.6u
-XMCP  cm   p1_n vdd  vdd sg13_lv_pmos w=0.5u l=0.13u
-XMCN  cm   p2   vss  vss sg13_lv_nmos w=0.3u l=0.13u
+XMCP  cm   p1_n vdd  vdd sg13_lv_pmos w=0.5u l=0.13u         $ charges cm within phase 1
+XMCN  cm   p2   vss  vss sg13_lv_nmos w=0.3u l=0.13u         $ takes vdd off cm at the start of phase 2
 
 * ----------------------------------------------------------------------------
 * Latch
@@ -33,10 +33,10 @@ XMCN  cm   p2   vss  vss sg13_lv_nmos w=0.3u l=0.13u
 * inner node is grounded and the tail is off, so no current flows. After a
 * decision the low side's PMOS is off, so none flows either.
 
-XMSP  strobe_n strobe   vdd  vdd sg13_lv_pmos w=1u   l=0.13u
+XMSP  strobe_n strobe   vdd  vdd sg13_lv_pmos w=1u   l=0.13u $ strobe inverter, drives the tail and the resets
 XMSN  strobe_n strobe   vss  vss sg13_lv_nmos w=0.5u l=0.13u
 
-XMT   tail  strobe_n vdd  vdd sg13_lv_pmos w=4u   l=0.13u ng=2
+XMT   tail  strobe_n vdd  vdd sg13_lv_pmos w=4u   l=0.13u ng=2 $ tail, decides 1 mV within t_hold
 XMA   ia    lp       tail vdd sg13_lv_pmos w=2u   l=0.13u
 XMB   ib    ln       tail vdd sg13_lv_pmos w=2u   l=0.13u
 XMLA  xa    xb       ia   vdd sg13_lv_pmos w=1u   l=0.13u
@@ -45,7 +45,7 @@ XMNA  xa    xb       vss  vss sg13_lv_nmos w=0.5u l=0.13u
 XMNB  xb    xa       vss  vss sg13_lv_nmos w=0.5u l=0.13u
 
 * reset
-XMRA  xa    strobe_n vss  vss sg13_lv_nmos w=0.3u l=0.13u
+XMRA  xa    strobe_n vss  vss sg13_lv_nmos w=0.3u l=0.13u    $ reset, empties each node within the strobe low
 XMRB  xb    strobe_n vss  vss sg13_lv_nmos w=0.3u l=0.13u
 XMRC  ia    strobe_n vss  vss sg13_lv_nmos w=0.3u l=0.13u
 XMRD  ib    strobe_n vss  vss sg13_lv_nmos w=0.3u l=0.13u
@@ -56,9 +56,9 @@ XMRD  ib    strobe_n vss  vss sg13_lv_nmos w=0.3u l=0.13u
 * Two inverters a side keep d and d_n low during reset and load the latch
 * nodes equally.
 
-XMBA1 ya   xa  vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XMBA1 ya   xa  vdd vdd sg13_lv_pmos w=0.5u l=0.13u           $ small load on the latch node
 XMBA2 ya   xa  vss vss sg13_lv_nmos w=0.3u l=0.13u
-XMBA3 d    ya  vdd vdd sg13_lv_pmos w=1u   l=0.13u
+XMBA3 d    ya  vdd vdd sg13_lv_pmos w=1u   l=0.13u           $ drives the decision register
 XMBA4 d    ya  vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMBB1 yb   xb  vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 XMBB2 yb   xb  vss vss sg13_lv_nmos w=0.3u l=0.13u

@@ -31,9 +31,9 @@ XLS    vdd vss sump sumn y2p y2n p2 p2_n p1 p1_n r2_n hold p1 p1_n olats_lsh
 
 XCSP   y1p  bsp  cap_cmim w=11.5u l=11.5u
 XCSN   y1n  bsn  cap_cmim w=11.5u l=11.5u
-XGSP   bsp  p2   vss  vss sg13_lv_nmos w=0.5u  l=0.13u
+XGSP   bsp  p2   vss  vss sg13_lv_nmos w=0.5u  l=0.13u       $ grounds C_S2 well within a phase
 XGSN   bsn  p2   vss  vss sg13_lv_nmos w=0.5u  l=0.13u
-XSSP   bsp  p1   sump vss sg13_lv_nmos w=0.15u l=0.13u
+XSSP   bsp  p1   sump vss sg13_lv_nmos w=0.15u l=0.13u       $ minimum, a summing-node switch
 XSSN   bsn  p1   sumn vss sg13_lv_nmos w=0.15u l=0.13u
 
 * ----------------------------------------------------------------------------
@@ -42,7 +42,7 @@ XSSN   bsn  p1   sumn vss sg13_lv_nmos w=0.15u l=0.13u
 
 XCIP   y2p  cip  cap_cmim w=16.3u l=16.3u
 XCIN   y2n  cin  cap_cmim w=16.3u l=16.3u
-XSIP   cip  p1   sump vss sg13_lv_nmos w=0.15u l=0.13u
+XSIP   cip  p1   sump vss sg13_lv_nmos w=0.15u l=0.13u       $ minimum, leaks the held state least
 XSIN   cin  p1   sumn vss sg13_lv_nmos w=0.15u l=0.13u
 
 * ----------------------------------------------------------------------------
@@ -58,16 +58,16 @@ XSIN   cin  p1   sumn vss sg13_lv_nmos w=0.15u l=0.13u
 
 XCDP   ndp  fdp  cap_cmim w=4u l=4u
 XCDN   ndn  fdn  cap_cmim w=4u l=4u
-XDSP   ndp  p1   sump vss sg13_lv_nmos w=0.15u l=0.13u
+XDSP   ndp  p1   sump vss sg13_lv_nmos w=0.15u l=0.13u       $ minimum, a summing-node switch
 XDSN   ndn  p1   sumn vss sg13_lv_nmos w=0.15u l=0.13u
-XDGP   ndp  p2   vss  vss sg13_lv_nmos w=0.5u  l=0.13u
+XDGP   ndp  p2   vss  vss sg13_lv_nmos w=0.5u  l=0.13u       $ grounds C_DAC2 well within a phase
 XDGN   ndn  p2   vss  vss sg13_lv_nmos w=0.5u  l=0.13u
 
 * far plate, P side
-XFVP   fmp  p2   vdd  vdd sg13_lv_pmos w=0.5u  l=0.13u
+XFVP   fmp  p2   vdd  vdd sg13_lv_pmos w=0.5u  l=0.13u       $ lifts the far plate early in phase 1
 XFDP   fdp  dq_n fmp  vdd sg13_lv_pmos w=0.5u  l=0.13u
-XFQP   fdp  dq_n vss  vss sg13_lv_nmos w=0.15u l=0.13u
-XFGP   fdp  p2   vss  vss sg13_lv_nmos w=0.15u l=1u
+XFQP   fdp  dq_n vss  vss sg13_lv_nmos w=0.15u l=0.13u       $ narrow, static gate
+XFGP   fdp  p2   vss  vss sg13_lv_nmos w=0.15u l=1u          $ weak, the far plate falls after the near one is grounded
 
 * far plate, N side
 XFVN   fmn  p2   vdd  vdd sg13_lv_pmos w=0.5u  l=0.13u

@@ -26,10 +26,10 @@
 
 XCLSP  tp   bp    cap_cmim w=lsw l=lsw
 XCBGP  bp   vss   cap_cmim w=bgw l=bgw
-XMTVP  tp   itg_n vdd  vdd sg13_lv_pmos w=1u    l=0.13u
-XMTYP  tp   win_n yp   vdd sg13_lv_pmos w=3u    l=0.13u
-XMBGP  bp   rst_n vss  vss sg13_lv_nmos w=2u    l=0.13u
-XMBXP  bp   rst   xp   vss sg13_lv_nmos w=0.15u l=0.13u
+XMTVP  tp   itg_n vdd  vdd sg13_lv_pmos w=1u    l=0.13u      $ precharge has a whole phase
+XMTYP  tp   win_n yp   vdd sg13_lv_pmos w=3u    l=0.13u      $ wide, the lift must finish in the shortest gap
+XMBGP  bp   rst_n vss  vss sg13_lv_nmos w=2u    l=0.13u      $ holds the plate at ground against the lift
+XMBXP  bp   rst   xp   vss sg13_lv_nmos w=0.15u l=0.13u      $ minimum, a summing-node switch
 
 * ----------------------------------------------------------------------------
 * C_LS, N side
@@ -51,8 +51,8 @@ XMBXN  bn   rst   xn   vss sg13_lv_nmos w=0.15u l=0.13u
 * is lost. The weak pull-up keeps the rise slower than the plate switches.
 
 XCRSP  bp   dp    cap_cmim w=rsw l=rsw
-XMDVP  dp   rst_n vdd  vdd sg13_lv_pmos w=0.15u l=1u
-XMDGP  dp   itg   vss  vss sg13_lv_nmos w=0.15u l=0.5u
+XMDVP  dp   rst_n vdd  vdd sg13_lv_pmos w=0.15u l=1u         $ weak, rises slower than the plate switches
+XMDGP  dp   itg   vss  vss sg13_lv_nmos w=0.15u l=0.5u       $ narrow, falls over a whole phase
 XCRSN  bn   dn    cap_cmim w=rsw l=rsw
 XMDVN  dn   rst_n vdd  vdd sg13_lv_pmos w=0.15u l=1u
 XMDGN  dn   itg   vss  vss sg13_lv_nmos w=0.15u l=0.5u
@@ -74,10 +74,10 @@ XMDGN  dn   itg   vss  vss sg13_lv_nmos w=0.15u l=0.5u
 XCCPP  yp   fp    cap_cmim w=cmw l=cmw
 XCCNP  yn   fp    cap_cmim w=cmw l=cmw
 XCRFP  fp   ep    cap_cmim w=rfw l=rfw
-XMFGP  fp   fj_n  vss  vss sg13_lv_nmos w=0.5u  l=0.13u
-XMFXP  fp   fj    xp   vss sg13_lv_nmos w=0.15u l=0.13u
-XMEVP  ep   itg_n vdd  vdd sg13_lv_pmos w=0.3u  l=0.13u
-XMEGP  ep   rst   vss  vss sg13_lv_nmos w=0.15u l=1u
+XMFGP  fp   fj_n  vss  vss sg13_lv_nmos w=0.5u  l=0.13u      $ empties the far node within the phase
+XMFXP  fp   fj    xp   vss sg13_lv_nmos w=0.15u l=0.13u      $ minimum, a summing-node switch
+XMEVP  ep   itg_n vdd  vdd sg13_lv_pmos w=0.3u  l=0.13u      $ charges C_REF within the phase
+XMEGP  ep   rst   vss  vss sg13_lv_nmos w=0.15u l=1u         $ weak, keeps the falling edge slow
 
 * ----------------------------------------------------------------------------
 * Common-mode feedback, N side
@@ -97,9 +97,9 @@ XMEGN  en   rst   vss  vss sg13_lv_nmos w=0.15u l=1u
 * NOR of win_n and rst on vdd, high only in the window before reset. It goes
 * to the hold pins of both opamp halves and is held at ground otherwise.
 
-XMHV1  hm   win_n vdd  vdd sg13_lv_pmos w=2u    l=0.13u
+XMHV1  hm   win_n vdd  vdd sg13_lv_pmos w=2u    l=0.13u      $ drives four hold gates within a nanosecond
 XMHV2  hold rst   hm   vdd sg13_lv_pmos w=2u    l=0.13u
-XMHG1  hold win_n vss  vss sg13_lv_nmos w=2u    l=0.13u
+XMHG1  hold win_n vss  vss sg13_lv_nmos w=2u    l=0.13u      $ same drive as the pull-up
 XMHG2  hold rst   vss  vss sg13_lv_nmos w=2u    l=0.13u
 
 .ends olats_lsh_core

@@ -3,7 +3,10 @@ OLATS design notes
 ===================
 
 Each note records a failure met during the design, its cause and its fix.
-Figures come from schematic simulations with the bench and corner named.
+Every figure names its bench and corner. Sections 1 to 7.3 come from
+schematic runs, before olats_int1 was drawn; from section 7.4.7 on, each
+figure says whether the first integrator was the schematic or its
+extraction.
 
 1. Bias generator
 =================
@@ -291,8 +294,8 @@ deck that shows it is the top deck.
 5.5 Attempt 1: self-heating off
 -------------------------------
 
-Lead: the log line 'The temperature limiting function received NaN' from
-npn13G2 self-heating. With selft=0 on both diodes (0.5 ns edges, ff_hot) the
+The first suspect was the log line 'The temperature limiting function
+received NaN' from npn13G2 self-heating. With selft=0 on both diodes (0.5 ns edges, ff_hot) the
 line is gone, but the run stops at 41.51 us at xqa. The node voltages before
 that stop equal those before the 55.18 us stop to four digits, 14 cycles
 earlier. The NaN in the operating point is not the cause. Self-heating stays
@@ -749,9 +752,10 @@ ss_cold and 1.21 C at ff_hot (sample 14), and the worst one-point error
 1.94 C (ss_cold sample 13). Samples 3, 11 and 17 stopped at the charge check
 at every corner, as did ff_hot sample 16, and ss_cold sample 18 stalled at a
 diode with every tolerance. The same seeds fail at every corner, so the
-mismatch draw is the cause, not the corner. Row trim_error_two_point stays open with its best figure of
-1.21 C until every sample gives a figure. A run took 84 to 143 s of CPU in
-that run, over the 90 s aim.
+mismatch draw is the cause, not the corner. Row trim_error_two_point was
+left open with its best figure of 1.21 C until every sample gave a figure
+(section 7.4.8 closes it). A run took 84 to 143 s of CPU in that run, over
+the 90 s aim.
 
 The charge check that stops these samples is too tight. It takes a charge
 more than 10 % off its ideal as a broken run, but the opamp offsets of a
@@ -762,10 +766,10 @@ or a swapped sign) and a second try with eight wake cycles, ff_hot samples
 1 to 3 gave 0.32, 0.14 and 0.35 C two-point and 0.43, 1.79 and 2.27 C
 one-point, at 84 to 86 s of CPU a run (`signoff sim`, scratch copy). Eight
 wake cycles alone left sample 3 16 % off, so the rail was not its cause.
-That change has not been run over every sample of every corner, so the
-bench keeps the 10 % bound and the row stays open. It is the next step,
-together with ss_cold sample 18, which stalls at a diode with every
-tolerance.
+That change had not been run over every sample of every corner at this
+point, so the bench kept the 10 % bound and the row stayed open. Section
+7.4.8 takes the 50 % bound and mends ss_cold sample 18, which stalled at a
+diode with every tolerance.
 
 7.4.8 Charge check and a stalled sample
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -997,7 +1001,8 @@ error between the three points, which bends near 0 C. A 40 ns time step
 took 26 s of analysis against 39 s (not under the same load) but moved the
 decision-0 charge by 330 ppm (tt sample 1, 27 C). The bench therefore keeps five runs of seven
 cycles, and a sample costs about 180 to 240 s of CPU, over the time of the
-three-run bench. This is still open.
+three-run bench. The CPU time of the trim bench is taken up again in
+section 13.
 
 7.9.2 Decision 1 at the end of the wake
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1976,8 +1981,8 @@ gate current of the pair is 0.22 nA at ff_hot for a 64 um device, against
 about 2 nA a side that the moves need, so gate leakage is not their cause
 either. Their cause was not found. A wider pair trades the resolution row
 against the two-point trim row, so the present opamp was kept. The
-resolution row stays open with 0.205 C as its worst figure (tt). Offset
-cancellation in the first integrator (10.4) is the next step.
+resolution row stayed open with 0.205 C as its worst figure (tt) until
+the first integrator cancelled its offset (sections 10.7 and 10.8).
 
 10.6 Planted fault
 ------------------

@@ -87,8 +87,8 @@ covers it.
        loss of olats_int1 a reset for each mismatch sample and feeds it to the
        model. C_V, C_DELTA and C_I1 are doubled if the trim row misses.
      - Row trim_error_two_point (bench trim, error charges of olats_int1 at
-       -40, 27 and 85 C for each mismatch sample). The loss per reset
-       dominates at ff_hot (design notes, section 7.4.5).
+       -40, 0, 27, 55 and 85 C for each mismatch sample). The loss per reset
+       dominates at ff_hot (design notes, sections 7.4.5 and 7.9).
    * - R7
      - A reading takes the wake time, the holdoff and 1024 cycles, about
        1.01 ms, not 1 ms.
@@ -98,7 +98,7 @@ covers it.
      - Decimator description, section 4: the first result comes H + 1026
        rising clk edges after pd_n rises, 1.0146 ms to 1.0156 ms with the
        smallest holdoff (bench logic, case holdoff_settings). The datasheet
-       figure is still to come.
+       gives both times in its timing section.
 
 2. Second review of the plan
 ============================
@@ -214,9 +214,9 @@ each case that failed or could not be shown, and its fix.
      - Bench trim runs olats_int1 with its real front end, bias and control
        in each decision at -40, 27 and 85 C for every mismatch sample, and
        balances the charges it integrates.
-     - Row trim_error_two_point (bench trim, 20 samples at each corner),
-       open while one ff_hot sample stops at the bench's charge check
-       (design notes, section 7.4.7).
+     - Row trim_error_two_point (bench trim, 20 samples at each corner,
+       olats_int1 at five temperatures), met at every sample since the
+       charge check was widened (design notes, sections 7.4.8 and 7.8).
    * - V5
      - The opamp-half port named inp carried the hold signal, and ibp was
        unused.

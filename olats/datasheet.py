@@ -28,6 +28,14 @@ NO_NETLIST = {
     "logic": "RTL in Icarus",
     "flow":  "routed layout, OpenROAD",
 }
+
+# Where a corner-free bench's figure stands
+# signoff files the figures of a no_corners bench under tt, but the logic
+# bench has no corner at all and the flow times its own two.
+NO_CORNER = {
+    "logic": "no corner",
+    "flow":  "flow slow and fast",
+}
 CELL_HEADER = re.compile(r"(?m)^\*\s+(olats_\w+)\s*(?:,\s*(extracted by \S.*?))?\s*$")
 DECK_CELL = re.compile(r"(?im)^\.subckt\s+(olats_\w+)")
 NETLIST = "cells.spice"
@@ -151,6 +159,13 @@ def bench_of(row):
     return row["figure"].split(".")[0]
 
 
+def place(row, found):
+    """Where a figure was taken, in the datasheet's words."""
+    if found is None:
+        return ""
+    return NO_CORNER.get(bench_of(row), found[0])
+
+
 def source(row, sources):
     bench = bench_of(row)
     if bench not in sources:
@@ -227,21 +242,21 @@ def table(rows, values, run, sources, intro=SPECIFICATION, fom=False):
         "",
         ".. list-table::",
         "   :header-rows: 1",
-        "   :widths: 30 18 14 16 22",
+        "   :widths: 26 16 12 14 22 10",
         "",
         "   * - Row",
         "     - Limit",
         "     - Worst figure",
         "     - Where",
         "     - Source",
+        "     - Status",
     ]
     for row in rows:
         found = worst(row, values.get(row["name"], []))
         name = row["name"] + (" (stretch)" if row["stretch"] else "")
         figure = "not measured" if found is None else f"{found[1]:.4g} {row['unit']}".strip()
-        where = "" if found is None else found[0]
-        lines += [f"   * - {name}", f"     - {row['limit']}", f"     - {figure}", f"     - {where}",
-                  f"     - {source(row, sources)}"]
+        lines += [f"   * - {name}", f"     - {row['limit']}", f"     - {figure}", f"     - {place(row, found)}",
+                  f"     - {source(row, sources)}", f"     - {status(row, found)}"]
     if fom:
         lines += ["", *merit_text(rows, values)]
     return "\n".join(lines) + "\n"
@@ -262,8 +277,8 @@ def markdown(rows, values, sources):
         found = worst(row, values.get(row["name"], []))
         name = row["name"] + (" (stretch)" if row["stretch"] else "")
         figure = "" if found is None else f"{found[1]:.4g} {row['unit']}".strip()
-        where = "" if found is None else found[0]
-        lines.append(f"| {name} | {row['limit']} | {figure} | {where} | {source(row, sources)} | {status(row, found)} |")
+        lines.append(f"| {name} | {row['limit']} | {figure} | {place(row, found)} | {source(row, sources)} "
+                     f"| {status(row, found)} |")
     return "\n".join(lines) + "\n"
 
 

@@ -242,3 +242,43 @@ def test_main_labels_rows_from_the_run(tmp_path, netlist, expected):
 def test_main_without_the_run_folder_fails(tmp_path):
     limits, values = write(tmp_path, "power,tt,106.7,uW,schematic\n")
     assert datasheet.main(["--run", "run A", f"{limits}={values}", "--out", str(tmp_path / "rows.rst")]) == 1
+
+
+# ----------------------------------------------------------------------------
+# Status column and corner-free benches
+# ----------------------------------------------------------------------------
+
+CORNER_FREE = """
+[[spec]]
+name   = "logic_bench"
+figure = "logic.failures"
+max    = 0
+
+[[spec]]
+name   = "flow_slack_slow"
+figure = "flow.slack_slow_ns"
+min    = 0
+unit   = "ns"
+"""
+
+
+@pytest.mark.parametrize("value, expected", [("49.9", "missed"), ("50", "met")])
+def test_table_carries_the_status(tmp_path, value, expected):
+    limits, values = write(tmp_path, f"gain,ss_cold,{value},dB,schematic\n")
+    text = datasheet.table(datasheet.read_rows(limits), datasheet.read_values(values), "run A", SOURCES)
+    lines = text.splitlines()
+    gain = lines.index("   * - gain")
+    assert lines[gain + 5] == f"     - {expected}"
+    assert lines[gain + 8] == "     - not measured" and lines[gain + 11] == "     - not measured"
+    assert "     - Status" in lines
+
+
+def test_corner_free_benches_name_no_corner(tmp_path):
+    limits, values = write(tmp_path, "logic_bench,tt,0,,RTL\nflow_slack_slow,tt,0.29,ns,layout\n", CORNER_FREE)
+    rows, found = datasheet.read_rows(limits), datasheet.read_values(values)
+    sources = {"logic": "RTL in Icarus", "flow": "routed layout, OpenROAD"}
+    text = datasheet.table(rows, found, "run A", sources)
+    assert "     - no corner" in text and "     - flow slow and fast" in text
+    assert "     - tt" not in text
+    table = datasheet.markdown(rows, found, sources)
+    assert "| 0 | no corner |" in table and "| 0.29 ns | flow slow and fast |" in table
