@@ -48,43 +48,54 @@ with sg13g2_stdcell by the stock OpenROAD flow.
 2. Pins
 =======
 
-The pins of the macro are given in the table below.
+The pins of the macro are given in the table below, with the block that
+each one serves.
 
 .. list-table::
    :header-rows: 1
-   :widths: 18 12 70
+   :widths: 16 11 16 57
 
    * - Pin
      - Direction
+     - Block
      - Function
    * - vdd
      - supply
+     - olats_mod
      - Analog supply, 1.08 to 1.32 V
    * - vddd
      - supply
-     - Digital supply of olats_ctrl and olats_decim, equal to vdd
+     - olats_ctrl, olats_decim
+     - Digital supply, equal to vdd
    * - vss
      - supply
+     - every block
      - Ground
    * - clk
      - input
-     - 1.024 MHz conversion clock
+     - olats_ctrl, olats_decim
+     - Conversion clock, 1.024 MHz (section 3)
    * - pd_n
      - input
+     - olats_mod, olats_decim
      - Power-down when low. A rising edge starts the wake and a new reading.
    * - holdoff[5:0]
      - input
+     - olats_decim
      - Cycles from the synchronised release of pd_n before bits are
        accumulated. Settings below 14 are taken as 14.
    * - result[18:0]
      - output
+     - olats_decim
      - Sinc² sum of 1024 bits, 2\ :sup:`18` for a density of 1
    * - valid
      - output
+     - olats_decim
      - Marks a result that holds only bits of the settled modulator
    * - bs
      - output
-     - Modulator bitstream, one bit a clk cycle, for test
+     - olats_mod
+     - Modulator bitstream, one bit a clk cycle, read by olats_decim
 
 3. Operating conditions
 =======================
@@ -112,15 +123,28 @@ this datasheet come from the three corners named after it.
      - 85
      - °C
    * - Clock frequency
-     -
      - 1.024
-     -
+     - 1.024
+     - 1.024
      - MHz
    * - Clock duty cycle
-     -
      - 50
-     -
+     - 50
+     - 50
      - %
+   * - Clock edge at the source, full swing
+     - 0.2
+     -
+     - 0.5
+     - ns
+
+Every bench runs the clock at 1.024 MHz with a 50 % duty cycle, so no
+other frequency or duty cycle is verified. The benches drive clk through
+200 Ω (top, trim and the model's block runs, 0.3 ns edges) or 500 Ω (ctrl,
+0.2 ns edges), and bench pd uses 0.5 ns edges. Phase 1 must stay high for
+the compensation window's RC delay and the 150 ns that the reset loop needs
+after it (own rows c1_delay and c1_margin), so a shorter high time needs a
+new run of bench ctrl before it can be used.
 
 The corners of verification are tt (1.2 V, 27 °C), ss_cold (1.08 V, -40 °C,
 worst-case passives and HBT) and ff_hot (1.32 V, 85 °C, best-case passives
