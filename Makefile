@@ -68,10 +68,14 @@ crossings: deps
 clean:
 	rm -rf build
 
-# picture of the layout for the documentation
+# Picture of the layout with its checks, from a finished `signoff run` of
+# signoff/olats_int1.toml: make plot RUN_NAME="clean-clone CI run of revision abc1234"
 plot: layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
-	  klayout -zz -r layout/plot.py -rd gds=build/gds/olats_int1.gds -rd png=doc/olats_int1_layout.png
+	  klayout -zz -r layout/plot.py -rd gds=build/gds/olats_int1.gds -rd png=build/gds/olats_int1.png \
+	  -rd box=build/gds/olats_int1.box.json
+	python3 -m olats.plots layout $(RUN_INT1) --title "$(RUN_NAME)" --image build/gds/olats_int1.png \
+	  --box build/gds/olats_int1.box.json --out doc/olats_int1_layout.png
 
 # Datasheet plots and row table from a finished `signoff run`, named by RUN_NAME:
 # make datasheet RUN_NAME="clean-clone CI run of revision abc1234"

@@ -1,8 +1,10 @@
 # ----------------------------------------------------------------------------
 # plot.py    Picture of the drawn first integrator
 # ----------------------------------------------------------------------------
-# Run: klayout -zz -r layout/plot.py -rd gds=build/gds/olats_int1.gds -rd png=doc/olats_int1_layout.png
+# Run: klayout -zz -r layout/plot.py -rd gds=build/gds/olats_int1.gds -rd png=build/gds/olats_int1.png
+#      -rd box=build/gds/olats_int1.box.json
 
+import json
 import os
 
 import pya
@@ -23,5 +25,11 @@ for layer in view.each_layer():
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
-view.zoom_fit()
-view.save_image(png, SIZE, SIZE)
+# the picture spans the cell exactly, so that its axes can be drawn in um
+extent = view.cellview(0).cell.dbbox()
+scale = SIZE / max(extent.width(), extent.height())
+view.zoom_box(extent)
+view.save_image(png, round(extent.width() * scale), round(extent.height() * scale))
+
+with open(box, "w") as handle:
+    json.dump({"width_um": extent.width(), "height_um": extent.height()}, handle)

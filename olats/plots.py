@@ -116,6 +116,58 @@ def plot_noise(records, title, out):
 
 
 # ----------------------------------------------------------------------------
+# Layout picture
+# ----------------------------------------------------------------------------
+
+LAYOUT_CHECKS = ("drc", "lvs", "pex")
+
+
+def load_layout(folder):
+    """Verdict and first item text of DRC, LVS and extraction from the report.json of a signoff run."""
+    path = Path(folder) / "report.json"
+    try:
+        checks = json.loads(path.read_text())["checks"]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise MeasureError(f"{path}: {error}") from None
+    found = {}
+    for name in LAYOUT_CHECKS:
+        check = checks.get(name) if isinstance(checks, dict) else None
+        if not isinstance(check, dict) or "status" not in check:
+            raise MeasureError(f"{path} holds no {name} check")
+        items = check.get("items") or [{}]
+        found[name] = (check["status"], items[0].get("text", ""))
+    return found
+
+
+def layout_caption(checks):
+    words = {"drc": "DRC", "lvs": "LVS", "pex": "extraction"}
+    parts = []
+    for name, (status, text) in checks.items():
+        verdict = "passed" if status == "pass" else f"did not pass ({status})"
+        parts.append(f"{words[name]} {verdict}" + (f", {text}" if name == "lvs" and text else ""))
+    return "; ".join(parts)
+
+
+def plot_layout(checks, title, out, image, width_um, height_um):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    if not (width_um > 0 and height_um > 0):
+        raise MeasureError(f"layout box {width_um} by {height_um} um is empty")
+    picture = plt.imread(image)
+    figure, axes = plt.subplots(figsize=(6.0, 6.0 * min(1.6, height_um / width_um) + 0.6))
+    axes.imshow(picture, extent=(0, width_um, 0, height_um))
+    axes.set_xlabel("x (µm)")
+    axes.set_ylabel("y (µm)")
+    axes.set_title(f"olats_int1, {width_um:.0f} µm by {height_um:.0f} µm, {title}\n{layout_caption(checks)}",
+                   fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out, dpi=110)
+    plt.close(figure)
+
+
+# ----------------------------------------------------------------------------
 # Command
 # ----------------------------------------------------------------------------
 
@@ -123,14 +175,22 @@ KINDS = {"trim": (load_trim, plot_trim), "noise": (load_noise, plot_noise)}
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="datasheet plot from a run folder of bench trim or noise")
-    parser.add_argument("kind", choices=sorted(KINDS))
+    parser = argparse.ArgumentParser(description="datasheet plot from a run folder of bench trim or noise, or of the drawn block")
+    parser.add_argument("kind", choices=sorted([*KINDS, "layout"]))
     parser.add_argument("folder", help="run folder of a signoff run or sim")
     parser.add_argument("--title", required=True, help="the run that made the figures")
     parser.add_argument("--out", required=True)
+    parser.add_argument("--image", help="layout: the bare picture that layout/plot.py wrote")
+    parser.add_argument("--box", help="layout: the JSON of the cell's width and height in um that it wrote")
     arguments = parser.parse_args(argv)
-    load, plot = KINDS[arguments.kind]
     try:
+        if arguments.kind == "layout":
+            checks = load_layout(arguments.folder)
+            box = read_box(arguments.box)
+            plot_layout(checks, arguments.title, arguments.out, arguments.image, *box)
+            print(f"checks = {len(checks)}")
+            return 0
+        load, plot = KINDS[arguments.kind]
         records = load(arguments.folder)
     except MeasureError as error:
         print(f"Error: plots: {error}")
@@ -138,6 +198,14 @@ def main(argv=None):
     plot(records, arguments.title, arguments.out)
     print(f"records = {len(records)}")
     return 0
+
+
+def read_box(path):
+    try:
+        box = json.loads(Path(path).read_text())
+        return float(box["width_um"]), float(box["height_um"])
+    except (OSError, TypeError, ValueError, KeyError) as error:
+        raise MeasureError(f"layout box {path}: {error}") from None
 
 
 if __name__ == "__main__":

@@ -59,3 +59,54 @@ def test_garbled_noise_record_fails(tmp_path):
     (tmp_path / "noise.json").write_text(json.dumps(record))
     with pytest.raises(MeasureError):
         plots.load_noise(tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# Layout picture
+# ----------------------------------------------------------------------------
+
+def write_report(folder, checks):
+    (folder / "report.json").write_text(json.dumps({"verdict": "PASS", "checks": checks}))
+
+
+PASSED = {"drc": {"status": "pass", "items": [{"text": "0 errors"}]},
+          "lvs": {"status": "pass", "items": [{"text": "86 devices and 20 ports match"}]},
+          "pex": {"status": "pass", "items": []}}
+
+
+def test_layout_caption_names_every_check(tmp_path):
+    write_report(tmp_path, PASSED)
+    caption = plots.layout_caption(plots.load_layout(tmp_path))
+    assert caption == "DRC passed; LVS passed, 86 devices and 20 ports match; extraction passed"
+
+
+def test_failed_check_is_named(tmp_path):
+    write_report(tmp_path, PASSED | {"lvs": {"status": "fail", "items": [{"text": "nets differ"}]}})
+    assert "LVS did not pass (fail), nets differ" in plots.layout_caption(plots.load_layout(tmp_path))
+
+
+@pytest.mark.parametrize("checks", [{}, {"drc": PASSED["drc"], "lvs": PASSED["lvs"]}, {**PASSED, "drc": {"items": []}}])
+def test_missing_check_fails(tmp_path, checks):
+    write_report(tmp_path, checks)
+    with pytest.raises(MeasureError):
+        plots.load_layout(tmp_path)
+
+
+def test_missing_report_or_box_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        plots.load_layout(tmp_path)
+    (tmp_path / "box.json").write_text('{"width_um": 184}')
+    with pytest.raises(MeasureError):
+        plots.read_box(tmp_path / "box.json")
+
+
+def test_layout_picture_is_written(tmp_path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    plt.imsave(tmp_path / "bare.png", np.ones((20, 10, 3)))
+    plots.plot_layout({name: ("pass", "") for name in plots.LAYOUT_CHECKS}, "run A", tmp_path / "out.png",
+                      tmp_path / "bare.png", 184.0, 324.0)
+    assert (tmp_path / "out.png").stat().st_size > 1000
+    with pytest.raises(MeasureError):
+        plots.plot_layout({}, "run A", tmp_path / "empty.png", tmp_path / "bare.png", 0.0, 324.0)
