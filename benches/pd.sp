@@ -12,14 +12,16 @@ OLATS analog supply current in power-down, three clock states
 * Supplies and clocks
 * ----------------------------------------------------------------------------
 * Each macro has its own analog supply, whose current is its figure. Every
-* clock has 0.5 ns edges through 200 ohm. Two clocks run two cycles and then
-* stop, one high and one low, and the third keeps running.
+* clock has 0.5 ns edges through 200 ohm, and pd_n is held low through 300
+* ohm. Two clocks run two cycles and then stop, one high and one low, and the
+* third keeps running.
 
 VDDL  vddl  0 {vdd}
 VDDH  vddh  0 {vdd}
 VDDR  vddr  0 {vdd}
 VDDD  vddd  0 {vddd}
-VPD   pd_n  0 0
+VPD   pd_src 0 0
+RPD   pd_src pd_n 300
 
 VCKL  clkl_s 0 pwl(0 0 {tr1} 0 {tr1+0.5n} {vddd} {tf1} {vddd} {tf1+0.5n} 0
 +                  {tr2} 0 {tr2+0.5n} {vddd} {tf2} {vddd} {tf2+0.5n} 0)
