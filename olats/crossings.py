@@ -8,10 +8,12 @@ import sys
 import threading
 from pathlib import Path
 
+from .datasheet import run_sources
 from .measure import MeasureError
 
 CONFIG = "verification/crossings.toml"
 DOCUMENT = Path("doc/verification.rst")
+RUNS = Path("build/signoff/crossings")
 
 CORNERS = {
     "ss_hv_cold":     ("ss", 1.32, -40, "wcs", "wcs", "wcs"),
@@ -23,6 +25,81 @@ CORNERS = {
 }
 BENCHES = ["startup", "fe_tran", "int1_ac", "int2_ac", "cmp", "ctrl", "pd", "wake"]
 TOP_CORNERS = ["ff_lv_hot", "ss_lv_hot"]
+
+# Units of the figures
+# A figure's name ends in its unit, except for the .meas results of the
+# benches and the ratios and counts named here.
+SUFFIX_UNITS = {
+    "uv":  "uV",
+    "mv":  "mV",
+    "v":   "V",
+    "ua":  "uA",
+    "uw":  "uW",
+    "us":  "us",
+    "ns":  "ns",
+    "s":   "s",
+    "mhz": "MHz",
+    "db":  "dB",
+    "deg": "deg",
+}
+NAMED_UNITS = {
+    "ugf":                 "Hz",
+    "pm":                  "deg",
+    "tdec":                "s",
+    "dsample":             "V",
+    "dnsample":            "V",
+    "lps":                 "V",
+    "lns":                 "V",
+    "ivdd":                "A",
+    "ivddd":               "A",
+    "hr":                  "s",
+    "hf":                  "s",
+    "gr":                  "s",
+    "gf":                  "s",
+    "tp":                  "s",
+    "v1":                  "V",
+    "v2":                  "V",
+    "overlap_max":         "V",
+    "dq_pd":               "V",
+    "p1_pd":               "V",
+    "strobe_pd":           "V",
+    "density":             "ratio",
+    "mu_ref":              "ratio",
+    "density_error":       "ratio",
+    "reset_headroom_int1": "ratio",
+    "reset_headroom_int2": "ratio",
+    "wrong":               "count",
+    "decode_errors":       "count",
+    "p1_rises":            "count",
+    "repeats":             "count",
+}
+
+
+def unit_of(name):
+    """Unit of a figure from its name; a name with no known unit is an error."""
+    if name in NAMED_UNITS:
+        return NAMED_UNITS[name]
+    suffix = name.rsplit("_", 1)[-1] if "_" in name else ""
+    if suffix in SUFFIX_UNITS:
+        return SUFFIX_UNITS[suffix]
+    raise MeasureError(f"figure {name} has no known unit")
+
+
+def revision(folder="."):
+    """git describe of HEAD, marked when the tree differs from it."""
+    def git(*args):
+        try:
+            done = subprocess.run(["git", "-C", str(folder), *args], capture_output=True, text=True)
+        except OSError as error:
+            raise MeasureError(f"cannot run git: {error}") from None
+        if done.returncode != 0:
+            raise MeasureError(f"git {args[0]} failed in {folder}: {done.stderr.strip()}")
+        return done.stdout.strip()
+
+    described = git("describe", "--tags", "--always", "--abbrev=7")
+    if not described:
+        raise MeasureError(f"git describe gave no revision in {folder}")
+    return described + (" with uncommitted changes" if git("status", "--porcelain") else "")
 
 
 def parse_figures(output, bench, corner):
@@ -43,9 +120,17 @@ def parse_figures(output, bench, corner):
 
 
 def simulate(bench, corner):
-    """Figures of one run, or the reason that it gave none."""
-    done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner], capture_output=True, text=True)
-    return outcome(done.stdout + done.stderr, bench, corner)
+    """Figures of one run and the netlist that it simulated, or the reason that it gave none."""
+    out = RUNS / bench
+    done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(out)],
+                          capture_output=True, text=True)
+    figures, failure = outcome(done.stdout + done.stderr, bench, corner)
+    try:
+        netlist = run_sources(out / "spec", [bench])[bench]
+    except MeasureError as error:
+        netlist = None
+        failure = failure or f"netlist unknown: {error}"
+    return figures, failure, netlist
 
 
 def outcome(output, bench, corner):
@@ -59,16 +144,21 @@ def outcome(output, bench, corner):
 
 
 def from_log(text):
-    """Results again from the lines that a whole run printed, to write the document without simulating."""
+    """Revision, results and netlists again from the lines that a whole run printed."""
+    revisions = re.findall(r"(?m)^revision: (.+)$", text)
+    if len(revisions) != 1:
+        raise MeasureError(f"{len(revisions)} revision lines in the log; one is expected")
     results = {}
     for bench, corner in re.findall(r"(?m)^(\w+) (\w+): ", text):
         if (bench, corner) in results or bench not in BENCHES + ["top"] or corner not in CORNERS:
             continue
         results[(bench, corner)] = outcome(text, bench, corner)
-    return results
+    netlists = {(bench, corner): netlist.strip()
+                for bench, corner, netlist in re.findall(r"(?m)^(\w+) (\w+) netlist: (.+)$", text)}
+    return revisions[0].strip(), results, netlists
 
 
-def worker(tasks, running, lock, results):
+def worker(tasks, running, lock, results, netlists):
     """Takes the next task whose bench is not running, since runs of one bench share a folder."""
     while True:
         with lock:
@@ -82,10 +172,14 @@ def worker(tasks, running, lock, results):
             threading.Event().wait(5)
             continue
         bench, corner = task
-        figures, failure = results[task] = simulate(bench, corner)
+        figures, failure, netlist = simulate(bench, corner)
+        results[task] = figures, failure
         with lock:
             running.discard(bench)
         print(f"{bench} {corner}: {failure or ', '.join(f'{k}={v}' for k, v in figures.items())}", flush=True)
+        if netlist:
+            netlists[task] = netlist
+            print(f"{bench} {corner} netlist: {netlist}", flush=True)
 
 
 def cell(value):
@@ -100,7 +194,20 @@ def table(rows, header):
     return "\n".join(lines + [rule])
 
 
-def document(results):
+def netlist_text(bench, corners, netlists):
+    """The netlist of a bench's runs, with the corners of each where they differ."""
+    found = {}
+    for corner in corners:
+        if (bench, corner) in netlists:
+            found.setdefault(netlists[(bench, corner)], []).append(corner)
+    if not found:
+        return "netlist unknown"
+    if len(found) == 1:
+        return next(iter(found))
+    return "; ".join(f"{netlist} at {', '.join(where)}" for netlist, where in found.items())
+
+
+def document(results, revision, netlists):
     out = [
         ".. Generated by `make crossings` (python3 -m olats.crossings) from",
         "   verification/crossings.toml. Do not edit by hand.",
@@ -110,10 +217,14 @@ def document(results):
         "====================",
         "",
         "The macro is simulated at crossed corners beyond the three corners of the",
-        "specification. Every figure below is from the schematic, with estimated wire",
-        "loads, and comes from one `signoff sim verification/crossings.toml BENCH",
-        "--corner CORNER` run of the bench and corner that its table and column name.",
-        "CI does not run these corners.",
+        "specification. Every figure below comes from one `signoff sim",
+        "verification/crossings.toml BENCH --corner CORNER` run of the bench and",
+        "corner that its table and column name. A bench that instantiates the first",
+        "integrator simulates its extracted layout (capacitance only), and the other",
+        "blocks are schematics with estimated wire loads. Each bench names the",
+        "netlist that its runs simulated. CI does not run these corners.",
+        "",
+        f"The runs were made at revision {revision}.",
         "",
         "1. Corners",
         "==========",
@@ -138,16 +249,19 @@ def document(results):
         number += 1
         title = f"2.{number} Bench {bench}"
         out += [title, "-" * len(title), "",
-                f"Bench {bench} (schematic) gives these figures at the crossed corners.", ""]
+                f"Bench {bench} ({netlist_text(bench, corners, netlists)}) gives these figures at the",
+                "crossed corners.", ""]
         rows = []
         for name in names:
-            rows.append([name] + [cell(results.get((bench, corner), ({}, None))[0].get(name, "none")) for corner in corners])
-        rows.append(["run"] + ["failed" if results.get((bench, corner), ({}, "not run"))[1] else "complete" for corner in corners])
-        out += [table(rows, ["Figure"] + corners), ""]
+            rows.append([name, unit_of(name)]
+                        + [cell(results.get((bench, corner), ({}, None))[0].get(name, "none")) for corner in corners])
+        rows.append(["run", ""] + ["failed" if results.get((bench, corner), ({}, "not run"))[1] else "complete"
+                                   for corner in corners])
+        out += [table(rows, ["Figure", "Unit"] + corners), ""]
     failures = [(bench, corner, failure) for (bench, corner), (figures, failure) in results.items() if failure]
     out += ["3. Runs without figures", "=======================", ""]
     if failures:
-        out += ["These runs gave no figures (schematic):", ""]
+        out += ["These runs gave no figures:", ""]
         out += [f"- {bench} at {corner}: {failure}" for bench, corner, failure in failures]
     else:
         out += ["Every run gave its figures."]
@@ -156,18 +270,24 @@ def document(results):
 
 def main():
     if len(sys.argv) == 3 and sys.argv[1] == "--from-log":
-        DOCUMENT.write_text(document(from_log(Path(sys.argv[2]).read_text())))
+        revision_text, results, netlists = from_log(Path(sys.argv[2]).read_text())
+        DOCUMENT.write_text(document(results, revision_text, netlists))
         print(f"wrote {DOCUMENT}")
         return 0
-    results = {}
+
+    # The revision is taken before the runs, because the document that they
+    # write leaves the tree changed.
+    revision_text = revision()
+    print(f"revision: {revision_text}", flush=True)
+    results, netlists = {}, {}
     tasks = [("top", corner) for corner in TOP_CORNERS] + [(bench, corner) for bench in BENCHES for corner in CORNERS]
     running, lock = set(), threading.Lock()
-    threads = [threading.Thread(target=worker, args=(tasks, running, lock, results)) for _ in range(2)]
+    threads = [threading.Thread(target=worker, args=(tasks, running, lock, results, netlists)) for _ in range(2)]
     for thread in threads:
         thread.start()
     for thread in threads:
         thread.join()
-    DOCUMENT.write_text(document(results))
+    DOCUMENT.write_text(document(results, revision_text, netlists))
     print(f"wrote {DOCUMENT}")
     return 1 if any(failure for _, failure in results.values()) else 0
 

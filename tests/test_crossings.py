@@ -2,6 +2,8 @@
 # test_crossings.py    Figure lines of the crossed-corner runs
 # ----------------------------------------------------------------------------
 
+import subprocess
+
 import pytest
 
 from olats import crossings
@@ -29,9 +31,88 @@ def test_garbled_item_fails():
 
 def test_document_lists_a_failed_run():
     results = {("pd", "ff_lv_hot"): ({}, "no figure line"), ("ctrl", "ss_lv_hot"): ({"gap_ns": 4.5}, None)}
-    text = crossings.document(results)
+    text = crossings.document(results, "abc1234", {})
     assert "pd at ff_lv_hot: no figure line" in text
     assert "4.5" in text
+
+
+def test_document_states_revision_and_netlist():
+    results = {("pd", "ff_lv_hot"): ({"idd_analog_ua": 0.2}, None)}
+    netlists = {("pd", "ff_lv_hot"): "extracted olats_int1, other blocks schematic"}
+    text = crossings.document(results, "abc1234 with uncommitted changes", netlists)
+    assert "revision abc1234 with uncommitted changes." in text
+    assert "Bench pd (extracted olats_int1, other blocks schematic)" in text
+    assert "Bench ctrl (netlist unknown)" in text
+
+
+def test_document_gives_units():
+    results = {("pd", "ff_lv_hot"): ({"idd_analog_ua": 0.2}, None),
+               ("int1_ac", "ff_lv_hot"): ({"pm_reset_deg": 59.1, "ugf": "7e6..1e7"}, None),
+               ("fe_tran", "ff_lv_hot"): ({"node_error_uv": 2.5, "vbe8_v": 0.63}, None)}
+    lines = crossings.document(results, "abc1234", {}).splitlines()
+
+    def unit(name):
+        row = next(line for line in lines if line.startswith(name + " "))
+        return row.split()[1]
+
+    assert unit("idd_analog_ua") == "uA"
+    assert unit("pm_reset_deg") == "deg"
+    assert unit("ugf") == "Hz"
+    assert unit("node_error_uv") == "uV"
+    assert unit("vbe8_v") == "V"
+    assert any(line.split()[:2] == ["Figure", "Unit"] for line in lines)
+
+
+@pytest.mark.parametrize("name, unit", [
+    ("node_error_uv", "uV"), ("state_difference_mv", "mV"), ("vbe8_v", "V"), ("idd_analog_ua", "uA"),
+    ("time_us", "us"), ("decide_ns", "ns"), ("cpu_s", "s"), ("dc_gain_db", "dB"), ("power_uw", "uW"),
+    ("ugf_reset_mhz", "MHz"), ("pm_integrate_deg", "deg"), ("ivdd", "A"), ("tdec", "s"),
+    ("wrong", "count"), ("density_error", "ratio"), ("dq_pd", "V"),
+])
+def test_unit_of_known_figures(name, unit):
+    assert crossings.unit_of(name) == unit
+
+
+@pytest.mark.parametrize("name", ["node_error", "gain", "", "idd_analog_ma"])
+def test_unit_of_unknown_figure_fails(name):
+    with pytest.raises(MeasureError):
+        crossings.unit_of(name)
+
+
+def test_document_fails_on_a_figure_without_unit():
+    with pytest.raises(MeasureError):
+        crossings.document({("pd", "ff_lv_hot"): ({"leak": 0.2}, None)}, "abc1234", {})
+
+
+def git(folder, *args):
+    subprocess.run(["git", "-C", str(folder), "-c", "user.name=test", "-c", "user.email=test@example.com", *args],
+                   check=True, capture_output=True)
+
+
+def test_revision_clean_then_changed(tmp_path):
+    git(tmp_path, "init", "-q")
+    (tmp_path / "deck.sp").write_text("first\n")
+    git(tmp_path, "add", "deck.sp")
+    git(tmp_path, "commit", "-q", "-m", "First deck")
+    head = subprocess.run(["git", "-C", str(tmp_path), "rev-parse", "--short=7", "HEAD"],
+                          capture_output=True, text=True, check=True).stdout.strip()
+    assert crossings.revision(tmp_path) == head
+    (tmp_path / "deck.sp").write_text("second\n")
+    assert crossings.revision(tmp_path) == f"{head} with uncommitted changes"
+
+
+def test_revision_of_a_tag(tmp_path):
+    git(tmp_path, "init", "-q")
+    (tmp_path / "deck.sp").write_text("first\n")
+    git(tmp_path, "add", "deck.sp")
+    git(tmp_path, "commit", "-q", "-m", "First deck")
+    git(tmp_path, "tag", "v1")
+    assert crossings.revision(tmp_path) == "v1"
+
+
+def test_revision_outside_a_repository_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        crossings.revision(tmp_path / "missing")
 
 
 def test_failed_run_keeps_its_own_line():
@@ -40,7 +121,16 @@ def test_failed_run_keeps_its_own_line():
 
 
 def test_results_from_a_run_log():
-    text = OUTPUT + "top ss_lv_hot: ngspice: Timestep too small\n"
-    results = crossings.from_log(text)
+    text = ("revision: abc1234\n" + OUTPUT + "pd ff_lv_hot netlist: extracted olats_int1, other blocks schematic\n"
+            + "top ss_lv_hot: ngspice: Timestep too small\n")
+    revision, results, netlists = crossings.from_log(text)
+    assert revision == "abc1234"
     assert results[("pd", "ff_lv_hot")][0]["idd_analog_ua"] == 0.2
     assert results[("top", "ss_lv_hot")] == ({}, "ngspice: Timestep too small")
+    assert netlists == {("pd", "ff_lv_hot"): "extracted olats_int1, other blocks schematic"}
+
+
+@pytest.mark.parametrize("revisions", ["", "revision: abc1234\nrevision: def5678\n"])
+def test_run_log_needs_one_revision(revisions):
+    with pytest.raises(MeasureError):
+        crossings.from_log(revisions + OUTPUT)
