@@ -77,14 +77,15 @@ RGB   gb_s   gb 300
 * wire loads on vbp and ibp are those of olats_mod and the drawn first
 * integrator, the only other loads of the two nets in the macro.
 
-XBIAS vdd 0 pd_n ibp vbp olats_bias
+XBIAS vdd 0 pd_n ibp vbp vbpo olats_bias
 XFE   vdd 0 pd_n vbp a b ua1_n ua7_n ga ub1_n ub7_n gb olats_fe
 XCA   a 0 cap_cmim w=20.4u l=20.4u
 XCB   b 0 cap_cmim w=20.4u l=20.4u
 XWA   a 0 cparasitic c=10f
 XWB   b 0 cparasitic c=10f
 
-XWP   vbp 0 cparasitic c=33f   $ olats_mod 6 fF, first-integrator routing 27 fF by its extraction
+XWP   vbp  0 cparasitic c=6f    $ olats_mod
+XWO   vbpo 0 cparasitic c=33f   $ olats_mod 6 fF, first-integrator routing 27 fF by its extraction
 XWN   ibp 0 cparasitic c=4f    $ olats_mod
 
 * ----------------------------------------------------------------------------
@@ -99,14 +100,14 @@ XWN   ibp 0 cparasitic c=4f    $ olats_mod
 * is, and the tails keep their tt levels. The devices run from their own
 * supply, so that VDD still feeds only the bias and the front end.
 
-XT1P  tail1p vbp vddl vddl sg13_lv_pmos w=5u  l=4u   $ tail of olats_ota, 2.5 units
-XT1N  tail1n vbp vddl vddl sg13_lv_pmos w=5u  l=4u
-XT2P  tail2p vbp vddl vddl sg13_lv_pmos w=5u  l=4u
-XT2N  tail2n vbp vddl vddl sg13_lv_pmos w=5u  l=4u
-XO1P  out1p  vbp vddl vddl sg13_lv_pmos w=10u l=4u   $ output source of olats_ota, 5 units
-XO1N  out1n  vbp vddl vddl sg13_lv_pmos w=10u l=4u
-XO2P  out2p  vbp vddl vddl sg13_lv_pmos w=10u l=4u
-XO2N  out2n  vbp vddl vddl sg13_lv_pmos w=10u l=4u
+XT1P  tail1p vbpo vddl vddl sg13_lv_pmos w=5u  l=4u   $ tail of olats_ota, 2.5 units
+XT1N  tail1n vbpo vddl vddl sg13_lv_pmos w=5u  l=4u
+XT2P  tail2p vbpo vddl vddl sg13_lv_pmos w=5u  l=4u
+XT2N  tail2n vbpo vddl vddl sg13_lv_pmos w=5u  l=4u
+XO1P  out1p  vbpo vddl vddl sg13_lv_pmos w=10u l=4u   $ output source of olats_ota, 5 units
+XO1N  out1n  vbpo vddl vddl sg13_lv_pmos w=10u l=4u
+XO2P  out2p  vbpo vddl vddl sg13_lv_pmos w=10u l=4u
+XO2N  out2n  vbpo vddl vddl sg13_lv_pmos w=10u l=4u
 
 RT1P  tail1p_s tail1p 7k   $ 1/gm of the two pair devices at the tail
 RT1N  tail1n_s tail1n 7k

@@ -31,7 +31,7 @@ int1_ac: first-integrator loop gain in integrate and reset
 
 VDD   vdd  0 {vdd}
 VPD   pd_n 0 {vdd}
-XBIAS vdd  0 pd_n ibp vbp olats_bias
+XBIAS vdd  0 pd_n ibp vbp vbpo olats_bias
 
 * ----------------------------------------------------------------------------
 * Phase levels
@@ -64,7 +64,7 @@ VG1D  g1d  0 {(1-join*(1-sel))*vdd}
 VA    a    0 0.7
 VB    b    0 0.7
 
-XINT1 vdd  0 a b y1p y1n amp amn vbp p1 p1_n p2 p2_n r1_n s1d s1v g1d g1v
+XINT1 vdd  0 a b y1p y1n amp amn vbpo p1 p1_n p2 p2_n r1_n s1d s1v g1d g1v
 +     c1 c1_n olats_int1
 VX    amp  y1p dc 0 ac {acv}
 IX    0    y1p dc 0 ac {aci}
@@ -80,7 +80,7 @@ IXN   0    y1n dc 0 ac {abs(mode)*aci} {90-90*mode}
 VR2N  r2_n 0 {(1-cfg)*vdd}
 VDQ   dq   0 {vdd}
 VDQN  dq_n 0 0
-XINT2 vdd  0 y1p y1n y2p y2n y2p y2n vbp p1 p1_n p2 p2_n r2_n dq dq_n
+XINT2 vdd  0 y1p y1n y2p y2n y2p y2n vbpo p1 p1_n p2 p2_n r2_n dq dq_n
 +     olats_int2
 
 * ----------------------------------------------------------------------------

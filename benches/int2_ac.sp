@@ -23,7 +23,7 @@ int2_ac: second-integrator opamp half, loop gain in integrate and reset
 
 VDD   vdd  0 {vdd}
 VPD   pd_n 0 {vdd}
-XBIAS vdd  0 pd_n ibp vbp olats_bias
+XBIAS vdd  0 pd_n ibp vbp vbpo olats_bias
 
 * ----------------------------------------------------------------------------
 * Phase levels
@@ -45,7 +45,7 @@ VY1N  y1n  0 {0.8*vdd}
 * Second integrator
 * ----------------------------------------------------------------------------
 
-XINT2 vdd  0 y1p y1n y2p y2n amp y2n vbp p1 p1_n p2 p2_n r2_n dq dq_n
+XINT2 vdd  0 y1p y1n y2p y2n amp y2n vbpo p1 p1_n p2 p2_n r2_n dq dq_n
 +     olats_int2
 VX    amp  y2p dc 0 ac {acv}
 IX    0    y2p dc 0 ac {aci}

@@ -24,7 +24,7 @@ OLATS opamp DC gain of both integrators for the model
 
 VDD   vdd  0 {vdd}
 VPD   pd_n 0 {vdd}
-XBIAS vdd  0 pd_n ibp vbp olats_bias
+XBIAS vdd  0 pd_n ibp vbp vbpo olats_bias
 
 VP1   p1   0 {(1-cfg)*vdd}
 VP1N  p1_n 0 {cfg*vdd}
@@ -47,11 +47,11 @@ VDQN  dq_n 0 0
 
 VA    a    0 0.7
 VB    b    0 0.7
-XINT1 vdd  0 a b y1p y1n amp1 y1n vbp p1 p1_n p2 p2_n r1_n s1d s1v g1d g1v
+XINT1 vdd  0 a b y1p y1n amp1 y1n vbpo p1 p1_n p2 p2_n r1_n s1d s1v g1d g1v
 +     c1 c1_n olats_int1
 VX1   amp1 y1p dc 0 ac 1
 
-XINT2 vdd  0 y1p y1n y2p y2n amp2 y2n vbp p1 p1_n p2 p2_n r2_n dq dq_n
+XINT2 vdd  0 y1p y1n y2p y2n amp2 y2n vbpo p1 p1_n p2 p2_n r2_n dq dq_n
 +     olats_int2
 VX2   amp2 y2p dc 0 ac 1
 

@@ -34,11 +34,11 @@ RD    d_src   d 200
 * Blocks
 * ----------------------------------------------------------------------------
 
-xbias vdd 0 pd_n ibp vbp olats_bias
+xbias vdd 0 pd_n ibp vbp vbpo olats_bias
 xfe   vdd 0 pd_n vbp a b ua1_n ua7_n ga ub1_n ub7_n gb olats_fe
-xint1 vdd 0 a b y1p y1n y1p y1n vbp p1 p1_n p2 p2_n r1_n s1d s1v g1d g1v c1 c1_n
+xint1 vdd 0 a b y1p y1n y1p y1n vbpo p1 p1_n p2 p2_n r1_n s1d s1v g1d g1v c1 c1_n
 +     olats_int1
-xint2 vdd 0 y1p y1n y2p y2n y2p y2n vbp p1 p1_n p2 p2_n r2_n dq dq_n olats_int2
+xint2 vdd 0 y1p y1n y2p y2n y2p y2n vbpo p1 p1_n p2 p2_n r2_n dq dq_n olats_int2
 xcmp  vdd 0 y2p y2n strobe p1 p1_n p2 p2_n dc dc_n olats_cmp
 xctrl vddd 0 clk pd_n d p1 p1_n p2 p2_n r1_n r2_n s1d s1v g1d g1v dq dq_n strobe
 +     ua1_n ua7_n ga ub1_n ub7_n gb bs c1 c1_n olats_ctrl
@@ -57,6 +57,7 @@ xwy2p  y2p    0 cparasitic c=3f
 xwy2n  y2n    0 cparasitic c=3f
 xwibp  ibp    0 cparasitic c=4f
 xwvbp  vbp    0 cparasitic c=6f
+xwvbpo vbpo   0 cparasitic c=6f
 xwd    d      0 cparasitic c=2f
 xwp1   p1     0 cparasitic c=5f
 xwp1n  p1_n   0 cparasitic c=5f

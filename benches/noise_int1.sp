@@ -22,7 +22,7 @@ OLATS first integrator, noise in its integrate and reset phases
 
 VDD   vdd  0 {vdd}
 VPD   pd_n 0 {vdd}
-XBIAS vdd  0 pd_n ibp vbp olats_bias
+XBIAS vdd  0 pd_n ibp vbp vbpo olats_bias
 
 * ----------------------------------------------------------------------------
 * Phase levels
@@ -52,7 +52,7 @@ VG1D  g1d  0 {sel*vdd}
 
 VA    a    0 dc 0.7 ac 1
 VB    b    0 0.7
-XINT1 vdd  0 a b y1p y1n y1p y1n vbp p1 p1_n p2 p2_n r1_n s1d s1v g1d g1v
+XINT1 vdd  0 a b y1p y1n y1p y1n vbpo p1 p1_n p2 p2_n r1_n s1d s1v g1d g1v
 +     c1 c1_n olats_int1
 
 * ----------------------------------------------------------------------------
@@ -62,7 +62,7 @@ XINT1 vdd  0 a b y1p y1n y1p y1n vbp p1 p1_n p2 p2_n r1_n s1d s1v g1d g1v
 VR2N  r2_n 0 {(1-cfg)*vdd}
 VDQ   dq   0 {vdd}
 VDQN  dq_n 0 0
-XINT2 vdd  0 y1p y1n y2p y2n y2p y2n vbp p1 p1_n p2 p2_n r2_n dq dq_n
+XINT2 vdd  0 y1p y1n y2p y2n y2p y2n vbpo p1 p1_n p2 p2_n r2_n dq dq_n
 +     olats_int2
 
 * ----------------------------------------------------------------------------

@@ -30,7 +30,7 @@ RPD   pd_src pd_n 300
 * levels in the macro at tt, as fractions of vdd, through about the
 * impedance of each node. The loads run from their own supply.
 
-XBIAS vdd 0 pd_n ibp vbp olats_bias
+XBIAS vdd 0 pd_n ibp vbp vbpo olats_bias
 XFE   vddl 0 pd_n vbp a b ua1_n ua7_n ga ub1_n ub7_n gb olats_fe
 XCA   a 0 cap_cmim w=20.4u l=20.4u   $ as in bench fe_tran, the sampling capacitors
 XCB   b 0 cap_cmim w=20.4u l=20.4u
@@ -43,14 +43,14 @@ RGA   ga     0 300
 RUB1  ub1_n  0 300
 RGB   gb     0 300
 
-XT1P  tail1p vbp vddl vddl sg13_lv_pmos w=5u  l=4u   $ tail of olats_ota, 2.5 units
-XT1N  tail1n vbp vddl vddl sg13_lv_pmos w=5u  l=4u
-XT2P  tail2p vbp vddl vddl sg13_lv_pmos w=5u  l=4u
-XT2N  tail2n vbp vddl vddl sg13_lv_pmos w=5u  l=4u
-XO1P  out1p  vbp vddl vddl sg13_lv_pmos w=10u l=4u   $ output source of olats_ota, 5 units
-XO1N  out1n  vbp vddl vddl sg13_lv_pmos w=10u l=4u
-XO2P  out2p  vbp vddl vddl sg13_lv_pmos w=10u l=4u
-XO2N  out2n  vbp vddl vddl sg13_lv_pmos w=10u l=4u
+XT1P  tail1p vbpo vddl vddl sg13_lv_pmos w=5u  l=4u   $ tail of olats_ota, 2.5 units
+XT1N  tail1n vbpo vddl vddl sg13_lv_pmos w=5u  l=4u
+XT2P  tail2p vbpo vddl vddl sg13_lv_pmos w=5u  l=4u
+XT2N  tail2n vbpo vddl vddl sg13_lv_pmos w=5u  l=4u
+XO1P  out1p  vbpo vddl vddl sg13_lv_pmos w=10u l=4u   $ output source of olats_ota, 5 units
+XO1N  out1n  vbpo vddl vddl sg13_lv_pmos w=10u l=4u
+XO2P  out2p  vbpo vddl vddl sg13_lv_pmos w=10u l=4u
+XO2N  out2n  vbpo vddl vddl sg13_lv_pmos w=10u l=4u
 
 VTAIL tail_s 0 pwl(0 {0.44*vdd*(1-ramp)} {tramp} {0.44*vdd} 1 {0.44*vdd})
 VOUT  out_s  0 pwl(0 {0.59*vdd*(1-ramp)} {tramp} {0.59*vdd} 1 {0.59*vdd})
@@ -64,7 +64,8 @@ RO1N  out_s  out1n  5k
 RO2P  out_s  out2p  5k
 RO2N  out_s  out2n  5k
 
-XWP   vbp 0 cparasitic c=33f   $ olats_mod 6 fF, first-integrator routing 27 fF by its extraction
+XWP   vbp  0 cparasitic c=6f    $ olats_mod
+XWO   vbpo 0 cparasitic c=33f   $ olats_mod 6 fF, first-integrator routing 27 fF by its extraction
 XWN   ibp 0 cparasitic c=4f    $ olats_mod
 
 * ----------------------------------------------------------------------------

@@ -37,9 +37,9 @@ RD    d_src   d 200
 * phase 1. The real olats_int2 moved the charge per cycle by about 100 ppm at
 * tt and 27 C and took a quarter of the CPU time.
 
-xbias vdd 0 pd_n ibp vbp olats_bias
+xbias vdd 0 pd_n ibp vbp vbpo olats_bias
 xfe   vdd 0 pd_n vbp a b ua1_n ua7_n ga ub1_n ub7_n gb olats_fe
-xint1 vdd 0 a b y1p y1n y1p y1n vbp p1 p1_n p2 p2_n r1_n s1d s1v g1d g1v c1 c1_n
+xint1 vdd 0 a b y1p y1n y1p y1n vbpo p1 p1_n p2 p2_n r1_n s1d s1v g1d g1v c1 c1_n
 +     olats_int1
 xctrl vddd 0 clk pd_n d p1 p1_n p2 p2_n r1_n r2_n s1d s1v g1d g1v dq dq_n strobe
 +     ua1_n ua7_n ga ub1_n ub7_n gb bs c1 c1_n olats_ctrl
@@ -60,6 +60,7 @@ xwy1p  y1p    0 cparasitic c=3f
 xwy1n  y1n    0 cparasitic c=3f
 xwibp  ibp    0 cparasitic c=4f
 xwvbp  vbp    0 cparasitic c=6f
+xwvbpo vbpo   0 cparasitic c=6f
 xwd    d      0 cparasitic c=2f
 xwp1   p1     0 cparasitic c=5f
 xwp1n  p1_n   0 cparasitic c=5f

@@ -31,7 +31,7 @@ VGB   gb    0 0
 * Blocks
 * ----------------------------------------------------------------------------
 
-xbias vdd 0 pd_n ibp vbp olats_bias
+xbias vdd 0 pd_n ibp vbp vbpo olats_bias
 xfe   vdd 0 pd_n vbp a b ua1_n ua7_n ga ub1_n ub7_n gb olats_fe
 
 * ----------------------------------------------------------------------------

@@ -33,7 +33,7 @@ CBSH  bsh 0 5f
 * ----------------------------------------------------------------------------
 * Settling
 * ----------------------------------------------------------------------------
-* The settled time is the last sample at which vbp, ibp, a or b of either
+* The settled time is the last sample at which vbp, vbpo, ibp, a or b of either
 * macro is more than 0.2 mV from its value at the end of the run, counted
 * from the release. A bias that never started would look settled, so it is
 * flagged with a time far over the limit.
@@ -44,8 +44,8 @@ CBSH  bsh 0 5f
 * iterations and source steps of bench pd.
 .options vntol=1e-5 rshunt=1e12 itl1=2000 itl6=200
 .control
-save v(pd_n) v(vddl) v(vddd) v(xlow.vbp) v(xlow.ibp) v(xlow.a) v(xlow.b) v(xlow.p1)
-+ v(xhigh.vbp) v(xhigh.ibp) v(xhigh.a) v(xhigh.b) v(xhigh.p1)
+save v(pd_n) v(vddl) v(vddd) v(xlow.vbp) v(xlow.vbpo) v(xlow.ibp) v(xlow.a) v(xlow.b) v(xlow.p1)
++ v(xhigh.vbp) v(xhigh.vbpo) v(xhigh.ibp) v(xhigh.a) v(xhigh.b) v(xhigh.p1)
 tran 2n 12u 0 2n
 let last = length(time) - 1
 let supply = v(vddl)[last]
@@ -53,7 +53,7 @@ let logic = v(vddd)[last]
 
 * clock stopped low
 let away = time * 0
-foreach net vbp ibp a b
+foreach net vbp vbpo ibp a b
   let final = v(xlow.$net)[last]
   let away = away | (abs(v(xlow.$net) - final) gt 2e-4)
 end
@@ -64,7 +64,7 @@ end
 
 * clock stopped high
 let away = time * 0
-foreach net vbp ibp a b
+foreach net vbp vbpo ibp a b
   let final = v(xhigh.$net)[last]
   let away = away | (abs(v(xhigh.$net) - final) gt 2e-4)
 end

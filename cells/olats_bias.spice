@@ -5,7 +5,7 @@
 * Short NMOS and long PMOS are used wherever a device must leak little at
 * 85 C, because long NMOS devices have the lower threshold in this process.
 
-.subckt olats_bias vdd vss pd_n ibp vbp
+.subckt olats_bias vdd vss pd_n ibp vbp vbpo
 
 * ----------------------------------------------------------------------------
 * Power-down inverter
@@ -45,6 +45,24 @@ XR1   res  resf vss      rppd w=0.5u l=27.5u            $ sets the unit current
 XMF   resf pd_n vss  vss sg13_lv_nmos w=4u l=0.13u      $ small against XR1 when on
 
 * ----------------------------------------------------------------------------
+* Opamp bias leg
+* ----------------------------------------------------------------------------
+* The opamp sources sit on vbpo, a diode of their own mirrored from ibp.
+* Their drains step by 0.3 to 0.5 V at every phase edge, and on vbp that kick
+* left the emitter nodes 23 to 51 uV off at the phase end. vbp now carries
+* only the unit sources of the front end.
+
+XMO1  vbpo vbpo vdd  vdd sg13_lv_pmos w=2u l=4u   $ unit device, matches the opamp sources
+XMO2  vbpo vbpo vdd  vdd sg13_lv_pmos w=2u l=4u
+XMO3  vbpo vbpo vdd  vdd sg13_lv_pmos w=2u l=4u
+XMO4  vbpo vbpo vdd  vdd sg13_lv_pmos w=2u l=4u
+XMM1  vbpo ibp  resm vss sg13_lv_nmos w=1u l=4u   $ unit device, four units as the vbp diode
+XMM2  vbpo ibp  resm vss sg13_lv_nmos w=1u l=4u
+XMM3  vbpo ibp  resm vss sg13_lv_nmos w=1u l=4u
+XMM4  vbpo ibp  resm vss sg13_lv_nmos w=1u l=4u
+XMMF  resm pd_n vss  vss sg13_lv_nmos w=16u l=0.13u  $ second off device in power-down, 2 mV at 8 uA
+
+* ----------------------------------------------------------------------------
 * Start-up
 * ----------------------------------------------------------------------------
 * The detector pull-up conducts only while vbp - ibp exceeds a PMOS threshold,
@@ -62,6 +80,7 @@ XMS5  vbp  kick res  vss sg13_lv_nmos w=1u    l=0.13u  $ pulls vbp down into the
 * ----------------------------------------------------------------------------
 
 XMD1  vbp  pd_n vdd  vdd sg13_lv_pmos w=0.5u  l=0.5u   $ long, low leakage into vbp
+XMD4  vbpo pd_n vdd  vdd sg13_lv_pmos w=0.5u  l=0.5u
 XMD2  ibp  pdb  vss  vss sg13_lv_nmos w=0.5u  l=0.13u
 XMD3  kick pdb  vss  vss sg13_lv_nmos w=0.15u l=0.13u
 
@@ -81,5 +100,7 @@ XW9   resf vss cparasitic c=2f
 XW10  st1  vss cparasitic c=2f
 XW11  st2  vss cparasitic c=2f
 XW12  kick vss cparasitic c=3f
+XW13  vbpo vss cparasitic c=8f
+XW14  resm vss cparasitic c=3f
 
 .ends olats_bias

@@ -12,13 +12,13 @@
 .subckt olats_mod vdd vddd vss clk pd_n bs
 
 * bias and front end
-xbias vdd vss pd_n ibp vbp olats_bias
+xbias vdd vss pd_n ibp vbp vbpo olats_bias
 xfe   vdd vss pd_n vbp a b ua1_n ua7_n ga ub1_n ub7_n gb olats_fe
 
 * integrators
-xint1 vdd vss a b y1p y1n y1p y1n vbp p1 p1_n p2 p2_n r1_n s1d s1v g1d g1v c1 c1_n
+xint1 vdd vss a b y1p y1n y1p y1n vbpo p1 p1_n p2 p2_n r1_n s1d s1v g1d g1v c1 c1_n
 +     olats_int1
-xint2 vdd vss y1p y1n y2p y2n y2p y2n vbp p1 p1_n p2 p2_n r2_n dq dq_n olats_int2
+xint2 vdd vss y1p y1n y2p y2n y2p y2n vbpo p1 p1_n p2 p2_n r2_n dq dq_n olats_int2
 
 * comparator and control
 xcmp  vdd vss y2p y2n strobe p1 p1_n p2 p2_n d d_n olats_cmp
@@ -34,6 +34,7 @@ xwy2p  y2p   vss cparasitic c=3f
 xwy2n  y2n   vss cparasitic c=3f
 xwibp  ibp   vss cparasitic c=4f
 xwvbp  vbp   vss cparasitic c=6f
+xwvbpo vbpo  vss cparasitic c=6f
 xwd    d     vss cparasitic c=2f
 xwdn   d_n   vss cparasitic c=2f
 xwp1   p1    vss cparasitic c=5f
