@@ -74,8 +74,8 @@ RGB   gb_s   gb 300
 * Blocks and loads
 * ----------------------------------------------------------------------------
 * The capacitors stand in for the first integrator's sampling capacitors. The
-* wire loads on vbp and ibp are those of olats_mod and the drawn first
-* integrator, the only other loads of the two nets in the macro.
+* wire loads on vbp, vbpo and ibp are those of olats_mod and the drawn first
+* integrator, the only other loads of these nets in the macro.
 
 XBIAS vdd 0 pd_n ibp vbp vbpo olats_bias
 XFE   vdd 0 pd_n vbp a b ua1_n ua7_n ga ub1_n ub7_n gb olats_fe
@@ -89,10 +89,11 @@ XWO   vbpo 0 cparasitic c=33f   $ olats_mod 6 fF, first-integrator routing 27 fF
 XWN   ibp 0 cparasitic c=4f    $ olats_mod
 
 * ----------------------------------------------------------------------------
-* Opamp sources on vbp
+* Opamp sources on vbpo
 * ----------------------------------------------------------------------------
-* The four opamp halves of the two integrators put 30 units on vbp, a tail
-* and an output source each, whose drains step at every phase edge. Each
+* The four opamp halves of the two integrators put 30 units on vbpo, a tail
+* and an output source each, whose drains step at every phase edge. Their
+* kick reaches vbp only through the bias core. Each
 * drain is driven through about the impedance of its node by the waveform
 * that it has in the macro (bench top's circuit at tt, extracted first
 * integrator), one measured cycle for each decision, laid on this bench's

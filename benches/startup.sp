@@ -23,8 +23,8 @@ RPD   pd_src pd_n 300
 * ----------------------------------------------------------------------------
 * Bias and loads
 * ----------------------------------------------------------------------------
-* vbp carries the 48 units of the macro, 18 in the front end and 30 in the
-* four opamp halves, and ibp only its wire. The front end rests in phase 2
+* vbp carries the 18 units of the front end, vbpo the 30 of the four opamp
+* halves, and ibp only its wire. The front end rests in phase 2
 * with dq = 0, the state that olats_ctrl holds in power-down, and its high
 * control follows the supply. The opamp tails and outputs sit at their mean
 * levels in the macro at tt, as fractions of vdd, through about the
