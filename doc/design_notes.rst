@@ -2525,3 +2525,46 @@ and far nodes now switch at those edges instead of at the phase edges, so
 each cycle has more events at which the time step is cut. This cause is
 inferred and was not measured. Every corner is still over the 15 minute
 aim, and the time is not mended here.
+
+13. Real loads, the redrawn first integrator and CI time
+========================================================
+
+13.1 Opamp drain steps on vbp
+-----------------------------
+
+Benches fe_tran and startup loaded vbp with 24 and 40 stand-in units whose
+drains sat still, and ibp with 20 units that the macro does not have. With
+the macro's own loads on vbp (the 18 front-end units and the 30 units of
+the four opamp halves, each opamp drain driven through about the impedance
+of its node by its waveform in the macro at tt), the emitter-node error at
+the phase end rose to 36.4 uV at tt, 23.3 uV at ss_cold and 51.1 uV at
+ff_hot against the 20 uV of own row frontend_settling (bench fe_tran,
+schematic, `signoff sim` one corner a run). At every phase edge the four
+opamp outputs step by 0.3 to 0.5 V and the tails by about 40 mV. Through
+the gate-drain capacitance of the eight opamp sources this lifted vbp by
+about 5 mV, which recovered with a tail of about 200 ns and was still 0.1 to
+0.3 mV off at the phase end. The tt run of the macro showed the same bump on
+its own vbp. A larger capacitor on vbp made the residual worse, because the
+recovery was already shorter than the phase.
+
+The opamp sources now sit on vbpo, a diode of four units of its own in
+olats_bias, mirrored from ibp through four NMOS units with a power-down
+footer and clamped to vdd in power-down like vbp. vbp carries only the
+front end. The same bench then gave 0.66 uV at tt, 0.67 uV at ss_cold and
+0.52 uV at ff_hot. The leg costs 8 uA (9.6 uW at 1.2 V). Bench startup
+gives 1.36, 1.60 and 1.20 us at tt, ss_cold and ff_hot (1.64, 2.26 and
+1.37 us with the stand-ins), bench wake 0.63 and 0.78 us at tt and
+ss_cold, and bench pd 0.133 uA at ff_hot (0.123 uA before). These are
+`signoff sim` runs of one bench on the committed circuit with the first
+integrator of revision 2838f0d extracted. The figures of the final CI run
+are in the README.
+
+13.2 Phase end taken after the sampling instant
+-----------------------------------------------
+
+In the macro at tt the phases and c1 fall 6.2 to 6.6 ns before the
+front-end controls move, and the opamp steps begin about 6 ns before them.
+Bench fe_tran took each phase end 3 ns before the controls moved, so node A
+already carried the kick of the steps that follow the sampling instant
+(65 uV at tt with the shared vbp). Each phase end is now taken 7 ns before
+the controls move, where the integrators sample.
