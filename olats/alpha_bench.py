@@ -10,9 +10,10 @@ from pathlib import Path
 import numpy as np
 
 from . import trim
+from .block_runs import front_end_sweep
 from .measure import MeasureError
 from .model import balance
-from .trim_bench import front_end_sweep, link_shared_cells
+from .spice import link_shared_cells
 
 ALPHAS = (6.0, 6.5, 7.0, 7.5, 8.0, 9.5)
 WHOLE = (5.0, 6.0, 7.0, 8.0, 9.0, 10.0)

@@ -11,15 +11,14 @@ import numpy as np
 from scipy.optimize import minimize_scalar
 
 from . import model
-from .measure import CMIM_SIDES, MeasureError, bits, cmim_law, column, read_wrdata, sample
+from .block_runs import GUARD, PERIOD, capacitor_law, cycle_charges, decision_wave, front_end_sweep, printed
+from .measure import MeasureError, bits, column, read_wrdata, sample
 from .model import Parameters, reset_share, sampled, transfer
 from .netlist import integrating_capacitors, sampling_capacitors, second_stage_capacitors
 from .spice import fill, simulate, transient
-from .trim_bench import GUARD, PERIOD, cycle_charges, decision_wave, front_end_sweep
 
 GAIN_DECK = "benches/model_gain.sp"
 BLOCK_DECK = "benches/model_int.sp"
-CAPACITOR_DECK = "benches/model_cap.sp"
 
 # Block run
 # The wake is that of bench trim. The counted decisions are those of an ideal
@@ -55,24 +54,11 @@ LARGEST_REST = 5e-12
 COMPARATOR_MARGIN = 2e-3
 
 FIGURE = re.compile(r"(?m)^(gain_int[12]) = (\S+)\s*$")
-CAPACITOR = re.compile(r"(?m)^cmim_(small|large) = (\S+)\s*$")
 
 
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
-
-def printed(log, pattern, names, deck):
-    """Named numbers that a deck printed, failing on any that is missing or garbled."""
-    found = dict(pattern.findall(log))
-    values = {}
-    for name in names:
-        try:
-            values[name] = float(found[name])
-        except (KeyError, ValueError):
-            raise MeasureError(f"{deck} printed no number for {name}") from None
-    return values
-
 
 def opamp_gains(folder, header, netlist, root):
     """DC gain of the opamp half of each integrator, from an AC run at 10 Hz."""
@@ -82,15 +68,6 @@ def opamp_gains(folder, header, netlist, root):
         if not math.isfinite(gains[name]) or gains[name] <= 1:
             raise MeasureError(f"model_gain gives {name} = {gains[name]}")
     return gains
-
-
-def capacitor_law(folder, header, root):
-    """Area and perimeter capacitance of cap_cmim at the corner of header, from two squares."""
-    small, large = CMIM_SIDES
-    log = simulate(folder, "model_cap", fill(root / CAPACITOR_DECK, {"HEADER": header, "SMALL": f"{small:g}",
-                                                                       "LARGE": f"{large:g}"}))
-    values = printed(log, CAPACITOR, ("small", "large"), "model_cap")
-    return cmim_law(values["small"], values["large"])
 
 
 def counted_decisions(parameters, sweep, temp, start):

@@ -13,15 +13,15 @@ from pathlib import Path
 import numpy as np
 
 from . import noise, trim
+from .block_runs import capacitor_law, front_end_sweep
 from .decimation import FULL_SCALE, WEIGHTS, sinc2
 from .measure import MeasureError, column, finite, read_wrdata
 from .model import Inputs, balance, simulate
-from .model_runs import capacitor_law, parameters
+from .model_runs import parameters
 from .netlist import (integrating_capacitors, leaving_capacitors, node_capacitance, ports, sampling_capacitors,
                       second_stage_capacitors, switched_plates)
 from .spice import bench_main, fill, link_shared_cells
 from .spice import simulate as ngspice
-from .trim_bench import front_end_sweep
 
 DEVICE_DECK = "benches/noise_devices.sp"
 FRONT_END_DECK = "benches/noise_fe.sp"

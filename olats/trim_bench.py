@@ -10,15 +10,12 @@ from pathlib import Path
 import numpy as np
 
 from . import trim
-from .measure import CMIM_TYPICAL, MeasureError, bits, column, read_wrdata, sample
+from .block_runs import PERIOD, capacitor_law, cycle_charges, decision_wave, front_end_sweep, ratios_of
+from .measure import MeasureError, read_wrdata
 from .model import balance
-from .netlist import integrating_capacitors, sampling_capacitors
-from .spice import bench_main, fill, link_shared_cells, simulate, transient
+from .spice import bench_main, link_shared_cells, transient
 
-SWEEP_DECK = "benches/trim_sweep.sp"
 INTEGRATOR_DECK = "benches/trim_int.sp"
-
-SWEEP_STEP = 5.0
 
 # Integrator runs
 # The error charge is measured at five temperatures and spread over the
@@ -27,20 +24,15 @@ SWEEP_STEP = 5.0
 # so three temperatures would miss both (design notes, section 7.9).
 RUN_TEMPS = (-40.0, 0.0, 27.0, 55.0, 85.0)
 
-# Cycle 0 starts at the first rising clk edge, and pd_n is released 50 ns
-# later. Cycles 0 to 3 are the wake: the bias is still starting in cycle 1,
-# and the extracted first integrator needs the other two to lift its outputs
-# off the lower rail. Cycle 3 must hold decision 0, because at -40 C a
-# decision 1 there drives y1p into the rail and spoils the next cycle's
-# charge (design notes, section 7.9.2). The counted cycles hold decision 0
-# after a 0, decision 1, and decision 0 after a 1. Each run needs all seven
-# cycles, since a shorter wake moves the figure by about 2 C.
-PERIOD = 976.5625e-9
+# Cycles 0 to 3 are the wake: the bias is still starting in cycle 1, and
+# the extracted first integrator needs the other two to lift its outputs off
+# the lower rail. Cycle 3 must hold decision 0, because at -40 C a decision 1
+# there drives y1p into the rail and spoils the next cycle's charge (design
+# notes, section 7.9.2). The counted cycles hold decision 0 after a 0,
+# decision 1, and decision 0 after a 1. Each run needs all seven cycles,
+# since a shorter wake moves the figure by about 2 C.
 DECISIONS = (0, 1, 0, 0, 0, 1, 0)
 WAKE_CYCLES = 4
-EDGE_DELAY = 1e-9
-EDGE = 0.3e-9
-GUARD = 2e-9
 
 # Same draw in both decks
 # The sweep and the integrator runs are separate decks, and the front end
@@ -49,25 +41,13 @@ GUARD = 2e-9
 SAME_DRAW_UV = 50.0
 
 # ----------------------------------------------------------------------------
-# Decks
+# Integrator runs
 # ----------------------------------------------------------------------------
 
 def decision(cycle):
     if not 0 <= cycle < len(DECISIONS):
         raise MeasureError(f"cycle {cycle} lies outside the integrator run")
     return DECISIONS[cycle]
-
-
-def decision_wave(decisions, level="{vddd}"):
-    """PWL points of d, one decision a cycle: each change 1 ns after the rising clk edge that opens its cycle."""
-    points = ["0 0"]
-    for cycle in range(1, len(decisions)):
-        before, after = decisions[cycle - 1], decisions[cycle]
-        if before != after:
-            start = cycle * PERIOD + EDGE_DELAY
-            points.append(f"{start:.6e} {'0' if before == 0 else level}")
-            points.append(f"{start + EDGE:.6e} {'0' if after == 0 else level}")
-    return " ".join(points)
 
 
 def integrator_run(folder, name, values, root):
@@ -79,70 +59,10 @@ def run_name(temp):
 
 
 # ----------------------------------------------------------------------------
-# Integrator runs
-# ----------------------------------------------------------------------------
-
-def cycle_charges(columns, ratios, cycles, pattern=decision):
-    """Decision, measured charge and ideal charge of each counted cycle; pattern gives the decision of a cycle."""
-    time = column(columns, "time")
-    swing = float(np.max(column(columns, "v(clk)")))
-    ends_one = np.array([(cycle + 0.5) * PERIOD - GUARD for cycle in cycles])
-    ends_two = np.array([(cycle + 1) * PERIOD - GUARD for cycle in cycles])
-    middles = np.array([(cycle + 0.75) * PERIOD for cycle in cycles])
-
-    # decisions as the register holds them
-    held = bits(time, column(columns, "v(dq)"), middles, 0.3 * swing, 0.7 * swing)
-    wanted = np.array([pattern(cycle) for cycle in cycles])
-    if np.any(held != wanted):
-        raise MeasureError(f"the register holds {list(held)}, not the decisions {list(wanted)}")
-
-    # output steps, phase-2 end against the one before
-    difference = column(columns, "v(y1p)") - column(columns, "v(y1n)")
-    before = sample(time, difference, ends_two - PERIOD)
-    after = sample(time, difference, ends_two)
-    measured = -(after - before)
-
-    # emitter steps of the same cycle
-    step_a = sample(time, column(columns, "v(a)"), ends_two) - sample(time, column(columns, "v(a)"), ends_one)
-    step_b = sample(time, column(columns, "v(b)"), ends_two) - sample(time, column(columns, "v(b)"), ends_one)
-    ideal = np.array([trim.ideal_step(ratios, choice, a, b) for choice, a, b in zip(wanted, step_a, step_b)])
-
-    # VBE of A at eight units, for the same-draw check
-    vbe_a = float(np.mean(sample(time, column(columns, "v(a)"), ends_two)))
-    return wanted, measured, ideal, vbe_a
-
-
-def ratios_of(text, law=CMIM_TYPICAL):
-    """Each sampling capacitor over the integrating capacitor, with the cap_cmim law of the corner."""
-    sampling = sampling_capacitors(text, law=law)
-    integrating = integrating_capacitors(text, law=law)
-    c_i1 = 0.5 * (integrating["y1p"] + integrating["y1n"])
-    return {key: value / c_i1 for key, value in sampling.items()}
-
-
-# ----------------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------------
 
-def front_end_sweep(folder, header, netlist, root, step=SWEEP_STEP):
-    simulate(folder, "trim_sweep", fill(root / SWEEP_DECK, {"HEADER": header, "NETLIST": netlist, "STEP": step}))
-    return read_sweep(folder)
-
-
-def read_sweep(folder):
-    states, scales = [], []
-    for state in (0, 1):
-        columns = read_wrdata(folder / f"sweep_state{state}.dat", scale="temp-sweep")
-        states.append((column(columns, "v(a)"), column(columns, "v(b)")))
-        scales.append(column(columns, "temp-sweep"))
-    if not np.array_equal(*scales):
-        raise MeasureError("the two front-end sweeps differ in temperature")
-    return trim.front_end(scales[0], *states)
-
-
 def run(folder, header, netlist, root, *corner):
-    from .model_runs import capacitor_law
-
     link_shared_cells(folder, root)
     ratios = ratios_of(Path(netlist).read_text(), capacitor_law(folder, header, root))
     sweep = front_end_sweep(folder, header, netlist, root)
@@ -160,7 +80,7 @@ def run(folder, header, netlist, root, *corner):
             "HEADER": header, "NETLIST": netlist, "TEMP": f"{temp:g}",
             "DECISIONS": decision_wave(DECISIONS), "TSTOP": f"{len(DECISIONS) * PERIOD - 1e-9:.6e}"}, root)
         (folder / "trim_int.dat").rename(folder / f"{name}.dat")
-        wanted, measured, ideal, vbe_a = cycle_charges(read_wrdata(folder / f"{name}.dat"), ratios, cycles)
+        wanted, measured, ideal, vbe_a = cycle_charges(read_wrdata(folder / f"{name}.dat"), ratios, cycles, decision)
         found = trim.error_charges(wanted, measured, ideal, previous)
         for choice in (1, 0):
             errors[choice].append(found[choice])

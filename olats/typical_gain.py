@@ -14,7 +14,7 @@ TARGET = Path(__file__).with_name("typical.py")
 
 # Files whose change moves the gain; each must be committed before a run
 CIRCUIT = ("cells", "layout", "benches/trim_int.sp", "benches/trim_sweep.sp", "olats/trim_bench.py",
-           "olats/trim.py", "olats/model.py", "olats/netlist.py", "signoff/olats.toml")
+           "olats/block_runs.py", "olats/trim.py", "olats/model.py", "olats/netlist.py", "signoff/olats.toml")
 
 TEMPLATE = """\
 # ----------------------------------------------------------------------------

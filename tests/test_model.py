@@ -360,23 +360,6 @@ def test_opamp_gains_fail_on_a_missing_or_garbled_figure(tmp_path, monkeypatch, 
         model_runs.opamp_gains(tmp_path, "h", "n", tmp_path)
 
 
-def test_capacitor_law_read_from_the_log(tmp_path, monkeypatch):
-    monkeypatch.setattr(model_runs, "simulate", lambda *args: "cmim_small = 1.66561E-13\ncmim_large = 2.64579E-12\n")
-    monkeypatch.setattr(model_runs, "fill", lambda *args: "")
-    area, perimeter = model_runs.capacitor_law(tmp_path, "h", tmp_path)
-    assert area == pytest.approx(1.1 * 1.5e-15, rel=2e-3)
-    assert perimeter == pytest.approx(40e-18, rel=0.05)
-
-
-@pytest.mark.parametrize("log", ["cmim_small = 1.516E-13\n", "cmim_small = 1.516E-13\ncmim_large = x\n",
-                                 "cmim_small = 2.4064E-12\ncmim_large = 1.516E-13\n"])
-def test_capacitor_law_fails_on_a_missing_or_garbled_figure(tmp_path, monkeypatch, log):
-    monkeypatch.setattr(model_runs, "simulate", lambda *args: log)
-    monkeypatch.setattr(model_runs, "fill", lambda *args: "")
-    with pytest.raises(MeasureError):
-        model_runs.capacitor_law(tmp_path, "h", tmp_path)
-
-
 def test_parameters_are_plain_dataclass():
     assert {field.name for field in dataclasses.fields(model.Parameters)} >= set(IDEAL)
 

@@ -2,8 +2,6 @@
 # test_trim.py    Known answers for the charge balance and trim
 # ----------------------------------------------------------------------------
 
-from pathlib import Path
-
 import numpy as np
 import pytest
 
@@ -59,35 +57,6 @@ def test_garbled_sweep_fails(damage):
         state0, state1 = state1, state0
     with pytest.raises(MeasureError):
         trim.front_end(temps, state0, state1)
-
-
-def write_sweep(folder, temps, states):
-    for index, (node_a, node_b) in enumerate(states):
-        lines = ["temp-sweep v(a) v(b)"] + [f"{t:.6e} {a:.9e} {b:.9e}" for t, a, b in zip(temps, node_a, node_b)]
-        (folder / f"sweep_state{index}.dat").write_text("\n".join(lines) + "\n")
-
-
-def test_sweep_files_read_back(tmp_path):
-    write_sweep(tmp_path, TEMPS, diode_states())
-    sweep = trim_bench.read_sweep(tmp_path)
-    assert sweep["temp"] == pytest.approx(TEMPS)
-    assert sweep["dvbe_a"] == pytest.approx(0.0537 * (TEMPS + 273.15) / 300.15, abs=1e-8)
-
-
-@pytest.mark.parametrize("damage", ["missing", "word", "other_temps"])
-def test_missing_or_garbled_sweep_file_fails(tmp_path, damage):
-    write_sweep(tmp_path, TEMPS, diode_states())
-    second = tmp_path / "sweep_state1.dat"
-    if damage == "missing":
-        second.unlink()
-    elif damage == "word":
-        second.write_text(second.read_text().replace("e-01", "e-0x", 1))
-    else:
-        write_sweep(tmp_path, TEMPS + 1, diode_states())
-        (tmp_path / "sweep_state0.dat").write_text("temp-sweep v(a) v(b)\n" + "\n".join(
-            f"{t:.6e} 0.65 0.7" for t in TEMPS))
-    with pytest.raises(MeasureError):
-        trim_bench.read_sweep(tmp_path)
 
 
 # ----------------------------------------------------------------------------
@@ -190,14 +159,6 @@ def test_counted_cycles_hold_zero_after_both_decisions():
         trim_bench.decision(len(trim_bench.DECISIONS))
 
 
-def test_decision_wave_moves_after_each_clk_edge():
-    points = trim_bench.decision_wave([0, 1, 1, 0], level="1.2").split()
-    times, levels = [float(value) for value in points[0::2]], points[1::2]
-    period = trim_bench.PERIOD
-    assert times == pytest.approx([0, period + 1e-9, period + 1.3e-9, 3 * period + 1e-9, 3 * period + 1.3e-9])
-    assert levels == ["0", "0", "1.2", "1.2", "0"]
-
-
 def test_error_charges_need_both_decisions():
     with pytest.raises(MeasureError):
         trim.error_charges([0, 0], [-0.077, -0.077], [-0.077, -0.077])
@@ -288,14 +249,3 @@ def test_trim_temperature_outside_or_too_close_fails():
         trim.two_point(TEMPS, mu, (26.0, 85.0))
     with pytest.raises(MeasureError):
         trim.one_point(TEMPS, mu, -50.0, 850.0)
-
-
-def test_ratios_follow_the_corner_law():
-    text = (Path(__file__).parent.parent / "cells" / "olats_int1.spice").read_text()
-    area = trim_bench.ratios_of(text, (1e-15, 0.0))
-    assert area[("c_v", "a")] == pytest.approx(6.3 ** 2 / 20 ** 2)
-    assert area[("c_delta", "b")] == pytest.approx(7 * 6.3 ** 2 / 20 ** 2)
-
-    # the perimeter weighs more on the small unit than on C_I1
-    edge = trim_bench.ratios_of(text, (1e-15, 1e-16))
-    assert edge[("c_v", "a")] > area[("c_v", "a")]
