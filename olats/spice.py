@@ -2,10 +2,12 @@
 # spice.py    ngspice runs of the command benches
 # ----------------------------------------------------------------------------
 
+import multiprocessing
 import os
 import re
 import resource
 import subprocess
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from .measure import MeasureError
@@ -82,6 +84,21 @@ def cpu_seconds():
     """CPU time of every finished child process, ngspice runs included."""
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     return used.ru_utime + used.ru_stime
+
+
+def side_by_side(background, arguments, foreground):
+    """background(*arguments) in a process of its own while foreground() runs here.
+
+    Returns both results and the CPU time of foreground's finished children.
+    The other process is reaped only after foreground returns, so none of
+    its CPU time is counted there.
+    """
+    with ProcessPoolExecutor(max_workers=1, mp_context=multiprocessing.get_context("fork")) as pool:
+        later = pool.submit(background, *arguments)
+        start = cpu_seconds()
+        result = foreground()
+        used = cpu_seconds() - start
+        return later.result(), result, used
 
 
 def bench_main(name, run, note=None):

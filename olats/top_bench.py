@@ -10,7 +10,7 @@ from pathlib import Path
 from . import model, model_runs
 from .measure import MeasureError, read_wrdata
 from .netlist import sampling_capacitors
-from .spice import bench_main, cpu_seconds, link_shared_cells, transient
+from .spice import bench_main, link_shared_cells, side_by_side, transient
 from .top_post import figures, model_figures
 
 DECK = "benches/top.sp"
@@ -27,15 +27,13 @@ def macro_only(text):
 
 def run(folder, header, netlist, root, temp, vdd):
     link_shared_cells(folder, root)
-
-    # model parameters from block runs at this corner
-    start = cpu_seconds()
-    parameters, model_repeats = model_runs.parameters(folder, header, netlist, root, temp, vdd)
-    model_cpu = cpu_seconds() - start
-
-    # whole macro
     (folder / "olats_mod.spice").write_text(macro_only((root / MACRO).read_text()))
-    _, repeats = transient(folder, "top", root / DECK, {"HEADER": header, "NETLIST": netlist, "MACRO": "olats_mod.spice"})
+
+    # The macro's transient runs beside the block runs, so that the bench
+    # takes about the time of the transient alone.
+    (_, repeats), (parameters, model_repeats), model_cpu = side_by_side(
+        transient, (folder, "top", root / DECK, {"HEADER": header, "NETLIST": netlist, "MACRO": "olats_mod.spice"}),
+        lambda: model_runs.parameters(folder, header, netlist, root, temp, vdd))
     columns = read_wrdata(folder / "top.dat")
     values = figures(columns, sampling_capacitors(Path(netlist).read_text()))
     values["repeats"] = repeats

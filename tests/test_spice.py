@@ -2,6 +2,10 @@
 # test_spice.py    Deck templates and repeated transients
 # ----------------------------------------------------------------------------
 
+import subprocess
+import sys
+import time
+
 import pytest
 
 from olats import spice
@@ -97,6 +101,47 @@ def test_simulate_fails_on_error_line(tmp_path, monkeypatch):
     with pytest.raises(MeasureError) as caught:
         spice.simulate(tmp_path, "top", "title\n")
     assert not isinstance(caught.value, spice.Stalled)
+
+
+# ----------------------------------------------------------------------------
+# Runs side by side
+# ----------------------------------------------------------------------------
+
+def burn(seconds):
+    """CPU time spent in a child process, as an ngspice run spends it."""
+    subprocess.run([sys.executable, "-c", f"import time\nend = time.process_time() + {seconds}\n"
+                    "while time.process_time() < end: pass"], check=True)
+    return seconds
+
+
+def meet(mine, other, seconds):
+    """Marks this side as started, waits for the other side, then burns; only runs side by side both meet."""
+    mine.touch()
+    deadline = time.monotonic() + 20
+    while not other.exists():
+        if time.monotonic() > deadline:
+            raise MeasureError(f"{other.name} never started")
+        time.sleep(0.01)
+    return burn(seconds)
+
+
+def test_side_by_side_runs_both_and_counts_the_foreground_alone(tmp_path):
+    before = spice.cpu_seconds()
+    background, foreground, used = spice.side_by_side(
+        meet, (tmp_path / "background", tmp_path / "foreground", 0.8),
+        lambda: meet(tmp_path / "foreground", tmp_path / "background", 0.3))
+    assert (background, foreground) == (0.8, 0.3)
+    assert 0.25 < used < 0.6
+    assert spice.cpu_seconds() - before > 1.05
+
+
+def fail_in_background(message):
+    raise MeasureError(message)
+
+
+def test_side_by_side_passes_a_background_failure_on():
+    with pytest.raises(MeasureError, match="stalled"):
+        spice.side_by_side(fail_in_background, ("stalled",), lambda: 1)
 
 
 # ----------------------------------------------------------------------------
