@@ -32,8 +32,8 @@ decimator olats_decim.
 .. code-block:: text
 
    pd_n ──> olats_bias ──vbp──> olats_fe (npn13G2 pair, 16 unit sources)
-                                   │ A, B
-                                   v
+                │                  │ A, B
+                │ vbpo (opamps)    v
             olats_int1 (drawn) ──y1──> olats_int2 ──y2──> olats_cmp ──d──┐
                  ^                         ^                             │
                  │ phases, selects, c1     │ phases, decision            v

@@ -26,8 +26,8 @@ into phase 1 at tt.
           vdd (analog)                         vddd (digital)
             |                                      |
   pd_n -> olats_bias ----vbp----> olats_fe  (nodes A, B: npn13G2 diodes, unit sources, ground switches)
-                                   | A, B (capacitor top plates)
-                                   v
+                 |                  | A, B (capacitor top plates)
+                 | vbpo (opamps)   v
                  +------------ olats_int1 (2 x olats_ota, olats_lsh, C_DELTA/C_V array, C_I1) --+
                  |                                                                              | y1p, y1n
                  |             olats_int2 (2 x olats_ota, olats_lsh, C_S2, C_I2, C_DAC2) <------+
