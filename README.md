@@ -26,7 +26,7 @@ into phase 1 at tt.
           vdd (analog)                         vddd (digital)
             |                                      |
   pd_n -> olats_bias ----vbp----> olats_fe  (nodes A, B: npn13G2 diodes, unit sources, ground switches)
-                 |                  | A, B (capacitor top plates)
+                 |                 | A, B (capacitor top plates)
                  | vbpo (opamps)   v
                  +------------ olats_int1 (2 x olats_ota, olats_lsh, C_DELTA/C_V array, C_I1) --+
                  |                                                                              | y1p, y1n
