@@ -23,6 +23,15 @@ XLS    vdd vss sump sumn y1p y1n p1 p1_n p2 p2_n r1_n hold c1 c1_n
 +      tp bp dp fp ep tn bn dn fn en hm olats_lsh_core
 +      lsw=32.6u bgw=32.6u rsw=4u cmw=8.1u rfw=6.25u
 
+* End dummies of the input pairs. Each ABBA pair has one at either end, so
+* that its outer halves see the same diffusion and poly neighbours as the
+* inner ones. Every terminal is on vdd, so they stay off and load no signal
+* net.
+XDPO   vdd  vdd  vdd  vdd sg13_lv_pmos w=4u    l=1u    $ outer end, P pair
+XDPI   vdd  vdd  vdd  vdd sg13_lv_pmos w=4u    l=1u    $ axis end, P pair
+XDNI   vdd  vdd  vdd  vdd sg13_lv_pmos w=4u    l=1u    $ axis end, N pair
+XDNO   vdd  vdd  vdd  vdd sg13_lv_pmos w=4u    l=1u    $ outer end, N pair
+
 * ----------------------------------------------------------------------------
 * Sampling capacitors
 * ----------------------------------------------------------------------------
