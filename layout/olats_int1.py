@@ -19,7 +19,7 @@ LAYERS = {
     "Via3": (49, 0),   "Metal4": (50, 0), "Via4": (66, 0),   "Metal5": (67, 0),
     "TopMetal1": (126, 0), "TopVia1": (125, 0), "TopVia2": (133, 0),
     "TopMetal2": (134, 0), "NWell": (31, 0),
-    "Metal3.text": (30, 25), "Metal4.text": (50, 25), "TopMetal2.text": (134, 25),
+    "Metal3.text": (30, 25), "TopMetal2.text": (134, 25),
 }
 
 layout = pya.Layout()
@@ -44,6 +44,15 @@ def square(name, x, y, side):
     box(name, x - side / 2, y - side / 2, x + side / 2, y + side / 2)
 
 
+def label(name, text, x, y):
+    top.shapes(layer[name]).insert(pya.DText(text, pya.DTrans(snap(x), snap(y))))
+
+
+def stack(x, y, layers):
+    for name, side in layers:
+        square(name, x, y, side)
+
+
 def place(kind, x, y, rotation=0, **params):
     cell = layout.create_cell(kind, "SG13_dev", {key: str(value) for key, value in params.items()})
     transform = pya.DCplxTrans(1, rotation, False, snap(x), snap(y))
@@ -56,31 +65,11 @@ def shapes(cell, transform, name):
     return sorted(set((b.left, b.bottom, b.right, b.top) for b in found))
 
 
-def via1(x, y):
-    square("Metal1", x, y, PAD)
-    square("Via1", x, y, 0.19)
-    square("Metal2", x, y, PAD)
-
-
-def via3(x, y):
-    square("Metal3", x, y, PAD)
-    square("Via3", x, y, 0.19)
-    square("Metal4", x, y, PAD)
-
-
-def stack_m5(x, y):
-    square("Metal5", x, y, PAD)
-    square("Via4", x, y, 0.19)
-    square("Metal4", x, y, 0.4)
-    square("Via3", x, y, 0.19)
-    square("Metal3", x, y, PAD)
-
-
-def stack_tm1(x, y):
-    square("TopMetal1", x, y, 2.1)
-    square("TopVia1", x, y, 0.42)
-    square("Metal5", x, y, 0.7)
-    stack_m5(x, y)
+VIA1 = [("Metal1", PAD), ("Via1", 0.19), ("Metal2", PAD)]
+VIA2 = [("Metal2", PAD), ("Via2", 0.19), ("Metal3", PAD)]
+VIA3 = [("Metal3", PAD), ("Via3", 0.19), ("Metal4", PAD)]
+FROM_M5 = [("Metal5", PAD), ("Via4", 0.19), ("Metal4", 0.4), ("Via3", 0.19), ("Metal3", PAD)]
+FROM_TM1 = [("TopMetal1", 2.1), ("TopVia1", 0.42), ("Metal5", 0.7)] + FROM_M5
 
 
 # ----------------------------------------------------------------------------
@@ -126,7 +115,7 @@ def mos(kind, x, y, w, l, drain, gate, source, row):
     for strip, net, lift in ((strips[0], drain, 0.35), (strips[-1], source, 0.85)):
         xc = (strip[0] + strip[2]) / 2
         box("Metal1", strip[0], strip[3] - 0.05, strip[2], top_edge + lift)
-        via1(xc, top_edge + lift)
+        stack(xc, top_edge + lift, VIA1)
         pin(net, xc, top_edge + lift, "m2", (row, "up"))
 
     # gate contact below the device
@@ -136,7 +125,7 @@ def mos(kind, x, y, w, l, drain, gate, source, row):
     square("GatPoly", xg, yg, 0.36)
     square("Cont", xg, yg, 0.16)
     square("Metal1", xg, yg, 0.36)
-    via1(xg, yg)
+    stack(xg, yg, VIA1)
     pin(gate, xg, yg, "m2", (row, "down"))
     return max(b[2] for b in shapes(cell, transform, "Activ")) + 0.3
 
@@ -147,7 +136,7 @@ def tap(kind, x, y, row):
     if kind == "ntap1":
         y += 1.0
     place(kind, x, y, w="1u", l="1u")
-    via1(x + 0.5, y + 0.5)
+    stack(x + 0.5, y + 0.5, VIA1)
     box("Metal2", x + 0.4, y + 0.5, x + 0.6, y + 1.4)
     pin("vdd" if kind == "ntap1" else "vss", x + 0.5, y + 1.4, "m2", (row, "up"))
     return x + 1.0
@@ -187,7 +176,7 @@ def resistor_row(row, y, w, l, left_net, right_net, above):
     end = open_channel((row, "up"), y + 2.0, PITCH, above)
     for (x0, y0, x1, y1), net in zip(shapes(cell, transform, "Metal1"), (left_net, right_net)):
         xc, yc = (x0 + x1) / 2, (y0 + y1) / 2
-        via1(xc, yc)
+        stack(xc, yc, VIA1)
         box("Metal2", xc - WIRE / 2, yc, xc + WIRE / 2, y + w + 0.8)
         pin(net, xc, y + w + 0.8, "m2", (row, "up"))
     return end
@@ -211,8 +200,7 @@ ARRAY = ["dummy dummy dummy dummy dummy dummy",
          "dummy b:bdb a:bva b:bvb a:bda dummy",
          "dummy a:bda b:bdb a:bda b:bdb dummy",
          "dummy dummy dummy dummy dummy dummy"]
-SIDE  = {"bva": -1, "bdb": -1, "bvb": 1, "bda": 1}
-SPINE = {"bva": "bva", "bdb": "bdb", "bvb": "bva", "bda": "bdb"}
+SPINE = {"bva": ("bva", 1), "bdb": ("bdb", 1), "bvb": ("bva", -1), "bda": ("bdb", -1)}
 
 
 def unit_array(y0):
@@ -233,35 +221,31 @@ def unit_array(y0):
             lower = bottom_net in ("bva", "bvb") or (r != 2 and bottom_net == ("bdb" if r % 2 else "bda"))
             track = y - (2.0 if lower else 1.2)
             box("Metal5", x + UNIT / 2 - PAD / 2, y + UNIT / 2, x + UNIT / 2 + PAD / 2, track)
-            stack_m5(x + UNIT / 2, track)
+            stack(x + UNIT / 2, track, FROM_M5)
             tracks.setdefault((bottom_net, track), []).append(x + UNIT / 2)
             strap = x + 1.15 if top_net == "a" else x + UNIT - 1.15
             square("TopVia2", strap, y + UNIT / 2, 0.9)
     for (net, track), xs in tracks.items():
-        end = SIDE[net] * -spine_x[SPINE[net]]
+        end = SPINE[net][1] * spine_x[SPINE[net][0]]
         box("Metal3", min(xs + [end]) - 0.1, track - WIRE / 2, max(xs + [end]) + 0.1, track + WIRE / 2)
-        via3(end, track)
+        stack(end, track, VIA3)
 
     # dummy ring, both plates on vss
-    for r in range(last + 1):
-        for c in range(last + 1):
-            if r not in (0, last) and c not in (0, last):
-                continue
-            x, y = x0 + c * PX, y0 + r * PY
-            if c < last and r in (0, last):
-                box("TopMetal1", x + UNIT - 0.1, y + UNIT / 2 - 0.82, x + PX + 0.1, y + UNIT / 2 + 0.82)
-                box("Metal5", x + UNIT, y + UNIT / 2 - 0.3, x + PX, y + UNIT / 2 + 0.3)
-            if r < last and c in (0, last):
-                box("TopMetal1", x + UNIT / 2 - 0.82, y + UNIT - 0.1, x + UNIT / 2 + 0.82, y + PY + 0.1)
-                box("Metal5", x + UNIT / 2 - 0.3, y + UNIT, x + UNIT / 2 + 0.3, y + PY)
+    for k in range(last):
+        for x, y in ((x0 + k * PX, y0), (x0 + k * PX, y0 + last * PY)):
+            box("TopMetal1", x + UNIT - 0.1, y + UNIT / 2 - 0.82, x + PX + 0.1, y + UNIT / 2 + 0.82)
+            box("Metal5", x + UNIT, y + UNIT / 2 - 0.3, x + PX, y + UNIT / 2 + 0.3)
+        for x, y in ((x0, y0 + k * PY), (x0 + last * PX, y0 + k * PY)):
+            box("TopMetal1", x + UNIT / 2 - 0.82, y + UNIT - 0.1, x + UNIT / 2 + 0.82, y + PY + 0.1)
+            box("Metal5", x + UNIT / 2 - 0.3, y + UNIT, x + UNIT / 2 + 0.3, y + PY)
     ring = y0 - 1.2
     for sign in (-1, 1):
         xt, xb = sign * (x0 + UNIT / 2), sign * (x0 + PX + UNIT / 2)
         box("TopMetal1", xt - 1.05, y0 + UNIT / 2, xt + 1.05, ring)
-        stack_tm1(xt, ring)
+        stack(xt, ring, FROM_TM1)
         box("Metal5", xb - PAD / 2, y0 + UNIT / 2, xb + PAD / 2, ring)
-        stack_m5(xb, ring)
-        via3(sign * -spine_x["vss"], ring)
+        stack(xb, ring, FROM_M5)
+        stack(sign * -spine_x["vss"], ring, VIA3)
     box("Metal3", spine_x["vss"] - 0.1, ring - WIRE / 2, -spine_x["vss"] + 0.1, ring + WIRE / 2)
 
     # top plates on TopMetal2 straps, a joined above and b below
@@ -272,11 +256,11 @@ def unit_array(y0):
         box("TopMetal2", x + UNIT - 2.15, y_low, x + UNIT - 0.15, y0 + last * PY + UNIT)
     box("TopMetal2", x0 + PX + 0.15, y_high, x0 + (last - 1) * PX + 2.15, y_high + 2.0)
     box("TopMetal2", x0 + PX + UNIT - 2.15, y_low, x0 + (last - 1) * PX + UNIT - 0.15, y_low + 2.0)
-    top.shapes(layer["TopMetal2.text"]).insert(pya.DText("a", pya.DTrans(snap(x0 + PX + 1.15), snap(y_high + 1.0))))
-    top.shapes(layer["TopMetal2.text"]).insert(pya.DText("b", pya.DTrans(snap(x0 + PX + UNIT - 1.15), snap(y_low + 1.0))))
+    label("TopMetal2.text", "a", x0 + PX + 1.15, y_high + 1.0)
+    label("TopMetal2.text", "b", x0 + PX + UNIT - 1.15, y_low + 1.0)
     reach = {"vss": [ring]}
     for net, track in tracks:
-        reach.setdefault(SPINE[net], []).append(track)
+        reach.setdefault(SPINE[net][0], []).append(track)
     return y_high + 2.0, reach
 
 
@@ -355,16 +339,14 @@ crossing = channels.setdefault("crossing", {"nets": ["y1p", "y1n"], "base": y + 
 def branch(x, y, kind, track):
     if kind == "m2":
         box("Metal2", x - WIRE / 2, y, x + WIRE / 2, track)
-        square("Metal2", x, track, PAD)
-        square("Via2", x, track, 0.19)
-        square("Metal3", x, track, PAD)
+        stack(x, track, VIA2)
     elif kind == "m5":
         box("Metal5", x - PAD / 2, sum(y) / 2, x + PAD / 2, track)
-        stack_m5(x, track)
+        stack(x, track, FROM_M5)
     else:
         # from the middle of the plate, which the PCell draws inside the MIM
         box("TopMetal1", x - 1.05, sum(y) / 2, x + 1.05, track)
-        stack_tm1(x, track)
+        stack(x, track, FROM_TM1)
 
 
 def track_of(net, channel):
@@ -387,7 +369,7 @@ for net, found in pins.items():
         box("Metal3", min(xs) - 0.1, track - WIRE / 2, max(xs) + 0.1, track + WIRE / 2)
         ends.setdefault(net, (min(xs), track))
         if net in SPINES:
-            via3(spine_x[net], track)
+            stack(spine_x[net], track, VIA3)
     if net in SPINES:
         ys = list(lanes) + reach.get(net, [])
         # each output spine carries the other output in the N half
@@ -405,12 +387,12 @@ lines = [lane["base"] + lane["step"] * (k + 0.5)
 outer = spine_x["vss"]
 for line in lines:
     box("Metal3", outer - 0.1, line - WIRE / 2, 0.0, line + WIRE / 2)
-    via3(outer, line)
+    stack(outer, line, VIA3)
 shield_x = [spine_x[net] + PITCH / 2 for net in SPINES[:-1]]
 for x in shield_x:
     box("Metal4", x - WIRE / 2, min(lines) - 0.2, x + WIRE / 2, max(lines) + 0.2)
     for line in lines:
-        via3(x, line)
+        stack(x, line, VIA3)
 ys = lines + reach["vss"]
 box("Metal4", outer - WIRE / 2, min(ys) - 0.2, outer + WIRE / 2, max(ys) + 0.2)
 
@@ -427,8 +409,8 @@ top.insert(pya.DCellInstArray(half.cell_index(), pya.DTrans(pya.DTrans.M90)))
 for net, other in (("y1p", "y1n"), ("y1n", "y1p")):
     track = track_of(net, "crossing")
     box("Metal3", spine_x[net] - 0.1, track - WIRE / 2, -spine_x[other] + 0.1, track + WIRE / 2)
-    via3(spine_x[net], track)
-    via3(-spine_x[other], track)
+    stack(spine_x[net], track, VIA3)
+    stack(-spine_x[other], track, VIA3)
 
 PORTS = ["vdd", "vss", "vbp", "p1", "p1_n", "p2", "p2_n", "r1_n", "s1d", "s1v", "g1d", "g1v",
          "c1", "c1_n", "hold", "y1p", "o1p", "sump"]
@@ -436,6 +418,6 @@ TWINS = {"y1p": "y1n", "o1p": "o1n", "sump": "sumn"}
 for net in PORTS:
     x, track = ends[net]
     for name, sign in [(net, 1)] + ([(TWINS[net], -1)] if net in TWINS else []):
-        top.shapes(layer["Metal3.text"]).insert(pya.DText(name, pya.DTrans(snap(sign * x), snap(track))))
+        label("Metal3.text", name, sign * x, track)
 
 layout.write(out)
