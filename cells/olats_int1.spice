@@ -27,10 +27,10 @@ XLS    vdd vss sump sumn y1p y1n p1 p1_n p2 p2_n r1_n hold c1 c1_n
 * that its outer halves see the same diffusion and poly neighbours as the
 * inner ones. Every terminal is on vdd, so they stay off and load no signal
 * net.
-XDPO   vdd  vdd  vdd  vdd sg13_lv_pmos w=4u    l=1u    $ outer end, P pair
-XDPI   vdd  vdd  vdd  vdd sg13_lv_pmos w=4u    l=1u    $ axis end, P pair
-XDNI   vdd  vdd  vdd  vdd sg13_lv_pmos w=4u    l=1u    $ axis end, N pair
-XDNO   vdd  vdd  vdd  vdd sg13_lv_pmos w=4u    l=1u    $ outer end, N pair
+XDPO   vdd  vdd  vdd  vdd sg13_lv_pmos w=4u    l=1u    $ as a pair half, outer end, P side
+XDPI   vdd  vdd  vdd  vdd sg13_lv_pmos w=4u    l=1u    $ as a pair half, axis end, P side
+XDNI   vdd  vdd  vdd  vdd sg13_lv_pmos w=4u    l=1u    $ as a pair half, axis end, N side
+XDNO   vdd  vdd  vdd  vdd sg13_lv_pmos w=4u    l=1u    $ as a pair half, outer end, N side
 
 * ----------------------------------------------------------------------------
 * Sampling capacitors
