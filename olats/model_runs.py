@@ -107,7 +107,8 @@ def settling_of(before, early, middle, late):
     The last two increments are taken as terms of a geometric series. A
     last increment that is not small against the step (slewing or an
     unsettled edge) or a ratio outside 0 to 1 (ringing, or a step that
-    turns) above SETTLE_FLOOR of the step has no such tail and fails.
+    turns) with a last increment above SETTLE_FLOOR of the step has no such
+    tail and fails.
     """
     step = late - before
     if not all(math.isfinite(value) for value in (before, early, middle, late)) or step == 0:
@@ -121,12 +122,14 @@ def settling_of(before, early, middle, late):
         return last * ratio / (1 - ratio) / step
 
     # A settled step still drifts with the leak of the summing node, a few
-    # tenths of a microvolt in 100 ns, which can turn the last increments.
-    # Below SETTLE_FLOOR of the step the last increment bounds the shortfall.
-    if max(abs(first), abs(last)) <= SETTLE_FLOOR * abs(step):
+    # tenths of a microvolt in 100 ns, and a step that overshoots by a few
+    # tens of ppm comes back in its last 200 ns. Either turns the last
+    # increments. Once the last one lies below SETTLE_FLOOR of the step it
+    # bounds the shortfall, whatever the one before it did.
+    if abs(last) <= SETTLE_FLOOR * abs(step):
         return last / step
-    raise MeasureError(f"the last increments of a phase 2 are in the ratio {ratio:.3g}, outside 0 to 1, and "
-                       f"{max(abs(first), abs(last)) / abs(step):.2g} of its step; the output rings or turns")
+    raise MeasureError(f"the last increments of a phase 2 are in the ratio {ratio:.3g}, outside 0 to 1, and the "
+                       f"last is {abs(last / step):.2g} of its step; the output rings or turns")
 
 
 def cycles_of(columns, ratios, pattern):

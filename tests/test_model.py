@@ -537,6 +537,19 @@ def test_settling_of_a_settled_step_that_drifts():
     assert -3e-6 < found < 0
 
 
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settling_of_a_step_that_overshoots_and_returns(sign):
+    # 40 ppm short 200 ns before the end, 3 ppm over 100 ns later, then back
+    samples = [0.0, sign * 0.1 * (1 - 40e-6), sign * 0.1 * (1 + 3e-6), sign * 0.1]
+    assert model_runs.settling_of(*samples) == pytest.approx(-3e-6, rel=1e-3)
+
+
+def test_settling_of_a_ring_above_the_floor_fails():
+    # the same turn with 20 ppm still moving in the last 100 ns
+    with pytest.raises(MeasureError):
+        model_runs.settling_of(0.0, 0.1 * (1 - 40e-6), 0.1 * (1 + 20e-6), 0.1)
+
+
 def test_settling_of_a_slewing_step_fails():
     # still on its ramp at 0.2 V/us, and a ramp that has just ended
     with pytest.raises(MeasureError):
