@@ -25,6 +25,7 @@ CORNERS = {
 }
 BENCHES = ["startup", "fe_tran", "int1_ac", "int2_ac", "cmp", "ctrl", "pd", "wake"]
 TOP_CORNERS = ["ff_lv_hot", "ss_lv_hot"]
+WORKERS = 4
 
 # Units of the figures
 # A figure's name ends in its unit, except for the .meas results of the
@@ -282,7 +283,7 @@ def main():
     results, netlists = {}, {}
     tasks = [("top", corner) for corner in TOP_CORNERS] + [(bench, corner) for bench in BENCHES for corner in CORNERS]
     running, lock = set(), threading.Lock()
-    threads = [threading.Thread(target=worker, args=(tasks, running, lock, results, netlists)) for _ in range(2)]
+    threads = [threading.Thread(target=worker, args=(tasks, running, lock, results, netlists)) for _ in range(WORKERS)]
     for thread in threads:
         thread.start()
     for thread in threads:
