@@ -408,8 +408,9 @@ covers it.
        a slewing one.
      - major
      - The fit fails when the last increment is not small against the step
-       or when the ratio lies outside 0 to 1. A tail below 10 ppm of the
-       step counts as settled.
+       or when the ratio lies outside 0 to 1. A step whose last increment
+       lies below 10 ppm of it counts as settled, also where the increment
+       before it turned (design notes, section 13.4).
      - tests/test_model.py (clean exponential with a known answer, ringing,
        slewing, a settled step that drifts, broken input).
    * - M4
@@ -460,3 +461,71 @@ covers it.
      - The bench fails when its results lack, repeat or add a case that the
        cocotb bench defines.
      - tests/test_logic_bench.py (cut results fail); row logic_bench.
+
+7. Review of the drawn first integrator, the bias benches and the documents
+===========================================================================
+
+The landed layout of olats_int1, the crossed-corner runs, the bias benches
+and the documents were read against the plan and the specification. The
+table below gives each case and the run or row that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 37 8 28 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The layout script assigned one Metal3 track a net in each channel
+       and one Metal4 spine a net by a general loop, which is where the
+       14.5 fC a cycle of reset-shift coupling came from, and the N nets ran
+       outside the P nets (bn 190 fF against bp 124 fF). The ABBA input
+       pairs had no end dummies.
+     - major
+     - One half is placed and wired, and the other half is its mirror
+       image. Shared nets meet their mirror image on the axis. Every
+       channel's track order and every spine are written out by hand, and
+       each input pair has a dummy at each end.
+     - Own row symmetry_worst (bench symmetry of signoff/olats_int1.toml,
+       total capacitance mismatch of every P net and its N twin, at most
+       2 %), DRC and LVS of the drawn block, and the rows of bench int1_ac.
+   * - X1
+     - The crossed corners simulated the bare opamp and level-shifter
+       cores, which carry no wire loads, while the verification document
+       said that the runs had estimated wire loads.
+     - minor
+     - verification/crossings.toml lists olats_int1 with its layout, so
+       `make crossings` simulates its extraction, and the document names
+       the revision and the netlist of every bench.
+     - OLATS verification at crossed corners, with its revision.
+   * - B1
+     - Benches fe_tran and startup loaded vbp with 24 and 40 stand-in units
+       whose drains sat still, and ibp with 20 units that the macro does not
+       have. With the macro's loads, whose opamp drains step by 0.3 to 0.5 V
+       every phase, the emitter nodes ended each phase 23 to 51 uV off
+       against 20 uV. Bench pd drove pd_n with no source impedance.
+     - major
+     - The opamp sources sit on vbpo, a diode of their own in olats_bias,
+       and vbp carries only the front end. The benches load vbp, vbpo and
+       ibp as the macro does, with the opamp drains moving, and bench pd
+       drives pd_n through 300 ohm.
+     - Own row frontend_settling (bench fe_tran) and row bias_startup
+       (bench startup) at every corner (design notes, section 13.1).
+   * - D1
+     - The datasheet gave no status, named tt for the logic and flow rows,
+       gave the pins no block and the clock no limits, and its layout
+       picture named no revision, scale or checks. Stale sentences stood in
+       the design review and the design notes, and switch sizes in
+       olats_lsh, olats_int2 and olats_cmp had no reasons.
+     - minor
+     - The row tables carry a status column and say "no corner" and "flow
+       slow and fast". The pins have a block column, the clock its verified
+       frequency, duty cycle and edges. The layout picture is drawn on axes
+       in micrometres with its run and checks in its title. The stale
+       sentences and the borrowed words are gone, and every switch has its
+       reason.
+     - tests/test_datasheet.py and tests/test_plots.py (status, corner-free
+       places, caption), and the documents as generated from the final run.
