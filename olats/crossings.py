@@ -58,6 +58,17 @@ NAMED_UNITS = {
     "gr":                  "s",
     "gf":                  "s",
     "tp":                  "s",
+    "tp1r":                "s",
+    "tp1f":                "s",
+    "tc1r":                "s",
+    "tc1f":                "s",
+    "tc1nr":               "s",
+    "tc1nf":               "s",
+    "tgr":                 "s",
+    "tgf":                 "s",
+    "tsr":                 "s",
+    "tsf":                 "s",
+    "v0":                  "V",
     "v1":                  "V",
     "v2":                  "V",
     "overlap_max":         "V",
@@ -80,7 +91,7 @@ def unit_of(name):
     """Unit of a figure from its name; a name with no known unit is an error."""
     if name in NAMED_UNITS:
         return NAMED_UNITS[name]
-    suffix = name.rsplit("_", 1)[-1] if "_" in name else ""
+    suffix = name.rsplit("_", 1)[-1].lower() if "_" in name else ""
     if suffix in SUFFIX_UNITS:
         return SUFFIX_UNITS[suffix]
     raise MeasureError(f"figure {name} has no known unit")
@@ -103,13 +114,43 @@ def revision(folder="."):
     return described + (" with uncommitted changes" if git("status", "--porcelain") else "")
 
 
-def parse_figures(output, bench, corner):
-    """Figures of one `signoff sim` run, from its line 'BENCH CORNER: name=value, ...'."""
+LOG_FIGURE = re.compile(r"(?m)^(\w+)\s+=\s+([-+0-9.eE]+)(?:\s|$)")
+
+
+def log_figures(text):
+    """Every 'name = value' line of a run log, a name printed more than once as 'least..greatest'."""
+    found = {}
+    for name, value in LOG_FIGURE.findall(text):
+        try:
+            found.setdefault(name, []).append(float(value))
+        except ValueError:
+            raise MeasureError(f"cannot read {name} = {value} in the run log") from None
+    return {name: values[0] if min(values) == max(values) else f"{min(values):.5g}..{max(values):.5g}"
+            for name, values in found.items()}
+
+
+def parse_figures(output, bench, corner, log=None):
+    """Figures of one `signoff sim` run, from its line 'BENCH CORNER: name=value, ...'.
+
+    signoff cuts a long line at 'and N more', so the rest is read from the
+    run's own log.
+    """
     lines = re.findall(rf"(?m)^{re.escape(bench)} {re.escape(corner)}: (.*)$", output)
     if len(lines) != 1:
         raise MeasureError(f"{len(lines)} figure lines for {bench} at {corner}; one is expected")
+    items = lines[0].split(", ")
+    cut = re.fullmatch(r"(.*) and (\d+) more", items[-1].strip())
+    if cut:
+        if log is None:
+            raise MeasureError(f"the figure line of {bench} at {corner} is cut and its run log is missing")
+        items[-1] = cut[1]
+        rest = log_figures(log)
+        shown = [item.split("=", 1)[0].strip() for item in items]
+        extra = [name for name in rest if name not in shown]
+        if len(extra) < int(cut[2]):
+            raise MeasureError(f"the run log of {bench} at {corner} holds {len(extra)} of the {cut[2]} figures cut")
     figures = {}
-    for item in lines[0].split(", "):
+    for item in items:
         match = re.fullmatch(r"(\w+)=(\S+)", item.strip())
         if not match:
             raise MeasureError(f"cannot read {item!r} for {bench} at {corner}")
@@ -117,6 +158,8 @@ def parse_figures(output, bench, corner):
             figures[match[1]] = float(match[2])
         except ValueError:
             figures[match[1]] = match[2]
+    if cut:
+        figures |= {name: rest[name] for name in extra}
     return figures
 
 
@@ -125,7 +168,9 @@ def simulate(bench, corner):
     out = RUNS / bench
     done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(out)],
                           capture_output=True, text=True)
-    figures, failure = outcome(done.stdout + done.stderr, bench, corner)
+    logs = [out / "spec" / bench / corner / name for name in ("run.log", "command.log")]
+    log = next((path.read_text(errors="replace") for path in logs if path.exists()), None)
+    figures, failure = outcome(done.stdout + done.stderr, bench, corner, log)
     try:
         netlist = run_sources(out / "spec", [bench])[bench]
     except MeasureError as error:
@@ -134,10 +179,10 @@ def simulate(bench, corner):
     return figures, failure, netlist
 
 
-def outcome(output, bench, corner):
+def outcome(output, bench, corner, log=None):
     """Figures, or the run's own line (or last line) as the reason that it gave none."""
     try:
-        return parse_figures(output, bench, corner), None
+        return parse_figures(output, bench, corner, log), None
     except MeasureError:
         own = re.findall(rf"(?m)^{re.escape(bench)} {re.escape(corner)}: (.*)$", output)
         lines = own or [line for line in output.splitlines() if line.strip()][-1:] or ["no output"]

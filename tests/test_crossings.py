@@ -134,3 +134,35 @@ def test_results_from_a_run_log():
 def test_run_log_needs_one_revision(revisions):
     with pytest.raises(MeasureError):
         crossings.from_log(revisions + OUTPUT)
+
+
+# ----------------------------------------------------------------------------
+# Figure lines cut by signoff
+# ----------------------------------------------------------------------------
+
+CUT = "ctrl ss_hv_cold: hr=5.6e-09..5.7e-09, fe_glitch_ns=0 and 2 more\n"
+RUN_LOG = """hr                  =  5.600000e-09 targ=  1.08e-06 trig=  1.07e-06
+hr                  =  5.700000e-09 targ=  2.05e-06 trig=  2.05e-06
+fe_glitch_ns = 0
+decode_errors = 0
+c1_delay_ns = 2.0e2
+c1_delay_ns = 3.0e2
+"""
+
+
+def test_cut_line_is_completed_from_the_run_log():
+    figures = crossings.parse_figures(CUT, "ctrl", "ss_hv_cold", RUN_LOG)
+    assert figures["hr"] == "5.6e-09..5.7e-09" and figures["fe_glitch_ns"] == 0.0
+    assert figures["decode_errors"] == 0.0 and figures["c1_delay_ns"] == "200..300"
+    assert len(figures) == 4
+
+
+def test_run_log_repeats_become_a_range_in_either_order():
+    assert crossings.log_figures("x_ns = 3\nx_ns = 1\n") == {"x_ns": "1..3"}
+    assert crossings.log_figures("x_ns = 1\nx_ns = 3\n") == {"x_ns": "1..3"}
+
+
+@pytest.mark.parametrize("log", [None, "hr = 5.6e-09\nfe_glitch_ns = 0\ndecode_errors = 0\n"])
+def test_cut_line_without_the_rest_fails(log):
+    with pytest.raises(MeasureError):
+        crossings.parse_figures(CUT, "ctrl", "ss_hv_cold", log)
