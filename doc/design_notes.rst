@@ -2650,9 +2650,24 @@ were made.
 
 By the model, 30 minutes needs bench trim at about two thirds of its CPU
 together with an oversubscribed run (`signoff run -j` above the core count,
-bench trim at a lower priority, and longer time-outs for it). Neither was
-done, and the 30-minute aim is missed. The wall time of the final run is in
-the README.
+bench trim at a lower priority, and longer time-outs for it).
+
+A whole clean-clone run of .ci/run at revision 69aa246, on this project's
+present 8-core machine, showed the machine to be much slower than the one
+that ran revision b6ce627. A trim sample took 450 to 530 s of CPU (162 to
+206 s there), and bench top at tt alone, run beside the crossings, did not
+finish its 40 minutes (36 minutes of CPU in its transient). Bench top would
+have started after about 68 minutes of trim samples, and the whole run was
+heading for about two hours against the 120 minutes that CI allows, so it
+was stopped. As a fourth attempt .ci/run now starts every run of the
+macro's configuration at once (`signoff run -j 100`) and bench trim runs
+at nice 10, so bench top, bench noise and the short benches take the cores
+first and the trim samples fill the rest. The time-outs of benches trim,
+top, noise and flow were raised to 110, 90, 60 and 60 minutes, because a
+shared core stretches their wall time. The CPU of the check is unchanged,
+about 41,500 s on this machine, so the run cannot be shorter than about
+86 minutes here. The 30-minute aim is missed by a wide margin on this
+machine, and cutting the CPU of bench trim is the open lever.
 
 13.6 PCell code removed under a shared temporary folder
 -------------------------------------------------------
@@ -2661,3 +2676,30 @@ the README.
 The kit's PCell library writes its preprocessed code under a fixed name in
 TMPDIR, and another KLayout run on the machine removed it. Each sign-off
 configuration in .ci/run now runs with a temporary folder of its own.
+
+13.7 Crossed corners on the drawn block
+---------------------------------------
+
+`make crossings` at revision 47869a8 simulated the extraction of the
+mirrored olats_int1 for the first time (OLATS verification at crossed
+corners). startup, fe_tran, int1_ac, int2_ac, cmp, pd and wake gave every
+figure at the six crossed corners and met their rows. The lowest reset
+margin of the first integrator is 60.3 deg at ff_lv_hot (57.8 deg on the
+drawing of revision 2838f0d), its lowest DC gain 54.8 dB, and the largest
+front-end settling error 0.55 uV (ss_lv_cold_bcs).
+
+Bench ctrl gave its figures at every crossed corner, but the runner could
+not read them. signoff cuts a long figure line after a few figures with
+'and N more', and bench ctrl, which gained the c1 figures, now prints more
+than that line holds. The runner now reads the rest from the run's own log.
+A run of bench ctrl at ss_hv_cold with the mended runner gave a c1 delay of
+297.2 ns, a c1 margin of 186.1 ns, 0.363 ns break before make, 5.67 ns of
+hold, 5.26 ns of gap, 1.85 ns of decode and no decode error or glitch
+(schematic). The other five crossed corners of bench ctrl were not run
+again.
+
+Both runs of bench top at the crossed corners (ff_lv_hot and ss_lv_hot)
+ran out of the 40-minute time-out of verification/crossings.toml on the
+loaded machine and gave no figures. The time-out is now 90 minutes. They
+were not run again, so the whole circuit at the crossed corners rests on
+the runs of the uncompensated circuit recorded in section 6.5.
