@@ -49,6 +49,42 @@ datasheet is doc/datasheet.rst.
 
 ## 2. Results
 
+### 2.1 The present revision
+
+Three changes follow the run that the tables of section 2.2 come from. The
+first integrator is drawn again as two mirrored halves with end dummies on
+its input pairs. The opamp sources of both integrators sit on vbpo, a bias
+diode of their own, because their drain steps on the shared vbp left the
+emitter nodes 23 to 51 uV off at the phase end (OLATS design notes,
+section 13.1). Benches fe_tran and startup load the bias nets as the macro
+does. The figures below come from runs of the present circuit, each named.
+
+| Figure | Value | Run | Source |
+|---|---|---|---|
+| Drawn block, DRC, LVS, extraction, planted fault, symmetry row | SIGNOFF PASS, area 47,848 um² | `signoff run signoff/olats_int1.toml` in the clean-clone run of .ci/run at revision 69aa246 | extracted olats_int1 |
+| Worst twin-net capacitance mismatch (own row symmetry_worst, at most 2 %) | 0.101 % (bda/bdb) | bench symmetry, same run | extracted olats_int1 |
+| frontend_settling (at most 20 uV) | 0.66, 0.67, 0.52 uV at tt, ss_cold, ff_hot | `signoff sim` of bench fe_tran, revision cb856cf | schematic |
+| bias_startup (at most 5 us) | 1.36, 1.60, 1.20 us | `signoff sim` of bench startup, revision cb856cf | schematic |
+| wake_time (at most 5 us) | 0.63 us at tt, 0.78 us at ss_cold | `signoff sim` of bench wake, revision cb856cf | extracted olats_int1 of revision 2838f0d, other blocks schematic |
+| powerdown_current (at most 1 uA) | 0.133 uA at ff_hot | `signoff sim` of bench pd, revision cb856cf | same |
+| int1_phase_margin_reset (at least 55 deg) | 66.2, 67.1, 61.3 deg | `signoff sim` of bench int1_ac on the mirrored drawing, before the bias leg | extracted olats_int1, other blocks schematic |
+| Two-point trim error at tt without mismatch, typical gain | 0.147 C, 846.15 C | `signoff sim` of bench trim, revision 9a419a8 | model, fed with transistor sweeps |
+
+The gain moved 0.47 % from the 850.17 C of revision 6908f0d, so
+olats/typical.py was made again from that run (row trim_typical_gain).
+Bench top did not finish at tt on this machine within its 40 minutes while
+the crossings ran beside it, so no whole-circuit figure of the present
+revision is given here. The CI run of the present revision gives every row
+at every corner, but it had not finished when this file was written.
+
+A trim sample takes 450 to 530 s of CPU on this machine, against 162 to
+206 s on the machine that ran revision b6ce627, and the whole check about
+41,500 s. .ci/run therefore starts every run of the macro's configuration
+at once with bench trim at a lower priority, and CI takes more than the
+30-minute aim on this machine (OLATS design notes, section 13.5).
+
+### 2.2 Last whole run
+
 The first integrator is drawn (layout/olats_int1.py), and every bench that
 instantiates it simulates its extracted netlist (capacitance only). The
 other blocks are schematics with estimated wire loads. The table below gives
@@ -98,7 +134,7 @@ charge grows from -0.69 % at -40 C to -1.51 % at 85 C. Both stretch rows are
 missed. The one-point trim misses only at that sample (4.28 C), and the
 resolution's stretch row is missed at every corner.
 
-Bench top runs the model's block runs, then olats_mod for wake and 128
+Bench top runs the model's block runs beside olats_mod for wake and 128
 counted cycles, then the model from the transistors' state before the count
 with the VBE and ΔVBE of the same run. The density error is the 128-cycle
 density against the charge balance μ_ref = C_DELTA·ΔVBE/(C_V·VBE +
@@ -126,17 +162,18 @@ and the stock flow routed it with no violation and with 0.289 ns and
 decimator description, section 5).
 
 `make crossings` ran every block's shortest bench at the six crossed
-corners of the specification's ranges and the top bench at ff and at ss,
-1.08 V and 85 C, on the circuit before the offset compensation (schematic,
-doc/verification.rst). Every figure there meets its row. The crossings have
-not been run again on the compensated circuit. The two crossings at ss,
-1.32 V, -40 C are rows of every CI run (powerdown_current_ss_high_supply and
+corners of the specification's ranges at revision 47869a8, on the mirrored
+drawing of the first integrator as extracted (OLATS verification at crossed
+corners). Every figure there meets its row. Bench ctrl's figures could not
+be read in that run, and the two runs of bench top there ran out of time
+(OLATS design notes, section 13.7). The two crossings at ss, 1.32 V, -40 C
+are rows of every CI run (powerdown_current_ss_high_supply and
 wake_time_ss_high_supply, OLATS design notes, section 6.5).
 
-The drawn first integrator measures 184 by 324 um (59,218 um², the area
-figure of `signoff run signoff/olats_int1.toml` in the same run) and passed
-DRC and LVS there, with the planted cross-wired input pair caught by LVS. Its
-picture is doc/olats_int1_layout.png.
+In that run the drawn first integrator of that revision measured 184 by
+324 um (59,218 um²) and passed DRC and LVS, with the planted cross-wired
+input pair caught by LVS. The present drawing's picture is
+doc/olats_int1_layout.png.
 
 The project's own rows guard the fixes of the design reviews (OLATS design
 review, sections 1 to 6), the crossed corners, the compensation window and
@@ -176,9 +213,10 @@ run.
 A reading is T = G·μ + T0. The two-point trim sets G and T0 at -40 C and
 85 C, the ends of the range, so that no temperature is read by
 extrapolation. The one-point trim sets T0 alone at 25 C, the room insertion
-of a tester, with the typical gain G = 850.17 C (olats/typical.py, made by
+of a tester, with the typical gain G = 846.15 C (olats/typical.py, made by
 `make typical-gain` from bench trim at tt without mismatch on the extracted
-first integrator at revision 6908f0d, model fed with transistor runs).
+mirrored first integrator at revision 9a419a8, model fed with transistor
+runs). The one-point figures of the table below used the earlier 850.17 C.
 Row trim_typical_gain holds that constant within 0.2 % of the present
 design's gain.
 
@@ -209,13 +247,21 @@ make test    # the tests of the model and the measurement code
 ```
 
 Both install the Python packages of requirements.txt (numpy, scipy,
-pytest, cocotb and matplotlib) with pip first. `make sim` also needs the
-`signoff` command, which this project does not contain, and ngspice with the
-IHP SG13G2 kit under $PDK_ROOT. `make sim` draws the first integrator first,
-since the top bench simulates its extracted netlist. The decimator's benches
-also need Icarus Verilog, Yosys with read_slang and OpenROAD with the
-OpenROAD flow scripts under $FLOW_HOME. CI (.ci/run) runs `make test` and
-then `signoff run` of every configuration in signoff/.
+pytest, cocotb and matplotlib) with pip first. The tools that each needs
+and the time each took on this project's 8-core machine are given in the
+table below.
+
+| Command | Tools | Time |
+|---|---|---|
+| make test | make, Python 3.11 with pip | under a minute (458 tests in 26 s on an idle machine) |
+| make sim | make, Python 3.11, the `signoff` command (not part of this project), ngspice, KLayout with the IHP SG13G2 kit under $PDK_ROOT, Magic and Netgen for the extraction | about 18 minutes of one core on the machine of revision b6ce627; over 40 minutes on this project's present machine beside other runs |
+
+`make sim` draws the first integrator first, since the top bench simulates
+its extracted netlist. The decimator's benches also need Icarus Verilog,
+Yosys with read_slang and OpenROAD with the OpenROAD flow scripts under
+$FLOW_HOME. CI (.ci/run) runs `make test`, the drawn block's configuration
+and the macro's configuration side by side, each `signoff run` whole, and
+prints the pending list.
 
 The other targets are given in the table below.
 
@@ -224,7 +270,7 @@ The other targets are given in the table below.
 | make signoff | every row of signoff/olats.toml at every corner |
 | make bench BENCH=int1_ac CORNER=ss_cold | one bench at one corner |
 | make layout | draws the first integrator into build/gds/olats_int1.gds with KLayout |
-| make plot | renews doc/olats_int1_layout.png from the layout |
+| make plot RUN_NAME=... | renews doc/olats_int1_layout.png from the layout, with the checks of a finished run of signoff/olats_int1.toml |
 | make logic | the decimator's cocotb bench in Icarus (bench logic) |
 | make flow | the decimator through the stock OpenROAD flow (bench flow) |
 | make datasheet RUN_NAME=... | the datasheet's row table and plots from a finished `signoff run` in build/signoff |
