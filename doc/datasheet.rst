@@ -339,13 +339,17 @@ of the 64 readings at each corner (doc/resolution.png, made by `make plots`).
 =========
 
 The first integrator olats_int1 is drawn by layout/olats_int1.py from the
-kit's device cells and measures 184 µm by 324 µm (59,218 µm²). It holds both opamp halves
-with ABBA common-centroid input pairs, the level shifter, the switches and a
-4 by 4 common-centroid array of C_V and C_DELTA units with a dummy ring.
-Channels and spines are shielded with vss. It passed DRC and LVS in the
-clean-clone CI run of revision b6ce627 (`signoff run
+kit's device cells and measures 176 µm by 271 µm (47,848 µm²). One half is
+placed and wired, and the other half is its mirror image, so every P net
+and its N twin see the same neighbours (worst twin mismatch 0.101 % of
+total capacitance, bench symmetry). It holds both opamp halves with ABBA
+common-centroid input pairs between end dummies, the level shifter, the
+switches and a 4 by 4 common-centroid array of C_V and C_DELTA units with a
+dummy ring, centred on the axis. It passed DRC, LVS and the symmetry row in
+the clean-clone CI run of revision 0a44735 (`signoff run
 signoff/olats_int1.toml`), and its capacitance-only extraction replaces the
-schematic in every bench that instantiates it. The figure below shows the layout.
+schematic in every bench that instantiates it. The figure below shows the
+layout on axes in micrometres, with its run and checks in its title.
 
 .. image:: olats_int1_layout.png
    :width: 60%
