@@ -230,6 +230,11 @@ and bench pd, extracted olats_int1, other blocks schematic).
      - 0.0005 µA at 1.32 V
      - 0.123 µA
 
+The opamp bias leg of olats_bias (vbpo), added after that run, draws
+8 µA more by design, about 9.6 µW at 1.2 V. With it bench pd gives 0.133 µA
+at ff_hot (`signoff sim`, revision cb856cf, extracted olats_int1 of
+revision 2838f0d).
+
 The specification binds the active power at tt (at most 250 µW) and the
 power-down current at ff_hot (at most 1 µA). The power-down figure at
 ss_cold is taken at 1.32 V, the crossing where the operating point of the
