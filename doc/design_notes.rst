@@ -2661,8 +2661,12 @@ have started after about 68 minutes of trim samples, and the whole run was
 heading for about two hours against the 120 minutes that CI allows, so it
 was stopped. As a fourth attempt .ci/run now starts every run of the
 macro's configuration at once (`signoff run -j 100`) and bench trim runs
-at nice 10, so bench top, bench noise and the short benches take the cores
-first and the trim samples fill the rest. The time-outs of benches trim,
+at nice 19, so bench top, bench noise and the short benches take the cores
+first and the trim samples fill the rest. At nice 10 the 60 trim samples
+together still took about a third of the machine, and 16 minutes into the
+clean-clone run of revision 0a44735 each bench top had had under 6 minutes
+of CPU. Its trim processes were set to nice 19 then, as committed after
+it. The time-outs of benches trim,
 top, noise and flow were raised to 110, 90, 60 and 60 minutes, because a
 shared core stretches their wall time. The CPU of the check is unchanged,
 about 41,500 s on this machine, so the run cannot be shorter than about
