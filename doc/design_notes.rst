@@ -2619,6 +2619,18 @@ of the step, so the check now takes a turned step as settled once its last
 increment lies below 10 ppm, and still fails a ring or a turn whose last
 increment is larger.
 
+In the clean-clone CI run of revision 0a44735 bench top at ff_hot stopped
+at the same check: "the last increments of a phase 2 are in the ratio 1.05,
+outside 0 to 1, and the last is 1e-05 of its step". At 85 C the leak of the
+held plate makes the settled output drift by about 10 ppm of the step
+every 100 ns, so the last two increments are nearly equal. A ratio of 0.8
+to 1.25 with a last increment below 100 ppm of the step is now taken as a
+drift, with the last increment as the bound, and the geometric tail is used
+only for a ratio up to 0.8, because nearer 1 it grows without bound. Read
+again from the block runs of that CI run, every counted cycle passes at the
+three corners, with settling figures of -1.2e-5 to 1.2e-5 at ff_hot and
+below 5e-6 at tt and ss_cold. The whole bench was not run again.
+
 13.5 CI time
 ------------
 

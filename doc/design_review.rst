@@ -410,7 +410,8 @@ covers it.
      - The fit fails when the last increment is not small against the step
        or when the ratio lies outside 0 to 1. A step whose last increment
        lies below 10 ppm of it counts as settled, also where the increment
-       before it turned (design notes, section 13.4).
+       before it turned, and nearly equal increments below 100 ppm count
+       as a drift (design notes, section 13.4).
      - tests/test_model.py (clean exponential with a known answer, ringing,
        slewing, a settled step that drifts, broken input).
    * - M4

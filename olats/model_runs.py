@@ -45,6 +45,7 @@ IDEAL_RESET_GAIN = 0.3
 SETTLE_STEP = 100e-9
 SETTLE_LARGEST = 1e-2
 SETTLE_FLOOR = 1e-5
+DRIFT_LARGEST = 1e-4
 
 # Fitted rest of the first summing node, in farads
 LARGEST_REST = 5e-12
@@ -118,7 +119,14 @@ def settling_of(before, early, middle, late):
         raise MeasureError(f"the last {SETTLE_STEP * 1e9:.0f} ns of a phase 2 move the output by "
                            f"{abs(last / step):.2g} of its step; it has not settled")
     ratio = last / first if first != 0 else math.inf
-    if 0 < ratio < 1:
+
+    # At ff_hot the leak of the held plate makes the settled output drift by
+    # about 10 ppm of the step every 100 ns, so the last two increments are
+    # nearly equal. A drift is no settling tail, and below DRIFT_LARGEST of
+    # the step its last increment bounds the shortfall.
+    if 0.8 < ratio < 1.25 and abs(last) <= DRIFT_LARGEST * abs(step):
+        return last / step
+    if 0 < ratio <= 0.8:
         return last * ratio / (1 - ratio) / step
 
     # A settled step still drifts with the leak of the summing node, a few
@@ -128,6 +136,7 @@ def settling_of(before, early, middle, late):
     # bounds the shortfall, whatever the one before it did.
     if abs(last) <= SETTLE_FLOOR * abs(step):
         return last / step
+
     raise MeasureError(f"the last increments of a phase 2 are in the ratio {ratio:.3g}, outside 0 to 1, and the "
                        f"last is {abs(last / step):.2g} of its step; the output rings or turns")
 

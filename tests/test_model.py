@@ -550,6 +550,18 @@ def test_settling_of_a_ring_above_the_floor_fails():
         model_runs.settling_of(0.0, 0.1 * (1 - 40e-6), 0.1 * (1 + 20e-6), 0.1)
 
 
+@pytest.mark.parametrize("per_step", [12e-6, -12e-6])
+def test_settling_of_a_settled_step_that_drifts_steadily(per_step):
+    # settled, then drifting by 12 ppm of the step every 100 ns
+    samples = [0.0, 0.1 * (1 - 2 * per_step), 0.1 * (1 - per_step), 0.1]
+    assert model_runs.settling_of(*samples) == pytest.approx(per_step, rel=1e-6)
+
+
+def test_settling_of_a_fast_drift_fails():
+    with pytest.raises(MeasureError):
+        model_runs.settling_of(0.0, 0.1 * (1 - 4e-4), 0.1 * (1 - 2e-4), 0.1)
+
+
 def test_settling_of_a_slewing_step_fails():
     # still on its ramp at 0.2 V/us, and a ramp that has just ended
     with pytest.raises(MeasureError):
