@@ -68,14 +68,15 @@ does. The figures below come from runs of the present circuit, each named.
 | wake_time (at most 5 us) | 0.63 us at tt, 0.78 us at ss_cold | `signoff sim` of bench wake, revision cb856cf | extracted olats_int1 of revision 2838f0d, other blocks schematic |
 | powerdown_current (at most 1 uA) | 0.133 uA at ff_hot | `signoff sim` of bench pd, revision cb856cf | same |
 | int1_phase_margin_reset (at least 55 deg) | 66.2, 67.1, 61.3 deg | `signoff sim` of bench int1_ac on the mirrored drawing, before the bias leg | extracted olats_int1, other blocks schematic |
+| Bench top at ss_cold: density error, model difference, power, lowest summing node | 0.0091, 0, 73.7 uW, -28.2 mV | clean-clone CI run of revision 0a44735 (bench top at ff_hot stopped there at the settling check, mended in 3490387; tt had not finished) | extracted olats_int1, other blocks schematic |
 | Two-point trim error at tt without mismatch, typical gain | 0.147 C, 846.15 C | `signoff sim` of bench trim, revision 9a419a8 | model, fed with transistor sweeps |
 
 The gain moved 0.47 % from the 850.17 C of revision 6908f0d, so
 olats/typical.py was made again from that run (row trim_typical_gain).
 Bench top did not finish at tt on this machine within its 40 minutes while
-the crossings ran beside it, so no whole-circuit figure of the present
-revision is given here. The CI run of the present revision gives every row
-at every corner, but it had not finished when this file was written.
+the crossings ran beside it. The clean-clone CI run of revision 0a44735 had
+not finished when this file was written, and it cannot pass, because its
+bench top at ff_hot stopped at the model's settling check.
 
 A trim sample takes 450 to 530 s of CPU on this machine, against 162 to
 206 s on the machine that ran revision b6ce627, and the whole check about
