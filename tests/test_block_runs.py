@@ -10,17 +10,7 @@ import pytest
 from olats import block_runs
 from olats.measure import MeasureError
 
-TEMPS = np.arange(-40.0, 85.0 + 1e-9, 2.5)
-
-
-def diode_states(temps=TEMPS):
-    """Sweep columns of a made-up front end: VBE falls 1.8 mV/K, dVBE is PTAT."""
-    kelvin = np.asarray(temps) + 273.15
-    vbe8 = 0.70 - 1.8e-3 * (kelvin - 300.15)
-    dvbe = 0.0537 * kelvin / 300.15
-    state0 = (vbe8 - dvbe, vbe8 - 0.005)
-    state1 = (vbe8, vbe8 - 0.005 - dvbe * 1.01)
-    return state0, state1
+from test_trim import TEMPS, diode_states
 
 
 # ----------------------------------------------------------------------------
