@@ -254,7 +254,7 @@ table below.
 
 | Command | Tools | Time |
 |---|---|---|
-| make test | make, Python 3.11 with pip | under a minute (458 tests in 26 s on an idle machine) |
+| make test | make, Python 3.11 with pip | under a minute (461 tests in 25 s on an idle machine) |
 | make sim | make, Python 3.11, the `signoff` command (not part of this project), ngspice, KLayout with the IHP SG13G2 kit under $PDK_ROOT, Magic and Netgen for the extraction | about 18 minutes of one core on the machine of revision b6ce627; over 40 minutes on this project's present machine beside other runs |
 
 `make sim` draws the first integrator first, since the top bench simulates
