@@ -2598,10 +2598,19 @@ integrate and 66.2, 67.1 and 61.3 deg in reset at tt, ss_cold and ff_hot
 (`signoff sim` one corner a run, before the opamp bias leg of section 13.1).
 The reset margin at ff_hot rose from 58.6 deg.
 
-The script is 423 lines against an aim of about 300. The channels' track
-orders and the spines are tables written by hand, and one loop draws them,
-so the order of every wire is fixed in the script and no track is chosen by
-a search. A shorter script was not reached.
+The script was first 423 lines against an aim of about 300. It now holds
+one table of rows, in which each row names its channel nets and devices,
+and one loop draws every row, with each pin's branch to its track drawn as
+the pin is placed. The channels' track orders and the spines are still
+lists written by hand, so no track is chosen by a search. The script is
+306 lines and draws the same layout: a KLayout XOR of the flattened top cell
+against the 423-line script's GDS was empty on all 33 layers, and the port
+labels were the same. `signoff run signoff/olats_int1.toml` on it ended in
+SIGNOFF PASS, with the planted crossed-pair fault remade against the new
+script and still caught by LVS, the symmetry row at 0.101 % (bda/bdb) and
+int1_ac at 58.49, 60.16 and 55.97 dB, 76.5, 79.6 and 72.5 deg in integrate
+and 66.3, 67.1 and 61.4 deg in reset at tt, ss_cold and ff_hot (extracted
+layout, revision 11cd526).
 
 13.4 Settling check on the balanced drawing
 -------------------------------------------
