@@ -2,12 +2,15 @@
 # spice.py    ngspice runs of the command benches
 # ----------------------------------------------------------------------------
 
+import fcntl
 import multiprocessing
 import os
 import re
 import resource
 import subprocess
+import time
 from concurrent.futures import ProcessPoolExecutor
+from contextlib import contextmanager
 from pathlib import Path
 
 from .measure import MeasureError
@@ -22,6 +25,14 @@ from .measure import MeasureError
 # header. The last step rescued a trim run at ss_cold that stopped with each
 # of the others (design notes, section 7.4.8).
 TOLERANCES = ("", "reltol=8e-5", "trtol=10", "reltol=5e-5")
+
+# A charge tolerance of 0.1 pC (chgtol, 10 fC by default) loosens the time
+# step only where a capacitor holds less charge, in the control cells and
+# the parasitics, and takes a third off the CPU time of the trim runs and of
+# the macro's transient. A trim run then stops more often at the diode at the
+# first phase edge, where a stop costs little, so these come first and the
+# plain ladder follows (design notes, section 13.8).
+LOOSE_CHARGE = tuple(f"chgtol=1e-13 {options}".strip() for options in TOLERANCES[:2]) + TOLERANCES
 STALL = re.compile(r"(?im)timestep too small.*npn13g2")
 
 FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b(?!\s*=)|timestep too small|simulation\(s\) aborted|"
@@ -61,13 +72,13 @@ def simulate(folder, name, text):
     return written
 
 
-def transient(folder, name, template, values):
+def transient(folder, name, template, values, tolerances=TOLERANCES):
     """One transient, repeated with the next tolerance after a stall. Returns the log and the repeats."""
-    for repeats, options in enumerate(TOLERANCES):
+    for repeats, options in enumerate(tolerances):
         try:
             return simulate(folder, name, fill(template, values | {"OPTIONS": options})), repeats
         except Stalled as stall:
-            if repeats == len(TOLERANCES) - 1:
+            if repeats == len(tolerances) - 1:
                 raise MeasureError(f"{stall} (with every tolerance)") from None
             (folder / f"{name}.log").rename(folder / f"{name}.stalled{repeats}.log")
 
@@ -101,8 +112,57 @@ def side_by_side(background, arguments, foreground):
         return later.result(), result, used
 
 
-def bench_main(name, run, note=None):
-    """Entry of a command bench under signoff: run(folder, header, netlist, root, temp, vdd) gives the figures."""
+# ----------------------------------------------------------------------------
+# Simulation slots
+# ----------------------------------------------------------------------------
+# CI starts every run of a configuration at once, and dozens of trim samples
+# sharing the cores each took far more CPU time than a sample run alone
+# (design notes, section 13.5). A bench can therefore wait for one of a fixed
+# number of lock files in a folder (a setting FOLDER:COUNT) before it
+# simulates.
+
+SLOT_POLL = 2.0
+
+
+def slot_setting(text):
+    """Folder and count of a slot setting FOLDER:COUNT; a garbled setting is an error."""
+    folder, _, count = text.rpartition(":")
+    if not folder or not count.isdigit() or int(count) < 1:
+        raise MeasureError(f"the slot setting {text!r} is not FOLDER:COUNT with a count of 1 or more")
+    if not Path(folder).is_dir():
+        raise MeasureError(f"the slot folder {folder} does not exist")
+    return Path(folder), int(count)
+
+
+@contextmanager
+def slot(setting=None, poll=SLOT_POLL):
+    """Holds one free slot of setting (FOLDER:COUNT) while the block runs; no wait without a setting."""
+    if not setting:
+        yield None
+        return
+    folder, count = slot_setting(setting)
+    while True:
+        for number in range(count):
+            handle = open(folder / f"slot{number}", "a")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield number
+            finally:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+                handle.close()
+            return
+        time.sleep(poll)
+
+
+def bench_main(name, run, note=None, slots=None):
+    """Entry of a command bench under signoff: run(folder, header, netlist, root, temp, vdd) gives the figures.
+
+    With slots (FOLDER:COUNT) the run first waits for a free simulation slot.
+    """
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -114,7 +174,8 @@ def bench_main(name, run, note=None):
         print(f"Error: {name}: SIGNOFF_TEMP or SIGNOFF_VDD is not a number: {error}")
         return 1
     try:
-        figures = run(folder, header, netlist, Path.cwd(), temp, vdd)
+        with slot(slots):
+            figures = run(folder, header, netlist, Path.cwd(), temp, vdd)
     except (MeasureError, OSError, ImportError) as error:
         print(f"Error: {name}: {error}")
         return 1

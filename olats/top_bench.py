@@ -10,7 +10,7 @@ from pathlib import Path
 from . import model, model_runs
 from .measure import MeasureError, read_wrdata
 from .netlist import sampling_capacitors
-from .spice import bench_main, link_shared_cells, side_by_side, transient
+from .spice import LOOSE_CHARGE, bench_main, link_shared_cells, side_by_side, transient
 from .top_post import figures, model_figures
 
 DECK = "benches/top.sp"
@@ -32,7 +32,8 @@ def run(folder, header, netlist, root, temp, vdd):
     # The macro's transient runs beside the block runs, so that the bench
     # takes about the time of the transient alone.
     (_, repeats), (parameters, model_repeats), model_cpu = side_by_side(
-        transient, (folder, "top", root / DECK, {"HEADER": header, "NETLIST": netlist, "MACRO": "olats_mod.spice"}),
+        transient, (folder, "top", root / DECK, {"HEADER": header, "NETLIST": netlist, "MACRO": "olats_mod.spice"},
+                    LOOSE_CHARGE),
         lambda: model_runs.parameters(folder, header, netlist, root, temp, vdd))
     columns = read_wrdata(folder / "top.dat")
     values = figures(columns, sampling_capacitors(Path(netlist).read_text()))

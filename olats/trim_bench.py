@@ -13,7 +13,7 @@ from . import trim
 from .block_runs import PERIOD, capacitor_law, cycle_charges, decision_wave, front_end_sweep, ratios_of
 from .measure import MeasureError, read_wrdata
 from .model import balance
-from .spice import bench_main, link_shared_cells, transient
+from .spice import LOOSE_CHARGE, bench_main, link_shared_cells, transient
 
 INTEGRATOR_DECK = "benches/trim_int.sp"
 
@@ -51,7 +51,7 @@ def decision(cycle):
 
 
 def integrator_run(folder, name, values, root):
-    return transient(folder, name, root / INTEGRATOR_DECK, values)[1]
+    return transient(folder, name, root / INTEGRATOR_DECK, values, LOOSE_CHARGE)[1]
 
 
 def run_name(temp):
@@ -146,7 +146,7 @@ def typical_gain_error(committed, gain):
 
 
 def main():
-    return bench_main("trim_bench", run)
+    return bench_main("trim_bench", run, slots=os.environ.get("OLATS_TRIM_SLOTS"))
 
 
 if __name__ == "__main__":

@@ -4,6 +4,7 @@
 
 import subprocess
 import sys
+import threading
 import time
 
 import pytest
@@ -53,6 +54,15 @@ def test_stall_repeats_with_next_tolerance(template, tmp_path, monkeypatch):
     assert (log, repeats) == ("done", 3)
     assert seen == [".options ", ".options reltol=8e-5", ".options trtol=10", ".options reltol=5e-5"]
     assert (tmp_path / "top.stalled0.log").exists() and (tmp_path / "top.stalled1.log").exists()
+
+
+def test_loose_charge_falls_back_on_the_plain_ladder(template, tmp_path, monkeypatch):
+    seen = []
+    stall = spice.Stalled("stop")
+    monkeypatch.setattr(spice, "simulate", fake_runs([stall, stall, None], seen))
+    log, repeats = spice.transient(tmp_path, "trim_int", template, {"NETLIST": "cells.spice"}, spice.LOOSE_CHARGE)
+    assert (log, repeats) == ("done", 2)
+    assert seen == [".options chgtol=1e-13", ".options chgtol=1e-13 reltol=8e-5", ".options "]
 
 
 def test_first_run_that_completes_is_kept(template, tmp_path, monkeypatch):
@@ -142,6 +152,47 @@ def fail_in_background(message):
 def test_side_by_side_passes_a_background_failure_on():
     with pytest.raises(MeasureError, match="stalled"):
         spice.side_by_side(fail_in_background, ("stalled",), lambda: 1)
+
+
+# ----------------------------------------------------------------------------
+# Simulation slots
+# ----------------------------------------------------------------------------
+
+def test_slot_without_setting_holds_nothing():
+    with spice.slot(None) as number:
+        assert number is None
+
+
+def test_slots_are_handed_out_once_each(tmp_path):
+    with spice.slot(f"{tmp_path}:2") as first, spice.slot(f"{tmp_path}:2", poll=0.01) as second:
+        assert (first, second) == (0, 1)
+
+
+def test_slot_waits_until_one_is_free(tmp_path):
+    taken = threading.Event()
+
+    def wait_for_slot():
+        with spice.slot(f"{tmp_path}:1", poll=0.01):
+            taken.set()
+
+    with spice.slot(f"{tmp_path}:1"):
+        waiting = threading.Thread(target=wait_for_slot)
+        waiting.start()
+        assert not taken.wait(0.3)
+    assert taken.wait(5)
+    waiting.join()
+
+
+@pytest.mark.parametrize("setting", ["{folder}", "{folder}:0", "{folder}:two", ":3", "{folder}/missing:3"])
+def test_garbled_slot_setting_fails(tmp_path, setting):
+    with pytest.raises(MeasureError):
+        with spice.slot(setting.format(folder=tmp_path)):
+            pass
+
+
+def test_bench_main_fails_on_garbled_slots(corner, capsys):
+    assert spice.bench_main("trim_bench", lambda *arguments: {}, slots="nowhere") == 1
+    assert capsys.readouterr().out.startswith("Error: trim_bench:")
 
 
 # ----------------------------------------------------------------------------
