@@ -33,7 +33,8 @@ TOLERANCES = ("", "reltol=8e-5", "trtol=10", "reltol=5e-5")
 # first phase edge, where a stop costs little, so these come first and the
 # plain ladder follows (design notes, section 13.8).
 LOOSE_CHARGE = tuple(f"chgtol=1e-13 {options}".strip() for options in TOLERANCES[:2]) + TOLERANCES
-STALL = re.compile(r"(?im)timestep too small.*npn13g2")
+# A stop can also name the diode's own node A or B in place of the instance.
+STALL = re.compile(r'(?im)timestep too small.*(npn13g2|trouble with node "(\w+\.)*[ab]")')
 
 FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b(?!\s*=)|timestep too small|simulation\(s\) aborted|"
                      r"no such command|unable to open|undefined parameter|too (few|many) parameters|can't find")

@@ -86,17 +86,35 @@ def test_other_failure_is_not_repeated(template, tmp_path, monkeypatch):
     assert len(seen) == 1
 
 
-def test_simulate_classes_a_diode_stall(tmp_path, monkeypatch):
+@pytest.mark.parametrize("where", ['xmod.xfe.xqa:npn13g2_nx_vbic-instance q.xmod.xfe.xqa.qnpn13g2',
+                                   'node "a"', 'node "xmod.b"'])
+def test_simulate_classes_a_diode_stall(tmp_path, monkeypatch, where):
     class Done:
         returncode = 1
 
     def run(command, cwd, stdout, stderr):
-        stdout.write("doAnalyses: TRAN:  Timestep too small; trouble with xmod.xfe.xqa:npn13g2_nx_vbic-instance\n")
+        stdout.write(f"doAnalyses: TRAN:  Timestep too small; time = 1.28794e-06, timestep = 1.25e-20: "
+                     f"trouble with {where}\n")
         return Done()
 
     monkeypatch.setattr(spice.subprocess, "run", run)
     with pytest.raises(spice.Stalled):
         spice.simulate(tmp_path, "top", "title\n")
+
+
+@pytest.mark.parametrize("where", ['node "y1p"', 'node "xmod.ab"', 'xmod.xint1.xm1:sg13_lv_nmos-instance'])
+def test_simulate_leaves_other_stops_unrepeated(tmp_path, monkeypatch, where):
+    class Done:
+        returncode = 1
+
+    def run(command, cwd, stdout, stderr):
+        stdout.write(f"doAnalyses: TRAN:  Timestep too small; trouble with {where}\n")
+        return Done()
+
+    monkeypatch.setattr(spice.subprocess, "run", run)
+    with pytest.raises(MeasureError) as caught:
+        spice.simulate(tmp_path, "top", "title\n")
+    assert not isinstance(caught.value, spice.Stalled)
 
 
 def test_simulate_fails_on_error_line(tmp_path, monkeypatch):
