@@ -2728,3 +2728,144 @@ ran out of the 40-minute time-out of verification/crossings.toml on the
 loaded machine and gave no figures. The time-out is now 90 minutes. They
 were not run again, so the whole circuit at the crossed corners rests on
 the runs of the uncompensated circuit recorded in section 6.5.
+
+13.8 Charge tolerance and simulation slots
+------------------------------------------
+
+A fifth attempt at the CI time went to the simulator's step control. The
+integrator deck of bench trim at tt and 27 C without mismatch took 55.6 s
+of CPU for 6,145 time points, 1,684 of them rejected, and 90 % of that time
+was spent loading the devices (ngspice `rusage all`). The KLU solver took
+3.5 % off, itl4 of 30 and abstol of 10 pA changed nothing worth keeping.
+The charge tolerance chgtol (10 fC by default) sets the smallest charge
+against which the truncation error of a capacitor is judged, so raising it
+loosens the step only at capacitors that hold little charge, which are
+those of the control cells and the parasitics. The same deck gave these
+results, the change being that of the three counted phase-2 steps against
+the default.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - chgtol
+     - Time points
+     - CPU time
+     - Counted steps moved by
+   * - 10 fC (default)
+     - 6,145
+     - 55.6 s
+     - reference
+   * - 50 fC
+     - 4,011
+     - 33.8 s
+     - 0.8 to 2.0 ppm
+   * - 100 fC
+     - 3,181
+     - 34.7 s
+     - 1.6 to 3.3 ppm
+   * - 300 fC
+     - 2,215
+     - 21.3 s
+     - 4.8 to 16.3 ppm
+   * - 1 pC
+     - 1,538
+     - 15.2 s
+     - 2.7 to 16.0 ppm
+
+The CPU times of this table were taken with three or four runs on the
+machine at once. 100 fC is used. In bench trim without mismatch (`signoff
+sim`, one corner a run, extracted olats_int1, other blocks schematic, with
+100 fC in the deck for every tolerance) a sample took 206 s against 282 s
+at ss_cold and 198 s against 303 s at ff_hot. The two-point error moved
+from 0.1379 to 0.1383 C at ss_cold and from 0.1835 to 0.1812 C at ff_hot,
+and the one-point error by at most 0.004 C. At tt the 55 C run stopped at
+the diode xqa at 0.98 us, at the first phase edge after the wake, with
+every tolerance of the ladder. Every stop of the trim runs seen with the
+looser tolerance lay within 6 ns of that edge, where a stop costs little.
+The bench therefore tries 100 fC, then 100 fC with reltol 8e-5, then the
+plain ladder of section 5.9 (olats/spice.py). With that ladder the tt
+sample took 214 s against 267 s with three repeated runs (the 55 C run fell
+through to the plain tolerance), a two-point error of 0.1453 C against
+0.1469 C, and a gain of 846.16 C against the committed 846.15 C. Mismatch
+samples 1 and 2 at ff_hot took 190 and 193 s against 266 and 275 s, with a
+worst two-point error of 0.553 C against 0.548 C and a worst one-point
+error of 1.110 C against 1.100 C.
+
+Bench top uses the same ladder. At tt its transient took 1,060 s of CPU
+and the bench 1,326 s, with no stop. The density error was 0.0043, the
+model difference 0, the power 122.3 uW and the lowest first-integrator
+summing node -14.7 mV. With the plain ladder the transient stopped at
+131.8 us at the diode xqb after about 26 minutes of CPU and completed on
+the repeat with reltol 8e-5, with a density error of 0.0035 and a model
+difference of 0.0078 (one bit in 128). Both runs were `signoff sim` of the
+committed circuit on the extracted olats_int1 of revision 11cd526.
+
+Section 5.3 set a looser charge tolerance aside because it moved the
+integrator outputs of bench top by up to 0.9 mV within ten cycles. In a
+loop whose bits follow from the integrator state any change of the time
+step does that, as the repeat with reltol 8e-5 above shows. The trim runs,
+which measure the charge of single cycles, give the size of the error
+itself, a few ppm of a cycle's charge.
+
+Seven copies of the integrator deck run at once took 57 to 61 s each
+against 53 s alone, so the cores of this machine share well. In the
+clean-clone CI run of revision 0a44735, where every run of the
+configuration was started at once, a trim sample took 450 to 530 s,
+against 267 s for a sample run alone here. The trim samples in CI now wait
+for one of a fixed number of lock files, one a core, before they simulate
+(OLATS_TRIM_SLOTS in .ci/run), and keep their lower priority, so bench top
+and bench noise still take the cores first.
+
+The first clean-clone CI run with both changes (revision e83759a) took
+59 minutes and failed on one trim sample. At ss_cold sample 6 the 0 C run
+stopped at xqa at 0.98 us with 100 fC, and then, with 100 fC and reltol
+8e-5, at 1.29 us with "trouble with node a", which the ladder did not take
+for a diode stop, so the sample gave no figures. Node A is the diode's own
+node, and a stop that names node A or B is now repeated like one that names
+the instance. Of the 302 other trim runs of that CI run, 245 completed
+with 100 fC, 32 with 100 fC and reltol 8e-5, 24 with the plain tolerance
+and one with reltol 5e-5. A trim sample took 140 to 276 s of CPU, and the
+59 samples that finished about 11,200 s in all, against about 30,000 s
+for the 60 of revision 0a44735. Bench top took 1,134 s at tt with no stop, 1,788 s at
+ss_cold and 2,308 s at ff_hot, each after two stops, the last of them at
+126.5 us at ff_hot. That corner set the wall time, so the 30-minute aim is
+still missed, and the diode stop of section 5.8 is now the largest lever
+on it.
+
+13.9 Crossed corners at revision e83759a
+----------------------------------------
+
+`make crossings` at revision e83759a ran every bench of
+verification/crossings.toml at the six crossed corners on the extracted
+mirrored olats_int1 (OLATS verification at crossed corners). Every short
+bench gave its figures and met its row. Bench ctrl was read at every
+corner for the first time: its shortest hold is 3.71 ns and its shortest
+gap 3.40 ns (ff_hv_cold), its longest hold 6.90 ns and gap 6.76 ns
+(ss_lv_hot), and the c1 window keeps at least 201 ns of delay, 176 ns of
+margin and 0.28 ns of break before make. The lowest reset phase margin of
+the first integrator is 60.3 deg at ff_lv_hot, its lowest DC gain 54.8 dB
+there.
+
+Both runs of bench top stopped in the model's block run at the settling
+check of section 13.4, after the macro's transient had run to its end.
+
+- ff_lv_hot: "the last increments of a phase 2 are in the ratio 5.3,
+  outside 0 to 1, and the last is 1.1e-05 of its step". A rerun of the
+  block run gave the last three increments of every counted phase 2. In
+  cycle 10 they are 13.9, -2.0 and -10.7 ppm of the step, so the step
+  overshoots, comes back and then drifts. In cycles 5, 7 and 12 the held
+  output drifts by 9.8 to 12.9 ppm every 100 ns, with a ratio near 1, which
+  the check takes as a drift. The leak of the held plate at ff, 1.08 V and
+  85 C is that much larger than at ff_hot, and after a turned step it
+  alone carries the last increment past the floor of 10 ppm.
+- ss_lv_hot: "the ratio -0.0628 ... and the last is 1.2e-05 of its step",
+  the same case. The figures of its macro transient, read from that run's
+  waveforms with olats.top_post outside the bench, are a density error of
+  0.0006, 109.2 uW, a lowest first-integrator summing node of -25.7 mV, a
+  reset headroom of 0.171 and a wake of 0.96 us (extracted olats_int1,
+  other blocks schematic). The model's figures are missing.
+
+The check mistakes a leak drift after a turned step for ringing. It is not
+mended in this revision, so both runs stay listed as open in the pending
+list, and the model's agreement at the two crossed corners is not known.
