@@ -2817,21 +2817,21 @@ for one of a fixed number of lock files, one a core, before they simulate
 (OLATS_TRIM_SLOTS in .ci/run), and keep their lower priority, so bench top
 and bench noise still take the cores first.
 
-The first clean-clone CI run with both changes (revision e83759a) took
-59 minutes and failed on one trim sample. At ss_cold sample 6 the 0 C run
+The first clean-clone CI run with both changes (revision e83759a) took 59
+minutes and failed on one trim sample. At ss_cold sample 6 the 0 C run
 stopped at xqa at 0.98 us with 100 fC, and then, with 100 fC and reltol
 8e-5, at 1.29 us with "trouble with node a", which the ladder did not take
 for a diode stop, so the sample gave no figures. Node A is the diode's own
 node, and a stop that names node A or B is now repeated like one that names
-the instance. Of the 302 other trim runs of that CI run, 245 completed
-with 100 fC, 32 with 100 fC and reltol 8e-5, 24 with the plain tolerance
-and one with reltol 5e-5. A trim sample took 140 to 276 s of CPU, and the
-59 samples that finished about 11,200 s in all, against about 30,000 s
-for the 60 of revision 0a44735. Bench top took 1,134 s at tt with no stop, 1,788 s at
-ss_cold and 2,308 s at ff_hot, each after two stops, the last of them at
+the instance. Of the 302 other trim runs of that CI run, 245 completed with
+100 fC, 32 with 100 fC and reltol 8e-5, 24 with the plain tolerance and one
+with reltol 5e-5. A trim sample took 140 to 276 s of CPU, and the 59
+samples that finished about 11,200 s in all, against about 30,000 s for the
+60 of revision 0a44735. Bench top took 1,134 s at tt with no stop, 1,788 s
+at ss_cold and 2,308 s at ff_hot, each after two stops, the last of them at
 126.5 us at ff_hot. That corner set the wall time, so the 30-minute aim is
-still missed, and the diode stop of section 5.8 is now the largest lever
-on it.
+still missed, and the diode stop of section 5.8 is now the largest lever on
+it.
 
 13.9 Crossed corners at revision e83759a
 ----------------------------------------
@@ -2856,9 +2856,9 @@ check of section 13.4, after the macro's transient had run to its end.
   cycle 10 they are 13.9, -2.0 and -10.7 ppm of the step, so the step
   overshoots, comes back and then drifts. In cycles 5, 7 and 12 the held
   output drifts by 9.8 to 12.9 ppm every 100 ns, with a ratio near 1, which
-  the check takes as a drift. The leak of the held plate at ff, 1.08 V and
-  85 C is that much larger than at ff_hot, and after a turned step it
-  alone carries the last increment past the floor of 10 ppm.
+  the check takes as a drift. That is about the drift that section 13.4
+  gives for ff_hot, and after a turned step the drift alone carries the
+  last increment past the floor of 10 ppm.
 - ss_lv_hot: "the ratio -0.0628 ... and the last is 1.2e-05 of its step",
   the same case. The figures of its macro transient, read from that run's
   waveforms with olats.top_post outside the bench, are a density error of
