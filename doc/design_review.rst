@@ -493,6 +493,7 @@ table below gives each case and the run or row that now covers it.
      - Own row symmetry_worst (bench symmetry of signoff/olats_int1.toml,
        total capacitance mismatch of every P net and its N twin, at most
        2 %), DRC and LVS of the drawn block, and the rows of bench int1_ac.
+       The script is 306 lines (design notes, section 13.3).
    * - X1
      - The crossed corners simulated the bare opamp and level-shifter
        cores, which carry no wire loads, while the verification document
@@ -501,7 +502,9 @@ table below gives each case and the run or row that now covers it.
      - verification/crossings.toml lists olats_int1 with its layout, so
        `make crossings` simulates its extraction, and the document names
        the revision and the netlist of every bench.
-     - OLATS verification at crossed corners, with its revision.
+     - OLATS verification at crossed corners, made at revision e83759a.
+       Both runs of bench top there stop at the model's settling check and
+       stand open in the pending list (design notes, section 13.9).
    * - B1
      - Benches fe_tran and startup loaded vbp with 24 and 40 stand-in units
        whose drains sat still, and ibp with 20 units that the macro does not
