@@ -210,7 +210,7 @@ averaged over the 128 counted cycles of bench top. The power-down current is
 that of the analog supply with the clock stopped low, stopped high and
 running, the largest of the three.
 
-The figures come from the clean-clone CI run of revision b6ce627 (bench top
+The figures come from the clean-clone CI run of revision feaa5d5 (bench top
 and bench pd, extracted olats_int1, other blocks schematic).
 
 .. list-table::
@@ -222,18 +222,16 @@ and bench pd, extracted olats_int1, other blocks schematic).
      - ss_cold
      - ff_hot
    * - Active power, both supplies
-     - 110.6 µW
-     - 67.7 µW
-     - 178.8 µW
+     - 122.3 µW
+     - 73.7 µW
+     - 198.5 µW
    * - Analog supply current in power-down
      - not run
      - 0.0005 µA at 1.32 V
-     - 0.123 µA
+     - 0.134 µA
 
-The opamp bias leg of olats_bias (vbpo), added after that run, draws
-8 µA more by design, about 9.6 µW at 1.2 V. With it bench pd gives 0.133 µA
-at ff_hot (`signoff sim`, revision cb856cf, extracted olats_int1 of
-revision 2838f0d).
+The active power includes the opamp bias leg of olats_bias (vbpo), 8 µA by
+design, about 9.6 µW at 1.2 V.
 
 The specification binds the active power at tt (at most 250 µW) and the
 power-down current at ff_hot (at most 1 µA). The power-down figure at
@@ -254,7 +252,7 @@ follows before the window starts. The first result arrives on the
 (H + 1026)th rising clk edge after pd_n rises. The wake of the analog blocks
 falls within the holdoff. The table below gives the timing at the smallest
 holdoff, with the wake figures of the clean-clone CI run of revision
-b6ce627 (extracted olats_int1).
+feaa5d5 (extracted olats_int1).
 
 .. list-table::
    :header-rows: 1
@@ -270,10 +268,10 @@ b6ce627 (extracted olats_int1).
      - 1.0146 to 1.0156 ms
      - RTL, logic bench case holdoff_settings in the same run
    * - Wake of bias and emitter nodes to 0.2 mV, clk stopped
-     - 1.34 µs (ss_cold), 1.16 µs (tt), 1.08 µs (ff_hot)
+     - 0.78 µs (ss_cold), 0.63 µs (tt), 0.59 µs (ff_hot)
      - row wake_time
    * - Wake with the clock running
-     - 1.45 µs (ss_cold), 0.96 µs (tt and ff_hot)
+     - 0.96 µs at every corner
      - own row wake_running
 
 8. Resolution
@@ -287,11 +285,11 @@ conversions of 1024 cycles with that noise (OLATS design notes, sections 10
 and 10.7). The first integrator samples with correlated double sampling, so
 the summing-node noise enters each cycle as the difference of its values at
 the ends of the reset and the integrate phase. The opamp's flicker noise
-then falls to about 1.4 µV a cycle, and the white noise counted at both ends
+then falls to about 1.3 µV a cycle, and the white noise counted at both ends
 of the cycle is the largest part.
 
 The table below gives the estimate at each corner (clean-clone CI run of
-revision b6ce627, bench noise, extracted olats_int1). The densities are
+revision feaa5d5, bench noise, extracted olats_int1). The densities are
 converted to temperature with the two-point gain of each corner's own
 front-end sweep.
 
@@ -304,27 +302,27 @@ front-end sweep.
      - ss_cold
      - ff_hot
    * - Resolution, 64 conversions (limit 0.1 °C rms)
-     - 0.053 °C
-     - 0.047 °C
-     - 0.061 °C
+     - 0.051 °C
+     - 0.046 °C
+     - 0.058 °C
    * - Quantisation alone, same conversions without noise
-     - 0.0027 °C
-     - 0.0034 °C
-     - 0.0023 °C
+     - 0.0025 °C
+     - 0.0045 °C
+     - 0.0025 °C
    * - First-integrator noise a cycle, differential (goal 500 µV)
-     - 423 µV
-     - 363 µV
-     - 492 µV
+     - 407 µV
+     - 350 µV
+     - 470 µV
    * - Part of it from the front end
      - 147 µV
      - 134 µV
      - 157 µV
    * - Part of it from the first opamp's noise below 128 kHz
-     - 1.4 µV
-     - 1.2 µV
-     - 1.5 µV
+     - 1.3 µV
+     - 1.1 µV
+     - 1.3 µV
    * - Gain of the reading used
-     - 840.8 °C
+     - 840.9 °C
      - 845.8 °C
      - 838.4 °C
 
@@ -351,7 +349,7 @@ total capacitance, bench symmetry). It holds both opamp halves with ABBA
 common-centroid input pairs between end dummies, the level shifter, the
 switches and a 4 by 4 common-centroid array of C_V and C_DELTA units with a
 dummy ring, centred on the axis. It passed DRC, LVS and the symmetry row in
-the clean-clone CI run of revision 0a44735 (`signoff run
+the clean-clone CI run of revision feaa5d5 (`signoff run
 signoff/olats_int1.toml`), and its capacitance-only extraction replaces the
 schematic in every bench that instantiates it. The figure below shows the
 layout on axes in micrometres, with its run and checks in its title.

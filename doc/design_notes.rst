@@ -2692,7 +2692,8 @@ top, noise and flow were raised to 110, 90, 60 and 60 minutes, because a
 shared core stretches their wall time. The CPU of the check is unchanged,
 about 41,500 s on this machine, so the run cannot be shorter than about
 86 minutes here. The 30-minute aim is missed by a wide margin on this
-machine, and cutting the CPU of bench trim is the open lever.
+machine, and cutting the CPU of bench trim is the open lever. Section 13.8
+gives a fifth attempt.
 
 13.6 PCell code removed under a shared temporary folder
 -------------------------------------------------------
@@ -2832,6 +2833,19 @@ at ss_cold and 2,308 s at ff_hot, each after two stops, the last of them at
 126.5 us at ff_hot. That corner set the wall time, so the 30-minute aim is
 still missed, and the diode stop of section 5.8 is now the largest lever on
 it.
+
+The clean-clone CI run of revision feaa5d5, with node stops repeated,
+took 49 minutes and ended in SIGNOFF PASS for both configurations (the
+specification check in 2,486 s, the planted faults in 459 s). Every trim
+sample gave its figures, 131 to 274 s of CPU a sample and 10,829 s for the
+60, and bench top took 1,058, 1,781 and 2,321 s at tt, ss_cold and ff_hot,
+with the same stops as before. The 30-minute aim is missed by 19 minutes.
+
+Four mismatch samples of another draw at ff_hot (`signoff sim
+signoff/olats.toml trim --corner ff_hot --seed 101 --samples 4`, the code
+of revision feaa5d5) gave two-point errors of 0.21 to 0.94 C and one-point
+errors of 0.47 to 1.81 C, so the trim rows do not hold only for the fixed
+seeds of CI.
 
 13.9 Crossed corners at revision e83759a
 ----------------------------------------

@@ -49,91 +49,56 @@ datasheet is doc/datasheet.rst.
 
 ## 2. Results
 
-### 2.1 The present revision
-
-Three changes follow the run that the tables of section 2.2 come from. The
-first integrator is drawn again as two mirrored halves with end dummies on
-its input pairs. The opamp sources of both integrators sit on vbpo, a bias
-diode of their own, because their drain steps on the shared vbp left the
-emitter nodes 23 to 51 uV off at the phase end (OLATS design notes,
-section 13.1). Benches fe_tran and startup load the bias nets as the macro
-does. The figures below come from runs of the present circuit, each named.
-
-| Figure | Value | Run | Source |
-|---|---|---|---|
-| Drawn block, DRC, LVS, extraction, planted fault, symmetry row | SIGNOFF PASS, area 47,848 um² | `signoff run signoff/olats_int1.toml` in the clean-clone run of .ci/run at revision 69aa246 | extracted olats_int1 |
-| Worst twin-net capacitance mismatch (own row symmetry_worst, at most 2 %) | 0.101 % (bda/bdb) | bench symmetry, same run | extracted olats_int1 |
-| frontend_settling (at most 20 uV) | 0.66, 0.67, 0.52 uV at tt, ss_cold, ff_hot | `signoff sim` of bench fe_tran, revision cb856cf | schematic |
-| bias_startup (at most 5 us) | 1.36, 1.60, 1.20 us | `signoff sim` of bench startup, revision cb856cf | schematic |
-| wake_time (at most 5 us) | 0.63 us at tt, 0.78 us at ss_cold | `signoff sim` of bench wake, revision cb856cf | extracted olats_int1 of revision 2838f0d, other blocks schematic |
-| powerdown_current (at most 1 uA) | 0.133 uA at ff_hot | `signoff sim` of bench pd, revision cb856cf | same |
-| int1_phase_margin_reset (at least 55 deg) | 66.2, 67.1, 61.3 deg | `signoff sim` of bench int1_ac on the mirrored drawing, before the bias leg | extracted olats_int1, other blocks schematic |
-| Bench top at ss_cold: density error, model difference, power, lowest summing node | 0.0091, 0, 73.7 uW, -28.2 mV | clean-clone CI run of revision 0a44735 (bench top at ff_hot stopped there at the settling check, mended in 3490387; tt had not finished) | extracted olats_int1, other blocks schematic |
-| Two-point trim error at tt without mismatch, typical gain | 0.147 C, 846.15 C | `signoff sim` of bench trim, revision 9a419a8 | model, fed with transistor sweeps |
-
-The gain moved 0.47 % from the 850.17 C of revision 6908f0d, so
-olats/typical.py was made again from that run (row trim_typical_gain).
-Bench top did not finish at tt on this machine within its 40 minutes while
-the crossings ran beside it. The clean-clone CI run of revision 0a44735 had
-not finished when this file was written, and it cannot pass, because its
-bench top at ff_hot stopped at the model's settling check.
-
-A trim sample takes 450 to 530 s of CPU on this machine, against 162 to
-206 s on the machine that ran revision b6ce627, and the whole check about
-41,500 s. .ci/run therefore starts every run of the macro's configuration
-at once with bench trim at a lower priority, and CI takes more than the
-30-minute aim on this machine (OLATS design notes, section 13.5).
-
-### 2.2 Last whole run
+### 2.1 Last whole run
 
 The first integrator is drawn (layout/olats_int1.py), and every bench that
 instantiates it simulates its extracted netlist (capacitance only). The
-other blocks are schematics with estimated wire loads. The table below gives
-each row of the specification with the figure closest to its limit over the
-corners and mismatch samples that the row names, its source and its status,
-from the clean-clone CI run of revision b6ce627 (`.ci/run` with an empty
-HOME, `signoff run` of each configuration, 47 minutes on 8 cores). It was
-made by `make datasheet` (olats/datasheet.py) from that run's figures, and
-the datasheet (doc/datasheet.rst) gives the same rows. In that run
-signoff/olats.toml ended in SIGNOFF PASS (43 of 43 items in 2486 s, all
-three planted faults caught in 304 s) and signoff/olats_int1.toml in SIGNOFF
-PASS. `signoff` labels every row of signoff/olats.toml "on the schematic",
-because the configuration is of kind models. The source column is taken
-from the netlist that each bench simulated in that run.
+other blocks are schematics with estimated wire loads. The figures of this
+section come from the clean-clone CI run of revision feaa5d5 (`.ci/run`
+with an empty HOME, `signoff run` of each configuration), which took
+49 minutes on this project's 8-core machine, against the 30 minutes
+aimed at. In that run signoff/olats.toml ended in SIGNOFF PASS (43 of 43 items
+in 2486 s, all three planted faults caught in 459 s) and
+signoff/olats_int1.toml in SIGNOFF PASS (DRC, LVS, extraction, the planted
+crossed input pair caught by LVS, bench int1_ac, and own row
+symmetry_worst at 0.101 %, bda/bdb). `signoff` labels every row of
+signoff/olats.toml "on the schematic", because the configuration is of
+kind models. The source column is taken from the netlist that each bench
+simulated in that run.
+
+The table below gives each row of the specification with the figure
+closest to its limit over the corners and mismatch samples that the row
+names. It was made by `make datasheet` (olats/datasheet.py) from that
+run's figures, and the datasheet (doc/datasheet.rst) gives the same rows.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
-| trim_error_two_point | at most 2 C | 1.865 C | ff_hot sample 1 | model, fed with transistor sweeps (extracted olats_int1, other blocks schematic) | met |
-| resolution | at most 0.1 C | 0.06125 C | ff_hot | model, estimate from .noise (extracted olats_int1, other blocks schematic) | met |
-| int1_dc_gain | at least 50 dB | 55.98 dB | ff_hot | extracted olats_int1, other blocks schematic | met |
-| int1_phase_margin_integrate | at least 55 deg | 71.81 deg | ff_hot | extracted olats_int1, other blocks schematic | met |
-| int1_phase_margin_reset | at least 55 deg | 58.57 deg | ff_hot | extracted olats_int1, other blocks schematic | met |
-| wake_time | at most 5 us | 1.34 us | ss_cold | extracted olats_int1, other blocks schematic | met |
-| powerdown_current | at most 1 uA | 0.1235 uA | ff_hot | extracted olats_int1, other blocks schematic | met |
-| active_power | at most 250 uW | 110.6 uW | tt | extracted olats_int1, other blocks schematic | met |
-| trim_error_one_point (stretch) | at most 3 C | 4.282 C | ff_hot sample 1 | model, fed with transistor sweeps (extracted olats_int1, other blocks schematic) | missed |
-| resolution_stretch (stretch) | at most 0.03 C | 0.06125 C | ff_hot | model, estimate from .noise (extracted olats_int1, other blocks schematic) | missed |
-| function_typical | at most 0.02 | 0.004269 | tt | extracted olats_int1, other blocks schematic | met |
-| function_corners | at most 0.02 | 0.009071 | ss_cold | extracted olats_int1, other blocks schematic | met |
-| model_agreement | at most 0.02 | 0.007812 | ss_cold | extracted olats_int1, other blocks schematic | met |
-| int2_phase_margin_integrate | at least 55 deg | 85.95 deg | ff_hot | schematic | met |
-| int2_phase_margin_reset | at least 55 deg | 68.09 deg | ff_hot | schematic | met |
-| bias_startup | at most 5 us | 2.258 us | ss_cold | schematic | met |
-| logic_bench | at most 0 | 0 | tt | RTL in Icarus | met |
-| flow_route | at most 0 | 0 | tt | routed layout, OpenROAD | met |
-| flow_slack_slow | at least 0 ns | 0.2891 ns | tt | routed layout, OpenROAD | met |
-| flow_slack_fast | at least 0 ns | 0.1222 ns | tt | routed layout, OpenROAD | met |
-| int1_dc_gain_drawn | at least 50 dB | 55.98 dB | ff_hot | extracted olats_int1, other blocks schematic | met |
+| trim_error_two_point | at most 2 C | 1.091 C | ff_hot sample 16 | model, fed with transistor sweeps (extracted olats_int1, other blocks schematic) | met |
+| resolution | at most 0.1 C | 0.05811 C | ff_hot | model, estimate from .noise (extracted olats_int1, other blocks schematic) | met |
+| int1_dc_gain | at least 50 dB | 55.97 dB | ff_hot | extracted olats_int1, other blocks schematic | met |
+| int1_phase_margin_integrate | at least 55 deg | 72.53 deg | ff_hot | extracted olats_int1, other blocks schematic | met |
+| int1_phase_margin_reset | at least 55 deg | 61.38 deg | ff_hot | extracted olats_int1, other blocks schematic | met |
+| wake_time | at most 5 us | 0.7835 us | ss_cold | extracted olats_int1, other blocks schematic | met |
+| powerdown_current | at most 1 uA | 0.1341 uA | ff_hot | extracted olats_int1, other blocks schematic | met |
+| active_power | at most 250 uW | 122.3 uW | tt | extracted olats_int1, other blocks schematic | met |
+| trim_error_one_point (stretch) | at most 3 C | 2.63 C | ff_hot sample 16 | model, fed with transistor sweeps (extracted olats_int1, other blocks schematic) | met |
+| resolution_stretch (stretch) | at most 0.03 C | 0.05811 C | ff_hot | model, estimate from .noise (extracted olats_int1, other blocks schematic) | missed |
+| function_typical | at most 0.02 | 0.004295 | tt | extracted olats_int1, other blocks schematic | met |
+| function_corners | at most 0.02 | 0.009057 | ss_cold | extracted olats_int1, other blocks schematic | met |
+| model_agreement | at most 0.02 | 0 | tt | extracted olats_int1, other blocks schematic | met |
+| int2_phase_margin_integrate | at least 55 deg | 86.21 deg | ff_hot | schematic | met |
+| int2_phase_margin_reset | at least 55 deg | 68.21 deg | ff_hot | schematic | met |
+| bias_startup | at most 5 us | 1.604 us | ss_cold | schematic | met |
+| logic_bench | at most 0 | 0 | no corner | RTL in Icarus | met |
+| flow_route | at most 0 | 0 | flow slow and fast | routed layout, OpenROAD | met |
+| flow_slack_slow | at least 0 ns | 0.2891 ns | flow slow and fast | routed layout, OpenROAD | met |
+| flow_slack_fast | at least 0 ns | 0.1222 ns | flow slow and fast | routed layout, OpenROAD | met |
+| int1_dc_gain_drawn | at least 50 dB | 55.97 dB | ff_hot | extracted olats_int1, other blocks schematic | met |
 
-Every binding row is met, and the pending list is empty. The resolution is
-an estimate from .noise: 0.053, 0.047 and 0.061 C rms at tt, ss_cold and
-ff_hot, against 0.205 C at tt in the clean-clone CI run of revision 493e83e,
-before the first integrator was offset-compensated (OLATS design notes,
-sections 10.7 and 10.8). The two-point trim error is
-largest at ff_hot sample 1 (1.87 C against 2 C), where the decision-1 error
-charge grows from -0.69 % at -40 C to -1.51 % at 85 C. Both stretch rows are
-missed. The one-point trim misses only at that sample (4.28 C), and the
-resolution's stretch row is missed at every corner.
+Every binding row is met. The one-point trim meets its stretch row at
+every sample, and the resolution misses its stretch row at every corner.
+The resolution is an estimate from .noise (OLATS design notes, sections
+10.7 and 10.8).
 
 Bench top runs the model's block runs beside olats_mod for wake and 128
 counted cycles, then the model from the transistors' state before the count
@@ -145,46 +110,63 @@ the coupling of the extracted first integrator (OLATS design notes, section
 
 | Corner | Density | μ_ref | Density error | Model density | Model difference | Equal bits | Power | Repeats | CPU time |
 |---|---|---|---|---|---|---|---|---|---|
-| tt, 1.2 V, 27 C | 0.3594 | 0.3551 | 0.0043 | 0.3594 | 0 | 48 | 110.6 uW | 0 | 1092 s |
-| ss_cold, 1.08 V, -40 C | 0.2656 | 0.2747 | 0.0091 | 0.2734 | 0.0078 | 22 | 67.7 uW | 0 | 1066 s |
-| ff_hot, 1.32 V, 85 C | 0.4297 | 0.4251 | 0.0046 | 0.4297 | 0 | 39 | 178.8 uW | 0 | 1024 s |
+| tt, 1.2 V, 27 C | 0.3594 | 0.3551 | 0.0043 | 0.3594 | 0.0000 | 68 | 122.3 uW | 0 | 1058 s |
+| ss_cold, 1.08 V, -40 C | 0.2656 | 0.2747 | 0.0091 | 0.2656 | 0.0000 | 6 | 73.7 uW | 2 | 1781 s |
+| ff_hot, 1.32 V, 85 C | 0.4297 | 0.4250 | 0.0047 | 0.4297 | 0.0000 | 32 | 198.5 uW | 2 | 2321 s |
 
 The CPU time is that of every ngspice run of the bench (figure cpu_s),
-including 121 to 141 s for the model's block runs. The macro's transient
-needed no repeated run at any corner. The CPU time at tt and ff_hot is 20 %
-and 13 % above that of the uncompensated circuit (910 and 903 s), and over
-the 15 minute aim (OLATS design notes, section 12.6). Bench noise took 124 to
-140 s of CPU a corner, bench trim 162 to 206 s a sample, the flow 98 s and
-the logic bench a few seconds.
+including the model's block runs. A repeated run is one started again with
+the next tolerance after a stop at an npn13G2 diode (OLATS design notes,
+sections 5.9 and 13.8).
+
+### 2.2 CPU time
+
+The table below gives the CPU time of the command benches in the same run
+(figure cpu_s). The deck benches print no CPU time. Each of their runs
+ended within the wall time given, with every run of the configuration
+started at once.
+
+| Bench | Runs | CPU time a run | Repeated runs |
+|---|---|---|---|
+| top | tt, ss_cold, ff_hot | 1058, 1781, 2321 s | 0, 2, 2 |
+| trim | 60 samples | 131 to 274 s, 10,829 s in all | see section 3 |
+| trim | tt without mismatch | 194 s | 3 |
+| noise | tt, ss_cold, ff_hot | 193, 189, 184 s | none |
+| flow | once | 138 s | none |
+| deck benches | every corner | no CPU figure; longest wall time a run: int1_ac 30 s, int2_ac 8 s, startup 54 s, fe_tran 74 s, cmp 77 s, ctrl 217 s, pd 282 s, wake 284 s | none |
+
+Bench top at ff_hot set the wall time of the check. The 30-minute aim is
+missed, and the stops at the diode are the largest part of what is left
+(OLATS design notes, sections 13.5 and 13.8).
+
+### 2.3 Other runs
 
 In the same run the decimator passed its nine cocotb cases in Icarus (RTL),
 and the stock flow routed it with no violation and with 0.289 ns and
 0.122 ns of hold slack at the slow and fast corners (routed layout, OLATS
 decimator description, section 5).
 
-`make crossings` ran every block's shortest bench at the six crossed
-corners of the specification's ranges at revision 47869a8, on the mirrored
-drawing of the first integrator as extracted (OLATS verification at crossed
-corners). Every figure there meets its row. Bench ctrl's figures could not
-be read in that run, and the two runs of bench top there ran out of time
-(OLATS design notes, section 13.7). The two crossings at ss, 1.32 V, -40 C
+`make crossings` ran every block's shortest bench and bench top at the six
+crossed corners of the specification's ranges at revision e83759a, on the
+extracted first integrator (OLATS verification at crossed corners). Every
+short bench meets its row there, bench ctrl included. Both runs of bench
+top stop at the model's settling check, and stand open in the pending list
+(OLATS design notes, section 13.9). The two crossings at ss, 1.32 V, -40 C
 are rows of every CI run (powerdown_current_ss_high_supply and
 wake_time_ss_high_supply, OLATS design notes, section 6.5).
 
-In that run the drawn first integrator of that revision measured 184 by
-324 um (59,218 um²) and passed DRC and LVS, with the planted cross-wired
-input pair caught by LVS. The present drawing's picture is
-doc/olats_int1_layout.png.
+The drawn first integrator measures 176 by 271 um (47,848 um²). Its picture
+is doc/olats_int1_layout.png.
 
 The project's own rows guard the fixes of the design reviews (OLATS design
-review, sections 1 to 6), the crossed corners, the compensation window and
-the front end's share of the noise. The table below gives them from the same
-run.
+review, sections 1 to 7), the crossed corners, the compensation window and
+the front end's share of the noise. The table below gives them from the CI
+run of revision feaa5d5.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
-| summing_node_int1 | at least -50 mV | -26.81 mV | ss_cold | extracted olats_int1, other blocks schematic | met |
-| summing_node_int2 | at least -50 mV | -16.58 mV | ff_hot | extracted olats_int1, other blocks schematic | met |
+| summing_node_int1 | at least -50 mV | -28.22 mV | ss_cold | extracted olats_int1, other blocks schematic | met |
+| summing_node_int2 | at least -50 mV | -16.08 mV | ff_hot | extracted olats_int1, other blocks schematic | met |
 | comparator_decision | at most 3 ns | 1.937 ns | ss_cold | schematic | met |
 | comparator_sign | at most 0 | 0 | tt | schematic | met |
 | control_hold | at least 3 ns | 3.817 ns | ff_hot | schematic | met |
@@ -197,17 +179,17 @@ run.
 | c1_margin | at least 150 ns | 180.7 ns | ss_cold | schematic | met |
 | c1_delay | at least 100 ns | 202.6 ns | ff_hot | schematic | met |
 | c1_break_before_make | at least 0.1 ns | 0.345 ns | ff_hot | schematic | met |
-| frontend_settling | at most 20 uV | 6.119 uV | ss_cold | schematic | met |
-| reset_shift_int1 | at least 0.06 | 0.1807 | ff_hot | extracted olats_int1, other blocks schematic | met |
-| reset_shift_int2 | at least 0.06 | 0.1756 | ff_hot | extracted olats_int1, other blocks schematic | met |
-| wake_running | at most 5 us | 1.448 us | ss_cold | extracted olats_int1, other blocks schematic | met |
-| wake_clock_states | at most 0.2 mV | 1.055e-06 mV | ff_hot | extracted olats_int1, other blocks schematic | met |
+| frontend_settling | at most 20 uV | 0.6674 uV | ss_cold | schematic | met |
+| reset_shift_int1 | at least 0.06 | 0.1808 | ss_cold | extracted olats_int1, other blocks schematic | met |
+| reset_shift_int2 | at least 0.06 | 0.1772 | ff_hot | extracted olats_int1, other blocks schematic | met |
+| wake_running | at most 5 us | 0.9589 us | ss_cold | extracted olats_int1, other blocks schematic | met |
+| wake_clock_states | at most 0.2 mV | 5.519e-07 mV | ss_cold | extracted olats_int1, other blocks schematic | met |
 | wake_phases_held | at most 0 | 0 | tt | extracted olats_int1, other blocks schematic | met |
-| flow_electrical | at most 0 | 0 | tt | routed layout, OpenROAD | met |
-| powerdown_current_ss_high_supply | at most 1 uA | 0.000493 uA | ss_cold vdd=1.32 vddd=1.32 | extracted olats_int1, other blocks schematic | met |
-| wake_time_ss_high_supply | at most 5 us | 0.975 us | ss_cold vdd=1.32 vddd=1.32 | extracted olats_int1, other blocks schematic | met |
+| flow_electrical | at most 0 | 0 | flow slow and fast | routed layout, OpenROAD | met |
+| powerdown_current_ss_high_supply | at most 1 uA | 0.0005127 uA | ss_cold vdd=1.32 vddd=1.32 | extracted olats_int1, other blocks schematic | met |
+| wake_time_ss_high_supply | at most 5 us | 0.5626 us | ss_cold vdd=1.32 vddd=1.32 | extracted olats_int1, other blocks schematic | met |
 | frontend_noise | at most 300 uV | 157.1 uV | ff_hot | model, estimate from .noise (extracted olats_int1, other blocks schematic) | met |
-| trim_typical_gain | at most 0.2 % | 3.836e-06 % | tt | model, fed with transistor sweeps (extracted olats_int1, other blocks schematic) | met |
+| trim_typical_gain | at most 0.2 % | 0.0004399 % | tt | model, fed with transistor sweeps (extracted olats_int1, other blocks schematic) | met |
 
 ## 3. Trim
 
@@ -217,26 +199,24 @@ extrapolation. The one-point trim sets T0 alone at 25 C, the room insertion
 of a tester, with the typical gain G = 846.15 C (olats/typical.py, made by
 `make typical-gain` from bench trim at tt without mismatch on the extracted
 mirrored first integrator at revision 9a419a8, model fed with transistor
-runs). The one-point figures of the table below used the earlier 850.17 C.
-Row trim_typical_gain holds that constant within 0.2 % of the present
-design's gain.
+runs). Row trim_typical_gain holds that constant within 0.2 % of the
+present design's gain (0.00044 % in the CI run of revision feaa5d5).
 
 Bench trim finds μ(T) of one mismatch sample from a front-end temperature
 sweep and from olats_int1 runs at -40, 0, 27, 55 and 85 C, and takes the
 density from the model's charge balance (OLATS design notes, sections 7.1
-and 7.6). In the clean-clone CI run of revision b6ce627 (extracted first
-integrator, 20 samples a corner) every sample gave its figures, as given
-below.
+and 7.6). The table below gives its figures in the clean-clone CI run of
+revision feaa5d5 (extracted first integrator, 20 samples a corner).
 
-| Corner | Samples with a figure | Two-point error | One-point error | Samples repeated at a stall |
+| Corner | Samples with a figure | Two-point error | One-point error | Samples repeated at a stop |
 |---|---|---|---|---|
-| tt | 20 of 20 | 0.35 C (sample 1) | 0.88 C (sample 1) | 11 |
-| ss_cold | 20 of 20 | 0.23 C (sample 7) | 0.85 C (sample 7) | 11 |
-| ff_hot | 20 of 20 | 1.87 C (sample 1) | 4.28 C (sample 1) | 5 |
+| tt | 20 of 20 | 0.28 C (sample 16) | 0.71 C (sample 16) | 15 |
+| ss_cold | 20 of 20 | 0.22 C (sample 5) | 0.97 C (sample 10) | 14 |
+| ff_hot | 20 of 20 | 1.09 C (sample 16) | 2.63 C (sample 16) | 4 |
 
 doc/trim_error.png shows the density and the two-point error of every
-sample. A sample took 162 to 206 s of CPU, over the 84 to 169 s of the
-three-temperature bench (OLATS design notes, section 7.9.1).
+sample. A sample took 131 to 274 s of CPU in that run (OLATS design notes,
+section 13.8).
 
 ## 4. Use
 
@@ -254,15 +234,16 @@ table below.
 
 | Command | Tools | Time |
 |---|---|---|
-| make test | make, Python 3.11 with pip | under a minute (461 tests in 25 s on an idle machine) |
-| make sim | make, Python 3.11, the `signoff` command (not part of this project), ngspice, KLayout with the IHP SG13G2 kit under $PDK_ROOT, Magic and Netgen for the extraction | about 18 minutes of one core on the machine of revision b6ce627; over 40 minutes on this project's present machine beside other runs |
+| make test | make, Python 3.11 with pip | under a minute (476 tests in 15 s on an idle machine) |
+| make sim | make, Python 3.11, the `signoff` command (not part of this project), ngspice, KLayout with the IHP SG13G2 kit under $PDK_ROOT, Magic and Netgen for the extraction | about 20 minutes of one core (bench top at tt took 1,134 s of CPU in the CI run of revision feaa5d5, with its model's block runs on a second core) |
 
 `make sim` draws the first integrator first, since the top bench simulates
 its extracted netlist. The decimator's benches also need Icarus Verilog,
 Yosys with read_slang and OpenROAD with the OpenROAD flow scripts under
 $FLOW_HOME. CI (.ci/run) runs `make test`, the drawn block's configuration
-and the macro's configuration side by side, each `signoff run` whole, and
-prints the pending list.
+and the macro's configuration side by side, each `signoff run` whole, with
+the trim samples taking turns in one slot a core, and prints the pending
+list.
 
 The other targets are given in the table below.
 
