@@ -28,11 +28,12 @@ TOLERANCES = ("", "reltol=8e-5", "trtol=10", "reltol=5e-5")
 
 # A charge tolerance of 0.1 pC (chgtol, 10 fC by default) loosens the time
 # step only where a capacitor holds less charge, in the control cells and
-# the parasitics, and takes a third off the CPU time of the trim runs and of
-# the macro's transient. A trim run then stops more often at the diode at the
-# first phase edge, where a stop costs little, so these come first and the
-# plain ladder follows (design notes, section 13.8).
+# the parasitics, and takes a quarter to a third off the CPU time of the
+# trim runs and of the macro's transient. A trim run then stops more often
+# at the diode at the first phase edge, where a stop costs little, so these
+# come first and the plain ladder follows (design notes, section 13.8).
 LOOSE_CHARGE = tuple(f"chgtol=1e-13 {options}".strip() for options in TOLERANCES[:2]) + TOLERANCES
+
 # A stop can also name the diode's own node A or B in place of the instance.
 STALL = re.compile(r'(?im)timestep too small.*(npn13g2|trouble with node "(\w+\.)*[ab]")')
 
