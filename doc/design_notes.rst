@@ -2782,8 +2782,10 @@ at ss_cold and 198 s against 303 s at ff_hot. The two-point error moved
 from 0.1379 to 0.1383 C at ss_cold and from 0.1835 to 0.1812 C at ff_hot,
 and the one-point error by at most 0.004 C. At tt the 55 C run stopped at
 the diode xqa at 0.98 us, at the first phase edge after the wake, with
-every tolerance of the ladder. Every stop of the trim runs seen with the
+every tolerance of the ladder. Every stop of these trim runs with the
 looser tolerance lay within 6 ns of that edge, where a stop costs little.
+In the first CI run below, 70 of the 84 stops of trim runs lay there and
+the rest between 1.96 and 5.87 us.
 The bench therefore tries 100 fC, then 100 fC with reltol 8e-5, then the
 plain ladder of section 5.9 (olats/spice.py). With that ladder the tt
 sample took 214 s against 267 s with three repeated runs (the 55 C run fell
@@ -2818,7 +2820,8 @@ for one of a fixed number of lock files, one a core, before they simulate
 (OLATS_TRIM_SLOTS in .ci/run), and keep their lower priority, so bench top
 and bench noise still take the cores first.
 
-The first clean-clone CI run with both changes (revision e83759a) took 59
+The first clean-clone CI run with both changes (revision e83759a), with
+`make crossings` running beside it at nice 19 on four workers, took 59
 minutes and failed on one trim sample. At ss_cold sample 6 the 0 C run
 stopped at xqa at 0.98 us with 100 fC, and then, with 100 fC and reltol
 8e-5, at 1.29 us with "trouble with node a", which the ladder did not take
