@@ -2784,7 +2784,7 @@ and the one-point error by at most 0.004 C. At tt the 55 C run stopped at
 the diode xqa at 0.98 us, at the first phase edge after the wake, with
 every tolerance of the ladder. Every stop of these trim runs with the
 looser tolerance lay within 6 ns of that edge, where a stop costs little.
-In the first CI run below, 70 of the 84 stops of trim runs lay there and
+In the first CI run below, 70 of the 85 stops of trim runs lay there and
 the rest between 1.96 and 5.87 us.
 The bench therefore tries 100 fC, then 100 fC with reltol 8e-5, then the
 plain ladder of section 5.9 (olats/spice.py). With that ladder the tt
