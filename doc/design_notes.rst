@@ -2844,6 +2844,38 @@ sample gave its figures, 131 to 274 s of CPU a sample and 10,829 s for the
 60, and bench top took 1,058, 1,781 and 2,321 s at tt, ss_cold and ff_hot,
 with the same stops as before. The 30-minute aim is missed by 19 minutes.
 
+The first stop of that ff_hot run can be repeated with ngspice alone on
+the run's own deck, with 100 fC: it stops at 1.95545 us at xqa, 2 ns after
+the first gated clk edge, as in CI. One run of each change below, added to
+100 fC on that deck, shows how the stop moves.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Added to 100 fC
+     - Result
+   * - nothing
+     - stopped at 1.95545 us
+   * - abstol 10 pA, or abstol 100 pA
+     - stopped at 1.95545 us
+   * - gmin 1e-11
+     - stopped at 25.40 us
+   * - trtol 5
+     - stopped at 4.40 us
+   * - reltol 1.2e-4
+     - complete, 714 s of CPU
+   * - abstol 10 pA and gmin 1e-11
+     - complete, 729 s of CPU
+
+A current tolerance a hundred times larger leaves the stop where it was to
+six digits, so it is not the current test of the diode that section 5.8
+suspected, at least at this stop. A completed run is one draw of a stop
+that moves with every change of the deck, so none of these settings is
+shown to remove the stop, and none is used. A fix of the stop, or a
+transient that can resume after one, would save bench top about half its
+CPU time at ss_cold and ff_hot.
+
 Four mismatch samples of another draw at ff_hot (`signoff sim
 signoff/olats.toml trim --corner ff_hot --seed 101 --samples 4`, the code
 of revision feaa5d5) gave two-point errors of 0.21 to 0.94 C and one-point
