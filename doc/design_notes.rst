@@ -2873,8 +2873,9 @@ six digits, so it is not the current test of the diode that section 5.8
 suspected, at least at this stop. A completed run is one draw of a stop
 that moves with every change of the deck, so none of these settings is
 shown to remove the stop, and none is used. A fix of the stop, or a
-transient that can resume after one, would save bench top about half its
-CPU time at ss_cold and ff_hot.
+transient that can resume after one, would have saved bench top about
+40 % of its CPU time at ff_hot in that run, where the second stop came at
+126.5 us, and about a tenth at ss_cold.
 
 Four mismatch samples of another draw at ff_hot (`signoff sim
 signoff/olats.toml trim --corner ff_hot --seed 101 --samples 4`, the code
