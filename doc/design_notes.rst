@@ -2901,8 +2901,9 @@ Both runs of bench top stopped in the model's block run at the settling
 check of section 13.4, after the macro's transient had run to its end.
 
 - ff_lv_hot: "the last increments of a phase 2 are in the ratio 5.3,
-  outside 0 to 1, and the last is 1.1e-05 of its step". A rerun of the
-  block run gave the last three increments of every counted phase 2. In
+  outside 0 to 1, and the last is 1.1e-05 of its step". A second `signoff
+  sim` of bench top there, stopped once its block run had written its
+  waveforms, gave the last three increments of every counted phase 2. In
   cycle 10 they are 13.9, -2.0 and -10.7 ppm of the step, so the step
   overshoots, comes back and then drifts. In cycles 5, 7 and 12 the held
   output drifts by 9.8 to 12.9 ppm every 100 ns, with a ratio near 1, which

@@ -86,32 +86,30 @@ def test_other_failure_is_not_repeated(template, tmp_path, monkeypatch):
     assert len(seen) == 1
 
 
-@pytest.mark.parametrize("where", ['xmod.xfe.xqa:npn13g2_nx_vbic-instance q.xmod.xfe.xqa.qnpn13g2',
-                                   'node "a"', 'node "xmod.b"'])
-def test_simulate_classes_a_diode_stall(tmp_path, monkeypatch, where):
+def stopping_ngspice(monkeypatch, text):
+    """ngspice replaced by a run that writes text to its log and exits with 1."""
     class Done:
         returncode = 1
 
     def run(command, cwd, stdout, stderr):
-        stdout.write(f"doAnalyses: TRAN:  Timestep too small; time = 1.28794e-06, timestep = 1.25e-20: "
-                     f"trouble with {where}\n")
+        stdout.write(text)
         return Done()
 
     monkeypatch.setattr(spice.subprocess, "run", run)
+
+
+@pytest.mark.parametrize("where", ['xmod.xfe.xqa:npn13g2_nx_vbic-instance q.xmod.xfe.xqa.qnpn13g2',
+                                   'node "a"', 'node "xmod.b"'])
+def test_simulate_classes_a_diode_stall(tmp_path, monkeypatch, where):
+    stopping_ngspice(monkeypatch, f"doAnalyses: TRAN:  Timestep too small; time = 1.28794e-06, "
+                                  f"timestep = 1.25e-20: trouble with {where}\n")
     with pytest.raises(spice.Stalled):
         spice.simulate(tmp_path, "top", "title\n")
 
 
 @pytest.mark.parametrize("where", ['node "y1p"', 'node "xmod.ab"', 'xmod.xint1.xm1:sg13_lv_nmos-instance'])
 def test_simulate_leaves_other_stops_unrepeated(tmp_path, monkeypatch, where):
-    class Done:
-        returncode = 1
-
-    def run(command, cwd, stdout, stderr):
-        stdout.write(f"doAnalyses: TRAN:  Timestep too small; trouble with {where}\n")
-        return Done()
-
-    monkeypatch.setattr(spice.subprocess, "run", run)
+    stopping_ngspice(monkeypatch, f"doAnalyses: TRAN:  Timestep too small; trouble with {where}\n")
     with pytest.raises(MeasureError) as caught:
         spice.simulate(tmp_path, "top", "title\n")
     assert not isinstance(caught.value, spice.Stalled)

@@ -155,8 +155,9 @@ top stop at the model's settling check, and stand open in the pending list
 are rows of every CI run (powerdown_current_ss_high_supply and
 wake_time_ss_high_supply, OLATS design notes, section 6.5).
 
-The drawn first integrator measures 176 by 271 um (47,848 um²). Its picture
-is doc/olats_int1_layout.png.
+The drawn first integrator measures 176 by 271 um (47,848 um², figure
+olats_int1.area_um2 of signoff/olats_int1.toml in the CI run of revision
+feaa5d5). Its picture is doc/olats_int1_layout.png.
 
 The project's own rows guard the fixes of the design reviews (OLATS design
 review, sections 1 to 7), the crossed corners, the compensation window and
