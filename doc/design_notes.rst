@@ -2877,11 +2877,14 @@ transient that can resume after one, would have saved bench top about
 40 % of its CPU time at ff_hot in that run, where the second stop came at
 126.5 us, and about a tenth at ss_cold.
 
-Four mismatch samples of another draw at ff_hot (`signoff sim
-signoff/olats.toml trim --corner ff_hot --seed 101 --samples 4`, the code
-of revision feaa5d5) gave two-point errors of 0.21 to 0.94 C and one-point
-errors of 0.47 to 1.81 C, so the trim rows do not hold only for the fixed
-seeds of CI.
+Four mismatch samples of another draw at each corner (`signoff sim
+signoff/olats.toml trim --corner C --seed 101 --samples 4`, the code of
+revision feaa5d5) gave two-point errors of 0.09 to 0.18 C at tt, 0.12 to
+0.17 C at ss_cold and 0.21 to 0.94 C at ff_hot, and one-point errors of
+0.19 to 0.51 C, 0.22 to 0.62 C and 0.47 to 1.81 C, so the trim rows do not
+hold only for the fixed seeds of CI. `signoff sim` also printed row
+trim_typical_gain at ss_cold (0.66 %), where the row does not stand,
+because the committed gain is that of tt.
 
 13.9 Crossed corners at revision e83759a
 ----------------------------------------
