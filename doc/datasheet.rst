@@ -201,6 +201,10 @@ names.
 
 .. include:: datasheet_own_rows.rst
 
+Rows int1_dc_gain and int1_dc_gain_drawn give the gain of one opamp half in
+the integrate configuration, with its outputs held at vdd/2. They do not
+cover the reset level.
+
 6. Power
 ========
 
